@@ -1,0 +1,124 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+FATAL = re.compile(
+    r"^\s*(error|fatal)|simulation interrupted|timestep too small|"
+    r"could not find a valid modelname|unknown subckt|no such (vector|file)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    for name in OSDI:
+        path = kit / name
+        if not path.exists():
+            raise SimulationError(f"missing model library {path}")
+        lines.append(f"osdi '{path}'")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name="run", timeout=1800):
+    # one ngspice process, one thread, in its own folder
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    match = FATAL.search(result.stdout)
+    if match:
+        raise SimulationError(f"{name}: '{match.group(0).strip()}' in {log}")
+    return result.stdout
+
+
+def header(corner_file=None):
+    # the corner's model lines from signoff, or the typical corner by hand
+    path = corner_file or os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    return "\n".join([
+        f".lib {kit}/cornerMOSlv.lib mos_tt",
+        f".lib {kit}/cornerMOShv.lib mos_tt",
+        f".lib {kit}/cornerRES.lib res_typ",
+        f".lib {kit}/cornerCAP.lib cap_typ",
+        f".lib {kit}/cornerHBT.lib hbt_typ",
+        f".lib {kit}/cornerDIO.lib dio_tt",
+        ".temp 27",
+        ".param vdd=1.2",
+        ".param coil_q=11",
+    ]) + "\n"
+
+
+def cells(names=None):
+    # the leaf cells: signoff's netlist, else the project's own files
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "".join((ROOT / "circuits" / f"{n}.sp").read_text() + "\n" for n in names or [])
+
+
+def read_wrdata(path, columns):
+    # ngspice wrdata writes a time column before every vector
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"unreadable waveform file {path}: {exc}") from exc
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise SimulationError(f"{path}: {data.shape} does not hold {len(columns)} vectors")
+    out = {"time": data[:, 0]}
+    for k, name in enumerate(columns):
+        out[name] = data[:, 2 * k + 1]
+    return out
+
+
+def measured(log, name):
+    # a .meas result from the log; a failed measure is an error, never an old value
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"measure {name} did not run")
+    return float(match.group(1))
+
+
+def corner():
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "coil_q": float(os.environ.get("SIGNOFF_COIL_Q", "11")),
+    }
+
+
+def workdir(default):
+    return Path(os.environ.get("SIGNOFF_DIR", default))
