@@ -1,0 +1,146 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas.spice import SimulationError, cells, header, read_wrdata, run, workdir
+from meas.waveform import MeasurementError, crossings
+
+RAMP = 10e-6
+STOP = 14e-6
+COLUMNS = ["vdd", "iref", "vb_tail", "por", "ibias", "icore"]
+
+# dco_core as the load on vb_tail; the bench's tank damper (20 ohm across
+# outp and outn, under the pair's 2/gm) keeps it from oscillating, because a
+# 4 GHz tank over a 14 us ramp is far too long a run for a bias figure
+LOAD = """
+vbias vdd vdd_bias 0
+vcore vdd vdd_core 0
+xbias vb_tail iref por vdd_bias 0 bias
+viref iref iref_load 0
+xiref_load iref_load iref_load 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xcore outp outn ct vb_tail vdd_core 0 dco_core
+xcoil outp outn ct coil
+rdamp outp outn 20
+"""
+
+SAVE = "wrdata {file} v(vdd) i(viref) v(vb_tail) v(por) i(vbias) i(vcore)"
+
+
+def ramp_deck(file):
+    return "\n".join([
+        "bias start-up from a supply ramp",
+        header(),
+        cells(["bias", "dco_core", "coil"]),
+        f"vsupply vdd_source 0 pwl(0 0 {RAMP} {{vdd}})",
+        "rsupply vdd_source vdd 0.5",
+        LOAD,
+        ".options method=trap",
+        ".control",
+        f"tran 2n {STOP} 0 5n",
+        SAVE.format(file=file),
+        ".endc",
+        ".end",
+    ])
+
+
+def restart_deck(file):
+    # hold the beta multiplier at its zero-current point with the supply up
+    return "\n".join([
+        "bias start-up from the zero-current state",
+        header(),
+        cells(["bias", "dco_core", "coil"]),
+        "vsupply vdd_source 0 {vdd}",
+        "rsupply vdd_source vdd 0.5",
+        LOAD,
+        ".ic v(xbias.vbn)=0 v(xbias.vbp)={vdd} v(xbias.src)=0 v(xbias.kick)=0 v(xbias.det)=0",
+        ".options method=trap",
+        ".control",
+        "tran 1n 4u 0 2n uic",
+        SAVE.format(file=file),
+        ".endc",
+        ".end",
+    ])
+
+
+def settled(time, value):
+    # mean over the last 0.5 us, which must be quiet
+    tail = value[time >= time[-1] - 0.5e-6]
+    if tail.size < 10:
+        raise MeasurementError("too few samples to judge the final value")
+    mean = float(np.mean(tail))
+    if np.ptp(tail) > 0.02 * abs(mean) + 1e-9:
+        raise MeasurementError(f"not settled: {np.ptp(tail):.3g} of swing on {mean:.3g}")
+    return mean
+
+
+def reach_time(time, current, final):
+    # the last entry into the band above 90% of the final current
+    if final <= 0:
+        raise MeasurementError("no bias current at the end of the run")
+    edges = crossings(time, current, 0.9 * final, "rise")
+    if edges.size == 0:
+        if current[0] >= 0.9 * final:
+            return time[0]
+        raise MeasurementError("bias current never reaches 90% of its final value")
+    return edges[-1]
+
+
+def por_release(time, por, supply):
+    # por must follow the supply up during the ramp and then fall exactly once
+    level = por - 0.5 * supply
+    up = supply > 0.3
+    if not np.any(level[up] > 0):
+        raise MeasurementError("por never high during the ramp")
+    falls = crossings(time[up], level[up], 0.0, "fall")
+    rises = crossings(time[up], level[up], 0.0, "rise")
+    if falls.size != 1 or np.any(rises > falls[0]):
+        raise MeasurementError(f"por falls {falls.size} times and rises {rises.size} times")
+    if por[-1] > 0.1 * supply[-1]:
+        raise MeasurementError("por still up at the end")
+    return falls[0]
+
+
+def main():
+    folder = workdir("/tmp/bias_bench")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    ramp_file = folder / "ramp.txt"
+    run(ramp_deck(ramp_file.name), folder, "ramp")
+    wave = read_wrdata(ramp_file, COLUMNS)
+    time = wave["time"]
+    iref = wave["iref"]
+    final = settled(time, iref)
+    reached = reach_time(time, iref, final)
+    start = max(0.0, reached - RAMP)
+    supply_at_start = float(np.interp(reached, time, wave["vdd"]))
+    release = por_release(time, wave["por"], wave["vdd"]) - RAMP
+    vdd = wave["vdd"][-1]
+
+    restart_file = folder / "restart.txt"
+    run(restart_deck(restart_file.name), folder, "restart")
+    again = read_wrdata(restart_file, COLUMNS)
+    final_again = settled(again["time"], again["iref"])
+    if abs(final_again - final) > 0.05 * final:
+        raise MeasurementError(f"restart settles at {final_again:.3g} A against {final:.3g} A")
+    restart = reach_time(again["time"], again["iref"], final_again)
+
+    # start_ns is zero when the current is already within 10% at the end of the ramp
+    print(f"start_ns = {start * 1e9:.1f}")
+    print(f"start_vdd_v = {supply_at_start:.3f}")
+    print(f"restart_ns = {restart * 1e9:.1f}")
+    print(f"ibias_ua = {final * 1e6:.2f}")
+    print(f"vb_tail_v = {settled(time, wave['vb_tail']):.4f}")
+    print(f"por_release_ns = {release * 1e9:.1f}")
+    print(f"tail_ma = {settled(time, wave['icore']) * 1e3:.3f}")
+    print(f"power_mw = {settled(time, wave['ibias']) * vdd * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"bias: {error}", file=sys.stderr)
+        sys.exit(1)

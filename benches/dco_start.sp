@@ -1,0 +1,123 @@
+dco start-up from a supply ramp at the reset codes
+.include ../circuits/coil.sp
+.include ../circuits/dco_core.sp
+.include ../circuits/band_bank.sp
+.include ../circuits/varactor_unit.sp
+.include ../circuits/fine_bank.sp
+.include ../circuits/dco.sp
+.include ../circuits/dco_buffer.sp
+.include ../circuits/bias.sp
+
+* supply ramp through the package and grid
+vsupply supply_source 0 dc {vdd} pwl(0 0 20n {vdd})
+rsupply supply_source supply 0.5
+
+* meters
+vmeter_dco supply supply_dco 0
+vmeter_buffer supply supply_buffer 0
+vmeter_bias supply supply_bias 0
+
+* bias block and its reference load
+xbias vb_tail iref por supply_bias 0 bias
+xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* reset codes, band 16 and fine 128, from logic outputs
+rcode_high supply code_high 200
+rcode_low code_low 0 200
+
+* the supply node is not called vdd in this line, since ngspice puts the parameter's value
+* in place of a node from the 100th on that shares a parameter's name
+xdco outp outn code_high code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_low vb_tail supply_dco 0 dco
+
+* buffer, loaded by the divider's first stage and the output gate
+xbuffer outp outn clk clkb supply_buffer 0 dco_buffer
+cclk clk 0 10f
+cclkb clkb 0 10f
+
+* tank noise
+* devices are silent in a transient, so a seeded current with about the tank's thermal
+* noise density near 4 GHz (4kT/200 ohm) starts the oscillation, not a numerical accident
+inoise 0 outp dc 0 trrandom(2 50p 0 1u)
+
+* small-signal probe
+iprobe outn outp dc 0 ac 1
+
+* the bias block also has a zero-current dc solution, which the operating point can fall
+* into at slow and cold, so steer it to the running state that the transient reaches
+.nodeset v(xbias.vbn)=0.5 v(xbias.vbp)=0.45 v(vb_tail)=0.4
+
+.options method=trap klu
+.control
+set num_threads=1
+
+* loop gain at the operating point
+op
+let gm = @n.xdco.xcore.xm_left.nsg13_lv_nmos[gm]
+ac lin 801 3g 5g
+let zdiff = v(outp) - v(outn)
+let zreal = real(zdiff)
+let zimag = imag(zdiff)
+meas ac f_res when zimag=0 cross=1
+meas ac r_res find zreal when zimag=0 cross=1
+let g_tank = 1/r_res + op1.gm/2
+let loop_gain = op1.gm/2/g_tank
+print loop_gain
+
+* start-up
+tran 5p 150n 0 5p
+let vdiff = v(outp) - v(outn)
+meas tran swing_pp pp vdiff from=145n to=150n
+meas tran tail avg i(vmeter_dco) from=145n to=150n
+meas tran buffer avg i(vmeter_buffer) from=145n to=150n
+meas tran period trig vdiff val=0 td=145n rise=1 targ vdiff val=0 td=145n rise=11
+
+* settling, the end of the last 1 ns window whose peak is under 90% of the final swing
+let level = 0.45*swing_pp
+linearize v(outp) v(outn)
+let vsettle = v(outp) - v(outn)
+let samples = 200
+let window = 0
+let settle = 0
+while window < 145
+  let first = window*samples
+  let last = first + samples - 1
+  let peak = vecmax(vsettle[first,last])
+  if peak < tran1.level
+    let settle = (window + 1)*1n
+  end
+  let window = window + 1
+end
+
+let settle_ns = settle*1e9
+let tail_ma = tran1.tail*1e3
+let buffer_ma = tran1.buffer*1e3
+let swing_v = tran1.swing_pp/2
+let freq_ghz = 10/tran1.period/1e9
+print settle_ns tail_ma buffer_ma swing_v freq_ghz
+.endc
+.end

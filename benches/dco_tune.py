@@ -1,0 +1,259 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import spice, waveform  # noqa: E402
+
+CELLS = ["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "bias"]
+LEVELS = ["fine_bank", "dco"]
+ROOT = Path(__file__).resolve().parent.parent
+
+BANDS = 32
+FINE_UNITS = 255
+CONTROL_OHMS = 1000
+WIRE = "10f"
+
+# frequency plan, used only to place the time step before a point is measured
+COIL = 1.0e-9
+TANK_TOP = 1.32e-12
+BAND_STEP = 16.6e-15
+FINE_STEP = 0.224e-15
+
+SETTLE_CYCLES = 3
+MEASURE_CYCLES = 4
+MIN_SWING = 0.1
+MAX_DRIFT = 1e-3
+CHECKED_BANDS = [0, 16, BANDS - 1]
+
+
+def plan_frequency(band, fine):
+    capacitance = TANK_TOP + band * BAND_STEP + fine * FINE_STEP
+    return 1.0 / (2 * np.pi * np.sqrt(COIL * capacitance))
+
+
+def point(band, fine, steps_per_cycle, guess=None):
+    # guess: expected frequency in Hz; the step is one steps_per_cycle-th of its period
+    if not (0 <= band < BANDS and 0 <= fine <= FINE_UNITS):
+        raise ValueError(f"no such code: band {band}, fine {fine}")
+    frequency = guess or plan_frequency(band, fine)
+    return {"band": band, "fine": fine, "steps": steps_per_cycle, "step": 1.0 / (steps_per_cycle * frequency)}
+
+
+def control_sources():
+    lines = ["* band and fine codes from logic outputs over long wires"]
+    for bit in range(5):
+        level = f"vdd*(floor(band/{2 ** bit})-2*floor(band/{2 ** (bit + 1)}))"
+        lines.append(f"vband{bit} band{bit}_source 0 dc {{{level}}}")
+        lines.append(f"rband{bit} band{bit}_source band{bit} {CONTROL_OHMS}")
+        lines.append(f"cband{bit} band{bit} 0 {WIRE}")
+    for unit in range(FINE_UNITS):
+        lines.append(f"vfine{unit} fine{unit}_source 0 dc {{fine > {unit} ? vdd : 0}}")
+        lines.append(f"rfine{unit} fine{unit}_source fine{unit} {CONTROL_OHMS}")
+        lines.append(f"cfine{unit} fine{unit} 0 {WIRE}")
+    lines.append("vsd sd_source 0 dc 0")
+    lines.append(f"rsd sd_source sd {CONTROL_OHMS}")
+    lines.append(f"csd sd 0 {WIRE}")
+    return "\n".join(lines)
+
+
+def dco_instance():
+    nodes = ["outp", "outn"] + [f"band{bit}" for bit in range(4, -1, -1)]
+    nodes += [f"fine{unit}" for unit in range(FINE_UNITS - 1, -1, -1)]
+    nodes += ["sd", "vb_tail", "supply", "0", "dco"]
+    lines, row = [], ["xdco"]
+    for node in nodes:
+        row.append(node)
+        if len(row) == 16:
+            lines.append(" ".join(row))
+            row = ["+"]
+    if len(row) > 1:
+        lines.append(" ".join(row))
+    return "\n".join(lines)
+
+
+def deck(points, folder):
+    levels = "".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n" for name in LEVELS)
+    runs = []
+    for index, item in enumerate(points):
+        step = item["step"]
+        settle = SETTLE_CYCLES * item["steps"] * step
+        stop = (SETTLE_CYCLES + MEASURE_CYCLES) * item["steps"] * step
+        runs.append("\n".join([
+            f"alterparam band = {item['band']}",
+            f"alterparam fine = {item['fine']}",
+            "reset",
+            f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}",
+            f"wrdata {Path(folder) / f'point{index}.txt'} v(outp) v(outn)",
+            "destroy all",
+        ]))
+    return "\n".join([
+        "dco tuning curves",
+        spice.header(),
+        spice.cells(CELLS),
+        levels,
+        ".param band=16 fine=128",
+        "",
+        "* supply through the package and grid",
+        "vsupply supply_source 0 dc {vdd}",
+        "rsupply supply_source supply 0.5",
+        "cdecoupling supply 0 100p",
+        "",
+        "* bias block and its reference load",
+        "xbias vb_tail iref por supply 0 bias",
+        "xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+        "",
+        control_sources(),
+        "",
+        "* the supply node is not called vdd here, since ngspice puts a parameter's value in place",
+        "* of any node from the 100th on that shares the parameter's name",
+        dco_instance(),
+        "",
+        "* buffer, loaded by the divider's first stage and the output gate",
+        "xbuffer outp outn clk clkb supply 0 dco_buffer",
+        "cclk clk 0 10f",
+        "cclkb clkb 0 10f",
+        "",
+        "* The coil shorts outp to outn at dc, so this 0.1 V difference leaves the coil with an initial",
+        "* current of tens of mA, near the running swing. A larger difference kicks the tank far past it",
+        "* and the step control stalls.",
+        ".ic v(outp)=0.63 v(outn)=0.53",
+        ".save v(outp) v(outn)",
+        ".options method=trap klu",
+        ".control",
+        *runs,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def window_frequency(time, plus, minus, step, steps):
+    # mean frequency of the differential output over the saved window
+    difference = np.asarray(plus) - np.asarray(minus)
+    swing = 0.5 * (difference.max() - difference.min())
+    if swing < MIN_SWING:
+        raise waveform.MeasurementError(f"swing {swing:.3f} V, the dco did not oscillate")
+    edges = waveform.crossings(time, difference, 0.0)
+    if edges.size < 3:
+        raise waveform.MeasurementError(f"only {edges.size} edges in the window")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    half = edges.size // 2
+    early = half / (edges[half] - edges[0])
+    late = (edges.size - 1 - half) / (edges[-1] - edges[half])
+    if abs(late - early) > MAX_DRIFT * frequency:
+        raise waveform.MeasurementError(f"frequency still drifting, {early:.6e} to {late:.6e} Hz")
+    achieved = 1.0 / (frequency * step)
+    if steps is not None and abs(achieved - steps) > 0.1 * steps:
+        raise waveform.MeasurementError(f"{achieved:.0f} steps a cycle where {steps} were asked")
+    return frequency
+
+
+def point_frequency(path, item):
+    data = spice.read_wrdata(path, ["outp", "outn"])
+    try:
+        steps = item["steps"] if item.get("checked", True) else None
+        return window_frequency(data["time"], data["outp"], data["outn"], item["step"], steps)
+    except waveform.MeasurementError as exc:
+        raise waveform.MeasurementError(f"{path}: {exc}") from exc
+
+
+def measure(points, folder, name="tune"):
+    # one ngspice session for all points: alterparam and reset keep the models loaded
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(deck(points, folder.resolve()), folder, name)
+    return [point_frequency(folder / f"point{index}.txt", item) for index, item in enumerate(points)]
+
+
+def measure_frequency(band, fine, steps_per_cycle, folder, guess=None):
+    return measure([point(band, fine, steps_per_cycle, guess)], folder, f"band{band}_fine{fine}")[0]
+
+
+def band_table(fine, steps_per_cycle, folder, bands=range(BANDS), scale=1.0):
+    # scale: measured over plan frequency, from an earlier point at this corner
+    points = [point(band, fine, steps_per_cycle, scale * plan_frequency(band, fine)) for band in bands]
+    return dict(zip(bands, measure(points, folder, f"bands_fine{fine}")))
+
+
+def fine_range_steps(top, bottom, band_step):
+    # fine range of one band over its step to the neighbouring band
+    if band_step <= 0 or top <= bottom:
+        raise waveform.MeasurementError(f"tuning not monotonic: {top}, {bottom}, step {band_step}")
+    return (top - bottom) / band_step
+
+
+def band_step(frequencies, band):
+    # the step below a band, or above the last one
+    upper = band if band + 1 < BANDS else band - 1
+    return frequencies[(upper, 0)] - frequencies[(upper + 1, 0)]
+
+
+def worst_fine_range(frequencies, bands):
+    # frequencies[(band, fine)] in Hz
+    ratios = {band: fine_range_steps(frequencies[(band, 0)], frequencies[(band, FINE_UNITS)],
+                                     band_step(frequencies, band)) for band in bands}
+    worst = min(ratios, key=ratios.get)
+    return ratios[worst], worst
+
+
+def calibrate(folder):
+    # band 16 at 50 steps a cycle; it places the step of every later point at this corner
+    guess = plan_frequency(16, 128)
+    for attempt in range(2):
+        item = point(16, 128, 50, guess)
+        frequency = measure([dict(item, checked=False)], Path(folder) / f"coarse{attempt}", "coarse")[0]
+        if abs(frequency * item["step"] * 50 - 1) <= 0.1:
+            break
+        guess = frequency * (1 + (2 * np.pi / 50) ** 2 / 12)
+    else:
+        raise waveform.MeasurementError(f"band 16 at {frequency:.4e} Hz still misses its step")
+    return frequency, frequency * (1 + (2 * np.pi / 50) ** 2 / 12) / plan_frequency(16, 128)
+
+
+def figures(frequencies, one_unit, coarse, fine):
+    # frequencies[(band, fine)] at 200 steps a cycle, one_unit at band 0 fine 1 on the same step
+    unit_step = frequencies[(0, 0)] - one_unit
+    if unit_step <= 0:
+        raise waveform.MeasurementError(f"one unit moved band 0 by {unit_step:.0f} Hz")
+    fine_range, worst_band = worst_fine_range(frequencies, CHECKED_BANDS)
+    return {
+        "f_low_ghz": frequencies[(BANDS - 1, FINE_UNITS)] / 1e9,
+        "f_high_ghz": frequencies[(0, 0)] / 1e9,
+        "fine_range_steps": fine_range,
+        "fine_range_band": worst_band,
+        "fine_step_khz": unit_step / 1e3,
+        "band16_f50_ghz": coarse / 1e9,
+        "band16_f200_ghz": frequencies[(16, 128)] / 1e9,
+        "band16_f400_ghz": fine / 1e9,
+    }
+
+
+def main():
+    folder = spice.workdir("/tmp/dco_tune")
+
+    coarse, scale = calibrate(folder)
+
+    codes = [(0, 0), (16, 128)]
+    for band in CHECKED_BANDS:
+        upper = band if band + 1 < BANDS else band - 1
+        codes += [(band, 0), (band, FINE_UNITS), (upper, 0), (upper + 1, 0)]
+    codes = list(dict.fromkeys(codes))
+    points = [point(band, fine, 200, scale * plan_frequency(band, fine)) for band, fine in codes]
+    points.append(dict(points[0], fine=1))
+    points.append(point(16, 128, 400, scale * plan_frequency(16, 128)))
+    results = measure(points, folder / "tune", "tune")
+
+    frequencies = dict(zip(codes, results))
+    for name, value in figures(frequencies, results[-2], coarse, results[-1]).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waveform.MeasurementError, OSError, KeyError) as exc:
+        print(f"dco_tune: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,272 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import spice  # noqa: E402
+from meas.waveform import MeasurementError, crossings  # noqa: E402
+
+LEAVES = ["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "divider", "ref_path", "tdc", "bias", "out_gate"]
+LEVELS = ["fine_bank", "dco"]
+REFERENCE = 8e-9
+LOOP_STEP = 4e-12
+
+# tuning points: band, fine units, start and end of the segment in ns
+SEGMENTS = [(16, 0, 0, 9), (16, 255, 9, 14), (0, 0, 14, 19), (31, 0, 19, 24)]
+
+
+def bus(prefix, width, value):
+    return [(f"{prefix}{k}", (value >> k) & 1) for k in range(width - 1, -1, -1)]
+
+
+def fine_nodes():
+    return " ".join(f"fine{k}" for k in range(254, -1, -1))
+
+
+def levels():
+    return "".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n" for name in LEVELS)
+
+
+def code_sources(segments, vdd, edge=50e-12):
+    # band bits and the whole fine bank as pwl sources through 1 k, stepped at each segment
+    def pwl(levels):
+        points = []
+        for k, ((_, _, start, _), level) in enumerate(zip(segments, levels)):
+            if k:
+                points.append(f"{start * 1e-9:.6g} {points[-1].split()[1]}")
+                points.append(f"{start * 1e-9 + edge:.6g} {level:.4g}")
+            else:
+                points.append(f"0 {level:.4g}")
+        return " ".join(points)
+
+    lines = []
+    for bit in range(5):
+        levels = [vdd if (band >> bit) & 1 else 0.0 for band, _, _, _ in segments]
+        lines.append(f"vband{bit} band{bit}_src 0 pwl({pwl(levels)})")
+        lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
+    levels = [vdd if units == 255 else 0.0 for _, units, _, _ in segments]
+    lines.append(f"vfine fine_src 0 pwl({pwl(levels)})")
+    lines.append("rfine fine_src fine_all 10")
+    lines += [f"rfine{k} fine_all fine{k} 1k" for k in range(255)]
+    lines.append("rsd sd 0 1k")
+    return "\n".join(lines)
+
+
+def timing_deck(vdd, folder):
+    band_nodes = "band4 band3 band2 band1 band0"
+    stop = SEGMENTS[-1][3]
+    return f"""perlite fit run: dco tuning points and divider delays
+{spice.header()}
+{spice.cells(["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "divider", "bias"])}
+{levels()}
+vsupply supply 0 {{vdd}}
+xbias vb_tail iref por supply 0 bias
+xdco outp outn {band_nodes} {fine_nodes()} sd vb_tail supply 0 dco
+xbuffer outp outn clk clkb supply 0 dco_buffer
+xdivider clk clkb div8 div32 divr divr2 supply 0 divider
+cload_div8 div8 0 15f
+cload_div32 div32 0 10f
+cload_divr divr 0 20f
+cload_divr2 divr2 0 20f
+{code_sources(SEGMENTS, vdd)}
+ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
+.options method=trap
+.control
+set num_threads=1
+save v(clk) v(div8) v(div32) v(divr) i(vsupply)
+tran 1p {stop}n 0 {LOOP_STEP * 1e12:.3g}p
+wrdata {folder}/fit.txt v(clk) v(div8) v(div32) v(divr) i(vsupply)
+.endc
+.end
+"""
+
+
+def reference_deck(vdd, folder):
+    # the receiver and retimer from a 50 ohm reference and a 500 MHz div8 with real edges
+    return f"""perlite fit run: reference path delays
+{spice.header()}
+{spice.cells(["ref_path"])}
+vdd vdd 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} 2.2n 50p 50p 3.95n 8n)
+rref ref_src ref_in 50
+vdiv div8_src 0 pulse(0 {{vdd}} 0.2n 30p 30p 0.97n 2n)
+rdiv div8_src div8 200
+xref ref_in div8 refb ref_sync ckr vdd 0 ref_path
+cload_refb refb 0 20f
+.options method=trap
+.control
+set num_threads=1
+save v(ref_in) v(refb) v(div8) v(ckr)
+tran 1p 34n 0 20p
+wrdata {folder}/reference.txt v(ref_in) v(refb) v(div8) v(ckr)
+.endc
+.end
+"""
+
+
+def dco_fit(frequencies):
+    # f = f0 / sqrt(1 + band * b + units * u), from the four tuning points
+    f16, f16_full, f0, f31 = (frequencies[(band, units)] for band, units, _, _ in SEGMENTS)
+    band_ratio = ((f0 / f31) ** 2 - 1.0) / 31.0
+    unit_ratio = ((f0 / f16_full) ** 2 - (f0 / f16) ** 2) / 255.0
+    if band_ratio <= 0 or unit_ratio <= 0:
+        raise MeasurementError(f"tuning does not fall with band and fine: {band_ratio:.3g} {unit_ratio:.3g}")
+    residual = f0 / np.sqrt(1.0 + 16 * band_ratio) / f16 - 1.0
+    return f0, band_ratio, unit_ratio, residual
+
+
+def band_table(f0, band_ratio, unit_ratio):
+    bands = np.arange(32)
+    top = f0 / np.sqrt(1.0 + bands * band_ratio)
+    bottom = f0 / np.sqrt(1.0 + bands * band_ratio + 255 * unit_ratio)
+    return top, (top - bottom) / 255.0
+
+
+def delay_after(edges, clock, most=1e-9):
+    # median delay from the latest clock edge before each edge
+    index = np.searchsorted(clock, edges) - 1
+    keep = index >= 0
+    delays = edges[keep] - clock[index[keep]]
+    delays = delays[delays < most]
+    if delays.size == 0:
+        raise MeasurementError("no edge follows a clock edge")
+    return float(np.median(delays))
+
+
+def measure_timing(folder):
+    folder = Path(folder)
+    vdd = spice.corner()["vdd"]
+    half = vdd / 2.0
+    spice.run(timing_deck(vdd, folder), folder, "fit")
+    wave = spice.read_wrdata(folder / "fit.txt", ["clk", "div8", "div32", "divr", "idd"])
+    time = wave["time"]
+    clk = crossings(time, wave["clk"], half)
+
+    frequencies = {}
+    for band, units, start, end in SEGMENTS:
+        inside = clk[(clk > (end - 3) * 1e-9) & (clk < end * 1e-9)]
+        if inside.size < 8:
+            raise MeasurementError(f"dco not running at band {band} units {units}")
+        frequencies[(band, units)] = (inside.size - 1) / (inside[-1] - inside[0])
+
+    delays = {}
+    running = clk[clk > 4e-9]
+    for name in ("div8", "div32", "divr"):
+        delays[name] = delay_after(edges_after(time, wave[name], half, 4e-9), running)
+
+    spice.run(reference_deck(vdd, folder), folder, "reference")
+    wave = spice.read_wrdata(folder / "reference.txt", ["ref_in", "refb", "div8", "ckr"])
+    time = wave["time"]
+    ref_in = crossings(time, wave["ref_in"], half)
+    refb = crossings(time, wave["refb"], half)
+    if ref_in.size < 3 or refb.size != ref_in.size:
+        raise MeasurementError(f"{ref_in.size} reference edges against {refb.size} refb edges")
+    delays["ref"] = float(np.median(refb - ref_in))
+    delays["sync"] = delay_after(crossings(time, wave["ckr"], half), crossings(time, wave["div8"], half, "fall"), 2e-9)
+    return frequencies, delays
+
+
+def edges_after(time, value, level, start):
+    found = crossings(time, value, level)
+    return found[found > start]
+
+
+def write_params(path, frequencies, delays, tdc):
+    f0, band_ratio, unit_ratio, residual = dco_fit(frequencies)
+    top, gain = band_table(f0, band_ratio, unit_ratio)
+    lines = [f"# fitted at corner {spice.corner()['name']} from transistor runs at a {LOOP_STEP * 1e12:.0f} ps step"]
+    lines += [f"f_band_{b} {top[b]:.6e}" for b in range(32)]
+    lines += [f"k_fine_{b} {gain[b]:.6e}" for b in range(32)]
+    lines += [
+        f"tdc_step {tdc['step']:.6e}",
+        f"tdc_offset {tdc['offset']:.6e}",
+        f"tdc_capture {tdc['capture']:.6e}",
+        f"ref_delay {delays['ref']:.6e}",
+        f"sync_delay {delays['sync']:.6e}",
+        f"div8_delay {delays['div8']:.6e}",
+        f"div32_delay {delays['div32']:.6e}",
+        f"retime_delay {delays['divr']:.6e}",
+        "gate_delay 60e-12",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return {"f0": f0, "band_ratio": band_ratio, "unit_ratio": unit_ratio, "residual": residual,
+            "f_band": top, "k_fine": gain}
+
+
+TDC_DELAYS = np.arange(-60e-12, 561e-12, 40e-12)
+
+
+def tdc_deck(folder, vdd):
+    # one conversion every 8 ns at a stepped start-to-stop delay
+    start_points, stop_points = ["0 0"], ["0 0"]
+    for k, delay in enumerate(TDC_DELAYS):
+        start = 4e-9 + k * REFERENCE
+        for points, at in ((start_points, start), (stop_points, start + delay)):
+            points += [f"{at:.6e} 0", f"{at + 50e-12:.6e} {vdd:.4g}",
+                       f"{at + 4e-9:.6e} {vdd:.4g}", f"{at + 4e-9 + 50e-12:.6e} 0"]
+    stop = 4e-9 + TDC_DELAYS.size * REFERENCE
+    q = " ".join(f"q{k}" for k in range(39, -1, -1))
+    return f"""perlite fit run: tdc transfer
+{spice.header()}
+{spice.cells(["tdc"])}
+vdd vdd 0 {{vdd}}
+vstart start_src 0 pwl({' '.join(start_points)})
+vstop stop_src 0 pwl({' '.join(stop_points)})
+vlate late_src 0 0
+rstart start_src refb 50
+rstop stop_src divr 50
+rlate late_src divr2 50
+vcal1 tdc_cal1 0 0
+vcal0 tdc_cal0 0 0
+xtdc refb divr divr2 tdc_cal1 tdc_cal0 {q} vdd 0 tdc
+.options method=trap
+.control
+set num_threads=1
+save {' '.join(f'v({n})' for n in q.split())}
+tran 1p {stop:.6e} 0 200p
+linearize
+wrdata {folder}/tdc.txt {' '.join(f'v({n})' for n in q.split())}
+.endc
+.end
+"""
+
+
+def tdc_codes(time, bits, vdd, starts, settle=3.5e-9):
+    # ones of the thermometer code after each capture, and the last time any bit moved
+    codes, capture = [], []
+    high = bits > vdd / 2
+    for start in starts:
+        at = np.searchsorted(time, start + settle)
+        codes.append(int(high[:, at].sum()))
+        window = (time > start) & (time < start + REFERENCE - 0.5e-9)
+        moved = np.nonzero(np.any(np.diff(high[:, window].astype(int), axis=1) != 0, axis=0))[0]
+        capture.append(time[window][moved[-1] + 1] - start if moved.size else 0.0)
+    return np.array(codes), max(capture)
+
+
+def tdc_line(delays, codes, full=40):
+    # code = (delay - offset) / step over the codes clear of both ends
+    inside = (codes > 0) & (codes < full)
+    if inside.sum() < 3:
+        raise MeasurementError(f"only {inside.sum()} conversions inside the tdc range")
+    slope, intercept = np.polyfit(delays[inside], codes[inside], 1)
+    if slope <= 0:
+        raise MeasurementError("tdc code does not grow with the delay")
+    return 1.0 / slope, -intercept / slope
+
+
+def measure_tdc(folder):
+    folder = Path(folder)
+    vdd = spice.corner()["vdd"]
+    spice.run(tdc_deck(folder, vdd), folder, "tdc")
+    data = np.loadtxt(folder / "tdc.txt", ndmin=2)
+    if data.shape[1] != 80:
+        raise MeasurementError(f"tdc waveform has {data.shape[1]} columns, not 80")
+    time, bits = data[:, 0], data[:, 1::2].T
+    starts = 4e-9 + np.arange(TDC_DELAYS.size) * REFERENCE
+    codes, capture = tdc_codes(time, bits, vdd, starts)
+    step, offset = tdc_line(TDC_DELAYS, codes)
+    return {"step": step, "offset": offset - 0.5 * step, "capture": capture, "codes": codes}

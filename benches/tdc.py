@@ -1,0 +1,207 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas.spice import SimulationError, cells, corner, header, measured, read_wrdata, run, workdir
+from meas.waveform import MeasurementError, crossings
+
+CODES = 40
+PERIOD = 8e-9
+HIGH = 4e-9
+EDGE = 50e-12
+FIRST = 2e-9
+DCO_PERIOD = 250e-12
+HOLD = 0.5e-9
+COLUMNS = ["refb", "divr", "divr2", "code", "midway"]
+
+# start-to-stop delays of the sweep, wide enough for the slow corner
+SWEEP = np.arange(-30e-12, 720e-12, 30e-12)
+
+
+def transfer(delay_ps, code, codes=CODES):
+    """Mean step and linear span from a swept thermometer code.
+
+    The span runs from the first code transition (0 to 1) to the last
+    (codes - 1 to codes), each placed midway between the two sweep points
+    either side of it, so it holds codes - 1 steps.
+    """
+    delay = np.asarray(delay_ps, dtype=float)
+    code = np.asarray(code, dtype=float)
+    if delay.ndim != 1 or delay.shape != code.shape or delay.size < 3:
+        raise MeasurementError("delay and code must be equal 1-d arrays of three points or more")
+    if not np.all(np.isfinite(delay)) or not np.all(np.isfinite(code)):
+        raise MeasurementError("non-finite delay or code")
+    if np.any(code != np.round(code)) or code.min() < 0 or code.max() > codes:
+        raise MeasurementError(f"codes must be whole numbers from 0 to {codes}")
+    order = np.argsort(delay)
+    delay, code = delay[order], code[order]
+    if np.any(np.diff(delay) <= 0):
+        raise MeasurementError("repeated delay in the sweep")
+
+    low = np.nonzero(code == 0)[0]
+    high = np.nonzero(code == codes)[0]
+    if low.size == 0 or high.size == 0:
+        raise MeasurementError("the sweep does not reach both ends of the code range")
+    last_low, first_high = low[-1], high[0]
+    if first_high <= last_low + 1:
+        raise MeasurementError("no linear range between the saturated ends")
+    begin = 0.5 * (delay[last_low] + delay[last_low + 1])
+    end = 0.5 * (delay[first_high - 1] + delay[first_high])
+    span = end - begin
+    return span / (codes - 1), span
+
+
+def conversions(time, code, midway, starts, window, hold=HOLD):
+    """Code and settling time of each conversion.
+
+    code counts the bits above vdd/2 and midway those between 20% and 80%
+    of vdd. The code is taken hold seconds after the next start, before the
+    next capture; q has settled once no bit is midway and the count equals
+    that code.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.asarray(code, dtype=float)
+    midway = np.asarray(midway, dtype=float)
+    if time.ndim != 1 or time.shape != code.shape or time.shape != midway.shape:
+        raise MeasurementError("time, code and midway must be equal 1-d arrays")
+    if not (np.all(np.isfinite(code)) and np.all(np.isfinite(midway))):
+        raise MeasurementError("non-finite code or midway count")
+    results = []
+    for start in starts:
+        stop = start + window + hold
+        inside = (time >= start) & (time <= stop)
+        if stop > time[-1] or np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"conversion at {start:.4g} s runs past the waveform")
+        last = np.nonzero(time <= stop)[0][-1]
+        if midway[last] > 0:
+            raise MeasurementError(f"q not settled {window + hold:.3g} s after the start at {start:.4g} s")
+        final = code[last]
+        unsettled = inside & ((midway > 0) | (code != final))
+        settle = time[unsettled].max() if np.any(unsettled) else start
+        results.append((int(final), settle - start))
+    return results
+
+
+def latest_capture(results):
+    if not results:
+        raise MeasurementError("no conversion to judge")
+    return max(settle for _, settle in results)
+
+
+def schedule():
+    # conversion plan: (mode, start-to-stop delay, name)
+    plan = [("00", 100e-12, "warm")]
+    plan += [("00", -3.5e-9, "early"), ("00", 3.5e-9, "late")]
+    plan += [("00", float(d), "sweep") for d in SWEEP]
+    plan += [("01", 100e-12, "zero"), ("10", 100e-12, "period")]
+    return plan
+
+
+def pulse_train(rises):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, 1.0), (rise + HIGH, 1.0), (rise + HIGH + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points)
+
+
+def select_train(plan, bit):
+    points = [(0.0, int(plan[0][0][bit]))]
+    for n, (mode, _, _) in enumerate(plan[1:], start=1):
+        change = FIRST + n * PERIOD - 2e-9
+        level = int(mode[bit])
+        if level != points[-1][1]:
+            points += [(change, points[-1][1]), (change + EDGE, level)]
+    return " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points)
+
+
+def deck(plan, file):
+    refb = [FIRST + n * PERIOD for n in range(len(plan))]
+    divr = [r + d for r, (_, d, _) in zip(refb, plan)]
+    divr2 = [d + DCO_PERIOD for d in divr]
+    stop = refb[-1] + PERIOD + 1e-9
+    qs = " ".join(f"q{k}" for k in range(CODES - 1, -1, -1))
+    code = " + ".join(f"(v(q{k}) gt half)" for k in range(CODES))
+    midway = " + ".join(f"(abs(v(q{k}) - half) lt 0.6 * half)" for k in range(CODES))
+    return "\n".join([
+        "tdc transfer, calibration and capture",
+        header(),
+        cells(["tdc"]),
+        "vsupply vdd 0 {vdd}",
+        f"vrefb refb_source 0 pwl({pulse_train(refb)})",
+        f"vdivr divr_source 0 pwl({pulse_train(divr)})",
+        f"vdivr2 divr2_source 0 pwl({pulse_train(divr2)})",
+        f"vcal1 cal1_source 0 pwl({select_train(plan, 0)})",
+        f"vcal0 cal0_source 0 pwl({select_train(plan, 1)})",
+        "rrefb refb_source refb 100",
+        "rdivr divr_source divr 100",
+        "rdivr2 divr2_source divr2 100",
+        "rcal1 cal1_source cal1 1k",
+        "rcal0 cal0_source cal0 1k",
+        f"xtdc refb divr divr2 cal1 cal0 {qs} vdd 0 tdc",
+        "\n".join(f"cq{k} q{k} 0 5f" for k in range(CODES)),
+        f".save v(refb) v(divr) v(divr2) v(vdd) {' '.join(f'v(q{k})' for k in range(CODES))} i(vsupply)",
+        f".meas tran idd avg i(vsupply) from={refb[2]:.6e} to={stop:.6e}",
+        # at the default trtol of 7 the time step lets each vernier edge
+        # wander by up to 20 ps, more than a step
+        ".options method=trap trtol=1",
+        ".control",
+        f"tran 100p {stop:.6e}",
+        "let half = v(vdd) / 2",
+        f"let code = {code}",
+        f"let midway = {midway}",
+        f"wrdata {file} v(refb) v(divr) v(divr2) code midway",
+        ".endc",
+        ".end",
+    ])
+
+
+def main():
+    folder = workdir("/tmp/tdc_bench")
+    plan = schedule()
+    log = run(deck(plan, "tdc.txt"), folder, "tdc")
+    wave = read_wrdata(folder / "tdc.txt", COLUMNS)
+    vdd = corner()["vdd"]
+    time = wave["time"]
+
+    edges = {name: crossings(time, wave[name], vdd / 2, "rise") for name in ("refb", "divr", "divr2")}
+    for name, found in edges.items():
+        if found.size != len(plan):
+            raise MeasurementError(f"{found.size} {name} edges for {len(plan)} conversions")
+    starts = [edges["refb"][n] if mode == "00" else edges["divr"][n] for n, (mode, _, _) in enumerate(plan)]
+    results = conversions(time, wave["code"], wave["midway"], starts, PERIOD)
+
+    kept = [n for n, (_, _, name) in enumerate(plan) if name != "warm"]
+    sweep = [n for n, (_, _, name) in enumerate(plan) if name == "sweep"]
+    delay = np.array([edges["divr"][n] - edges["refb"][n] for n in sweep]) * 1e12
+    code = np.array([results[n][0] for n in sweep])
+    step, span = transfer(delay, code)
+
+    wrong = sum(results[n][0] != {"early": 0, "late": CODES}[plan[n][2]]
+                for n in kept if plan[n][2] in ("early", "late"))
+    backwards = int(np.count_nonzero(np.diff(code[np.argsort(delay)]) < 0))
+    zero = [results[n][0] for n in kept if plan[n][2] == "zero"]
+    period = [results[n][0] for n in kept if plan[n][2] == "period"]
+    capture = latest_capture([results[n] for n in kept])
+    idd = -measured(log, "idd")
+    if idd <= 0:
+        raise MeasurementError(f"supply current {idd:.3g} A has the wrong sign")
+
+    print(f"step_ps = {step:.3f}")
+    print(f"range_ps = {span:.2f}")
+    print(f"zero_code = {np.mean(zero):.2f}")
+    print(f"period_code = {np.mean(period):.2f}")
+    print(f"capture_ns = {capture * 1e9:.3f}")
+    print(f"idd_ma = {idd * 1e3:.4f}")
+    print(f"saturation_errors = {wrong}")
+    print(f"backward_steps = {backwards}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as exc:
+        print(f"tdc: {exc}", file=sys.stderr)
+        sys.exit(1)

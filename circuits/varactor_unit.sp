@@ -1,0 +1,14 @@
+.subckt varactor_unit outp outn ctl vdd vss
+
+* control inverter
+xinvn tune ctl vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum, static control
+xinvp tune ctl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum, static control
+
+* varactor pair
+* The smallest inversion-mode device gives the unit step directly, so no series cap_cmim is needed,
+* which would add a bias resistor and its loss on every gate. tune low inverts the channel under
+* the tank's common mode, tune high depletes it.
+xvarp tune outp tune vss sg13_lv_nmos w=0.15u l=0.13u rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum device, 0.2 fF differential over the swing
+xvarn tune outn tune vss sg13_lv_nmos w=0.15u l=0.13u rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum device, 0.2 fF differential over the swing
+
+.ends varactor_unit

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing
+case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the
+plan added cases S1 to S3. "Exists" says whether the covering test is in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - A nominal span of 3.73 to 4.28 GHz with 9% capacitance spread reaches only 3.910 GHz at the fast bottom
+       and 4.079 GHz at the slow top with a Q of 10, and a 127-unit fine bank cannot hold both the step and the
+       range.
+     - high
+     - Ideal-LC span of 3.66 to 4.38 GHz, 255 varactor units sized at the fast top with 15% varactor spread.
+     - dco_tune at every corner, with the extracted band bank
+     - partly: schematic only
+   * - R2
+     - A successive-approximation band search ends up to one band step plus one count from the target, so the
+       integrator can end at a rail with no lock and no cal_fail.
+     - high
+     - A final window on the neighbouring band keeps the nearer band, frequency acquisition presets the
+       integrator, cal_fail after 64 cycles at either end of the fine word.
+     - logic bench sweeping the DCO offset over one band step
+     - yes
+   * - R3
+     - A saturated TDC code over-corrects at cold start, the phase wraps and the integrator ends at code 0, and
+       lock from reset takes 10 to 21 us.
+     - high
+     - Frequency acquisition to under 1 MHz before the phase loop, the phase error clamped to half a period,
+       four times the gains while the code saturates.
+     - model over 16 start phases, lock_time row
+     - yes
+   * - R4
+     - At slow and cold at 1.14 V the split PMOS tail and the NMOS pair leave under 0.1 V of overdrive, so the
+       DCO does not start and the logic never gets a clock.
+     - high
+     - vb_tail from a replica stack on the beta-multiplier current, a small always-on start-up tail, the
+       dco_start row.
+     - dco_start with the bias block as transistors, printing tail current, loop gain and time to 90% swing
+     - yes, at typical in CI and slow-cold by hand
+   * - R5
+     - div32 leaves a five-stage ripple chain 140 to 270 ps after the DCO edge, so a single flop on clk catches
+       it on a different edge at slow than at fast and divr jumps by 250 ps.
+     - high
+     - Retime div32 stage by stage so the last flops see one stage delay, sample the reference on the div8 phase
+       half a period away, constrain ckr at 6 ns.
+     - divider_retime row at -40 and 125 C
+     - yes
+   * - R6
+     - When the reference returns, lock and the output come back at once with a large phase error, and the
+       monitor window across the outage flags.
+     - high
+     - While lor is high the lock state, lock counter and monitor window are held cleared, and lock needs 64 good
+       cycles after the return.
+     - logic bench with the reference stopped for 0.3, 3 and 30 us
+     - yes
+   * - R7
+     - out_gate has no reset, so a latch that powers up open passes runt pulses during DCO start-up.
+     - medium
+     - por holds the synchroniser and latch cleared, rst_n clears only the first flop.
+     - outbuf bench from a supply ramp with the latch in each state and rst_n swept across a clk period
+     - yes
+   * - R8
+     - Trapezoidal integration slows an LC tank by (wh)^2/12, 1,300 ppm at 50 steps a cycle, so presets from one
+       bench start the loop off frequency.
+     - high
+     - 200 steps a cycle for absolute frequency, one fixed step for the loop and its fit, presets measured at
+       that step.
+     - dco_tune prints band 16 at 50, 200 and 400 steps a cycle
+     - yes
+   * - R9
+     - The whole transistor loop exceeds 30 minutes a corner and could pass the CI limit on two cores.
+     - high
+     - Measure milliseconds per step first, use the two-run form where a corner needs more than 30 minutes.
+     - loop bench prints CPU time and device count; CI prints each bench's wall time
+     - yes
+   * - R10
+     - A 5 ps phase step is under half a TDC code, so quantised and linear responses differ by 33 to 80%.
+     - medium
+     - A 100 ps step on the late side, at least 250 periods, agreement as a share of the model's response.
+     - loop bench
+     - yes
+   * - S1
+     - If the DCO stops, div8, div32 and ckr stop with it, and the pins keep showing lock high with no flag.
+     - high
+     - A watchdog clocked by refb looks for div32 edges and sets mon_err and clears lock asynchronously after
+       four reference periods without one.
+     - logic bench, DCO stopped while locked
+     - yes
+   * - S2
+     - A reference dropout during band search stops ckr while div8 runs on, the window count reads too fast, and
+       the search ends in a wrong band and cal_fail.
+     - high
+     - lor sets a sticky bit that discards the calibration window in progress and restarts that step when the
+       reference returns.
+     - logic bench, a 0.3 us dropout in each calibration step
+     - yes
+   * - S3
+     - A reference that returns about 4 ns out of phase drives a fine word near its end to the end for more than
+       64 cycles, so cal_fail is set although the loop would settle.
+     - medium
+     - After calibration, cal_fail clears when the fine word leaves its end and the lock counter runs again.
+     - logic bench, returns near 4 ns with the fine word near each end
+     - yes

@@ -1,0 +1,76 @@
+import re
+from collections import Counter
+
+from meas.waveform import MeasurementError
+
+KIT = re.compile(r"^(sg13_(lv|hv)_(nmos|pmos)|rppd|rhigh|rsil|cap_cmim|cap_rfcmim)$", re.IGNORECASE)
+
+
+def logical_lines(text):
+    # continuation lines joined, comments and inline comments dropped
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r";|\s\$\s", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def instance_model(fields):
+    # the subcircuit or model name: the last field before the first parameter
+    names = [f for f in fields[1:] if "=" not in f]
+    if len(names) < 2:
+        raise MeasurementError(f"unreadable instance: {' '.join(fields)}")
+    return names[-1]
+
+
+def subcircuits(text):
+    bodies, current = {}, None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            bodies[current].append(fields)
+    return bodies
+
+
+def count_devices(text, top="perlite"):
+    # primitive devices under one subcircuit, kit devices and R, C, L, M elements alike
+    bodies = subcircuits(text)
+    if top not in bodies:
+        raise MeasurementError(f"no subcircuit {top}")
+    memo = {}
+
+    def count(name, trail):
+        if name in memo:
+            return memo[name]
+        if name in trail:
+            raise MeasurementError(f"subcircuit {name} contains itself")
+        total = Counter()
+        for fields in bodies[name]:
+            kind = fields[0][0].lower()
+            if kind == "x":
+                model = instance_model(fields).lower()
+                if KIT.match(model):
+                    total[model] += 1
+                elif model in bodies:
+                    total.update(count(model, trail | {name}))
+                else:
+                    raise MeasurementError(f"{name}: instance of unknown subcircuit {model}")
+            elif kind in "rclm":
+                total[kind] += 1
+        memo[name] = total
+        return total
+
+    return sum(count(top.lower(), frozenset()).values())

@@ -1,0 +1,109 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import dco_tune  # noqa: E402
+from meas.spice import SimulationError  # noqa: E402
+from meas.waveform import MeasurementError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def ideal(band, fine, top=4.38e9, band_ratio=0.0126, unit_ratio=1.7e-4):
+    return top / np.sqrt(1.0 + band * band_ratio + fine * unit_ratio)
+
+
+def ideal_table(band_ratio=0.0126, unit_ratio=1.7e-4):
+    codes = [(b, f) for b in range(32) for f in (0, 128, 255)]
+    return {code: ideal(*code, band_ratio=band_ratio, unit_ratio=unit_ratio) for code in codes}
+
+
+def test_window_file_gives_its_frequency():
+    item = {"band": 0, "fine": 0, "steps": 50, "step": 5e-12}
+    assert dco_tune.point_frequency(CASES / "tune_window.txt", item) == pytest.approx(4.0e9, rel=1e-6)
+
+
+def test_step_count_is_checked():
+    item = {"band": 0, "fine": 0, "steps": 200, "step": 5e-12}
+    with pytest.raises(MeasurementError):
+        dco_tune.point_frequency(CASES / "tune_window.txt", item)
+
+
+def test_flat_garbled_or_missing_window_fails():
+    item = {"band": 0, "fine": 0, "steps": 50, "step": 5e-12}
+    with pytest.raises(MeasurementError):
+        dco_tune.point_frequency(CASES / "tune_flat.txt", item)
+    with pytest.raises(SimulationError):
+        dco_tune.point_frequency(CASES / "tune_garbled.txt", item)
+    with pytest.raises(SimulationError):
+        dco_tune.point_frequency(CASES / "no_such_window.txt", item)
+
+
+def test_drifting_window_fails():
+    time = np.arange(0, 4.5 / 4e9, 1 / (50 * 4e9))
+    phase = 2 * np.pi * 4e9 * time * (1 + 0.01 * time * 4e9)
+    with pytest.raises(MeasurementError):
+        dco_tune.window_frequency(time, 0.6 * np.sin(phase), -0.6 * np.sin(phase), 5e-12, 50)
+
+
+def test_plan_frequency_matches_the_frequency_plan():
+    assert dco_tune.plan_frequency(0, 0) == pytest.approx(4.38e9, rel=2e-3)
+    assert dco_tune.plan_frequency(31, 255) == pytest.approx(3.66e9, rel=2e-3)
+    with pytest.raises(ValueError):
+        dco_tune.point(32, 0, 200)
+    with pytest.raises(ValueError):
+        dco_tune.point(0, 256, 200)
+
+
+def test_fine_range_of_an_ideal_tank():
+    table = ideal_table()
+    expected = (table[(0, 0)] - table[(0, 255)]) / (table[(0, 0)] - table[(1, 0)])
+    ratio, band = dco_tune.worst_fine_range(table, [0])
+    assert ratio == pytest.approx(expected)
+    assert 3.2 < ratio < 3.5
+    last = (table[(31, 0)] - table[(31, 255)]) / (table[(30, 0)] - table[(31, 0)])
+    assert dco_tune.worst_fine_range(table, [31])[0] == pytest.approx(last)
+
+
+def test_worst_band_is_picked_in_either_order():
+    table = ideal_table()
+    table[(16, 255)] = table[(16, 0)] - 1.5 * (table[(16, 0)] - table[(17, 0)])
+    for bands in ([0, 16, 31], [31, 16, 0]):
+        ratio, band = dco_tune.worst_fine_range(table, bands)
+        assert band == 16
+        assert ratio == pytest.approx(1.5)
+    table = ideal_table()
+    table[(0, 255)] = table[(0, 0)] - 1.2 * (table[(0, 0)] - table[(1, 0)])
+    for bands in ([0, 16, 31], [31, 16, 0]):
+        assert dco_tune.worst_fine_range(table, bands) == (pytest.approx(1.2), 0)
+
+
+def test_reversed_tuning_fails():
+    table = ideal_table()
+    table[(16, 0)], table[(17, 0)] = table[(17, 0)], table[(16, 0)]
+    with pytest.raises(MeasurementError):
+        dco_tune.worst_fine_range(table, [16])
+    with pytest.raises(MeasurementError):
+        dco_tune.fine_range_steps(4.0e9, 4.1e9, 20e6)
+
+
+def test_figures_of_an_ideal_tank():
+    table = ideal_table()
+    one_unit = ideal(0, 1)
+    result = dco_tune.figures(table, one_unit, 4.0e9, 4.01e9)
+    assert result["f_high_ghz"] == pytest.approx(4.38)
+    assert result["f_low_ghz"] == pytest.approx(ideal(31, 255) / 1e9)
+    assert result["fine_step_khz"] == pytest.approx((ideal(0, 0) - one_unit) / 1e3)
+    assert 350 < result["fine_step_khz"] < 400
+    assert result["band16_f50_ghz"] == pytest.approx(4.0)
+    assert result["band16_f200_ghz"] == pytest.approx(ideal(16, 128) / 1e9)
+    assert result["band16_f400_ghz"] == pytest.approx(4.01)
+
+
+def test_unit_that_raises_the_frequency_fails():
+    with pytest.raises(MeasurementError):
+        dco_tune.figures(ideal_table(), ideal(0, 0) + 3e5, 4.0e9, 4.0e9)
