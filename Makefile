@@ -22,7 +22,7 @@ model: deps
 	$(PYTHON) model/run_model.py --params model/params_tt_plan.txt --mode reset --out $(BUILD)/model
 
 loop: deps
-	signoff sim signoff/perlite.toml loop --corner $(CORNER)
+	signoff sim benches/loop.toml loop --corner $(CORNER)
 
 run: model loop
 

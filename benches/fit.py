@@ -15,7 +15,8 @@ REFERENCE = 8e-9
 LOOP_STEP = 4e-12
 
 # tuning points: band, fine units, start and end of the segment in ns
-SEGMENTS = [(16, 0, 0, 9), (16, 255, 9, 14), (0, 0, 14, 19), (31, 0, 19, 24)]
+# band switches turn on fast and off through 100 k, so every step after the first only adds bits
+SEGMENTS = [(0, 0, 0, 9), (16, 0, 9, 14), (16, 255, 14, 19), (31, 0, 19, 24)]
 
 
 def bus(prefix, width, value):
@@ -109,7 +110,7 @@ wrdata {folder}/reference.txt v(ref_in) v(refb) v(div8) v(ckr)
 
 def dco_fit(frequencies):
     # f = f0 / sqrt(1 + band * b + units * u), from the four tuning points
-    f16, f16_full, f0, f31 = (frequencies[(band, units)] for band, units, _, _ in SEGMENTS)
+    f0, f16, f16_full, f31 = (frequencies[key] for key in ((0, 0), (16, 0), (16, 255), (31, 0)))
     band_ratio = ((f0 / f31) ** 2 - 1.0) / 31.0
     unit_ratio = ((f0 / f16_full) ** 2 - (f0 / f16) ** 2) / 255.0
     if band_ratio <= 0 or unit_ratio <= 0:
@@ -196,7 +197,7 @@ def write_params(path, frequencies, delays, tdc):
             "f_band": top, "k_fine": gain}
 
 
-TDC_DELAYS = np.arange(-60e-12, 561e-12, 40e-12)
+TDC_DELAYS = np.arange(-90e-12, 600e-12, 35e-12)
 
 
 def tdc_deck(folder, vdd):
@@ -222,7 +223,8 @@ rlate late_src divr2 50
 vcal1 tdc_cal1 0 0
 vcal0 tdc_cal0 0 0
 xtdc refb divr divr2 tdc_cal1 tdc_cal0 {q} vdd 0 tdc
-.options method=trap
+* at the default trtol of 7 the vernier edges drift by up to 20 ps a stage
+.options method=trap trtol=1
 .control
 set num_threads=1
 save {' '.join(f'v({n})' for n in q.split())}

@@ -1,8 +1,7 @@
-import argparse
-import os
 import re
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -88,7 +87,8 @@ cload_div32 div32 0 10f
 rref ref_src ref_in 50
 {bridges(folder, "perlite_settle", inputs, outputs, vdd)}
 .model logic_model d_cosim simulation="./perlite_settle.so" delay=1p
-.options method=trap
+* at the default trtol of 7 the vernier edges drift by up to 20 ps a stage
+.options method=trap trtol=1
 .control
 set num_threads=1
 save v(refb) v(divr) v(lock) v(rst_n)
@@ -131,7 +131,8 @@ rref ref_src ref_in 50
 {bridges(folder, "perlite_cosim", inputs, outputs, vdd)}
 .model logic_model d_cosim simulation="./perlite_cosim.so" delay={LOGIC_DELAY}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
-.options method=trap
+* at the default trtol of 7 the vernier edges drift by up to 20 ps a stage
+.options method=trap trtol=1
 .control
 set num_threads=1
 save v(xtop.clk) v(refb) v(divr) v(lock) i(vsupply) v(rst_n) {" ".join(f"v(fine{k})" for k in range(255))}
@@ -232,6 +233,23 @@ def transistor_run(folder, params, presets, vdd):
             "lock": int(wave["lock"][-1] > vdd / 2)}
 
 
+def transistor_figures(run):
+    # ten reference periods on transistors, started in lock: 32 dco periods each and a correction of the right sign
+    print(f"devices = {run['devices']}")
+    print(f"transistor_cpu_s = {run['cpu_s']:.0f}")
+    if run["points"]:
+        print(f"ms_per_step = {1e3 * run['cpu_s'] / run['points']:.1f}")
+    after = TRANSISTOR_STEP_AFTER
+    window = run["counts"][after:after + TRANSISTOR_PERIODS]
+    whole = window.size == TRANSISTOR_PERIODS and bool(np.all(window == 32))
+    late = run["error"][after] - run["error"][after - 1]
+    corrected = late > 0 and run["units"][-1] < run["units"][after] and run["error"][-1] < run["error"][after]
+    print(f"transistor_counts_ok = {int(whole)}")
+    print(f"transistor_correction_ok = {int(corrected)}")
+    print(f"power_mw = {run['power_mw']:.2f}", flush=True)
+    run["locked"] = whole and corrected and run["lock"]
+
+
 def main():
     folder = spice.workdir(ROOT / "build" / "loop")
     folder.mkdir(parents=True, exist_ok=True)
@@ -251,11 +269,21 @@ def main():
     for name in ("band", "fine_word", "norm"):
         print(f"preset_{name} = {presets[name]}")
 
-    # settling run and the model's response to the same step
+    # the settling run and the transistor run side by side, one ngspice each
     started = time.time()
-    settle = settle_run(folder / "settle", params, presets, values, vdd)
-    print(f"settle_minutes = {(time.time() - started) / 60:.2f}")
-    print(f"settle_locked = {int(settle['locked'])}")
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle_run, folder / "settle", params, presets, values, vdd)
+        transistors = pool.submit(transistor_run, folder / "transistor", params, presets, vdd)
+        for done in as_completed([settling, transistors]):
+            if done is transistors:
+                run = done.result()
+                print(f"transistor_minutes = {(time.time() - started) / 60:.2f}", flush=True)
+                transistor_figures(run)
+            else:
+                settle = done.result()
+                print(f"settle_minutes = {(time.time() - started) / 60:.2f}", flush=True)
+                print(f"settle_locked = {int(settle['locked'])}", flush=True)
+
     model = run_model.run_step(folder / "params.txt", presets["band"], presets["fine_word"], presets["norm"],
                                STEP * 1e12, SETTLE_PERIODS, folder / "model")
     first = int(np.argmax(model["stepped"]))
@@ -268,23 +296,7 @@ def main():
     np.savetxt(folder / "step_response.txt", np.column_stack([model_response[:span], settle_response[:span]]),
                header="model_ps settle_ps, one row a reference period from the step on", fmt="%.3f")
 
-    # ten reference periods on transistors, started in lock
-    started = time.time()
-    run = transistor_run(folder / "transistor", params, presets, vdd)
-    print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
-    print(f"devices = {run['devices']}")
-    print(f"transistor_cpu_s = {run['cpu_s']:.0f}")
-    if run["points"]:
-        print(f"ms_per_step = {1e3 * run['cpu_s'] / run['points']:.1f}")
-    after = TRANSISTOR_STEP_AFTER
-    window = run["counts"][after:after + TRANSISTOR_PERIODS]
-    whole = window.size == TRANSISTOR_PERIODS and bool(np.all(window == 32))
-    late = run["error"][after + 1] - run["error"][after - 1]
-    corrected = late > 0 and run["units"][-1] < run["units"][after] and run["error"][-1] < run["error"][after + 1]
-    print(f"transistor_counts_ok = {int(whole)}")
-    print(f"transistor_correction_ok = {int(corrected)}")
-    print(f"power_mw = {run['power_mw']:.2f}")
-    print(f"locked = {int(settle['locked'] and whole and corrected and run['lock'])}")
+    print(f"locked = {int(settle['locked'] and run['locked'])}")
     return 0
 
 

@@ -121,20 +121,21 @@ def por_case(vdd):
 
 def ramp_case(vdd, state):
     # supply from 0.3 V to vdd in 50 ns with the latches forced open or shut;
-    # por comes from the bias block, and the gate is enabled once all is up
+    # por comes from the bias block; at slow the gate had not started by 175 ns, so
+    # the gate is enabled only at 300 ns
     level = 0.3 if state else 0.0
     supply = f"vsupply vdd 0 pwl(0 0.3 50n {vdd})"
     extra = "\n".join([
         "xbias vb_tail iref por vdd 0 bias",
         "xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
-        f".ic v(xgate.en_p)={level} v(xgate.en_n)={level} v(xgate.lp_x)={0.3 - level} "
-        f"v(xgate.ln_x)={0.3 - level} v(xgate.f1_qb)={0.3 - level} v(xgate.sync2)={0.3 - level} "
+        f".ic v(xgate.en_p)={level} v(xgate.en_n)={level} v(xgate.lp_fb)={0.3 - level} "
+        f"v(xgate.ln_fb)={0.3 - level} v(xgate.f1_qb)={0.3 - level} v(xgate.sync2)={0.3 - level} "
         f"v(xgate.sync3)={0.3 - level}",
     ])
-    sources = pwl("rst_n", "rst_n", [(150e-9, vdd)], 0.0)
-    sources += pwl("gate_en", "gate_en", [(160e-9 + PERIOD * 0.37, vdd)], 0.0)
-    text = deck(f"out_gate supply ramp, latches at {int(state)}", sources, 175e-9, supply, extra, "uic")
-    return text, 1, (0.0, 175e-9)
+    sources = pwl("rst_n", "rst_n", [(300e-9, vdd)], 0.0)
+    sources += pwl("gate_en", "gate_en", [(310e-9 + PERIOD * 0.37, vdd)], 0.0)
+    text = deck(f"out_gate supply ramp, latches at {int(state)}", sources, 325e-9, supply, extra, "uic")
+    return text, 1, (0.0, 325e-9)
 
 
 def bursts(time, value, level, window):

@@ -17,8 +17,8 @@ DCO_PERIOD = 250e-12
 HOLD = 0.5e-9
 COLUMNS = ["refb", "divr", "divr2", "code", "midway"]
 
-# start-to-stop delays of the sweep, wide enough for the slow corner
-SWEEP = np.arange(-30e-12, 720e-12, 30e-12)
+# start-to-stop delays of the sweep, past saturation for a 21 ps step
+SWEEP = np.arange(-35e-12, 900e-12, 35e-12)
 
 
 def transfer(delay_ps, code, codes=CODES):

@@ -22,10 +22,9 @@
 + vss
 
 * fixed trim
-* coil, core and clock buffer add about 0.38 pF differential, and the trim makes the fixed part
-* 0.6 pF, so that band 0 fine 0 with the banks' floor of 0.72 pF comes to 1.32 pF
-.param trim_side=12.25u
-xc_trim outp outn cap_cmim w={trim_side} l={trim_side} ; 0.22 pF
+* the banks' floor is 0.25 pF, so the trim brings band 0 fine 0 to 1.32 pF differential
+.param trim_side=20u
+xc_trim outp outn cap_cmim w={trim_side} l={trim_side} ; 0.6 pF
 
 * tank
 * the supply port is called supply because ngspice replaces a node named like a parameter (vdd)

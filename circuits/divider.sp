@@ -94,11 +94,11 @@ xr2_8 r2 d2 r2_c vss sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd
 xr2_9 r2_c r2_y vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ matches xr2_8
 
 * retiming clock
-* r2 settles one stage delay plus clock-to-q after a clk edge, 100 ps at fast and 200 ps at slow.
+* r2 settles one stage delay plus clock-to-q after a clk edge, 110 ps at fast and 200 ps at slow.
 * r1 and r0 are clocked one inverter pair behind clk, which tracks that delay, so that the next
 * edge falls with setup and hold margin at every corner. The edge count from clk to divr stays fixed.
-xlate_1_p clk_mid clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ weak first stage sets the delay, 95 ps at slow
-xlate_1_n clk_mid clk vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.2175p ad=0.2175p ps=2.08u pd=2.08u $ half the pmos
+xlate_1_p clk_mid clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ weak first stage sets the delay, 1.0 um slows clk_late edges
+xlate_1_n clk_mid clk vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ half the pmos
 xlate_2_p clk_late clk_mid vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u $ sharp edge into 12 um of flop clock gates
 xlate_2_n clk_late clk_mid vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.725p ad=0.725p ps=5.58u pd=5.58u $ half the pmos
 
@@ -109,7 +109,7 @@ xr1_3 r1_x r2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.
 xr1_4 r1_y clk_late vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u $ precharge in half a period
 xr1_5 r1_y r1_x r1_b vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ r1_y falls ahead of r1, bounds the glitch on r1
 xr1_6 r1_b clk_late vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ matches xr1_5
-xr1_7 r1 r1_y vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ two inverters of 2.25 um; larger fights a late fall
+xr1_7 r1 r1_y vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ two inverter inputs, larger fights a late fall
 xr1_8 r1 clk_late r1_c vss sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ weaker than the r1_y stack
 xr1_9 r1_c r1_y vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ matches xr1_8
 xnext_p next_b r1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ r0 data within 50 ps of r1 at slow
@@ -151,8 +151,8 @@ xdiv32_2_n div32 div32_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=
 * clkb balance
 * Only clk clocks the divider. clkb carries the same gate load so that the buffer's two outputs
 * keep equal edges for the output gate.
-xclkb_p vdd clkb vdd vdd sg13_lv_pmos w=4.6u l=0.13u as=1.334p ad=1.334p ps=9.78u pd=9.78u $ pmos gate width on clk
-xclkb_n vss clkb vss vss sg13_lv_nmos w=5.2u l=0.13u as=1.508p ad=1.508p ps=10.98u pd=10.98u $ nmos gate width on clk
+xclkb_p vdd clkb vdd vdd sg13_lv_pmos w=4.3u l=0.13u as=1.247p ad=1.247p ps=9.18u pd=9.18u $ pmos gate width on clk
+xclkb_n vss clkb vss vss sg13_lv_nmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u $ nmos gate width on clk
 
 * wire loads, estimated
 cw_clk clk vss 3f

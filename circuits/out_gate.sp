@@ -9,8 +9,8 @@ c_reset_wire rst_n vss 5f
 c_por_wire por vss 5f
 
 * clears
-xm_porb_p porb por vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; drives five clear inputs
-xm_porb_n porb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; drives five clear inputs
+xm_porb_p porb por vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; drives three set and clear inputs
+xm_porb_n porb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; drives three set and clear inputs
 xm_clear_pa clear1 rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand, one flop load
 xm_clear_pb clear1 porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand, one flop load
 xm_clear_na clear1 rst_n clear_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand stack
@@ -67,50 +67,43 @@ xm_f3_n5 f3_qb f3_n2 f3_d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p p
 xm_f3_n6 f3_d clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack, fast to the latch
 xm_f3_set_qb f3_qb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set
 xm_f3_keep f3_qb sync3 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, holds the off state with clk stopped
-xm_f3_out_p sync3 f3_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; drives the latch through its gate
-xm_f3_out_n sync3 f3_qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; drives the latch through its gate
+xm_f3_out_p sync3 f3_qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; drives the clocked inverter at fan-out 2
+xm_f3_out_n sync3 f3_qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; drives the clocked inverter at fan-out 2
 
 * latch transparent while clk is low
-* the keepers are long so that a flip begun late in the transparent phase still
-* completes after the gate closes, rather than falling back
-xm_lp_pass_p lp_x clk sync3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; transmission gate, one stage to en_p
-xm_lp_pass_n lp_x clkb sync3 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; transmission gate
-xm_lp_out_p en_p lp_x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; nand enable input alone, fan-out 1.5
-xm_lp_out_n en_p lp_x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; nand enable input alone, fan-out 1.5
-xm_lp_keep_p1 lp_c en_p vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long keeper, slower than a late latch flip
-xm_lp_keep_p2 lp_x clkb lp_c vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper
-xm_lp_keep_n2 lp_x clk lp_d vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; long keeper, slower than a late latch flip
-xm_lp_keep_n1 lp_d en_p vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper
-xm_lp_clear lp_x porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
+* a clocked inverter drives the nand input directly, one stage from clk, because
+* a pass gate and a further inverter do not settle within half a period at slow
+xm_lp_in_p1 lp_a sync3 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 as=2.9p ad=2.9p ps=20.58u pd=20.58u ; stacked pull-up, nand input at fan-out 1
+xm_lp_in_p2 en_p clk lp_a vdd sg13_lv_pmos w=10u l=0.13u ng=3 as=2.9p ad=2.9p ps=20.58u pd=20.58u ; stacked pull-up
+xm_lp_in_n2 en_p clkb lp_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
+xm_lp_in_n1 lp_b sync3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
+xm_lp_fb_p lp_fb en_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
+xm_lp_fb_n lp_fb en_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
+xm_lp_keep_p1 lp_c lp_fb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long keeper, slower than a late flip
+xm_lp_keep_p2 en_p clkb lp_c vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper
+xm_lp_keep_n2 en_p clk lp_d vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; long keeper, slower than a late flip
+xm_lp_keep_n1 lp_d lp_fb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper
+xm_lp_clear en_p por vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
 
 * latch transparent while clk is high
-xm_ln_tap_p lp_tap lp_x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; light load on lp_x
-xm_ln_tap_n lp_tap lp_x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; light load on lp_x
-xm_ln_inv_p en_pb lp_tap vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; drives the latch through its gate
-xm_ln_inv_n en_pb lp_tap vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; drives the latch through its gate
-xm_ln_pass_p ln_x clkb en_pb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; transmission gate, one stage to en_n
-xm_ln_pass_n ln_x clk en_pb vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; transmission gate
-xm_ln_out_p en_n ln_x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; nand enable input at fan-out 2
-xm_ln_out_n en_n ln_x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; nand enable input at fan-out 2
-xm_ln_keep_p1 ln_c en_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long keeper, slower than a late latch flip
-xm_ln_keep_p2 ln_x clk ln_c vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper
-xm_ln_keep_n2 ln_x clkb ln_d vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; long keeper, slower than a late latch flip
-xm_ln_keep_n1 ln_d en_n vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper
-xm_ln_clear ln_x porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
-
-* nand clocks
-* each nand takes its clock from the opposite input through one inverter, so it
-* runs an inverter delay behind the latches and the latch outputs settle inside
-* the nand's low phase at every corner
-xm_clock_dp clk_d clkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand clock at fan-out 2
-xm_clock_dn clk_d clkb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; nand clock at fan-out 2
-xm_clockb_dp clkb_d clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand clock at fan-out 2
-xm_clockb_dn clkb_d clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; nand clock at fan-out 2
+xm_ln_inv_p en_pb en_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; settles while clk is low, fan-out 2
+xm_ln_inv_n en_pb en_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; settles while clk is low, fan-out 2
+xm_ln_in_p1 ln_a en_pb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up, nand input at fan-out 1
+xm_ln_in_p2 en_n clkb ln_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
+xm_ln_in_n2 en_n clk ln_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
+xm_ln_in_n1 ln_b en_pb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
+xm_ln_fb_p ln_fb en_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
+xm_ln_fb_n ln_fb en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
+xm_ln_keep_p1 ln_c ln_fb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long keeper, slower than a late flip
+xm_ln_keep_p2 en_n clk ln_c vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper
+xm_ln_keep_n2 en_n clkb ln_d vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; long keeper, slower than a late flip
+xm_ln_keep_n1 ln_d ln_fb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper
+xm_ln_clear en_n por vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
 
 * gate and driver, clk_p
-xm_gp_pa gp_1 clk_d vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.03p ad=2.03p ps=14.58u pd=14.58u ; nand, sets the duty at slow
+xm_gp_pa gp_1 clk vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.03p ad=2.03p ps=14.58u pd=14.58u ; nand, sets the duty at slow
 xm_gp_pb gp_1 en_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; holds gp_1 while disabled
-xm_gp_na gp_1 clk_d gp_m vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack, clock nearest the output
+xm_gp_na gp_1 clk gp_m vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack, clock nearest the output
 xm_gp_nb gp_m en_p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack
 xm_gp_1p gp_2 gp_1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; fan-out 2, p/n set for even duty
 xm_gp_1n gp_2 gp_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; fan-out 2, p/n set for even duty
@@ -125,9 +118,9 @@ xm_gp_5n clk_p gp_5 vss vss sg13_lv_nmos w=60u l=0.13u ng=15 as=17.4p ad=17.4p p
 c_p_wire clk_p vss 15f
 
 * gate and driver, clk_n
-xm_gn_pa gn_1 clkb_d vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.03p ad=2.03p ps=14.58u pd=14.58u ; nand, sets the duty at slow
+xm_gn_pa gn_1 clkb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.03p ad=2.03p ps=14.58u pd=14.58u ; nand, sets the duty at slow
 xm_gn_pb gn_1 en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; holds gn_1 while disabled
-xm_gn_na gn_1 clkb_d gn_m vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack, clock nearest the output
+xm_gn_na gn_1 clkb gn_m vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack, clock nearest the output
 xm_gn_nb gn_m en_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack
 xm_gn_1p gn_2 gn_1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; fan-out 2, p/n set for even duty
 xm_gn_1n gn_2 gn_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; fan-out 2, p/n set for even duty

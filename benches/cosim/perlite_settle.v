@@ -74,9 +74,21 @@ module perlite_settle #(
   realtime last_edge = 0.0;
   real last_frequency = 4.0e9;
 
+  function automatic bit edge_cycle(longint cycle);
+    longint place;
+    place = cycle % 32;
+    return cycle % 4 == 0 || place == RETIME_CYCLES || place == RETIME_CYCLES + 1 ||
+           place == RETIME_CYCLES + 16 || place == RETIME_CYCLES + 17;
+  endfunction
+
+  // The oscillator wakes only on cycles that move an output, so ngspice sees no event in between.
+  // A code change inside such a stretch takes effect at its end, a phase error under 0.1 ps.
+  longint next;
   always begin
-    #(1.0e12 / frequency);
-    cycles = cycles + 1;
+    next = cycles + 1;
+    while (!edge_cycle(next)) next = next + 1;
+    #(real'(next - cycles) * 1.0e12 / frequency);
+    cycles = next;
     last_edge = $realtime;
     last_frequency = frequency;
     if (cycles % 4 == 0) div8 <= #(DIV8_DELAY_PS) ~div8;

@@ -1,0 +1,55 @@
+# perlite-clock
+
+perlite is a 4.000 GHz all-digital PLL on IHP SG13G2 1.2 V CMOS that clocks the sample-and-hold of a
+time-interleaved ADC. It multiplies a 125 MHz reference by 32. An LC DCO with a split PMOS tail, whose two
+halves are gated from the tank so that each turns off near the peaks of the tail's effective impulse
+sensitivity function, is tuned by a 5-bit MIM band bank and a 255-unit MOS varactor thermometer bank with a
+first-order sigma-delta dither unit. A 40-stage vernier TDC compares the reference with the divided DCO
+clock, and synthesised SystemVerilog logic on the retimed reference closes a proportional-integral loop of
+1 MHz bandwidth. The logic also calibrates the bands, normalises the TDC gain, detects lock, and carries a
+frequency monitor, a loss-of-reference detector and a DCO watchdog that gate the output.
+
+```
+ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--> logic
+                      ^ div8         divr, divr2 ---------------^   ^ tdc_cal      |
+                      +--ckr, ref_sync ------------------------------------------> logic
+ bias --vb_tail, por--> dco (coil, dco_core, band_bank, fine_bank) <-- band[4:0], fine[254:0], sd
+                         | outp, outn
+                         v
+                      dco_buffer --clk, clkb--> divider --div8, div32, divr, divr2--> ref_path, tdc, logic
+                                           \--> out_gate <-- gate_en, por --> clk_p, clk_n (200 fF each)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Both commands install what they need (the Python packages in requirements.txt) on a fresh machine of this
+kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT.
+
+| command | what it does |
+|---|---|
+| `make run` | runs the model from reset to lock at typical, then the loop bench at typical (fit, settling run and the transistor run), and prints the figures |
+| `make test` | runs the project's own tests: the measurement code (pytest) and the logic's unit testbenches (Icarus) |
+
+Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, the wall
+time of each bench and the loop deck's device count; `make plots` redraws the PNG plots in doc/.
+
+The project needs the sign-off command `signoff`, which is installed on these machines. It judges every
+row of the specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block; dco, fine_bank and perlite are levels that include the leaves |
+| rtl/ | the synthesisable logic, top perlite_logic |
+| model/ | the real-number model around the same logic, and its runner |
+| benches/ | ngspice decks and Python command benches, and the cosimulation wrappers in benches/cosim/ |
+| meas/ | the project's measurement code, tested in tests/ |
+| tb/ | the logic bench, the reset test and the unit testbenches |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, failure log, register map and plots |
