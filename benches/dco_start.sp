@@ -88,7 +88,8 @@ let g_tank = 1/r_res + op1.gm/2
 let loop_gain = op1.gm/2/g_tank
 print loop_gain
 
-* start-up
+* start-up, keeping only the vectors it reads
+save v(outp) v(outn) i(vmeter_dco) i(vmeter_buffer)
 tran 5p 150n 0 5p
 let vdiff = v(outp) - v(outn)
 meas tran swing_pp pp vdiff from=145n to=150n

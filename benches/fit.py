@@ -5,7 +5,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import dco_tune  # noqa: E402
 from meas import spice  # noqa: E402
 from meas.waveform import MeasurementError, crossings  # noqa: E402
 
@@ -15,8 +17,9 @@ REFERENCE = 8e-9
 LOOP_STEP = 4e-12
 
 # tuning points: band, fine units, start and end of the segment in ns
-# band switches turn on fast and off through 100 k, so every step after the first only adds bits
-SEGMENTS = [(0, 0, 0, 9), (16, 0, 9, 14), (16, 255, 14, 19), (31, 0, 19, 24)]
+# tuning points for the fit, and one segment at the reset codes for the divider's delays
+POINTS = [(0, 0), (16, 0), (16, 255), (31, 0)]
+SEGMENTS = [(16, 128, 0, 14)]
 
 
 def bus(prefix, width, value):
@@ -48,10 +51,9 @@ def code_sources(segments, vdd, edge=50e-12):
         levels = [vdd if (band >> bit) & 1 else 0.0 for band, _, _, _ in segments]
         lines.append(f"vband{bit} band{bit}_src 0 pwl({pwl(levels)})")
         lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
-    levels = [vdd if units == 255 else 0.0 for _, units, _, _ in segments]
-    lines.append(f"vfine fine_src 0 pwl({pwl(levels)})")
-    lines.append("rfine fine_src fine_all 10")
-    lines += [f"rfine{k} fine_all fine{k} 1k" for k in range(255)]
+    lines.append(f"vfine fine_src 0 {vdd:.4g}")
+    lines.append("rfine fine_src fine_on 10")
+    lines += [f"rfine{k} {'fine_on' if k < segments[0][1] else '0'} fine{k} 1k" for k in range(255)]
     lines.append("rsd sd 0 1k")
     return "\n".join(lines)
 
@@ -110,7 +112,7 @@ wrdata {folder}/reference.txt v(ref_in) v(refb) v(div8) v(ckr)
 
 def dco_fit(frequencies):
     # f = f0 / sqrt(1 + band * b + units * u), from the four tuning points
-    f0, f16, f16_full, f31 = (frequencies[key] for key in ((0, 0), (16, 0), (16, 255), (31, 0)))
+    f0, f16, f16_full, f31 = (frequencies[key] for key in POINTS)
     band_ratio = ((f0 / f31) ** 2 - 1.0) / 31.0
     unit_ratio = ((f0 / f16_full) ** 2 - (f0 / f16) ** 2) / 255.0
     if band_ratio <= 0 or unit_ratio <= 0:
@@ -146,12 +148,10 @@ def measure_timing(folder):
     time = wave["time"]
     clk = crossings(time, wave["clk"], half)
 
-    frequencies = {}
-    for band, units, start, end in SEGMENTS:
-        inside = clk[(clk > (end - 3) * 1e-9) & (clk < end * 1e-9)]
-        if inside.size < 8:
-            raise MeasurementError(f"dco not running at band {band} units {units}")
-        frequencies[(band, units)] = (inside.size - 1) / (inside[-1] - inside[0])
+    # the tuning points at the loop's own time step
+    points = [dco_tune.point(band, units, 1.0 / (LOOP_STEP * dco_tune.plan_frequency(band, units)))
+              for band, units in POINTS]
+    frequencies = dict(zip(POINTS, dco_tune.measure(points, folder / "tuning", "tuning")))
 
     delays = {}
     running = clk[clk > 4e-9]

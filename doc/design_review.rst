@@ -22,7 +22,7 @@ plan added cases S1 to S3. "Exists" says whether the covering test is in the pro
      - high
      - Ideal-LC span of 3.66 to 4.38 GHz, 255 varactor units sized at the fast top with 15% varactor spread.
      - dco_tune at every corner, with the extracted band bank
-     - partly: schematic only
+     - partly: schematic at every corner, the band bank is not drawn
    * - R2
      - A successive-approximation band search ends up to one band step plus one count from the target, so the
        integrator can end at a rail with no lock and no cal_fail.
@@ -46,7 +46,7 @@ plan added cases S1 to S3. "Exists" says whether the covering test is in the pro
      - vb_tail from a replica stack on the beta-multiplier current, a small always-on start-up tail, the
        dco_start row.
      - dco_start with the bias block as transistors, printing tail current, loop gain and time to 90% swing
-     - yes, at typical in CI and slow-cold by hand
+     - yes, at every corner in CI; slow and cold only by hand
    * - R5
      - div32 leaves a five-stage ripple chain 140 to 270 ps after the DCO edge, so a single flop on clk catches
        it on a different edge at slow than at fast and divr jumps by 250 ps.
@@ -68,7 +68,7 @@ plan added cases S1 to S3. "Exists" says whether the covering test is in the pro
      - medium
      - por holds the synchroniser and latch cleared, rst_n clears only the first flop.
      - outbuf bench from a supply ramp with the latch in each state and rst_n swept across a clk period
-     - yes
+     - partly: rst_n in 10 ps steps in CI; the 2 ps sweep is a mode of the bench, not yet run
    * - R8
      - Trapezoidal integration slows an LC tank by (wh)^2/12, 1,300 ppm at 50 steps a cycle, so presets from one
        bench start the loop off frequency.
@@ -81,14 +81,14 @@ plan added cases S1 to S3. "Exists" says whether the covering test is in the pro
      - The whole transistor loop exceeds 30 minutes a corner and could pass the CI limit on two cores.
      - high
      - Measure milliseconds per step first, use the two-run form where a corner needs more than 30 minutes.
-     - loop bench prints CPU time and device count; CI prints each bench's wall time
-     - yes
+     - loop bench prints CPU time, milliseconds per step and device count; CI prints each bench's wall time
+     - partly: the loop bench is a make target, not in CI
    * - R10
      - A 5 ps phase step is under half a TDC code, so quantised and linear responses differ by 33 to 80%.
      - medium
      - A 100 ps step on the late side, at least 250 periods, agreement as a share of the model's response.
      - loop bench
-     - yes
+     - partly: the loop bench is a make target, not in CI
    * - S1
      - If the DCO stops, div8, div32 and ckr stop with it, and the pins keep showing lock high with no flag.
      - high

@@ -15,7 +15,7 @@ def ideal(band, units, f0=4.38e9, band_ratio=0.0126, unit_ratio=1.7e-4):
 
 
 def test_dco_fit_recovers_an_ideal_tank():
-    frequencies = {(b, u): ideal(b, u) for b, u, _, _ in fit.SEGMENTS}
+    frequencies = {(b, u): ideal(b, u) for b, u in fit.POINTS}
     f0, band_ratio, unit_ratio, residual = fit.dco_fit(frequencies)
     assert f0 == pytest.approx(4.38e9)
     assert band_ratio == pytest.approx(0.0126)
@@ -24,7 +24,7 @@ def test_dco_fit_recovers_an_ideal_tank():
 
 
 def test_dco_fit_refuses_a_tuning_of_the_wrong_sign():
-    frequencies = {(b, u): ideal(b, -u) for b, u, _, _ in fit.SEGMENTS}
+    frequencies = {(b, u): ideal(b, -u) for b, u in fit.POINTS}
     with pytest.raises(MeasurementError):
         fit.dco_fit(frequencies)
 

@@ -1,0 +1,197 @@
+perlite datasheet
+=================
+
+perlite is a divider-based all-digital PLL that multiplies a 125 MHz reference by 32 to a differential
+4.000 GHz clock on IHP SG13G2 at 1.2 V. It clocks the sample-and-hold of a time-interleaved ADC, and its own
+frequency monitor, loss-of-reference detector and DCO watchdog gate the output so that the converter is never
+clocked by a bad edge.
+
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an
+extracted layout, and whether it is an estimate. No figure here is extracted: the band bank is not drawn yet.
+
+Ports
+-----
+
+============== ========= ==============================================================
+Port           Direction Description
+============== ========= ==============================================================
+ref_in         in        125 MHz reference from a 50 ohm source, 50 ps edges
+rst_n          in        asynchronous reset, low active
+sck, csn, sdi  in        register port, sampled by ckr, sck up to 10 MHz
+sdo            out       register read data
+clk_p, clk_n   out       4.000 GHz differential clock, 200 fF per side
+lock           out       lock, cleared by loss of reference and by the DCO watchdog
+lor            out       loss of reference
+mon_err        out       frequency monitor error, or no divided clock for four reference periods
+vdd, vss       supply    1.2 V, 5% either way
+============== ========= ==============================================================
+
+The register map is in the register reference manual (Registers).
+
+Operation
+---------
+
+After reset the DCO runs at band 16 and fine code 128 with the output gated off. The logic searches the
+bands by counting div8 edges in windows of 64 to 256 reference periods, checks the neighbouring band, moves
+the fine word until a 1024-period count is within one count of the target, and normalises the TDC by
+averaging 16 conversions of one DCO period and 16 of zero. The phase loop then runs at four times its gains
+while the TDC code saturates and at its 1 MHz gains after that. Lock is asserted after 64 consecutive
+reference periods with a phase error under a tenth of a DCO period. The output gate opens on lock and the
+enable register, and closes on loss of reference, on a monitor error (unless auto-gating is off) and on
+loss of the DCO. A reference dropout during calibration discards the window in progress and repeats that
+step when the reference returns.
+
+Performance
+-----------
+
+Figures from ``signoff run signoff/perlite.toml`` on a clean clone of commit 52df57c (the CI check of
+2026-12-21), schematic simulations unless marked. Limits are the specification's; "not run" rows stand in
+signoff/pending with their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - kind
+   * - band_low, lowest frequency (GHz)
+     - at most 3.90
+     - 3.718
+     - 3.637
+     - 3.800
+     - schematic, band bank not extracted
+   * - band_high, highest frequency (GHz)
+     - at least 4.10
+     - 4.416
+     - 4.359
+     - 4.476
+     - schematic
+   * - fine_range (band steps)
+     - at least 2
+     - 2.93
+     - 2.11
+     - 4.02
+     - schematic
+   * - fine_step (kHz)
+     - at most 500
+     - 345
+     - 261
+     - 434
+     - schematic
+   * - band 16 at 50, 200, 400 steps a cycle (GHz)
+     - printed
+     - 4.0082, 4.0114, 4.0117
+     - 3.9371, 3.9399, 3.9402
+     - 4.0811, 4.0853, 4.0856
+     - schematic
+   * - tdc_step (ps)
+     - under 20 at slow
+     - 11.67
+     - 16.15
+     - 8.08
+     - schematic
+   * - tdc_step_mismatch, 10 samples (ps)
+     - under 20
+     - 11.67 to 12.56
+     - 
+     - 
+     - schematic, mismatch
+   * - tdc_range (ps)
+     - over 250 at fast
+     - 455
+     - 630
+     - 315
+     - schematic
+   * - divider_speed (GHz)
+     - at least 4.8
+     - 6.4
+     - 4.8 (-40 C), 5.0 (125 C)
+     - 6.4
+     - schematic
+   * - divider_retime slack (ps)
+     - at least 30
+     - 83.4 (-40 C), 70.1 (125 C)
+     - 38.8 (-40 C), 38.3 (125 C)
+     - 56.6 (-40 C), 49.7 (125 C)
+     - schematic
+   * - dco_start (ns)
+     - at most 200
+     - DCO_START_TT
+     - DCO_START_SLOW
+     - DCO_START_FAST
+     - schematic
+   * - bias_start (ns)
+     - at most 1000
+     - 0
+     - 0
+     - 0
+     - schematic; the bias current passes 90% before the 10 us ramp ends
+   * - gate_pulse (% of period)
+     - at least 40
+     - 46.4
+     - 41.3
+     - 48.5
+     - schematic
+   * - logic_bench failures
+     - 0
+     - 0
+     - 
+     - 
+     - model, typical plan parameters
+   * - logic_reset unknown outputs
+     - 0
+     - 0
+     - 
+     - 
+     - RTL and gate level in Icarus
+   * - lor_detect (reference periods)
+     - at most 4
+     - 2.47
+     - 
+     - 
+     - model
+   * - monitor_wide missed, monitor_narrow false
+     - 0, 0
+     - 0, 0
+     - 
+     - 
+     - model
+   * - lock_time from reset (us)
+     - stretch, 10
+     - 63.5
+     - 
+     - 
+     - model with plan parameters, worst of 16 start phases (logic bench); misses the stretch row
+   * - lock_tt, lock, model_agreement, power
+     - 
+     - not run
+     - 
+     - 
+     - the loop bench is outside CI
+   * - jitter, fom_1mhz, isf_tail, ref_spur
+     - 
+     - not run
+     - 
+     - 
+     - benches not built
+
+The output chain's supply power is 13.3 mW at tt (outbuf bench, schematic). The logic synthesises to about
+10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no placement).
+
+Runs not made
+-------------
+
+- The closed loop on transistors: the loop bench (``make loop``) is written, with its settling run
+  (behavioural oscillator and dividers, transistor reference path and TDC, logic in d_cosim) and its
+  ten-period transistor run, but it takes over an hour a corner here and is not part of CI. Lock on
+  transistors, the model's agreement and the power in lock are therefore not yet figures of this datasheet.
+- Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
+  not built.
+- The reference spur: needs the extracted band bank.
+- The band bank's layout, DRC, LVS and extraction.
+- The logic's OpenROAD flow and its slack.
+- Each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot
+  at low supply).

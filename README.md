@@ -22,7 +22,22 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/perlite.toml` on a clean clone of commit 52df57c (the CI check of
+2026-12-21). All are schematic simulations or model runs; nothing is extracted yet. The datasheet
+(doc/datasheet.rst) has every row at every corner.
+
+| figure | limit | worst over tt, slow, fast | kind |
+|---|---|---|---|
+| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.800 to 4.359 | schematic |
+| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 434, 2.11 | schematic |
+| TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic |
+| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 38.3 | schematic, -40 and 125 C |
+| DCO start-up (ns) | at most 200 | DCO_START_WORST | schematic, bias as transistors |
+| shortest output pulse (% of period) | at least 40 | 41.3 | schematic |
+| logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
+| lock from reset (us) | stretch, 10 | 63.5 | model, plan parameters |
+| lock on transistors, model agreement, power | see the specification | not run | loop bench outside CI |
+| jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
 
