@@ -17,6 +17,8 @@ for config in signoff/*.toml; do
   python3 benches/walltime.py "build/signoff/$name" || status=1
 done
 
+python3 benches/devices.py || status=1
+
 echo
 echo "signoff/pending:"
 cat signoff/pending

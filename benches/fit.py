@@ -76,6 +76,8 @@ cload_divr divr 0 20f
 cload_divr2 divr2 0 20f
 {code_sources(SEGMENTS, vdd)}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
+* the operating point at fast finds the bias block's zero-current state without a nodeset
+.nodeset v(xbias.vbn)=0.5 v(xbias.vbp)=0.45 v(vb_tail)=0.4
 .options method=trap
 .control
 set num_threads=1

@@ -44,8 +44,9 @@ step when the reference returns.
 Performance
 -----------
 
-Figures from ``signoff run signoff/perlite.toml`` on a clean clone of commit 52df57c (the CI check of
-2026-12-21), schematic simulations unless marked. Limits are the specification's; "not run" rows stand in
+Figures from ``signoff run signoff/perlite.toml`` on clean clones of commits 52df57c and c11730e (the CI
+checks of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second),
+schematic simulations unless marked. Limits are the specification's; "not run" rows stand in
 signoff/pending with their reasons.
 
 .. list-table::
@@ -119,9 +120,9 @@ signoff/pending with their reasons.
      - schematic
    * - dco_start (ns)
      - at most 200
-     - DCO_START_TT
-     - DCO_START_SLOW
-     - DCO_START_FAST
+     - 112
+     - 125
+     - 88
      - schematic
    * - bias_start (ns)
      - at most 1000
@@ -161,10 +162,10 @@ signoff/pending with their reasons.
      - model
    * - lock_time from reset (us)
      - stretch, 10
-     - 63.5
-     - 
-     - 
-     - model with plan parameters, worst of 16 start phases (logic bench); misses the stretch row
+     - 63.5 (logic bench), 28.6 (model bench)
+     - 47.0 (model bench)
+     - not measured: the fit's operating point did not converge
+     - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
    * - lock_tt, lock, model_agreement, power
      - 
      - not run

@@ -41,6 +41,11 @@ Fit segments
    nanoseconds, so a segment that turned a band bit off still carried its capacitance. The fit now starts at
    band 0 and every later segment only turns bits on.
 
+Fit operating point at fast
+   The model bench's timing run stopped at fast with "Transient op failed, timestep too small": the operating
+   point found the bias block's zero-current state. The deck sets nodesets on the bias nodes, as the
+   start-up bench does; the operating point then converges at tt, slow and fast.
+
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
    floor, but the banks measure 0.25 pF. The trim is now 20 um a side (0.6 pF).

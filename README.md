@@ -22,8 +22,9 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 ## Results
 
-Figures from `signoff run signoff/perlite.toml` on a clean clone of commit 52df57c (the CI check of
-2026-12-21). All are schematic simulations or model runs; nothing is extracted yet. The datasheet
+Figures from `signoff run signoff/perlite.toml` on clean clones of commits 52df57c and c11730e (the CI checks
+of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second). All are
+schematic simulations or model runs; nothing is extracted yet. The datasheet
 (doc/datasheet.rst) has every row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
@@ -32,11 +33,11 @@ Figures from `signoff run signoff/perlite.toml` on a clean clone of commit 52df5
 | fine step (kHz), fine range (band steps) | at most 500, at least 2 | 434, 2.11 | schematic |
 | TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic |
 | divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 38.3 | schematic, -40 and 125 C |
-| DCO start-up (ns) | at most 200 | DCO_START_WORST | schematic, bias as transistors |
+| DCO start-up (ns) | at most 200 | 125 | schematic, bias as transistors |
 | shortest output pulse (% of period) | at least 40 | 41.3 | schematic |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
-| lock from reset (us) | stretch, 10 | 63.5 | model, plan parameters |
-| lock on transistors, model agreement, power | see the specification | not run | loop bench outside CI |
+| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 28.6 at tt and 47.0 at slow in the model bench with fitted parameters |
+| lock on transistors, model agreement, power | see the specification | not run | loop bench outside CI; its transistor deck holds 2,728 devices |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
@@ -46,7 +47,7 @@ kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys and the IHP SG1
 
 | command | what it does |
 |---|---|
-| `make run` | runs the model from reset to lock at typical, then the loop bench at typical (fit, settling run and the transistor run), and prints the figures |
+| `make run` | runs the model from reset to lock with the plan's typical parameters, then the loop bench at typical (block fit, settling run and the ten-period transistor run), and prints the figures; the loop bench takes over an hour here |
 | `make test` | runs the project's own tests: the measurement code (pytest) and the logic's unit testbenches (Icarus) |
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, the wall
