@@ -146,8 +146,7 @@ rusage totalcputime
 
 
 def edges(wave, name, vdd, after=0.0):
-    found = crossings(wave["time"], wave[name], vdd / 2)
-    return found[found > after]
+    return fit.edges_after(wave["time"], wave[name], vdd / 2, after)
 
 
 def lock_point(params, presets):
