@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: deps test unit pytest cosim model loop run signoff pending plots clean
+.PHONY: deps test unit pytest model loop run signoff pending plots clean
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -15,14 +15,11 @@ pytest:
 unit:
 	bash tb/unit/run.sh
 
-cosim:
-	$(PYTHON) benches/cosim.py --build $(BUILD)/cosim
-
 model: deps
 	$(PYTHON) model/run_model.py --params model/params_tt_plan.txt --mode reset --out $(BUILD)/model
 
 loop: deps
-	signoff sim benches/loop.toml loop --corner $(CORNER)
+	signoff sim signoff/perlite.toml loop --corner $(CORNER)
 
 run: model loop
 
@@ -35,6 +32,7 @@ pending:
 plots: deps
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) model/plot_lock.py
+	$(PYTHON) benches/plot_loop.py $(BUILD)/signoff/perlite/spec/loop/tt
 
 clean:
 	rm -rf $(BUILD)

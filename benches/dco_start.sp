@@ -54,10 +54,13 @@ xdco outp outn code_high code_low code_low code_low code_low code_low code_low c
 + code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
 + code_low vb_tail supply_dco 0 dco
 
-* buffer, loaded by the divider's first stage and the output gate
+* the divider's buffer, loaded by its first stage, and the output gate's, loaded by its clock gates
 xbuffer outp outn clk clkb supply_buffer 0 dco_buffer
 cclk clk 0 10f
 cclkb clkb 0 10f
+xbuffer_out outp outn clk_out clkb_out supply_buffer 0 dco_buffer
+cclk_out clk_out 0 60f
+cclkb_out clkb_out 0 40f
 
 * tank noise
 * devices are silent in a transient, so a seeded current with about the tank's thermal

@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +15,24 @@ from meas.waveform import MeasurementError, crossings  # noqa: E402
 LEAVES = ["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "divider", "ref_path", "tdc", "bias", "out_gate"]
 LEVELS = ["fine_bank", "dco"]
 REFERENCE = 8e-9
+REFERENCE_START = 2.2e-9
 LOOP_STEP = 4e-12
 
-# tuning points: band, fine units, start and end of the segment in ns
-# tuning points for the fit, and one segment at the reset codes for the divider's delays
+# tuning points for the fit, and the reset codes for the divider's delays
 POINTS = [(0, 0), (16, 0), (16, 255), (31, 0)]
-SEGMENTS = [(16, 128, 0, 14)]
+RESET_CODES = (16, 128)
+# the oscillator starts from its operating point and a kick; at slow it runs steadily only after 5 ns
+TIMING_SETTLED = 6e-9
+TIMING_STOP = 22e-9
+
+# source stepping from the nodesets finds the operating point at tt and slow; at fast, with the output gate's
+# clock drivers at mid-rail, it fails, and a supply ramp over 1 ns in a transient with 5 ps steps takes over
+OPERATING_POINT = "optran 0 0 1 5p 1n 1n"
+
+# the loop's bridges: edge, drive resistor, and the 50 ohm reference source behind it
+BRIDGE_EDGE = 40e-12
+BRIDGE_OHMS = 100
+REFERENCE_OHMS = 50
 
 
 def bus(prefix, width, value):
@@ -34,55 +47,57 @@ def levels():
     return "".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n" for name in LEVELS)
 
 
-def code_sources(segments, vdd, edge=50e-12):
-    # band bits and the whole fine bank as pwl sources through 1 k, stepped at each segment
-    def pwl(levels):
-        points = []
-        for k, ((_, _, start, _), level) in enumerate(zip(segments, levels)):
-            if k:
-                points.append(f"{start * 1e-9:.6g} {points[-1].split()[1]}")
-                points.append(f"{start * 1e-9 + edge:.6g} {level:.4g}")
-            else:
-                points.append(f"0 {level:.4g}")
-        return " ".join(points)
-
+def code_sources(band, units, vdd):
+    # band bits and the fine bank held at one code through 1 k
     lines = []
     for bit in range(5):
-        levels = [vdd if (band >> bit) & 1 else 0.0 for band, _, _, _ in segments]
-        lines.append(f"vband{bit} band{bit}_src 0 pwl({pwl(levels)})")
+        lines.append(f"vband{bit} band{bit}_src 0 {vdd if (band >> bit) & 1 else 0:.4g}")
         lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
     lines.append(f"vfine fine_src 0 {vdd:.4g}")
     lines.append("rfine fine_src fine_on 10")
-    lines += [f"rfine{k} {'fine_on' if k < segments[0][1] else '0'} fine{k} 1k" for k in range(255)]
+    lines += [f"rfine{k} {'fine_on' if k < units else '0'} fine{k} 1k" for k in range(255)]
     lines.append("rsd sd 0 1k")
     return "\n".join(lines)
 
 
 def timing_deck(vdd, folder):
     band_nodes = "band4 band3 band2 band1 band0"
-    stop = SEGMENTS[-1][3]
     return f"""perlite fit run: dco tuning points and divider delays
 {spice.header()}
-{spice.cells(["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "divider", "bias"])}
+{spice.cells(["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "divider", "bias", "out_gate"])}
 {levels()}
 vsupply supply 0 {{vdd}}
 xbias vb_tail iref por supply 0 bias
 xdco outp outn {band_nodes} {fine_nodes()} sd vb_tail supply 0 dco
 xbuffer outp outn clk clkb supply 0 dco_buffer
+xbuffer_out outp outn clk_out clkb_out supply 0 dco_buffer
 xdivider clk clkb div8 div32 divr divr2 supply 0 divider
 cload_div8 div8 0 15f
 cload_div32 div32 0 10f
 cload_divr divr 0 20f
 cload_divr2 divr2 0 20f
-{code_sources(SEGMENTS, vdd)}
+cwire_clk clk 0 5f
+cwire_clkb clkb 0 5f
+* the output gate, open, on its own buffer
+cwire_clk_out clk_out 0 5f
+cwire_clkb_out clkb_out 0 5f
+vgate gate_en 0 {{vdd}}
+vreset rst_n 0 {{vdd}}
+vpor por 0 0
+xgate clk_out clkb_out gate_en rst_n por clk_p clk_n supply 0 out_gate
+cload_p clk_p 0 200f
+cload_n clk_n 0 200f
+{code_sources(*RESET_CODES, vdd)}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
-* the operating point at fast finds the bias block's zero-current state without a nodeset
+* the operating point at fast finds the bias block's zero-current state without a nodeset, and gmin
+* stepping fails on this deck where source stepping with rshunt, a teraohm from every node, succeeds
 .nodeset v(xbias.vbn)=0.5 v(xbias.vbp)=0.45 v(vb_tail)=0.4
-.options method=trap
+.options method=trap klu gminsteps=0 noopiter rshunt=1e12
 .control
 set num_threads=1
+{OPERATING_POINT}
 save v(clk) v(div8) v(div32) v(divr) i(vsupply)
-tran 1p {stop}n 0 {LOOP_STEP * 1e12:.3g}p
+tran 1p {TIMING_STOP:.6e} 0 {LOOP_STEP * 1e12:.3g}p
 wrdata {folder}/fit.txt v(clk) v(div8) v(div32) v(divr) i(vsupply)
 .endc
 .end
@@ -90,18 +105,19 @@ wrdata {folder}/fit.txt v(clk) v(div8) v(div32) v(divr) i(vsupply)
 
 
 def reference_deck(vdd, folder):
-    # the receiver and retimer from a 50 ohm reference and a 500 MHz div8 with real edges
+    # the receiver and retimer from the loop's reference source and a 500 MHz div8 with real edges
+    edge = f"{BRIDGE_EDGE * 1e12:.0f}p"
     return f"""perlite fit run: reference path delays
 {spice.header()}
 {spice.cells(["ref_path"])}
 vdd vdd 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} 2.2n 50p 50p 3.95n 8n)
-rref ref_src ref_in 50
+vref ref_src 0 pulse(0 {{vdd}} {REFERENCE_START * 1e9:.3f}n {edge} {edge} 3.96n 8n)
+rref ref_src ref_in {BRIDGE_OHMS + REFERENCE_OHMS}
 vdiv div8_src 0 pulse(0 {{vdd}} 0.2n 30p 30p 0.97n 2n)
 rdiv div8_src div8 200
 xref ref_in div8 refb ref_sync ckr vdd 0 ref_path
 cload_refb refb 0 20f
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 save v(ref_in) v(refb) v(div8) v(ckr)
@@ -142,24 +158,31 @@ def delay_after(edges, clock, most=1e-9):
 
 
 def measure_timing(folder):
+    # the divider's delays and the supply current at the reset codes
     folder = Path(folder)
     vdd = spice.corner()["vdd"]
     half = vdd / 2.0
     spice.run(timing_deck(vdd, folder), folder, "fit")
     wave = spice.read_wrdata(folder / "fit.txt", ["clk", "div8", "div32", "divr", "idd"])
     time = wave["time"]
-    clk = crossings(time, wave["clk"], half)
+    running = crossings(time, wave["clk"], half)
+    running = running[running > TIMING_SETTLED]
+    return {name: delay_after(edges_after(time, wave[name], half, TIMING_SETTLED), running)
+            for name in ("div8", "div32", "divr")}
 
+
+def measure_tuning(folder):
     # the tuning points at the loop's own time step
     points = [dco_tune.point(band, units, 1.0 / (LOOP_STEP * dco_tune.plan_frequency(band, units)))
               for band, units in POINTS]
-    frequencies = dict(zip(POINTS, dco_tune.measure(points, folder / "tuning", "tuning")))
+    return dict(zip(POINTS, dco_tune.measure(points, folder, "tuning")))
 
-    delays = {}
-    running = clk[clk > 4e-9]
-    for name in ("div8", "div32", "divr"):
-        delays[name] = delay_after(edges_after(time, wave[name], half, 4e-9), running)
 
+def measure_reference(folder):
+    # receiver delay from ref_in, and from the start of the source's edge, both to refb
+    folder = Path(folder)
+    vdd = spice.corner()["vdd"]
+    half = vdd / 2.0
     spice.run(reference_deck(vdd, folder), folder, "reference")
     wave = spice.read_wrdata(folder / "reference.txt", ["ref_in", "refb", "div8", "ckr"])
     time = wave["time"]
@@ -167,9 +190,24 @@ def measure_timing(folder):
     refb = crossings(time, wave["refb"], half)
     if ref_in.size < 3 or refb.size != ref_in.size:
         raise MeasurementError(f"{ref_in.size} reference edges against {refb.size} refb edges")
-    delays["ref"] = float(np.median(refb - ref_in))
-    delays["sync"] = delay_after(crossings(time, wave["ckr"], half), crossings(time, wave["div8"], half, "fall"), 2e-9)
-    return frequencies, delays
+    starts = REFERENCE_START + REFERENCE * np.arange(refb.size)
+    return {
+        "ref": float(np.median(refb - ref_in)),
+        "source": float(np.median(refb - starts)),
+        "sync": delay_after(crossings(time, wave["ckr"], half), crossings(time, wave["div8"], half, "fall"), 2e-9),
+    }
+
+
+def fit_blocks(folder):
+    # every fit run side by side, one ngspice each
+    folder = Path(folder)
+    with ProcessPoolExecutor(max_workers=4) as pool:
+        timing = pool.submit(measure_timing, folder / "fit")
+        reference = pool.submit(measure_reference, folder / "reference")
+        tdc = pool.submit(measure_tdc, folder / "tdc")
+        tuning = pool.submit(measure_tuning, folder / "tuning")
+        delays = dict(timing.result(), **reference.result())
+        return tuning.result(), delays, tdc.result()
 
 
 def edges_after(time, value, level, start):
@@ -226,7 +264,7 @@ vcal1 tdc_cal1 0 0
 vcal0 tdc_cal0 0 0
 xtdc refb divr divr2 tdc_cal1 tdc_cal0 {q} vdd 0 tdc
 * at the default trtol of 7 the vernier edges drift by up to 20 ps a stage
-.options method=trap trtol=1
+.options method=trap trtol=1 klu
 .control
 set num_threads=1
 save {' '.join(f'v({n})' for n in q.split())}

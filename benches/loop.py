@@ -1,7 +1,7 @@
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,45 +14,55 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import run_model  # noqa: E402
 from meas import cosim, spice  # noqa: E402
-from meas.lock import cycles_per_reference, locked, model_error_pct, periods_per_reference  # noqa: E402
+from meas.lock import cycles_per_reference, locked, model_error_pct, periods_per_reference, settling_periods  # noqa: E402
 from meas.netlist import count_devices  # noqa: E402
 from meas.phase import nearest, phase_error  # noqa: E402
-from meas.waveform import MeasurementError, crossings  # noqa: E402
+from meas.waveform import MeasurementError  # noqa: E402
 
 REFERENCE = 8e-9
+DCO_PERIOD = REFERENCE / 32
 STEP = 100e-12
-STEP_AFTER = 20
-TRANSISTOR_STEP_AFTER = 2
-SETTLE_PERIODS = 280
-TRANSISTOR_WARMUP = 16e-9
-SETTLE_WARMUP = 8e-9
-TRANSISTOR_PERIODS = 10
-LOGIC_POWER_MW = 3.0
-LOGIC_DELAY = "400p"
 
+# the logic's clock to output, which d_cosim adds to every output
+LOGIC_DELAY = 400e-12
+
+# settling run: servo periods, tracked periods before the step, stop rule and cap
+SERVO_PERIODS = 3
+SETTLE_STEP_AFTER = 4
+HOLD_PERIODS = 32
+CODE_WINDOW = 3
+SETTLE_CAP = 320
+SETTLE_MARGIN = 8
+# the specification's loop bench runs at least 250 reference periods
+SETTLE_LEAST = 250
+
+# ten-period run, started in lock
+TRANSISTOR_FIRST = 2e-9
+TRANSISTOR_STEP_AFTER = 2
+TRANSISTOR_PERIODS = 10
 
 def q_nodes():
     return " ".join(f"q{k}" for k in range(39, -1, -1))
 
 
-def reference_parameters(lag, warmup, step_after):
-    return {"WARMUP_PS": f"{warmup * 1e12:.1f}", "LAG_PS": f"{lag * 1e12:.2f}",
-            "STEP_PS": f"{STEP * 1e12:.1f}", "STEP_AFTER": step_after}
-
-
 def logic_sources():
-    return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "reference_source.v"]
+    cosim_folder = ROOT / "benches" / "cosim"
+    return sorted((ROOT / "rtl").glob("*.sv")) + [cosim_folder / "bench_logic.v", cosim_folder / "reference_source.v"]
 
 
-def bridges(folder, top, inputs, outputs, vdd):
-    # d_cosim with its bits in the order of the shim's header
+def bridges(folder, top, inputs, outputs, vdd, delay, inverted=()):
+    # d_cosim with its bits in the order of the shim's header; inverted bits leave the logic inverted
     in_bits = cosim.ports(folder, top, "input")
     out_bits = cosim.ports(folder, top, "output")
     digital_in = [f"d_{name}_{k}" for name, k in in_bits]
     digital_out = [f"d_{name}_{k}" for name, k in out_bits]
     lines = [
         f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
-        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} t_rise=40p t_fall=40p input_load=1f",
+        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} t_rise={fit.BRIDGE_EDGE * 1e12:.0f}p"
+        f" t_fall={fit.BRIDGE_EDGE * 1e12:.0f}p input_load=1f",
+        f".model from_logic_inverted dac_bridge out_low={vdd:.4g} out_high=0 t_rise={fit.BRIDGE_EDGE * 1e12:.0f}p"
+        f" t_fall={fit.BRIDGE_EDGE * 1e12:.0f}p input_load=1f",
+        f".model logic_model d_cosim simulation=\"./{top}.so\" delay={delay * 1e12:.0f}p",
         f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic_model",
     ]
 
@@ -62,20 +72,21 @@ def bridges(folder, top, inputs, outputs, vdd):
     for digital, bit in zip(digital_out, out_bits):
         if bit in outputs:
             node = outputs[bit]
-            lines.append(f"aout_{digital} [{digital}] [{node}_drive] from_logic")
-            lines.append(f"rdrive_{node} {node}_drive {node} 100")
+            model = "from_logic_inverted" if bit in inverted else "from_logic"
+            lines.append(f"aout_{digital} [{digital}] [{node}_drive] {model}")
+            lines.append(f"rdrive_{node} {node}_drive {node} {fit.BRIDGE_OHMS}")
     return "\n".join(lines)
 
 
-def settle_deck(folder, vdd, lag):
+def settle_deck(folder, vdd):
     inputs = {("clocks", 7): "ckr", ("clocks", 6): "refb", ("clocks", 5): "ref_sync"}
     inputs.update({("q_top", k): f"q{32 + k}" for k in range(8)})
     inputs.update({("q_middle", k): f"q{16 + k}" for k in range(16)})
     inputs.update({("q_bottom", k): f"q{k}" for k in range(16)})
-    outputs = {("dividers", 7): "div8", ("dividers", 6): "div32", ("dividers", 5): "divr", ("dividers", 4): "divr2",
-               ("dividers", 3): "ref_src", ("dividers", 2): "rst_n",
+    outputs = {("dividers", 7): "div8", ("dividers", 6): "divr", ("dividers", 5): "divr2",
+               ("dividers", 4): "ref_src", ("dividers", 3): "rst_n", ("dividers", 2): "done",
                ("status", 7): "tdc_cal1", ("status", 6): "tdc_cal0", ("status", 4): "lock"}
-    stop = SETTLE_WARMUP + (SETTLE_PERIODS + 3) * REFERENCE
+    stop = (SETTLE_CAP + 4) * REFERENCE
     return f"""perlite loop settling run: behavioural oscillator and dividers, transistor reference path and tdc
 {spice.header()}
 {spice.cells(["ref_path", "tdc"])}
@@ -83,23 +94,34 @@ vsupply supply 0 {{vdd}}
 xref ref_in div8 refb ref_sync ckr supply 0 ref_path
 xtdc refb divr divr2 tdc_cal1 tdc_cal0 {q_nodes()} supply 0 tdc
 cload_div8 div8 0 10f
-cload_div32 div32 0 10f
-rref ref_src ref_in 50
-{bridges(folder, "perlite_settle", inputs, outputs, vdd)}
-.model logic_model d_cosim simulation="./perlite_settle.so" delay=1p
+rref ref_src ref_in {fit.REFERENCE_OHMS}
+{bridges(folder, "perlite_settle", inputs, outputs, vdd, LOGIC_DELAY)}
 * at the default trtol of 7 the vernier edges drift by up to 20 ps a stage
-.options method=trap trtol=1
+.options method=trap trtol=1 klu
 .control
 set num_threads=1
-save v(refb) v(divr) v(lock) v(rst_n)
+* wrdata at 12 digits: at 7 a step under a femtosecond repeats a time
+set numdgt=12
+save v(refb) v(divr) v(lock) v(rst_n) v(done)
+stop when v(done) > {vdd / 2:.4g}
 tran 1p {stop:.6e} 0 200p
 wrdata {folder}/settle.txt v(refb) v(divr) v(lock) v(rst_n)
+rusage everything
 .endc
 .end
 """
 
 
-def transistor_deck(folder, vdd, lag):
+def start_inverted(presets):
+    # the bits whose preset is 1, as the cosimulation wrapper inverts them
+    level = presets["fine_word"] >> 8
+    bits = {("fine_%02d" % (k // 16), k % 16) for k in range(level)}
+    bits |= {("status", 10 + b) for b in range(5) if (presets["band"] >> b) & 1}
+    bits.add(("status", 6))
+    return bits
+
+
+def transistor_deck(folder, vdd, stop, presets):
     fine = {("fine_%02d" % (k // 16), k % 16): f"fine{k}" for k in range(255)}
     inputs = {("clocks", 15): "ckr", ("clocks", 14): "refb", ("clocks", 13): "div8", ("clocks", 12): "div32",
               ("clocks", 11): "ref_sync", ("clocks", 10): "divr", ("clocks", 9): "0", ("clocks", 8): "supply",
@@ -109,11 +131,11 @@ def transistor_deck(folder, vdd, lag):
     inputs.update({("q_bottom", k): f"q{k}" for k in range(16)})
     outputs = {("status", 14 - k): f"band{4 - k}" for k in range(5)}
     outputs.update({("status", 9): "sd", ("status", 8): "tdc_cal1", ("status", 7): "tdc_cal0",
-                    ("status", 6): "gate_en", ("status", 5): "lock", ("status", 1): "ref_src", ("status", 0): "rst_n"})
+                    ("status", 6): "gate_en", ("status", 5): "lock", ("status", 2): "done",
+                    ("status", 1): "ref_src", ("status", 0): "rst_n"})
     outputs.update(fine)
     band_nodes = "band4 band3 band2 band1 band0"
     fine_nodes = " ".join(f"fine{k}" for k in range(254, -1, -1))
-    stop = TRANSISTOR_WARMUP + (TRANSISTOR_PERIODS + 3) * REFERENCE
     units = " + ".join(f"v(fine{k})" for k in range(255))
     return f"""perlite loop transistor run: every analog block as transistors, logic in d_cosim
 {spice.header()}
@@ -127,19 +149,29 @@ xtop ref_in rst_n {band_nodes} {fine_nodes} sd tdc_cal1 tdc_cal0 gate_en {q_node
 + refb ckr ref_sync div8 div32 divr outp outn clk_p clk_n supply 0 perlite
 cload_p clk_p 0 200f
 cload_n clk_n 0 200f
-rref ref_src ref_in 50
-{bridges(folder, "perlite_cosim", inputs, outputs, vdd)}
-.model logic_model d_cosim simulation="./perlite_cosim.so" delay={LOGIC_DELAY}
+rref ref_src ref_in {fit.REFERENCE_OHMS}
+{bridges(folder, "perlite_cosim", inputs, outputs, vdd, LOGIC_DELAY, start_inverted(presets))}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
-* at the default trtol of 7 the vernier edges drift by up to 20 ps a stage
-.options method=trap trtol=1
+* gmin stepping fails on this deck, and source stepping from these nodesets finds the operating point in
+* seconds at tt and slow; where it fails, at fast, the supply ramp set in the control section takes over
+.nodeset v(ref_in)=0 v(refb)=0 v(ref_sync)=0 v(ckr)=0
+.nodeset v(xtop.xbias.vbn)=0.5 v(xtop.xbias.vbp)=0.45 v(xtop.vb_tail)=0.4
+* rshunt, a teraohm from every node, lets source stepping through where the dynamic flops float
+.options method=trap klu gminsteps=0 noopiter rshunt=1e12
 .control
 set num_threads=1
-save v(xtop.clk) v(refb) v(divr) v(lock) i(vsupply) v(rst_n) {" ".join(f"v(fine{k})" for k in range(255))}
+* wrdata at 12 digits: at 7 a step under a femtosecond repeats a time
+set numdgt=12
+* XSPICE devices force trtol to 1 unless xtrtol is set. The counts and the sign of the correction do
+* not hang on the vernier's last code, and the fit's tuning points are taken at this trtol.
+set xtrtol=7
+{fit.OPERATING_POINT}
+save v(xtop.clk) v(refb) v(divr) v(lock) i(vsupply) v(rst_n) v(done) {" ".join(f"v(fine{k})" for k in range(255))}
+stop when v(done) > {vdd / 2:.4g}
 tran 1p {stop:.6e} 0 {fit.LOOP_STEP * 1e12:.3g}p
 let units = ({units}) / {vdd:.4g}
 wrdata {folder}/loop.txt v(xtop.clk) v(refb) v(divr) v(lock) units i(vsupply) v(rst_n)
-rusage totalcputime
+rusage everything
 .endc
 .end
 """
@@ -149,104 +181,200 @@ def edges(wave, name, vdd, after=0.0):
     return fit.edges_after(wave["time"], wave[name], vdd / 2, after)
 
 
-def lock_point(params, presets):
-    # ref_in ahead of divr so that the tdc reads half a period
-    return params["ref"] + params["tdc_offset"] + presets["norm"] / 32.0 * params["tdc_step"]
+def target_code(presets):
+    # half a dco period in tdc steps: norm counts 1/16 step a period
+    return presets["norm"] / 32.0
 
 
-def placed_periods(wave, vdd):
-    # reference periods after reset release, refb edge and its divr edge
-    release = crossings(wave["time"], wave["rst_n"], vdd / 2)
-    if release.size != 1:
-        raise MeasurementError(f"reset released {release.size} times")
-    refb = edges(wave, "refb", vdd, release[0] - 0.5e-9)
-    divr = nearest(refb, edges(wave, "divr", vdd))
-    return refb, divr
+def source_lag(params, presets):
+    # source edge ahead of the divr crossing that puts the tdc at its target code
+    return params["source"] + params["tdc_offset"] + target_code(presets) * params["tdc_step"]
+
+
+def run_cost(log, points_per):
+    # devices are counted from the deck, the rest from ngspice's own accounting
+    found = {}
+    for name, pattern in (("cpu_s", r"Total analysis time \(seconds\) = ([0-9.]+)"),
+                          ("points", r"Accepted timepoints = (\d+)"),
+                          ("iterations", r"Total iterations = (\d+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise MeasurementError(f"ngspice printed no {name}")
+        found[name] = float(match.group(1))
+    found["points_per"] = found["points"] / points_per
+    found["iterations_per_point"] = found["iterations"] / found["points"]
+    found["ms_per_point"] = 1e3 * found["cpu_s"] / found["points"]
+    return found
+
+
+TRACE = "perlite_trace "
 
 
 def read_trace(log):
-    # lines the behavioural oscillator prints at each refb edge: time ps, dco cycles, units, band, code, lock, lor
+    # one row a reference period: refb time ps, dco phase in cycles, units, band, code, lock, lor, tracking, placed
+    # ngspice's progress line carries no newline, so a trace line can follow it on the same line
     rows = []
     for line in log.splitlines():
-        if line.startswith("trace "):
-            fields = line.split()[1:]
-            if len(fields) != 7:
-                raise MeasurementError(f"garbled trace line: {line!r}")
+        found = line.find(TRACE)
+        if found < 0:
+            continue
+        fields = line[found:].split()[1:]
+        if len(fields) != 9:
+            raise MeasurementError(f"garbled trace line: {line!r}")
+        try:
             rows.append([float(x) for x in fields])
-    if not rows:
-        raise MeasurementError("the settling run printed no trace")
+        except ValueError as exc:
+            raise MeasurementError(f"garbled trace line: {line!r}") from exc
+    if len(rows) < 2:
+        raise MeasurementError("the settling run traced fewer than two periods")
     return np.array(rows)
 
 
-def settle_run(folder, params, presets, values, vdd):
+def step_response(refb, divr, step_index):
+    # phase error of each period from the step on, less its mean over the two periods before
+    if step_index < 2 or step_index >= refb.size:
+        raise MeasurementError(f"step at period {step_index} of {refb.size}")
+    error = phase_error(refb, divr)
+    return error[step_index:] - error[step_index - 2:step_index].mean()
+
+
+def settle_run(folder, params, presets, values, model_settle, vdd):
     folder = Path(folder)
     band = presets["band"]
-    cosim.build("perlite_settle", folder, dict(reference_parameters(lock_point(params, presets), SETTLE_WARMUP, STEP_AFTER),
+    cosim.build("perlite_settle", folder, dict(
         BAND_PRESET=band, FINE_PRESET=presets["fine_word"], NORM_PRESET=presets["norm"],
         F_BAND_HZ=f"{values['f_band'][band]:.6e}", K_FINE_HZ=f"{values['k_fine'][band]:.6e}",
         DIV8_DELAY_PS=f"{params['div8'] * 1e12:.2f}", DIV32_DELAY_PS=f"{params['div32'] * 1e12:.2f}",
-        DIVR_DELAY_PS=f"{params['divr'] * 1e12:.2f}",
+        DIVR_DELAY_PS=f"{params['divr'] * 1e12:.2f}", LEAD_PS=f"{LOGIC_DELAY * 1e12:.1f}",
+        LAG_PS=f"{source_lag(params, presets) * 1e12:.2f}", SERVO_PERIODS=SERVO_PERIODS,
+        TARGET_CODE=f"{target_code(presets):.4f}", STEP_ESTIMATE_PS=f"{params['tdc_step'] * 1e12:.3f}",
+        STEP_PS=f"{STEP * 1e12:.1f}", STEP_AFTER=SETTLE_STEP_AFTER, SETTLE_PERIODS=model_settle,
+        HOLD_PERIODS=HOLD_PERIODS, CODE_WINDOW=CODE_WINDOW, MAX_PERIODS=SETTLE_CAP,
     ), timing=True, sources=logic_sources())
-    spice.run(settle_deck(folder, vdd, lock_point(params, presets)), folder, "settle", timeout=3600)
+    deck = settle_deck(folder, vdd)
+    log = spice.run(deck, folder, "settle", timeout=5400, stop_when=True)
+    return settle_measure(folder, vdd, log, presets, count_devices(deck, None))
 
+
+def settle_measure(folder, vdd, log, presets, devices):
+    # the settling run's figures from its log, trace and waveform
+    folder = Path(folder)
+    trace = read_trace(log)
+    placed = trace[:, 8].astype(int)
+    step_edge = SERVO_PERIODS - 1 + SETTLE_STEP_AFTER
+    if placed[-1] >= SETTLE_CAP:
+        raise MeasurementError(f"the settling run reached its cap of {SETTLE_CAP} periods without settling")
+    if not np.any(trace[placed >= SERVO_PERIODS, 7] == 1):
+        raise MeasurementError("the logic never reached tracking")
+
+    # edge times from the waveform, one row a placed reference edge
     wave = spice.read_wrdata(folder / "settle.txt", ["refb", "divr", "lock", "rst_n"])
-    refb, divr = placed_periods(wave, vdd)
-    error = phase_error(refb, divr)
-    response = error - error[STEP_AFTER - 2:STEP_AFTER].mean()
+    refb = edges(wave, "refb", vdd, trace[0, 0] * 1e-12 - 50e-12)
+    refb = refb[:placed.size]
+    if refb.size != placed.size or np.any(np.abs(refb - trace[:, 0] * 1e-12) > 20e-12):
+        raise MeasurementError("refb edges of the waveform and the trace disagree")
+    divr = nearest(refb, edges(wave, "divr", vdd))
+    tracked = placed >= SERVO_PERIODS - 1
+    response = step_response(refb[tracked], divr[tracked], SETTLE_STEP_AFTER)
 
-    trace = read_trace((folder / "settle.log").read_text())
-    trace = trace[trace[:, 0] * 1e-12 > refb[0] - 1e-12]
-    if trace.shape[0] < SETTLE_PERIODS:
-        raise MeasurementError(f"settling trace holds {trace.shape[0]} of {SETTLE_PERIODS} periods")
     counts = cycles_per_reference(trace[:, 1])
-    code_error = trace[:, 4] - presets["norm"] / 32.0
-    lock_end = int(wave["lock"][-1] > vdd / 2)
-    return {"response": response, "counts": counts, "code_error": code_error, "lock": lock_end,
-            "locked": locked(lock_end, counts, code_error)}
+    code_error = trace[1:, 4] - target_code(presets)
+    lock_end = int(trace[-1, 5])
+    return {
+        "response": response, "lock": lock_end, "periods": int(placed[-1]),
+        "after_step": int(placed[-1] - step_edge),
+        "locked": locked(lock_end, counts, code_error, window=HOLD_PERIODS, codes=CODE_WINDOW),
+        "cost": run_cost(log, placed[-1] + 1), "devices": devices,
+    }
 
 
 def transistor_run(folder, params, presets, vdd):
     folder = Path(folder)
     cosim.build("perlite_cosim", folder, dict(
-        reference_parameters(lock_point(params, presets), TRANSISTOR_WARMUP, TRANSISTOR_STEP_AFTER),
-        BAND_PRESET=presets["band"], FINE_PRESET=presets["fine_word"], NORM_PRESET=presets["norm"], TRACK_START=1,
+        BAND_PRESET=presets["band"], FINE_PRESET=presets["fine_word"], NORM_PRESET=presets["norm"],
+        FIRST_PS=f"{TRANSISTOR_FIRST * 1e12:.0f}", LAG_PS=f"{source_lag(params, presets) * 1e12:.2f}",
+        OUTPUT_DELAY_PS=f"{LOGIC_DELAY * 1e12:.1f}", TARGET_CODE=f"{target_code(presets):.4f}",
+        STEP_PS=f"{STEP * 1e12:.1f}", STEP_AFTER=TRANSISTOR_STEP_AFTER, LAST_EDGE=TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1,
     ), timing=True, sources=logic_sources())
-    deck = transistor_deck(folder, vdd, lock_point(params, presets))
-    devices = count_devices(deck)
-    spice.run(deck, folder, "loop", timeout=7200)
-    log = (folder / "loop.log").read_text()
-    match = re.search(r"Total CPU time \(seconds\) = ([0-9.]+)", log)
-    if not match:
-        raise MeasurementError("ngspice printed no CPU time")
-    points = re.search(r"No. of Data Rows : (\d+)", log)
+    stop = TRANSISTOR_FIRST + (TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 4) * REFERENCE
+    deck = transistor_deck(folder, vdd, stop, presets)
+    devices = count_devices(deck, None)
+    log = spice.run(deck, folder, "loop", timeout=5400, stop_when=True)
+    return transistor_measure(folder, vdd, log, devices)
+
+
+def mean_power_mw(time, current, vdd, start, stop):
+    # supply power from the supply source's current, which flows out of its positive node, by trapezoids
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1:
+        raise MeasurementError("time and current must be equal 1-d arrays")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2 or not stop > start:
+        raise MeasurementError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+    t, i = time[keep], current[keep]
+    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(i)):
+        raise MeasurementError("supply current with a non-increasing time or a non-finite sample")
+    charge = np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2.0)
+    return -charge / (t[-1] - t[0]) * vdd * 1e3
+
+
+def transistor_measure(folder, vdd, log, devices):
+    # the ten-period run's figures from its log and waveform
+    folder = Path(folder)
+    if not re.search(r"condition met: stop\s+when", log):
+        raise MeasurementError("the transistor run ended before its last reference period")
 
     wave = spice.read_wrdata(folder / "loop.txt", ["clk", "refb", "divr", "lock", "units", "idd", "rst_n"])
-    refb, divr = placed_periods(wave, vdd)
+    refb = edges(wave, "refb", vdd, TRANSISTOR_FIRST)
+    if refb.size < TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1:
+        raise MeasurementError(f"only {refb.size} reference edges in the transistor run")
+    refb = refb[:TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1]
+    divr = nearest(refb, edges(wave, "divr", vdd))
     counts = periods_per_reference(refb, edges(wave, "clk", vdd))
     error = phase_error(refb, divr)
     units = np.interp(refb, wave["time"], wave["units"])
-    keep = wave["time"] > refb[0]
-    power = -np.mean(wave["idd"][keep]) * vdd * 1e3 + LOGIC_POWER_MW
+    power = mean_power_mw(wave["time"], wave["idd"], vdd, refb[TRANSISTOR_STEP_AFTER], refb[-1])
     return {"counts": counts, "error": error, "units": units, "power_mw": power, "devices": devices,
-            "cpu_s": float(match.group(1)), "points": int(points.group(1)) if points else 0,
-            "lock": int(wave["lock"][-1] > vdd / 2)}
+            "cost": run_cost(log, (refb[-1] - refb[0]) / DCO_PERIOD), "refb": refb}
 
 
-def transistor_figures(run):
-    # ten reference periods on transistors, started in lock: 32 dco periods each and a correction of the right sign
-    print(f"devices = {run['devices']}")
-    print(f"transistor_cpu_s = {run['cpu_s']:.0f}")
-    if run["points"]:
-        print(f"ms_per_step = {1e3 * run['cpu_s'] / run['points']:.1f}")
+def print_cost(name, cost, devices, unit):
+    print(f"{name}_devices = {devices}")
+    print(f"{name}_points_per_{unit} = {cost['points_per']:.1f}")
+    print(f"{name}_iterations_per_point = {cost['iterations_per_point']:.2f}")
+    print(f"{name}_ms_per_point = {cost['ms_per_point']:.1f}")
+    print(f"{name}_cpu_minutes = {cost['cpu_s'] / 60:.2f}", flush=True)
+
+
+def transistor_figures(run, model):
+    # ten periods after the step, 32 dco periods each, and a correction of the right sign
     after = TRANSISTOR_STEP_AFTER
     window = run["counts"][after:after + TRANSISTOR_PERIODS]
     whole = window.size == TRANSISTOR_PERIODS and bool(np.all(window == 32))
     late = run["error"][after] - run["error"][after - 1]
-    corrected = late > 0 and run["units"][-1] < run["units"][after] and run["error"][-1] < run["error"][after]
+    corrected = late > 0.5 * STEP * 1e12 and run["units"][-1] < run["units"][after] and run["error"][-1] < run["error"][after]
     print(f"transistor_counts_ok = {int(whole)}")
+    print(f"transistor_step_ps = {late:.1f}")
+    print(f"transistor_units_moved = {run['units'][-1] - run['units'][after]:.1f}")
+    print(f"transistor_error_end_ps = {run['error'][-1] - run['error'][after - 1]:.1f}")
     print(f"transistor_correction_ok = {int(corrected)}")
-    print(f"power_mw = {run['power_mw']:.2f}", flush=True)
-    run["locked"] = whole and corrected and run["lock"]
+
+    # the run's own response against the model's over the same periods, from edge times
+    response = run["error"][after:] - run["error"][after - 2:after].mean()
+    span = min(response.size, model.size)
+    print(f"transistor_model_error_pct = {model_error_pct(model[:span], response[:span]):.1f}")
+    print(f"transistor_power_mw = {run['power_mw']:.2f}", flush=True)
+    return whole and corrected
+
+
+def model_response(params_path, presets, periods, folder):
+    # the model's response to the same step from the same presets, one value a reference period
+    # the model waits for its own lock before the step, within the same number of periods
+    model = run_model.run_step(params_path, presets["band"], presets["fine_word"], presets["norm"],
+                               STEP * 1e12, max(periods, SETTLE_CAP), folder)
+    first = int(np.argmax(model["stepped"]))
+    return (model["phase_ps"][first:] - model["phase_ps"][first - 2:first].mean())[:periods]
 
 
 def main():
@@ -254,50 +382,56 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner()["vdd"]
 
-    # block fit and the model's locked codes at this corner
+    # block fit
     started = time.time()
-    frequencies, delays = fit.measure_timing(folder / "fit")
-    tdc = fit.measure_tdc(folder / "tdc")
-    values = fit.write_params(folder / "params.txt", frequencies, delays, tdc)
+    tuning, delays, tdc = fit.fit_blocks(folder / "fit")
+    values = fit.write_params(folder / "params.txt", tuning, delays, tdc)
     params = dict(delays, tdc_step=tdc["step"], tdc_offset=tdc["offset"])
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
+
+    # the model's locked codes at this corner, its step response and its settling time
     presets = run_model.run_reset(folder / "params.txt", folder / "model")
     if not presets["locked"]:
         print("the model did not lock from reset at this corner", file=sys.stderr)
         return 1
-    for name in ("band", "fine_word", "norm"):
-        print(f"preset_{name} = {presets[name]}")
+    for key in ("band", "fine_word", "norm"):
+        print(f"preset_{key} = {presets[key]}")
+    model = model_response(folder / "params.txt", presets, SETTLE_CAP, folder / "model")
+    model_settle = settling_periods(model, tdc["step"] * 1e12)
+    print(f"model_settle_periods = {model_settle}")
 
-    # the settling run and the transistor run side by side, one ngspice each
+    # the settling run and the ten-period run side by side, one ngspice each
     started = time.time()
     with ProcessPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle_run, folder / "settle", params, presets, values, vdd)
+        after_step = max(model_settle + SETTLE_MARGIN, SETTLE_LEAST - (SERVO_PERIODS - 1 + SETTLE_STEP_AFTER))
+        settling = pool.submit(settle_run, folder / "settle", params, presets, values, after_step, vdd)
         transistors = pool.submit(transistor_run, folder / "transistor", params, presets, vdd)
-        for done in as_completed([settling, transistors]):
-            if done is transistors:
-                run = done.result()
-                print(f"transistor_minutes = {(time.time() - started) / 60:.2f}", flush=True)
-                transistor_figures(run)
-            else:
-                settle = done.result()
-                print(f"settle_minutes = {(time.time() - started) / 60:.2f}", flush=True)
-                print(f"settle_locked = {int(settle['locked'])}", flush=True)
+        run = transistors.result()
+        print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
+        print_cost("transistor", run["cost"], run["devices"], "dco_cycle")
+        transistor_ok = transistor_figures(run, model)
+        settle = settling.result()
+        print(f"settle_minutes = {(time.time() - started) / 60:.2f}")
+        print_cost("settle", settle["cost"], settle["devices"], "reference_period")
 
-    model = run_model.run_step(folder / "params.txt", presets["band"], presets["fine_word"], presets["norm"],
-                               STEP * 1e12, SETTLE_PERIODS, folder / "model")
-    first = int(np.argmax(model["stepped"]))
-    model_response = model["phase_ps"][first:] - model["phase_ps"][first - 2:first].mean()
-    settle_response = settle["response"][STEP_AFTER:]
-    span = min(model_response.size, settle_response.size)
-    if span < 250:
-        raise MeasurementError(f"only {span} periods after the step to compare")
-    print(f"model_error_pct = {model_error_pct(model_response[:span], settle_response[:span]):.1f}")
-    np.savetxt(folder / "step_response.txt", np.column_stack([model_response[:span], settle_response[:span]]),
+    print(f"settle_periods = {settle['periods']}")
+    print(f"settle_periods_after_step = {settle['after_step']}")
+    print(f"settle_lock = {settle['lock']}")
+    print(f"settle_locked = {int(settle['locked'])}")
+    span = min(model.size, settle["response"].size)
+    if span < model_settle:
+        raise MeasurementError(f"only {span} periods after the step, the model settles in {model_settle}")
+    print(f"model_error_pct = {model_error_pct(model[:span], settle['response'][:span]):.1f}")
+    np.savetxt(folder / "step_response.txt", np.column_stack([model[:span], settle["response"][:span]]),
                header="model_ps settle_ps, one row a reference period from the step on", fmt="%.3f")
 
-    print(f"locked = {int(settle['locked'] and run['locked'])}")
+    print(f"locked = {int(settle['locked'] and transistor_ok)}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasurementError, run_model.ModelError, OSError) as exc:
+        print(f"loop: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -17,9 +17,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     started = time.time()
-    frequencies, delays = fit.measure_timing(folder / "fit")
-    tdc = fit.measure_tdc(folder / "tdc")
-    values = fit.write_params(folder / "params.txt", frequencies, delays, tdc)
+    tuning, delays, tdc = fit.fit_blocks(folder / "fit")
+    values = fit.write_params(folder / "params.txt", tuning, delays, tdc)
     print(f"f_top_ghz = {values['f_band'][0] / 1e9:.4f}")
     print(f"f_band31_ghz = {values['f_band'][31] / 1e9:.4f}")
     print(f"k_fine_band16_khz = {values['k_fine'][16] / 1e3:.1f}")

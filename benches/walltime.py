@@ -24,8 +24,10 @@ def main():
     for bench, run, seconds, log in rows:
         print(f"{bench:<12} {run:<12} {seconds:8.0f}")
         if bench == "loop":
-            found = re.search(r"^devices = (\d+)", log.read_text(), re.MULTILINE)
-            print(f"{'':<12} loop deck devices: {found.group(1) if found else 'not printed'}")
+            text = log.read_text()
+            for deck in ("settle", "transistor"):
+                found = re.search(rf"^{deck}_devices = (\d+)", text, re.MULTILINE)
+                print(f"{'':<12} {deck} deck devices: {found.group(1) if found else 'not printed'}")
     return 0
 
 

@@ -46,6 +46,9 @@ xdco outp outn band4 band3 band2 band1 band0 fine254 fine253 fine252 fine251 fin
 + fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 sd vb_tail supply vss dco
 xbuffer outp outn clk clkb supply vss dco_buffer
+* the output gate has a buffer of its own: its 49 um of clock gates on the divider's buffer slowed clk
+* until the divider's retiming clock failed at slow, and the gate's bench drives it from a stage like this
+xbuffer_out outp outn clk_out clkb_out supply vss dco_buffer
 
 * dividers and reference
 xdivider clk clkb div8 div32 divr divr2 supply vss divider
@@ -55,11 +58,13 @@ xtdc refb divr divr2 tdc_cal1 tdc_cal0 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q
 + tdc
 
 * output
-xgate clk clkb gate_en rst_n por clk_p clk_n supply vss out_gate
+xgate clk_out clkb_out gate_en rst_n por clk_p clk_n supply vss out_gate
 
 * routing between blocks
 cwire_clk clk vss 5f
 cwire_clkb clkb vss 5f
+cwire_clk_out clk_out vss 5f
+cwire_clkb_out clkb_out vss 5f
 cwire_div8 div8 vss 10f
 cwire_divr divr vss 5f
 cwire_divr2 divr2 vss 5f

@@ -168,10 +168,10 @@ signoff/pending with their reasons.
      - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
    * - lock_tt, lock, model_agreement, power
      - 
-     - not run
-     - 
-     - 
-     - the loop bench is outside CI
+     - not met: settling run locked over 250 periods; ten-period transistor run counted 33 twice
+     - not judged
+     - not judged
+     - schematic, hand runs of the loop bench of 2026-12-22; see Runs not made
    * - jitter, fom_1mhz, isf_tail, ref_spur
      - 
      - not run
@@ -185,10 +185,11 @@ The output chain's supply power is 13.3 mW at tt (outbuf bench, schematic). The 
 Runs not made
 -------------
 
-- The closed loop on transistors: the loop bench (``make loop``) is written, with its settling run
-  (behavioural oscillator and dividers, transistor reference path and TDC, logic in d_cosim) and its
-  ten-period transistor run, but it takes over an hour a corner here and is not part of CI. Lock on
-  transistors, the model's agreement and the power in lock are therefore not yet figures of this datasheet.
+- The closed loop on transistors: the loop bench runs in CI at every corner. In its hand runs of 2026-12-22
+  the settling run at tt locked and held lock over its 250 periods, but the ten-period run with every block
+  as transistors ran 0.8% above the fitted tuning and counted 33 DCO periods twice, so lock on transistors
+  is not shown. At slow and fast the runs were not judged (waveform precision, since fixed, and a time-step
+  failure at fast). The model's agreement and the power in lock are not yet figures of this datasheet.
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.
 - The reference spur: needs the extracted band bank.

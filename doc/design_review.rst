@@ -82,13 +82,13 @@ plan added cases S1 to S3. "Exists" says whether the covering test is in the pro
      - high
      - Measure milliseconds per step first, use the two-run form where a corner needs more than 30 minutes.
      - loop bench prints CPU time, milliseconds per step and device count; CI prints each bench's wall time
-     - partly: the loop bench is a make target, not in CI
+     - yes: the loop bench runs in CI at every corner; lock on transistors is not yet met
    * - R10
      - A 5 ps phase step is under half a TDC code, so quantised and linear responses differ by 33 to 80%.
      - medium
      - A 100 ps step on the late side, at least 250 periods, agreement as a share of the model's response.
      - loop bench
-     - partly: the loop bench is a make target, not in CI
+     - yes: 100 ps late step, 250 periods in the settling run; agreement not yet reached at any corner
    * - S1
      - If the DCO stops, div8, div32 and ckr stop with it, and the pins keep showing lock high with no flag.
      - high

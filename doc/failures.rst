@@ -46,6 +46,96 @@ Fit operating point at fast
    point found the bias block's zero-current state. The deck sets nodesets on the bias nodes, as the
    start-up bench does; the operating point then converges at tt, slow and fast.
 
+Verilator context freed after setup
+   The settling run stopped at its first time step with "free(): double free detected in tcache 2", and
+   earlier runs lost trace lines. ngspice 45's vlnggen shim builds the Verilator context in a unique_ptr local
+   to Cosim_setup, so the context is deleted while the model still uses it. The cosimulation build copies the
+   installed shim into its own folder, where vlnggen takes it first, and keeps the context for the life of the
+   model; the build fails if the shim does not hold the expected lines.
+
+Asynchronous reset with no edge
+   The cosimulated logic drove band 0 and fine code 0 until its first ckr edge. Verilator starts every flop
+   at 0, so the reset synchronisers' outputs never fell and the asynchronous resets never ran. The wrappers
+   raise rst_n for 1 ps and the build uses --x-initial-edge.
+
+Preset start that never tracked
+   The ten-period run could not correct its step, because a preset start spends about a hundred ckr cycles
+   scaling the gains before the sequencer tracks. The bench wrapper clocks the logic from its own 4 ps clock
+   until the sequencer tracks, with the TDC code held at its target, between the first conversion and the
+   first ckr edge that uses it. No output of the logic moves meanwhile.
+
+Reference placed without the bridge latency
+   The settling run's first codes read 1 to 13 against a target of 10.5. The bench reference left the logic
+   through d_cosim's delay, a 40 ps bridge edge and 150 ohm into the pad, none of which the placement held.
+   The fit now measures the reference path from the start of a source edge with the loop's own source
+   network, the reference is emitted early by d_cosim's delay where divr comes from the transistors, and the
+   settling run moves its first three edges on the TDC code with the logic held in reset.
+
+Time steps cut back by d_cosim
+   Every edge of the behavioural oscillator cut the analog step back to a third of d_cosim's 1 ps delay, so
+   each edge cost a rejected step and a restart at 0.07 ps. The settling wrapper now runs its oscillator ahead
+   of the analog time by d_cosim's delay (400 ps, the logic's clock to output), so its edges leave d_cosim
+   without cutting a step, and a log line about an impossible output delay fails the run.
+
+Varactor model for speed
+   The ten-period run was first set up with the varactors at rfmode=0, which took 2.5 times fewer time
+   points. At slow the model then found no code for 4.000 GHz: the fine bank's unit fell from 183 kHz at
+   rfmode=1 to 44 kHz, so its range no longer spanned a band step. The run keeps the kit's RF model.
+
+Time-step tolerance under XSPICE
+   Raising trtol changed no time point of the transistor deck. ngspice sets trtol to 1 for the whole circuit
+   when it holds XSPICE devices, unless the control variable xtrtol is set. The ten-period run sets xtrtol=7,
+   which halved its cost; the settling run keeps trtol=1 for the vernier.
+
+Transistor deck operating point
+   With the preset codes on the band bank, every operating-point method failed on the whole transistor deck
+   and the transient operating point ended in NaN. Nodesets on the bias block, source stepping without gmin
+   stepping, and rshunt=1e12 find it in about 20 s.
+
+Codes at the operating point
+   The band bank took more than 6 ns to engage its bits after the codes arrived, because each switch node
+   settles through 100 k. d_cosim drives every output low at the operating point, so the cosimulation
+   wrapper sends each bit whose preset is 1 inverted and the deck bridges it back through an inverted
+   bridge. The operating point then holds the preset codes.
+
+Direct solver
+   The transistor deck spent 133 of 457 s in matrix factorisation, because decks without an explicit option
+   ran on Sparse 1.3. Every loop and fit deck sets klu, which took the factorisation of the first nanosecond
+   from 51 s to 6 s.
+
+Operating point at fast with the second buffer
+   With the output gate's buffer in place, source stepping from the bias nodesets failed at fast on the fit
+   deck and on the whole transistor deck ("trouble with node outp"), while tt and slow still converged.
+   A teraohm less in rshunt or dropping the nodesets each fixed one corner and broke another. The fit and
+   transistor decks now fall back, after source stepping, to ngspice's transient operating point with a
+   1 ns supply ramp in 5 ps steps (optran 0 0 1 5p 1n 1n), which found the point at fast on the fit deck.
+   On the whole transistor deck at fast it is taken again on every event iteration of the operating
+   point, about 1.5 minutes each; more than eight were seen before that run was stopped.
+
+Fit window at slow
+   The fit's timing run found no divr edge at slow: at the reset codes the oscillator runs steadily only
+   after about 5 ns there, and the run measured from 4 ns to 14 ns, one divr period. It now measures from
+   6 ns to 22 ns.
+
+Waveforms written at seven digits
+   The settling run at slow failed its check that refb edges in the waveform match the trace, and the
+   transistor runs at slow and fast stopped on "time does not increase": wrdata wrote times to seven
+   digits, so steps under a femtosecond near 20 ns, and every picosecond near 2 us, repeated a time. The
+   loop decks set numdgt=12.
+
+Power sum on numpy 2
+   The loop bench at tt stopped after its transistor run on np.trapz, which numpy 2 removed. The power is
+   a plain trapezoid sum in a tested function.
+
+Transistor deck faster than the fit (open)
+   The ten-period run at tt counted 33 DCO periods in two reference periods, and its phase error fell
+   about 40 ps a period. The whole transistor deck runs 0.8% above the fit's tuning at the same codes:
+   4.021 GHz at band 16 and 188 units against 3.990 GHz from the fit, and with ideal fine codes 4.085,
+   4.051 and 4.026 GHz at 0, 143 and 255 units (1.5 to 4 ns after the start) against 4.034, 4.000 and
+   3.974. The fine range agrees (59 against 60 MHz), so the offset is common to all codes. The cause is
+   not found yet; the differences between the two decks are the start (operating point and a kick
+   against an initial condition on the tank), the loads on the buffers, and the bias block's iref load.
+
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
    floor, but the banks measure 0.25 pF. The trim is now 20 um a side (0.6 pF).
@@ -64,6 +154,19 @@ Buffer second stage
    A DC-coupled second stage in dco_buffer sat off its switching point at slow. It is AC-coupled and
    self-biased too. At slow and cold with 1.14 V the buffer still does not reach the rails with a 0.33 V
    tank swing; this is open.
+
+Buffer load in the whole chip
+   In the first run of the whole transistor deck divr came at 1 to 40 DCO periods instead of 32, and the
+   loop could not be judged. clk swung only 0.06 to 1.1 V with slow edges: the buffer's output stage was
+   sized for 10 fF, but the output gate puts 49 um of clock gates on clk, and no bench had driven both from
+   the buffer. A stronger output stage (24/48 um behind a 6/12 um second stage) fixed tt and fast but gave
+   smaller swings at slow, where the self-biased stages have little gain to spare; drivers inside the
+   output gate with only 4.5 um or 2.25 um on clk still slowed clk enough at slow (125 C) that the
+   divider's retiming clock, one weak inverter pair behind clk, stopped toggling, and the gate's own
+   bench failed at slow and -40 C with the smaller first stage. The output gate now has a second
+   dco_buffer of its own on the tank, as its bench assumes, and the divider's buffer drives the divider
+   alone. The divider bench drives clk with 25 ps edges through 150 ohm, sharper than the buffer's, so the
+   retiming clock's margin against slow edges is not covered by it.
 
 Operating point at slow and cold
    The operating point of the start-up deck converged to the beta multiplier's zero-current state. The deck

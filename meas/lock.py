@@ -57,3 +57,20 @@ def model_error_pct(model, measured, periods=None):
     if peak == 0:
         raise MeasurementError("the model's response is zero")
     return 100.0 * np.max(np.abs(measured - model)) / peak
+
+
+def settling_periods(response, band):
+    # periods from the step until the response stays within band of zero, where a phase step ends
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size < 2:
+        raise MeasurementError(f"response needs two periods or more, got shape {response.shape}")
+    if not np.all(np.isfinite(response)):
+        raise MeasurementError("response holds a non-finite value")
+    if not band > 0:
+        raise MeasurementError(f"settling band {band!r} must be positive")
+    outside = np.nonzero(np.abs(response) > band)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == response.size - 1:
+        raise MeasurementError("the response is still outside its band at its last period")
+    return int(outside[-1] + 1)

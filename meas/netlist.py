@@ -30,8 +30,12 @@ def instance_model(fields):
     return names[-1]
 
 
+TOP = ".top"
+
+
 def subcircuits(text):
-    bodies, current = {}, None
+    # bodies of every subcircuit, and the deck's own top level under TOP
+    bodies, current = {TOP: []}, TOP
     for line in logical_lines(text):
         fields = line.split()
         keyword = fields[0].lower()
@@ -39,15 +43,22 @@ def subcircuits(text):
             current = fields[1].lower()
             bodies[current] = []
         elif keyword == ".ends":
-            current = None
+            current = TOP
+        elif keyword in (".control", ".endc"):
+            current = None if keyword == ".control" else TOP
         elif current is not None and not keyword.startswith("."):
             bodies[current].append(fields)
     return bodies
 
 
 def count_devices(text, top="perlite"):
-    # primitive devices under one subcircuit, kit devices and R, C, L, M elements alike
+    # primitive devices under one subcircuit, or under the deck's top level for top=None,
+    # kit devices and R, C, L, M elements alike; sources and code models are not devices
+    if top is None:
+        # a deck's first line is its title
+        text = text.split("\n", 1)[1] if "\n" in text else ""
     bodies = subcircuits(text)
+    top = TOP if top is None else top
     if top not in bodies:
         raise MeasurementError(f"no subcircuit {top}")
     memo = {}

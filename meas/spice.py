@@ -11,9 +11,13 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 FATAL = re.compile(
     r"^\s*(error|fatal)|simulation interrupted|timestep too small|"
-    r"could not find a valid modelname|unknown subckt|no such (vector|file)",
+    r"could not find a valid modelname|unknown subckt|no such (vector|file)|"
+    r"output scheduled with impossible delay|requested output in the past|simulated event is in the past",
     re.IGNORECASE | re.MULTILINE,
 )
+
+# a tran halted by its own stop condition
+STOPPED = re.compile(r"condition met: stop\s+when .*\n(.*\n)*?.*tran simulation interrupted", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -31,32 +35,29 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name="run", timeout=1800):
-    # one ngspice process, one thread, in its own folder
+def run(deck, folder, name="run", timeout=1800, stop_when=False):
+    # one ngspice process, one thread, in its own folder; stop_when lets the deck halt its own tran
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    # the log is written as ngspice runs, so a long run can be followed
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", path.name],
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=timeout,
-        )
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
-    log.write_text(result.stdout)
+    text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    match = FATAL.search(result.stdout)
+    output = STOPPED.sub("", text) if stop_when else text
+    match = FATAL.search(output)
     if match:
         raise SimulationError(f"{name}: '{match.group(0).strip()}' in {log}")
-    return result.stdout
+    return text
 
 
 def header(corner_file=None):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.lock import cycles_per_reference, locked, model_error_pct, periods_per_reference
+from meas.lock import cycles_per_reference, locked, model_error_pct, periods_per_reference, settling_periods
 from meas.waveform import MeasurementError
 
 
@@ -84,3 +84,29 @@ def test_model_error_rejects_bad_input():
         model_error_pct(np.zeros(5), np.ones(5))
     with pytest.raises(MeasurementError):
         model_error_pct(np.ones(5), np.array([1, 1, np.nan, 1, 1]))
+
+
+def test_settling_of_a_known_decay():
+    # 100 ps decaying by half each period crosses 12 ps after period 3
+    response = 100.0 * 0.5 ** np.arange(12)
+    assert settling_periods(response, 12.0) == 4
+    assert settling_periods(-response, 12.0) == 4
+    assert settling_periods(response, 6.0) == 5
+
+
+def test_settling_counts_a_late_undershoot():
+    response = np.array([100.0, 40.0, 5.0, -15.0, -13.0, -5.0, 0.0, 1.0])
+    assert settling_periods(response, 12.0) == 5
+    response = np.array([100.0, -15.0, 5.0, 0.0, 13.0, 0.0, 0.0])
+    assert settling_periods(response, 12.0) == 5
+
+
+def test_settling_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        settling_periods(np.array([100.0, 50.0, 30.0]), 12.0)
+    with pytest.raises(MeasurementError):
+        settling_periods(np.array([100.0, np.nan, 1.0]), 12.0)
+    with pytest.raises(MeasurementError):
+        settling_periods(np.array([100.0, 1.0, 1.0]), 0.0)
+    with pytest.raises(MeasurementError):
+        settling_periods(np.array([5.0]), 12.0)

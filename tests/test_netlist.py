@@ -43,3 +43,23 @@ def test_missing_top_fails():
 def test_recursion_fails():
     with pytest.raises(MeasurementError):
         count_devices(".subckt perlite a\nx1 a perlite\n.ends\n")
+
+
+def test_counts_a_deck_top_level():
+    deck = "rc title that starts like a resistor\n" + INVERTER + """
+vdd vdd 0 1.2
+x1 a y vdd 0 inv
+x2 y z vdd 0 inv
+cload z 0 10f
+aout [d] [z_drive] bridge
+.control
+let x = 1
+.endc
+.end
+"""
+    assert count_devices(deck, None) == 5
+
+
+def test_deck_with_unknown_instance_fails():
+    with pytest.raises(MeasurementError):
+        count_devices("title\nx1 a b missing\n.end\n", None)

@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 
 // vlnggen's shim passes ports of up to 16 bits only, so the buses are cut into words
+// Every output leaves through d_cosim LEAD_PS late, so the oscillator runs LEAD_PS ahead of the
+// analog time and its edges land where it placed them. d_cosim then never cuts a time step back.
 module perlite_settle #(
   parameter logic [4:0]  BAND_PRESET = 5'd16,
   parameter logic [15:0] FINE_PRESET = 16'h8000,
@@ -11,10 +13,17 @@ module perlite_settle #(
   parameter real         DIV32_DELAY_PS = 200.0,
   parameter integer      RETIME_CYCLES = 2,
   parameter real         DIVR_DELAY_PS = 40.0,
-  parameter real         WARMUP_PS = 8000.0,
+  parameter real         LEAD_PS = 400.0,
   parameter real         LAG_PS = 500.0,
+  parameter integer      SERVO_PERIODS = 3,
+  parameter real         TARGET_CODE = 10.5,
+  parameter real         STEP_ESTIMATE_PS = 12.0,
   parameter real         STEP_PS = 100.0,
-  parameter integer      STEP_AFTER = 20
+  parameter integer      STEP_AFTER = 4,
+  parameter integer      SETTLE_PERIODS = 150,
+  parameter integer      HOLD_PERIODS = 32,
+  parameter integer      CODE_WINDOW = 3,
+  parameter integer      MAX_PERIODS = 320
 ) (
   input  logic [7:0]  clocks,
   input  logic [7:0]  q_top,
@@ -24,6 +33,9 @@ module perlite_settle #(
   output logic [7:0]  status
 );
 
+  localparam real CAPTURE_PS = 3500.0;
+  localparam integer STEP_EDGE = (SERVO_PERIODS > 0 ? SERVO_PERIODS - 1 : 0) + STEP_AFTER;
+
   logic ckr, refb, ref_sync;
   assign {ckr, refb, ref_sync} = clocks[7:5];
 
@@ -31,41 +43,38 @@ module perlite_settle #(
   assign q = {q_top, q_middle, q_bottom};
 
   logic div8 = 1'b0, div32 = 1'b0, divr = 1'b0, divr2 = 1'b0;
-  logic reference, rst_n;
-  assign dividers = {div8, div32, divr, divr2, reference, rst_n, 2'b00};
+  logic reference, rst_n, prepare, done = 1'b0;
+  integer placed;
+  assign dividers = {div8, divr, divr2, reference, rst_n, done, 2'b00};
 
-  // the bench's reference and reset, placed on divr
+  integer code;
+  assign code = $countones(q);
+
   reference_source #(
-    .WARMUP_PS(WARMUP_PS), .LAG_PS(LAG_PS), .STEP_PS(STEP_PS), .STEP_AFTER(STEP_AFTER)
+    .LAG_PS(LAG_PS), .SERVO_PERIODS(SERVO_PERIODS), .TARGET_CODE(TARGET_CODE),
+    .STEP_ESTIMATE_PS(STEP_ESTIMATE_PS), .CAPTURE_PS(CAPTURE_PS), .STEP_PS(STEP_PS), .STEP_AFTER(STEP_AFTER)
   ) bench_reference (
-    .divr, .reference, .reset_n(rst_n)
+    .divr, .code(6'(code)), .reference, .reset_n(rst_n), .prepare, .placed
   );
 
   logic [4:0] band;
   logic [254:0] fine;
-  logic sd, sdo, gate_en, lock, lor, mon_err, cal_fail;
+  logic sd, sdo, gate_en, lock, lor, mon_err, cal_fail, tracking;
   logic [1:0] tdc_cal;
-  assign status = {tdc_cal, gate_en, lock, lor, mon_err, cal_fail, sd};
+  assign status = {tdc_cal, gate_en, lock, lor, mon_err, cal_fail, tracking};
 
-  perlite_logic #(
-    .BAND_PRESET(BAND_PRESET),
-    .FINE_PRESET(FINE_PRESET),
-    .NORM_PRESET(NORM_PRESET),
-    .TRACK_START(1'b1),
-    .ENABLE_RESET(1'b1)
+  bench_logic #(
+    .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .NORM_PRESET(NORM_PRESET),
+    .TARGET_CODE(integer'(TARGET_CODE))
   ) core (
-    .ckr, .refb, .div8, .div32, .ref_sync, .rst_n, .q,
+    .ckr, .refb, .div8, .div32, .ref_sync, .rst_n, .prepare, .q,
     .sck(1'b0), .csn(1'b1), .sdi(1'b0), .sdo,
-    .band, .fine, .sd, .tdc_cal, .gate_en, .lock, .lor, .mon_err, .cal_fail
+    .band, .fine, .sd, .tdc_cal, .gate_en, .lock, .lor, .mon_err, .cal_fail, .tracking
   );
 
   // dco at the preset band: f = f_band - k_fine * units
   integer units;
-  always_comb begin
-    units = 0;
-    for (int k = 0; k < 255; k++) units = units + int'(fine[k]);
-    units = units + int'(sd);
-  end
+  assign units = $countones(fine) + integer'(sd);
 
   real frequency;
   assign frequency = F_BAND_HZ - K_FINE_HZ * real'(units);
@@ -99,15 +108,31 @@ module perlite_settle #(
     if (cycles % 32 == RETIME_CYCLES + 17) divr2 <= #(DIVR_DELAY_PS) 1'b0;
   end
 
-  // trace at every reference edge: time, dco phase in cycles, units, band, code, lock
-  integer code;
+  // trace of each reference period, and the stop flag
+  // refb arrives in analog time, so the oscillator's phase is taken LEAD_PS back. The trace goes to
+  // standard output: vlnggen's shim deletes the Verilator context after setup, so $fopen would use
+  // freed memory.
+  real phase, phase_last = -1.0;
+  realtime refb_time;
+  integer count, held = 0;
 
   always @(posedge refb) begin
-    code = 0;
-    for (int k = 0; k < 40; k++) code = code + int'(q[k]);
-    $display("trace %0.3f %0.6f %0d %0d %0d %0d %0d", $realtime,
-            real'(cycles) + ($realtime - last_edge) * last_frequency * 1.0e-12,
-            units, band, code, lock, lor);
+    refb_time = $realtime;
+    phase = real'(cycles) + ($realtime - LEAD_PS - last_edge) * last_frequency * 1.0e-12;
+    #(CAPTURE_PS);
+    $display("perlite_trace %0.3f %0.6f %0d %0d %0d %0d %0d %0d %0d", refb_time, phase, units, band, code,
+             lock, lor, tracking, placed);
+    $fflush();
+
+    count = phase_last < 0.0 ? 0 : integer'($floor(phase)) - integer'($floor(phase_last));
+    phase_last = phase;
+    if (lock && count == 32 && (real'(code) - TARGET_CODE <= CODE_WINDOW) &&
+        (TARGET_CODE - real'(code) <= CODE_WINDOW))
+      held = held + 1;
+    else
+      held = 0;
+    if ((held >= HOLD_PERIODS && placed - STEP_EDGE >= SETTLE_PERIODS) || placed >= MAX_PERIODS)
+      done <= 1'b1;
   end
 
 endmodule

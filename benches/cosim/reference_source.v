@@ -1,40 +1,64 @@
 `timescale 1ps/1fs
 
-// bench reference: free-running during the warm-up, then placed LAG_PS ahead of divr's next edge,
-// with reset released on the first placed edge and every edge from STEP_AFTER on STEP_PS early
+// bench reference, placed on divr
+// Each edge is emitted OUTPUT_DELAY_PS early, because the bridge out of d_cosim adds that latency and
+// divr reaches this module without it. The first SERVO_PERIODS edges move with the tdc code, with the
+// logic held in reset, until the conversion reads TARGET_CODE. After the first conversion with the
+// servo done, reset is released and prepare is raised while the capture is stable.
 module reference_source #(
   parameter real    PERIOD_PS = 8000.0,
-  parameter real    WARMUP_PS = 20000.0,
+  parameter real    FIRST_PS = 1000.0,
   parameter real    LAG_PS = 500.0,
+  parameter real    OUTPUT_DELAY_PS = 0.0,
+  parameter integer SERVO_PERIODS = 0,
+  parameter real    TARGET_CODE = 10.5,
+  parameter real    STEP_ESTIMATE_PS = 12.0,
+  parameter real    CAPTURE_PS = 3500.0,
+  parameter real    PREPARE_PS = 1000.0,
   parameter real    STEP_PS = 100.0,
   parameter integer STEP_AFTER = 2
 ) (
-  input  logic divr,
-  output logic reference = 1'b0,
-  output logic reset_n = 1'b0
+  input  logic       divr,
+  input  logic [5:0] code,
+  output logic       reference = 1'b0,
+  output logic       reset_n = 1'b1,
+  output logic       prepare = 1'b0,
+  output integer     placed = -1
 );
 
+  localparam integer PREPARE_EDGE = SERVO_PERIODS > 0 ? SERVO_PERIODS - 1 : 0;
+
   realtime next_edge;
-  integer placed;
+  real correction;
+  event prepare_now;
+
+  always @(prepare_now) begin
+    reset_n = 1'b1;
+    prepare = 1'b1;
+    #(PREPARE_PS) prepare = 1'b0;
+  end
 
   initial begin
-    // free-running edges during the warm-up
-    next_edge = PERIOD_PS / 2.0;
-    while (next_edge < WARMUP_PS) begin
-      #(next_edge - $realtime) reference = 1'b1;
-      #(PERIOD_PS / 2.0) reference = 1'b0;
-      next_edge = next_edge + PERIOD_PS;
-    end
+    // an edge on reset, so every asynchronous reset takes its value
+    #1 reset_n = 1'b0;
 
-    // place the next edge one reference period after a divr edge, less the lag
+    wait ($realtime >= FIRST_PS);
     @(posedge divr);
-    next_edge = $realtime + PERIOD_PS - LAG_PS;
-    for (placed = 0; placed < 1000000; placed = placed + 1) begin
-      if (placed == STEP_AFTER) next_edge = next_edge - STEP_PS;
+    next_edge = $realtime + PERIOD_PS - LAG_PS - OUTPUT_DELAY_PS;
+
+    for (integer edge_count = 0; edge_count < 1000000; edge_count = edge_count + 1) begin
+      if (edge_count == PREPARE_EDGE + STEP_AFTER) next_edge = next_edge - STEP_PS;
       #(next_edge - $realtime) reference = 1'b1;
-      if (placed == 0) reset_n = 1'b1;
-      #(PERIOD_PS / 2.0) reference = 1'b0;
-      next_edge = next_edge + PERIOD_PS;
+      placed = edge_count;
+
+      // the code is held from CAPTURE_PS on
+      #(CAPTURE_PS) correction = 0.0;
+      if (edge_count < SERVO_PERIODS)
+        correction = (real'(code) + 0.5 - TARGET_CODE) * STEP_ESTIMATE_PS;
+      if (edge_count == PREPARE_EDGE) -> prepare_now;
+
+      #(next_edge + PERIOD_PS / 2.0 - $realtime) reference = 1'b0;
+      next_edge = next_edge + PERIOD_PS + correction;
     end
   end
 

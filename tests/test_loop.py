@@ -1,0 +1,92 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from meas.waveform import MeasurementError  # noqa: E402
+
+LOG = """Circuit: perlite loop settling run
+ Reference value :  1.6e-08 Reference value :  1.7e-08perlite_trace 16783.282 65.554480 165 16 13 0 0 0 0
+perlite_trace 24820.858 97.705660 165 16 10 0 0 1 1
+ Reference value :  3.3e-08
+"""
+
+
+def test_trace_rows_after_progress_text():
+    rows = loop.read_trace(LOG)
+    assert rows.shape == (2, 9)
+    assert rows[0, 0] == pytest.approx(16783.282)
+    assert rows[1, 1] == pytest.approx(97.70566)
+    assert list(rows[:, 8]) == [0, 1]
+
+
+def test_garbled_or_missing_trace_fails():
+    with pytest.raises(MeasurementError):
+        loop.read_trace(LOG.replace("165 16 10", "165 16"))
+    with pytest.raises(MeasurementError):
+        loop.read_trace(LOG.replace("97.705660", "9x.7"))
+    with pytest.raises(MeasurementError):
+        loop.read_trace("Circuit: no trace\n")
+
+
+def test_step_response_against_the_periods_before():
+    refb = np.arange(8) * 8e-9
+    lag = np.array([120, 118, 122, 120, 220, 210, 200, 190]) * 1e-12
+    response = loop.step_response(refb, refb + lag, 4)
+    assert response == pytest.approx([99.0, 89.0, 79.0, 69.0])
+    late = loop.step_response(refb, refb - lag, 4)
+    assert late == pytest.approx([-99.0, -89.0, -79.0, -69.0])
+    with pytest.raises(MeasurementError):
+        loop.step_response(refb, refb + lag, 1)
+
+
+def test_cost_from_ngspice_accounting():
+    log = "Total iterations = 4000\nAccepted timepoints = 1000\nTotal analysis time (seconds) = 50.0\n"
+    cost = loop.run_cost(log, 10)
+    assert cost["points_per"] == pytest.approx(100.0)
+    assert cost["iterations_per_point"] == pytest.approx(4.0)
+    assert cost["ms_per_point"] == pytest.approx(50.0)
+    with pytest.raises(MeasurementError):
+        loop.run_cost(log.replace("Total iterations", "Iterations"), 10)
+
+
+def test_bits_that_start_at_one():
+    bits = loop.start_inverted({"band": 21, "fine_word": 18090, "norm": 336})
+    assert ("fine_04", 5) in bits and ("fine_04", 6) not in bits
+    assert sum(1 for name, _ in bits if name.startswith("fine")) == 70
+    assert {("status", 10), ("status", 12), ("status", 14), ("status", 6)} <= bits
+    assert ("status", 11) not in bits and ("status", 13) not in bits
+
+
+def test_mean_power_from_supply_current():
+    # the supply source's current is negative while it delivers power: 5 mA at 1.2 V is 6 mW
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full(time.size, -5e-3)
+    assert loop.mean_power_mw(time, current, 1.2, 2e-9, 8e-9) == pytest.approx(6.0)
+    # a ramp from 0 to 10 mA averages 5 mA over the whole run, 7.5 mA over its second half
+    ramp = -np.linspace(0, 10e-3, time.size)
+    assert loop.mean_power_mw(time, ramp, 1.0, 0.0, 10e-9) == pytest.approx(5.0)
+    assert loop.mean_power_mw(time, ramp, 1.0, 5e-9, 10e-9) == pytest.approx(7.5)
+    # current into the source reads as negative power
+    assert loop.mean_power_mw(time, -current, 1.2, 2e-9, 8e-9) == pytest.approx(-6.0)
+
+
+def test_mean_power_refuses_bad_input():
+    time = np.linspace(0, 10e-9, 11)
+    current = np.full(time.size, -1e-3)
+    with pytest.raises(MeasurementError):
+        loop.mean_power_mw(time, current, 1.2, 8e-9, 2e-9)
+    with pytest.raises(MeasurementError):
+        loop.mean_power_mw(time, current[:-1], 1.2, 0, 10e-9)
+    repeated = time.copy()
+    repeated[5] = repeated[4]
+    with pytest.raises(MeasurementError):
+        loop.mean_power_mw(repeated, current, 1.2, 0, 10e-9)
+    garbled = current.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.mean_power_mw(time, garbled, 1.2, 0, 10e-9)

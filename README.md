@@ -37,7 +37,7 @@ schematic simulations or model runs; nothing is extracted yet. The datasheet
 | shortest output pulse (% of period) | at least 40 | 41.3 | schematic |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
 | lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 28.6 at tt and 47.0 at slow in the model bench with fitted parameters |
-| lock on transistors, model agreement, power | see the specification | not run | loop bench outside CI; its transistor deck holds 2,728 devices |
+| lock on transistors, model agreement, power | see the specification | not met | loop bench, now in CI, hand runs of 2026-12-22 (schematic): the settling run at tt locked and held lock over 250 periods (54 CPU minutes); the ten-period run on every block as transistors (3,021 devices, 79 points a DCO cycle, 67 ms a point, 34 CPU minutes) counted 33 periods twice, its oscillator 0.8% above the fit; see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
@@ -47,7 +47,7 @@ kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys and the IHP SG1
 
 | command | what it does |
 |---|---|
-| `make run` | runs the model from reset to lock with the plan's typical parameters, then the loop bench at typical (block fit, settling run and the ten-period transistor run), and prints the figures; the loop bench takes over an hour here |
+| `make run` | runs the model from reset to lock with the plan's typical parameters, then the loop bench at typical (block fit, settling run and the ten-period transistor run, side by side), and prints the figures; the loop bench takes about an hour here on two cores |
 | `make test` | runs the project's own tests: the measurement code (pytest) and the logic's unit testbenches (Icarus) |
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, the wall
