@@ -28,6 +28,16 @@ MIN_SWING = 0.1
 MAX_DRIFT = 1e-3
 CHECKED_BANDS = [0, 16, BANDS - 1]
 
+# the warm run: its length, the window of its steady values, and the most the tail bias may move
+# between the last two windows; from its values a point is within 0.02% of its steady frequency
+# after 2 ns (tt)
+WARM_STOP = 64e-9
+WARM_WINDOW = 8e-9
+WARM_DRIFT = 0.5e-3
+WARM_STEP = 4e-12
+WARM_CODES = (16, 128)
+WARM_SETTLE_CYCLES = 8
+
 
 def plan_frequency(band, fine):
     capacitance = TANK_TOP + band * BAND_STEP + fine * FINE_STEP
@@ -74,19 +84,28 @@ def dco_instance():
     return "\n".join(lines)
 
 
-def deck(points, folder):
+def start_conditions(start=None):
+    # start: the tail bias and tank common mode of a running oscillator, from an earlier run at this corner
+    if start is None:
+        return "v(outp)=0.63 v(outn)=0.53"
+    common = start["common"]
+    return f"v(outp)={common + 0.05:.4f} v(outn)={common - 0.05:.4f} v(vb_tail)={start['vb_tail']:.4f}"
+
+
+def deck(points, folder, start=None, saves=()):
     levels = "".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n" for name in LEVELS)
+    vectors = " ".join(["v(outp)", "v(outn)", *saves])
     runs = []
     for index, item in enumerate(points):
         step = item["step"]
-        settle = SETTLE_CYCLES * item["steps"] * step
-        stop = (SETTLE_CYCLES + MEASURE_CYCLES) * item["steps"] * step
+        settle = item.get("settle_cycles", SETTLE_CYCLES) * item["steps"] * step
+        stop = settle + item.get("measure_cycles", MEASURE_CYCLES) * item["steps"] * step
         runs.append("\n".join([
             f"alterparam band = {item['band']}",
             f"alterparam fine = {item['fine']}",
             "reset",
             f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}",
-            f"wrdata {Path(folder) / f'point{index}.txt'} v(outp) v(outn)",
+            f"wrdata {Path(folder) / f'point{index}.txt'} {vectors}",
             "destroy all",
         ]))
     return "\n".join([
@@ -121,9 +140,10 @@ def deck(points, folder):
         "",
         "* The coil shorts outp to outn at dc, so this 0.1 V difference leaves the coil with an initial",
         "* current of tens of mA, near the running swing. A larger difference kicks the tank far past it",
-        "* and the step control stalls.",
-        ".ic v(outp)=0.63 v(outn)=0.53",
-        ".save v(outp) v(outn)",
+        "* and the step control stalls. Given a running oscillator's tail bias and common mode, the start",
+        "* takes them, since the tail bias loop needs tens of nanoseconds to reach them from its operating point.",
+        f".ic {start_conditions(start)}",
+        f".save {vectors}",
         ".options method=trap klu",
         ".control",
         *runs,
@@ -163,11 +183,11 @@ def point_frequency(path, item):
         raise waveform.MeasurementError(f"{path}: {exc}") from exc
 
 
-def measure(points, folder, name="tune"):
+def measure(points, folder, name="tune", start=None):
     # one ngspice session for all points: alterparam and reset keep the models loaded
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(points, folder.resolve()), folder, name)
+    spice.run(deck(points, folder.resolve(), start), folder, name)
     return [point_frequency(folder / f"point{index}.txt", item) for index, item in enumerate(points)]
 
 
@@ -202,12 +222,49 @@ def worst_fine_range(frequencies, bands):
     return ratios[worst], worst
 
 
-def calibrate(folder):
+def window_mean(time, value, start, stop):
+    # time-weighted mean by trapezoids, since the simulator's steps are not even
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    t, v = time[keep], value[keep]
+    if t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise waveform.MeasurementError(f"no usable samples between {start:.4g} and {stop:.4g} s")
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2.0) / (t[-1] - t[0]))
+
+
+def steady_start(time, vb_tail, common, window=WARM_WINDOW, drift=WARM_DRIFT):
+    # the tail bias and tank common mode over the last window, once the tail bias has stopped moving
+    end = float(time[-1])
+    last = window_mean(time, vb_tail, end - window, end)
+    before = window_mean(time, vb_tail, end - 2 * window, end - window)
+    if abs(last - before) > drift:
+        raise waveform.MeasurementError(f"tail bias still moving: {before:.4f} then {last:.4f} V")
+    return {"vb_tail": last, "common": window_mean(time, common, end - window, end)}
+
+
+def measure_warm(folder, band, units, step):
+    # a long run at one code: the tail bias loop takes tens of nanoseconds to settle from its
+    # operating point, and the frequency rises by about 0.7% as it does (tt)
+    frequency = plan_frequency(band, units)
+    kept = 2 * WARM_WINDOW * frequency
+    item = dict(point(band, units, 1.0 / (step * frequency)), settle_cycles=WARM_STOP * frequency - kept,
+                measure_cycles=kept)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(deck([item], folder.resolve(), saves=["v(vb_tail)"]), folder, "warm")
+    wave = spice.read_wrdata(folder / "point0.txt", ["outp", "outn", "vb_tail"])
+    start = steady_start(wave["time"], wave["vb_tail"], (wave["outp"] + wave["outn"]) / 2.0)
+    start["frequency"] = window_frequency(wave["time"], wave["outp"], wave["outn"], item["step"], item["steps"])
+    return start
+
+
+def calibrate(folder, start):
     # band 16 at 50 steps a cycle; it places the step of every later point at this corner
     guess = plan_frequency(16, 128)
     for attempt in range(2):
         item = point(16, 128, 50, guess)
-        frequency = measure([dict(item, checked=False)], Path(folder) / f"coarse{attempt}", "coarse")[0]
+        item = dict(item, checked=False, settle_cycles=WARM_SETTLE_CYCLES)
+        frequency = measure([item], Path(folder) / f"coarse{attempt}", "coarse", start)[0]
         if abs(frequency * item["step"] * 50 - 1) <= 0.1:
             break
         guess = frequency * (1 + (2 * np.pi / 50) ** 2 / 12)
@@ -237,7 +294,11 @@ def figures(frequencies, one_unit, coarse, fine):
 def main():
     folder = spice.workdir("/tmp/dco_tune")
 
-    coarse, scale = calibrate(folder)
+    # every point starts from the running oscillator's tail bias and common mode
+    start = measure_warm(folder / "warm", *WARM_CODES, WARM_STEP)
+    print(f"warm_vb_tail_v = {start['vb_tail']:.4f}")
+    print(f"warm_common_v = {start['common']:.4f}", flush=True)
+    coarse, scale = calibrate(folder, start)
 
     codes = [(0, 0), (16, 128)]
     for band in CHECKED_BANDS:
@@ -247,7 +308,8 @@ def main():
     points = [point(band, fine, 200, scale * plan_frequency(band, fine)) for band, fine in codes]
     points.append(dict(points[0], fine=1))
     points.append(point(16, 128, 400, scale * plan_frequency(16, 128)))
-    results = measure(points, folder / "tune", "tune")
+    points = [dict(item, settle_cycles=WARM_SETTLE_CYCLES) for item in points]
+    results = measure(points, folder / "tune", "tune", start)
 
     frequencies = dict(zip(codes, results))
     for name, value in figures(frequencies, results[-2], coarse, results[-1]).items():

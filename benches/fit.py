@@ -24,6 +24,8 @@ RESET_CODES = (16, 128)
 # the oscillator starts from its operating point and a kick; at slow it runs steadily only after 5 ns
 TIMING_SETTLED = 6e-9
 TIMING_STOP = 22e-9
+# cycles of each tuning point inside its window
+TUNING_MEASURE = 8
 
 # source stepping from the nodesets finds the operating point at tt and slow; at fast, with the output gate's
 # clock drivers at mid-rail, it fails, and a supply ramp over 1 ns in a transient with 5 ps steps takes over
@@ -139,6 +141,19 @@ def dco_fit(frequencies):
     return f0, band_ratio, unit_ratio, residual
 
 
+def fitted_frequency(values, band, units):
+    return values["f0"] / np.sqrt(1.0 + band * values["band_ratio"] + units * values["unit_ratio"])
+
+
+def print_warm(values, start):
+    # the warm run's steady state, and the fit against its frequency at the reset codes
+    check = start["frequency"] / fitted_frequency(values, *RESET_CODES) - 1.0
+    print(f"warm_vb_tail_v = {start['vb_tail']:.4f}")
+    print(f"warm_common_v = {start['common']:.4f}")
+    print(f"warm_frequency_ghz = {start['frequency'] / 1e9:.5f}")
+    print(f"fit_check_ppm = {check * 1e6:.0f}", flush=True)
+
+
 def band_table(f0, band_ratio, unit_ratio):
     bands = np.arange(32)
     top = f0 / np.sqrt(1.0 + bands * band_ratio)
@@ -171,11 +186,22 @@ def measure_timing(folder):
             for name in ("div8", "div32", "divr")}
 
 
-def measure_tuning(folder):
-    # the tuning points at the loop's own time step
-    points = [dco_tune.point(band, units, 1.0 / (LOOP_STEP * dco_tune.plan_frequency(band, units)))
+def measure_warm(folder):
+    # the tail bias and tank common mode of the running oscillator at the reset codes
+    return dco_tune.measure_warm(folder, *RESET_CODES, LOOP_STEP)
+
+
+def measure_tuning(folder, start=None):
+    # the tuning points at the loop's own time step, from a running oscillator's tail bias
+    points = [dict(dco_tune.point(band, units, 1.0 / (LOOP_STEP * dco_tune.plan_frequency(band, units))),
+                   settle_cycles=dco_tune.WARM_SETTLE_CYCLES, measure_cycles=TUNING_MEASURE)
               for band, units in POINTS]
-    return dict(zip(POINTS, dco_tune.measure(points, folder, "tuning")))
+    return dict(zip(POINTS, dco_tune.measure(points, folder, "tuning", start)))
+
+
+def measure_steady_tuning(folder):
+    start = measure_warm(Path(folder) / "warm")
+    return measure_tuning(Path(folder) / "points", start), start
 
 
 def measure_reference(folder):
@@ -205,9 +231,10 @@ def fit_blocks(folder):
         timing = pool.submit(measure_timing, folder / "fit")
         reference = pool.submit(measure_reference, folder / "reference")
         tdc = pool.submit(measure_tdc, folder / "tdc")
-        tuning = pool.submit(measure_tuning, folder / "tuning")
+        tuning = pool.submit(measure_steady_tuning, folder / "tuning")
         delays = dict(timing.result(), **reference.result())
-        return tuning.result(), delays, tdc.result()
+        points, start = tuning.result()
+        return points, delays, tdc.result(), start
 
 
 def edges_after(time, value, level, start):

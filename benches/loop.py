@@ -121,7 +121,7 @@ def start_inverted(presets):
     return bits
 
 
-def transistor_deck(folder, vdd, stop, presets):
+def transistor_deck(folder, vdd, stop, presets, start):
     fine = {("fine_%02d" % (k // 16), k % 16): f"fine{k}" for k in range(255)}
     inputs = {("clocks", 15): "ckr", ("clocks", 14): "refb", ("clocks", 13): "div8", ("clocks", 12): "div32",
               ("clocks", 11): "ref_sync", ("clocks", 10): "divr", ("clocks", 9): "0", ("clocks", 8): "supply",
@@ -152,6 +152,9 @@ cload_n clk_n 0 200f
 rref ref_src ref_in {fit.REFERENCE_OHMS}
 {bridges(folder, "perlite_cosim", inputs, outputs, vdd, LOGIC_DELAY, start_inverted(presets))}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
+* started in lock: the tail bias and the tank's common mode at the values of the fit's warm run, a
+* running oscillator at this corner, since the tail bias loop takes tens of nanoseconds to reach them
+.ic v(xtop.vb_tail)={start['vb_tail']:.4f} v(outp)={start['common']:.4f} v(outn)={start['common']:.4f}
 * gmin stepping fails on this deck, and source stepping from these nodesets finds the operating point in
 * seconds at tt and slow; where it fails, at fast, the supply ramp set in the control section takes over
 .nodeset v(ref_in)=0 v(refb)=0 v(ref_sync)=0 v(ckr)=0
@@ -288,7 +291,7 @@ def settle_measure(folder, vdd, log, presets, devices):
     }
 
 
-def transistor_run(folder, params, presets, vdd):
+def transistor_run(folder, params, presets, vdd, start):
     folder = Path(folder)
     cosim.build("perlite_cosim", folder, dict(
         BAND_PRESET=presets["band"], FINE_PRESET=presets["fine_word"], NORM_PRESET=presets["norm"],
@@ -297,7 +300,7 @@ def transistor_run(folder, params, presets, vdd):
         STEP_PS=f"{STEP * 1e12:.1f}", STEP_AFTER=TRANSISTOR_STEP_AFTER, LAST_EDGE=TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1,
     ), timing=True, sources=logic_sources())
     stop = TRANSISTOR_FIRST + (TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 4) * REFERENCE
-    deck = transistor_deck(folder, vdd, stop, presets)
+    deck = transistor_deck(folder, vdd, stop, presets, start)
     devices = count_devices(deck, None)
     log = spice.run(deck, folder, "loop", timeout=5400, stop_when=True)
     return transistor_measure(folder, vdd, log, devices)
@@ -319,20 +322,34 @@ def mean_power_mw(time, current, vdd, start, stop):
     return -charge / (t[-1] - t[0]) * vdd * 1e3
 
 
+def read_transistor_wave(folder):
+    return spice.read_wrdata(Path(folder) / "loop.txt", ["clk", "refb", "divr", "lock", "units", "idd", "rst_n"])
+
+
+def transistor_phase(wave, vdd, least):
+    # reference edges of the ten-period run from its first on, and the phase error at each
+    refb = edges(wave, "refb", vdd, TRANSISTOR_FIRST)
+    if refb.size < least:
+        raise MeasurementError(f"only {refb.size} reference edges in the transistor run, {least} needed")
+    refb = refb[:TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1]
+    return refb, phase_error(refb, nearest(refb, edges(wave, "divr", vdd)))
+
+
+def response_from_step(error):
+    # the phase error from the step on, against its mean over the two periods before it
+    after = TRANSISTOR_STEP_AFTER
+    return error[after:] - error[after - 2:after].mean()
+
+
 def transistor_measure(folder, vdd, log, devices):
     # the ten-period run's figures from its log and waveform
     folder = Path(folder)
     if not re.search(r"condition met: stop\s+when", log):
         raise MeasurementError("the transistor run ended before its last reference period")
 
-    wave = spice.read_wrdata(folder / "loop.txt", ["clk", "refb", "divr", "lock", "units", "idd", "rst_n"])
-    refb = edges(wave, "refb", vdd, TRANSISTOR_FIRST)
-    if refb.size < TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1:
-        raise MeasurementError(f"only {refb.size} reference edges in the transistor run")
-    refb = refb[:TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1]
-    divr = nearest(refb, edges(wave, "divr", vdd))
+    wave = read_transistor_wave(folder)
+    refb, error = transistor_phase(wave, vdd, TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1)
     counts = periods_per_reference(refb, edges(wave, "clk", vdd))
-    error = phase_error(refb, divr)
     units = np.interp(refb, wave["time"], wave["units"])
     power = mean_power_mw(wave["time"], wave["idd"], vdd, refb[TRANSISTOR_STEP_AFTER], refb[-1])
     return {"counts": counts, "error": error, "units": units, "power_mw": power, "devices": devices,
@@ -361,7 +378,7 @@ def transistor_figures(run, model):
     print(f"transistor_correction_ok = {int(corrected)}")
 
     # the run's own response against the model's over the same periods, from edge times
-    response = run["error"][after:] - run["error"][after - 2:after].mean()
+    response = response_from_step(run["error"])
     span = min(response.size, model.size)
     print(f"transistor_model_error_pct = {model_error_pct(model[:span], response[:span]):.1f}")
     print(f"transistor_power_mw = {run['power_mw']:.2f}", flush=True)
@@ -384,8 +401,9 @@ def main():
 
     # block fit
     started = time.time()
-    tuning, delays, tdc = fit.fit_blocks(folder / "fit")
+    tuning, delays, tdc, start = fit.fit_blocks(folder / "fit")
     values = fit.write_params(folder / "params.txt", tuning, delays, tdc)
+    fit.print_warm(values, start)
     params = dict(delays, tdc_step=tdc["step"], tdc_offset=tdc["offset"])
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
 
@@ -405,7 +423,7 @@ def main():
     with ProcessPoolExecutor(max_workers=2) as pool:
         after_step = max(model_settle + SETTLE_MARGIN, SETTLE_LEAST - (SERVO_PERIODS - 1 + SETTLE_STEP_AFTER))
         settling = pool.submit(settle_run, folder / "settle", params, presets, values, after_step, vdd)
-        transistors = pool.submit(transistor_run, folder / "transistor", params, presets, vdd)
+        transistors = pool.submit(transistor_run, folder / "transistor", params, presets, vdd, start)
         run = transistors.result()
         print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
         print_cost("transistor", run["cost"], run["devices"], "dco_cycle")

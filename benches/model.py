@@ -17,8 +17,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     started = time.time()
-    tuning, delays, tdc = fit.fit_blocks(folder / "fit")
+    tuning, delays, tdc, start = fit.fit_blocks(folder / "fit")
     values = fit.write_params(folder / "params.txt", tuning, delays, tdc)
+    fit.print_warm(values, start)
     print(f"f_top_ghz = {values['f_band'][0] / 1e9:.4f}")
     print(f"f_band31_ghz = {values['f_band'][31] / 1e9:.4f}")
     print(f"k_fine_band16_khz = {values['k_fine'][16] / 1e3:.1f}")

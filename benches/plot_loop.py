@@ -14,21 +14,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from meas import spice  # noqa: E402
-from meas.phase import nearest, phase_error  # noqa: E402
 from meas.waveform import MeasurementError  # noqa: E402
 
 
 def transistor_response(folder, vdd):
     # phase error of the ten-period run, from the step on, as the loop bench takes it
-    wave = spice.read_wrdata(Path(folder) / "loop.txt", ["clk", "refb", "divr", "lock", "units", "idd", "rst_n"])
-    refb = loop.edges(wave, "refb", vdd, loop.TRANSISTOR_FIRST)
-    refb = refb[:loop.TRANSISTOR_STEP_AFTER + loop.TRANSISTOR_PERIODS + 1]
-    if refb.size < loop.TRANSISTOR_STEP_AFTER + 2:
-        raise MeasurementError(f"only {refb.size} reference edges in {folder}")
-    divr = nearest(refb, loop.edges(wave, "divr", vdd))
-    error = phase_error(refb, divr)
-    after = loop.TRANSISTOR_STEP_AFTER
-    return error[after:] - error[after - 2:after].mean()
+    wave = loop.read_transistor_wave(folder)
+    refb, error = loop.transistor_phase(wave, vdd, loop.TRANSISTOR_STEP_AFTER + 2)
+    return loop.response_from_step(error)
 
 
 def main():

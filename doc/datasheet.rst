@@ -46,7 +46,10 @@ Performance
 
 Figures from ``signoff run signoff/perlite.toml`` on clean clones of commits 52df57c and c11730e (the CI
 checks of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second),
-schematic simulations unless marked. Limits are the specification's; "not run" rows stand in
+schematic simulations unless marked. Where a tt figure is followed by one in brackets, the bracketed figure
+is from a hand run of 2026-12-22 (``signoff sim``, schematic) after the tail bias loop was made four times
+stiffer and the tuning bench began to start each point from a running oscillator's tail bias; the slow and
+fast columns of those rows are from before that change. Limits are the specification's; "not run" rows stand in
 signoff/pending with their reasons.
 
 .. list-table::
@@ -60,31 +63,31 @@ signoff/pending with their reasons.
      - kind
    * - band_low, lowest frequency (GHz)
      - at most 3.90
-     - 3.718
+     - 3.718 (3.743)
      - 3.637
      - 3.800
      - schematic, band bank not extracted
    * - band_high, highest frequency (GHz)
      - at least 4.10
-     - 4.416
+     - 4.416 (4.440)
      - 4.359
      - 4.476
      - schematic
    * - fine_range (band steps)
      - at least 2
-     - 2.93
+     - 2.93 (2.61)
      - 2.11
      - 4.02
      - schematic
    * - fine_step (kHz)
      - at most 500
-     - 345
+     - 345 (302)
      - 261
      - 434
      - schematic
    * - band 16 at 50, 200, 400 steps a cycle (GHz)
      - printed
-     - 4.0082, 4.0114, 4.0117
+     - 4.0082, 4.0114, 4.0117 (4.0339, 4.0373, 4.0376)
      - 3.9371, 3.9399, 3.9402
      - 4.0811, 4.0853, 4.0856
      - schematic
@@ -120,7 +123,7 @@ signoff/pending with their reasons.
      - schematic
    * - dco_start (ns)
      - at most 200
-     - 112
+     - 112 (105)
      - 125
      - 88
      - schematic
@@ -166,12 +169,24 @@ signoff/pending with their reasons.
      - 47.0 (model bench)
      - not measured: the fit's operating point did not converge
      - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
-   * - lock_tt, lock, model_agreement, power
+   * - lock_tt and lock (locked, 1 = yes)
+     - 1
+     - 1: settling run locked and held lock over 250 periods; ten-period run counted 32 every period and took a 98 ps step to 49 ps
+     - not run since the change
+     - not run since the change
+     - schematic, loop bench, hand run of 2026-12-22 at tt; two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
+   * - model_agreement (%)
+     - at most 20
+     - 13.5
+     - not run since the change
+     - not run since the change
+     - schematic settling run against the model, same run
+   * - power in lock (mW)
+     - at most 90
+     - 25.0 analog only
      - 
-     - not met: settling run locked over 250 periods; ten-period transistor run counted 33 twice
-     - not judged
-     - not judged
-     - schematic, hand runs of the loop bench of 2026-12-22; see Runs not made
+     - 
+     - schematic, ten-period run of the same run; the logic's estimate is not built, so the row has no figure
    * - jitter, fom_1mhz, isf_tail, ref_spur
      - 
      - not run
@@ -179,17 +194,22 @@ signoff/pending with their reasons.
      - 
      - benches not built
 
+The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from the same tt hand run of the
+loop bench: the model and the settling run from the 100 ps step on, and the ten-period run's ten periods.
+The settling run ends about 8 ps late where the model ends near zero, inside the lock window of a tenth of a
+DCO period; the ten-period run's error falls about 5 ps a period, faster than the model's, which is the
+25.7% that the bench prints for it beside the settling run's 13.5%.
+
 The output chain's supply power is 13.3 mW at tt (outbuf bench, schematic). The logic synthesises to about
 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no placement).
 
 Runs not made
 -------------
 
-- The closed loop on transistors: the loop bench runs in CI at every corner. In its hand runs of 2026-12-22
-  the settling run at tt locked and held lock over its 250 periods, but the ten-period run with every block
-  as transistors ran 0.8% above the fitted tuning and counted 33 DCO periods twice, so lock on transistors
-  is not shown. At slow and fast the runs were not judged (waveform precision, since fixed, and a time-step
-  failure at fast). The model's agreement and the power in lock are not yet figures of this datasheet.
+- The closed loop on transistors at slow and fast: the loop bench runs in CI at every corner, but no run at
+  those corners has been judged since the fit takes its tuning from a running tail bias. Earlier runs there
+  wrote seven-digit waveforms (fixed), and the ten-period run at fast stopped at 49.7 ns on a time step.
+- The logic's power estimate, which the power row adds to the analog blocks' 25.0 mW.
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.
 - The reference spur: needs the extracted band bank.

@@ -127,14 +127,30 @@ Power sum on numpy 2
    The loop bench at tt stopped after its transistor run on np.trapz, which numpy 2 removed. The power is
    a plain trapezoid sum in a tested function.
 
-Transistor deck faster than the fit (open)
+Model bench without the output gate
+   Hand runs of the model bench at slow and fast stopped on "unknown subckt" for out_gate: since the output
+   gate joined the fit's timing deck on its own buffer, the model bench's cell list in the sign-off
+   configuration lacked it, so the fit could not run at any corner, and the bench's only row, lock_time,
+   is a stretch row that gates nothing. The model bench lists out_gate, and a test holds the cell lists
+   of both benches that run the fit to every cell that the fit uses.
+
+Fit taken before the tail bias settled
    The ten-period run at tt counted 33 DCO periods in two reference periods, and its phase error fell
-   about 40 ps a period. The whole transistor deck runs 0.8% above the fit's tuning at the same codes:
-   4.021 GHz at band 16 and 188 units against 3.990 GHz from the fit, and with ideal fine codes 4.085,
-   4.051 and 4.026 GHz at 0, 143 and 255 units (1.5 to 4 ns after the start) against 4.034, 4.000 and
-   3.974. The fine range agrees (59 against 60 MHz), so the offset is common to all codes. The cause is
-   not found yet; the differences between the two decks are the start (operating point and a kick
-   against an initial condition on the tank), the loads on the buffers, and the bias block's iref load.
+   about 40 ps a period: the whole transistor deck ran 0.8% above the fit's tuning at the same codes
+   (4.021 GHz at band 16 and 188 units against 3.990 GHz fitted). Cause: the fit took each tuning point
+   3 to 7 cycles after an initial condition on the tank, but the tail bias loop needs tens of
+   nanoseconds to reach its running value. In a 160 ns run of the tuning deck at band 16 and 143 units
+   (tt, schematic, 2026-12-22) vb_tail rose from 0.376 to 0.393 V and the frequency from 4.005 to 4.031
+   GHz with a time constant near 40 ns; removing the bias block's iref load or the supply's 0.5 ohm
+   changed under 0.02%. The start's tank common mode of 0.58 V, against 0.48 V running, pulled the tail
+   gates down through their coupling capacitors as well. Fix: the replica loop's copy, mirror, compare
+   and sink are four times wider, which leaves vb_tail 0.6 mV from its final value 40 ns after the start
+   against 7 mV before, and every tuning run starts from a running oscillator's tail bias and common
+   mode, taken from a 64 ns warm run at band 16 and 128 units that must hold its tail bias within 0.5 mV
+   over its last two 8 ns windows. From that start the frequency is within 0.02% of its steady value
+   after 2 ns, so each point settles 8 cycles. The fit at tt then reads 4 ppm from the warm run's
+   frequency at the same codes, and the ten-period run starts from the same tail bias and common mode,
+   as the specification's preset voltages.
 
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank

@@ -69,3 +69,14 @@ def test_delay_after_takes_the_latest_clock_edge():
     assert fit.delay_after(edges, clock) == pytest.approx(60e-12)
     with pytest.raises(MeasurementError):
         fit.delay_after(np.array([-1e-9]), clock)
+
+
+
+def test_benches_that_fit_list_every_cell_the_fit_uses():
+    # signoff hands a command only the cells that its bench lists; a missing one voids the fit's deck
+    import tomllib
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "perlite.toml").read_text())
+    benches = {bench["name"]: set(bench.get("cell", [])) for bench in config["bench"]}
+    for name in ("model", "loop"):
+        missing = set(fit.LEAVES) - benches[name]
+        assert not missing, f"bench {name} lacks {sorted(missing)}"

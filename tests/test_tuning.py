@@ -107,3 +107,42 @@ def test_figures_of_an_ideal_tank():
 def test_unit_that_raises_the_frequency_fails():
     with pytest.raises(MeasurementError):
         dco_tune.figures(ideal_table(), ideal(0, 0) + 3e5, 4.0e9, 4.0e9)
+
+
+def test_window_mean_weights_by_time():
+    # an uneven grid: dense samples of a low value must not pull the mean down
+    time = np.concatenate([np.linspace(0.0, 1e-9, 1001), [2e-9, 3e-9, 4e-9]])
+    value = np.where(time <= 1e-9, 0.2, 0.4)
+    # 0.2 for 1 ns, a ramp to 0.4 over the next, then 0.4 for 2 ns; a plain mean of the samples is near 0.2
+    assert dco_tune.window_mean(time, value, 0.0, 4e-9) == pytest.approx((0.2 + 0.3 + 0.8) / 4)
+    assert dco_tune.window_mean(time, value, 0.0, 1e-9) == pytest.approx(0.2)
+    assert dco_tune.window_mean(np.linspace(0, 1, 11), np.linspace(0, 2, 11), 0, 1) == pytest.approx(1.0)
+
+
+def test_window_mean_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        dco_tune.window_mean([0.0, 1.0, 1.0, 2.0], [1.0, 1.0, 1.0, 1.0], 0.0, 2.0)
+    with pytest.raises(MeasurementError):
+        dco_tune.window_mean([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], 0.0, 2.0)
+    with pytest.raises(MeasurementError):
+        dco_tune.window_mean([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 5.0, 6.0)
+
+
+def settling(final, tau, stop=64e-9):
+    time = np.linspace(0.0, stop, 6401)
+    return time, final - 0.02 * np.exp(-time / tau)
+
+
+def test_steady_start_of_a_settled_bias():
+    time, vb_tail = settling(0.393, 8e-9)
+    start = dco_tune.steady_start(time, vb_tail, np.full(time.size, 0.48))
+    assert start["vb_tail"] == pytest.approx(0.393, abs=2e-4)
+    assert start["common"] == pytest.approx(0.48)
+
+
+def test_steady_start_refuses_a_moving_bias_either_way():
+    for sign in (1.0, -1.0):
+        time, vb_tail = settling(0.393, 40e-9)
+        vb_tail = 0.393 + sign * (vb_tail - 0.393)
+        with pytest.raises(MeasurementError, match="still moving"):
+            dco_tune.steady_start(time, vb_tail, np.full(time.size, 0.48))

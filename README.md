@@ -25,7 +25,10 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 Figures from `signoff run signoff/perlite.toml` on clean clones of commits 52df57c and c11730e (the CI checks
 of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second). All are
 schematic simulations or model runs; nothing is extracted yet. The datasheet
-(doc/datasheet.rst) has every row at every corner.
+(doc/datasheet.rst) has every row at every corner. Since then the tail bias loop is four times stiffer and
+the tuning bench starts each point from a running oscillator's tail bias: in hand runs of 2026-12-22 at tt
+(schematic) the tuning span is 3.743 to 4.440 GHz, the fine range 2.61 band steps, the fine step 302 kHz and
+the start-up 105 ns; the slow and fast figures below are from before that change.
 
 | figure | limit | worst over tt, slow, fast | kind |
 |---|---|---|---|
@@ -37,7 +40,7 @@ schematic simulations or model runs; nothing is extracted yet. The datasheet
 | shortest output pulse (% of period) | at least 40 | 41.3 | schematic |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
 | lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 28.6 at tt and 47.0 at slow in the model bench with fitted parameters |
-| lock on transistors, model agreement, power | see the specification | not met | loop bench, now in CI, hand runs of 2026-12-22 (schematic): the settling run at tt locked and held lock over 250 periods (54 CPU minutes); the ten-period run on every block as transistors (3,021 devices, 79 points a DCO cycle, 67 ms a point, 34 CPU minutes) counted 33 periods twice, its oscillator 0.8% above the fit; see signoff/pending |
+| lock on transistors, model agreement, power | see the specification | met at tt; slow and fast not yet run | loop bench, hand run of 2026-12-22 at tt (schematic): the settling run locked, held lock over 250 periods and stayed 13.5% from the model (50 CPU minutes); the ten-period run on every block as transistors (3,021 devices, 80 points a DCO cycle, 62 ms a point, 32 CPU minutes) counted 32 DCO periods in every reference period and took a 98 ps step to 49 ps; its analog supply power is 25.0 mW, and the logic's power estimate is not built; see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
