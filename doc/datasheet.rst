@@ -46,10 +46,10 @@ Performance
 
 Figures from ``signoff run signoff/perlite.toml`` on clean clones of commits 52df57c and c11730e (the CI
 checks of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second),
-schematic simulations unless marked. Where a tt figure is followed by one in brackets, the bracketed figure
-is from a hand run of 2026-12-22 (``signoff sim``, schematic) after the tail bias loop was made four times
-stiffer and the tuning bench began to start each point from a running oscillator's tail bias; the slow and
-fast columns of those rows are from before that change. Limits are the specification's; "not run" rows stand in
+schematic simulations unless marked. The tuning rows, dco_start, lock_time in the model bench and the
+closed loop come from the CI check on a clean clone of a7e72de (2026-12-22), after the tail bias loop was
+made four times stiffer and the tuning bench began to start each point from a running oscillator's tail
+bias; the other rows gave the same figures there. Limits are the specification's; "not run" rows stand in
 signoff/pending with their reasons.
 
 .. list-table::
@@ -63,33 +63,33 @@ signoff/pending with their reasons.
      - kind
    * - band_low, lowest frequency (GHz)
      - at most 3.90
-     - 3.718 (3.743)
-     - 3.637
-     - 3.800
+     - 3.743
+     - 3.653
+     - 3.835
      - schematic, band bank not extracted
    * - band_high, highest frequency (GHz)
      - at least 4.10
-     - 4.416 (4.440)
-     - 4.359
-     - 4.476
+     - 4.440
+     - 4.378
+     - 4.509
      - schematic
    * - fine_range (band steps)
      - at least 2
-     - 2.93 (2.61)
-     - 2.11
-     - 4.02
+     - 2.61
+     - 1.93, not met
+     - 3.51
      - schematic
    * - fine_step (kHz)
      - at most 500
-     - 345 (302)
-     - 261
-     - 434
+     - 302
+     - 234
+     - 373
      - schematic
    * - band 16 at 50, 200, 400 steps a cycle (GHz)
      - printed
-     - 4.0082, 4.0114, 4.0117 (4.0339, 4.0373, 4.0376)
-     - 3.9371, 3.9399, 3.9402
-     - 4.0811, 4.0853, 4.0856
+     - 4.0339, 4.0373, 4.0376
+     - 3.9553, 3.9584, 3.9587
+     - 4.1165, 4.1212, 4.1214
      - schematic
    * - tdc_step (ps)
      - under 20 at slow
@@ -123,9 +123,9 @@ signoff/pending with their reasons.
      - schematic
    * - dco_start (ns)
      - at most 200
-     - 112 (105)
-     - 125
-     - 88
+     - 105
+     - 116
+     - 89
      - schematic
    * - bias_start (ns)
      - at most 1000
@@ -165,22 +165,22 @@ signoff/pending with their reasons.
      - model
    * - lock_time from reset (us)
      - stretch, 10
-     - 63.5 (logic bench), 28.6 (model bench)
-     - 47.0 (model bench)
-     - not measured: the fit's operating point did not converge
+     - 63.5 (logic bench), 29.8 (model bench)
+     - 38.8 (model bench)
+     - 20.2 (model bench)
      - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
    * - lock_tt and lock (locked, 1 = yes)
      - 1
      - 1: settling run locked and held lock over 250 periods; ten-period run counted 32 every period and took a 98 ps step to 49 ps
-     - not run since the change
-     - not run since the change
-     - schematic, loop bench, hand run of 2026-12-22 at tt; two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
+     - 0: ten-period run counted 32 every period, but its phase error grew from 555 to 1,559 ps and the fine code rose 46 units
+     - no figure: the ten-period run stopped at 18.8 ns on "timestep too small"
+     - schematic, loop bench in the CI check of a7e72de (tt also by hand, same figures); two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
    * - model_agreement (%)
      - at most 20
      - 13.5
-     - not run since the change
-     - not run since the change
-     - schematic settling run against the model, same run
+     - no figure: the settling run's refb edges sat 15 to 24 ps from the logic's trace, past its 20 ps check
+     - no figure: the bench stopped with its ten-period run
+     - schematic settling run against the model, same runs
    * - power in lock (mW)
      - at most 90
      - 25.0 analog only
@@ -206,9 +206,8 @@ The output chain's supply power is 13.3 mW at tt (outbuf bench, schematic). The 
 Runs not made
 -------------
 
-- The closed loop on transistors at slow and fast: the loop bench runs in CI at every corner, but no run at
-  those corners has been judged since the fit takes its tuning from a running tail bias. Earlier runs there
-  wrote seven-digit waveforms (fixed), and the ten-period run at fast stopped at 49.7 ns on a time step.
+- Lock on transistors at slow and fast: the loop bench runs there in CI, and its ten-period run fails at
+  both (see the table); the causes are not found yet.
 - The logic's power estimate, which the power row adds to the analog blocks' 25.0 mW.
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.

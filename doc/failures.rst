@@ -152,6 +152,36 @@ Fit taken before the tail bias settled
    frequency at the same codes, and the ten-period run starts from the same tail bias and common mode,
    as the specification's preset voltages.
 
+Time step at fast on a fine unit's tune node (open)
+   The ten-period run at fast stops with "timestep too small" at the tune node of a varactor unit, the node
+   that the unit's minimum inverter drives and the varactor's source and drain share: at 49.7 ns on unit
+   156 in a hand run of 2026-12-22, and at 18.8 ns on the sigma-delta unit in CI on a clean clone of
+   a7e72de. tt and slow run through. Not mended; the varactor's non-quasi-static model (rfmode=1) is the
+   first suspect, since it adds internal charge nodes under every varactor.
+
+Reference edges against the logic's trace at slow (open)
+   The settling run at slow in CI on a clean clone of a7e72de ran its 250 periods but stopped on its own
+   check that each refb edge of the waveform lies within 20 ps of the edge time in the logic's trace: they
+   sat 15 to 24 ps apart, the waveform's edge earlier, about 18 ps on average, where at tt they pass. The
+   phase figures use the waveform's edges alone, and the check is there to pair trace rows with edges;
+   the offset's cause, the bridge's detection of the slower refb edge at slow or the trace's time stamp,
+   is not found yet, and the check is unchanged.
+
+Ten-period run at slow (open)
+   In CI on a clean clone of a7e72de the ten-period run at slow counted 32 DCO periods in every reference
+   period, but read the 100 ps step as 555 ps, and its phase error grew to 1,559 ps over the ten periods
+   while the fine code rose 46 units, the wrong way. At slow the fit reads 501 ppm from the warm run at the
+   reset codes and its band-16 residual is 718 ppm, which accounts for a few picoseconds a period, not
+   for this. Not found yet.
+
+Fine range at slow from a running tail bias (open)
+   Once the tuning bench started each point from a running oscillator's tail bias, the fine range at slow
+   read 1.93 band steps at band 31 (at least 2; CI on a clean clone of a7e72de, schematic), where the
+   earlier start, a few cycles after an initial condition, read 2.11; tt fell from 2.93 to 2.61 and fast
+   from 4.02 to 3.51. The running tank swings about a tenth less (0.99 against 1.1 V at tt), and the
+   fine range fell with it; which part of the bank loses range was not separated. A wider varactor unit
+   is the planned fix: the fine step at fast, 373 kHz, has room under its 500 kHz limit.
+
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
    floor, but the banks measure 0.25 pF. The trim is now 20 um a side (0.6 pF).

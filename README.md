@@ -25,22 +25,21 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 Figures from `signoff run signoff/perlite.toml` on clean clones of commits 52df57c and c11730e (the CI checks
 of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second). All are
 schematic simulations or model runs; nothing is extracted yet. The datasheet
-(doc/datasheet.rst) has every row at every corner. Since then the tail bias loop is four times stiffer and
-the tuning bench starts each point from a running oscillator's tail bias: in hand runs of 2026-12-22 at tt
-(schematic) the tuning span is 3.743 to 4.440 GHz, the fine range 2.61 band steps, the fine step 302 kHz and
-the start-up 105 ns; the slow and fast figures below are from before that change.
+(doc/datasheet.rst) has every row at every corner. The tuning, start-up, lock-time and loop rows come from
+the CI check on a clean clone of a7e72de (2026-12-22), after the tail bias loop was made four times stiffer
+and the tuning bench began to start each point from a running oscillator's tail bias.
 
 | figure | limit | worst over tt, slow, fast | kind |
 |---|---|---|---|
-| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.800 to 4.359 | schematic |
-| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 434, 2.11 | schematic |
+| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.835 to 4.378 | schematic |
+| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 373, 1.93 (not met at slow) | schematic |
 | TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic |
 | divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 38.3 | schematic, -40 and 125 C |
-| DCO start-up (ns) | at most 200 | 125 | schematic, bias as transistors |
+| DCO start-up (ns) | at most 200 | 116 | schematic, bias as transistors |
 | shortest output pulse (% of period) | at least 40 | 41.3 | schematic |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
-| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 28.6 at tt and 47.0 at slow in the model bench with fitted parameters |
-| lock on transistors, model agreement, power | see the specification | met at tt; slow and fast not yet run | loop bench, hand run of 2026-12-22 at tt (schematic): the settling run locked, held lock over 250 periods and stayed 13.5% from the model (50 CPU minutes); the ten-period run on every block as transistors (3,021 devices, 80 points a DCO cycle, 62 ms a point, 32 CPU minutes) counted 32 DCO periods in every reference period and took a 98 ps step to 49 ps; its analog supply power is 25.0 mW, and the logic's power estimate is not built; see signoff/pending |
+| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 29.8 at tt, 38.8 at slow and 20.2 at fast in the model bench with fitted parameters |
+| lock on transistors, model agreement, power | see the specification | met at tt; lock not met at slow and fast | loop bench (schematic), CI on a clean clone of a7e72de and a hand run of 2026-12-22, which agree at tt: the settling run locked, held lock over 250 periods and stayed 13.5% from the model (50 CPU minutes alone, 62 in CI); the ten-period run on every block as transistors (3,021 devices, 80 points a DCO cycle, 62 ms a point, 32 CPU minutes) counted 32 DCO periods in every reference period and took a 98 ps step to 49 ps. At slow the ten-period run did not correct its step, and at fast it stopped on a time step; the analog supply power in lock is 25.0 mW at tt, and the logic's power estimate is not built; see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
