@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import dco_tune  # noqa: E402
 import fit  # noqa: E402
 import run_model  # noqa: E402
 from meas import cosim, spice  # noqa: E402
@@ -307,19 +308,12 @@ def transistor_run(folder, params, presets, vdd, start):
 
 
 def mean_power_mw(time, current, vdd, start, stop):
-    # supply power from the supply source's current, which flows out of its positive node, by trapezoids
+    # supply power from the supply source's current, which flows out of its positive node
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.shape != current.shape or time.ndim != 1:
         raise MeasurementError("time and current must be equal 1-d arrays")
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 2 or not stop > start:
-        raise MeasurementError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
-    t, i = time[keep], current[keep]
-    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(i)):
-        raise MeasurementError("supply current with a non-increasing time or a non-finite sample")
-    charge = np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2.0)
-    return -charge / (t[-1] - t[0]) * vdd * 1e3
+    return -dco_tune.window_mean(time, current, start, stop) * vdd * 1e3
 
 
 def read_transistor_wave(folder):
