@@ -92,13 +92,49 @@ let loop_gain = op1.gm/2/g_tank
 print loop_gain
 
 * start-up, keeping only the vectors it reads
+* the swing follows the tail bias, which at slow still rises at 150 ns, so run in 5 ns pieces until
+* two neighbouring 5 ns windows agree within 0.25%, and void the run if they never do
 save v(outp) v(outn) i(vmeter_dco) i(vmeter_buffer)
-tran 5p 150n 0 5p
+stop when time > 100n
+tran 5p 255n 0 5p
+let pieces = 20
+let flat = 0
+while flat = 0
+  let check = pieces*5n
+  let vdiff = v(outp) - v(outn)
+  let early = (time ge (check - 10n)) and (time le (check - 5n))
+  let late = (time ge (check - 5n)) and (time le check)
+  let swing_early = vecmax(vdiff*early) - vecmin(vdiff*early)
+  let swing_late = vecmax(vdiff*late) - vecmin(vdiff*late)
+  let growth = abs(swing_late/swing_early - 1)
+  * under 0.5 V it is the noise before start-up, which is flat too
+  if swing_late > 0.5
+    if growth < 2.5m
+      let flat = 1
+    end
+  end
+  if flat = 0
+    if pieces >= 50
+      echo Error: the tank swing still moves by $&growth in 5 ns at 250 ns
+      let flat = 1
+    else
+      let pieces = pieces + 1
+      let check = pieces*5n
+      delete all
+      stop when time > $&check
+      resume
+    end
+  end
+end
+
+* final window, the last 5 ns
+let final = check - 5n
+let final_ns = pieces*5 - 5
 let vdiff = v(outp) - v(outn)
-meas tran swing_pp pp vdiff from=145n to=150n
-meas tran tail avg i(vmeter_dco) from=145n to=150n
-meas tran buffer avg i(vmeter_buffer) from=145n to=150n
-meas tran period trig vdiff val=0 td=145n rise=1 targ vdiff val=0 td=145n rise=11
+meas tran swing_pp pp vdiff from=$&final to=$&check
+meas tran tail avg i(vmeter_dco) from=$&final to=$&check
+meas tran buffer avg i(vmeter_buffer) from=$&final to=$&check
+meas tran period trig vdiff val=0 td=$&final rise=1 targ vdiff val=0 td=$&final rise=11
 
 * settling, the end of the last 1 ns window whose peak is under 90% of the final swing
 let level = 0.45*swing_pp
@@ -107,7 +143,7 @@ let vsettle = v(outp) - v(outn)
 let samples = 200
 let window = 0
 let settle = 0
-while window < 145
+while window < tran1.final_ns
   let first = window*samples
   let last = first + samples - 1
   let peak = vecmax(vsettle[first,last])

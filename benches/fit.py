@@ -191,7 +191,7 @@ def measure_warm(folder):
     return dco_tune.measure_warm(folder, *RESET_CODES, LOOP_STEP)
 
 
-def measure_tuning(folder, start=None):
+def measure_tuning(folder, start):
     # the tuning points at the loop's own time step, from a running oscillator's tail bias
     points = [dict(dco_tune.point(band, units, 1.0 / (LOOP_STEP * dco_tune.plan_frequency(band, units))),
                    settle_cycles=dco_tune.WARM_SETTLE_CYCLES, measure_cycles=TUNING_MEASURE)
@@ -225,13 +225,14 @@ def measure_reference(folder):
 
 
 def fit_blocks(folder):
-    # every fit run side by side, one ngspice each
+    # The tuning runs take longer than the other three in turn, so two processes finish as soon as four
+    # and leave the other cores to the benches beside this one.
     folder = Path(folder)
-    with ProcessPoolExecutor(max_workers=4) as pool:
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        tuning = pool.submit(measure_steady_tuning, folder / "tuning")
         timing = pool.submit(measure_timing, folder / "fit")
         reference = pool.submit(measure_reference, folder / "reference")
         tdc = pool.submit(measure_tdc, folder / "tdc")
-        tuning = pool.submit(measure_steady_tuning, folder / "tuning")
         delays = dict(timing.result(), **reference.result())
         points, start = tuning.result()
         return points, delays, tdc.result(), start

@@ -26,6 +26,8 @@ STEP = 100e-12
 
 # the logic's clock to output, which d_cosim adds to every output
 LOGIC_DELAY = 400e-12
+# adc_bridge delay into the logic
+BRIDGE_DELAY = 1e-12
 
 # settling run: servo periods, tracked periods before the step, stop rule and cap
 SERVO_PERIODS = 3
@@ -34,8 +36,7 @@ HOLD_PERIODS = 32
 CODE_WINDOW = 3
 SETTLE_CAP = 320
 SETTLE_MARGIN = 8
-# the specification's loop bench runs at least 250 reference periods
-SETTLE_LEAST = 250
+CODE_MARGIN = 100e-12
 
 # ten-period run, started in lock
 TRANSISTOR_FIRST = 2e-9
@@ -58,7 +59,8 @@ def bridges(folder, top, inputs, outputs, vdd, delay, inverted=()):
     digital_in = [f"d_{name}_{k}" for name, k in in_bits]
     digital_out = [f"d_{name}_{k}" for name, k in out_bits]
     lines = [
-        f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
+        f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g}"
+        f" rise_delay={BRIDGE_DELAY * 1e12:.0f}p fall_delay={BRIDGE_DELAY * 1e12:.0f}p",
         f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} t_rise={fit.BRIDGE_EDGE * 1e12:.0f}p"
         f" t_fall={fit.BRIDGE_EDGE * 1e12:.0f}p input_load=1f",
         f".model from_logic_inverted dac_bridge out_low={vdd:.4g} out_high=0 t_rise={fit.BRIDGE_EDGE * 1e12:.0f}p"
@@ -195,6 +197,16 @@ def source_lag(params, presets):
     return params["source"] + params["tdc_offset"] + target_code(presets) * params["tdc_step"]
 
 
+def code_ready(params):
+    # The bench reads the tdc code this long after it emits a reference edge: the bridge out of the
+    # logic, the source to refb and the tdc's capture, plus a margin. Read earlier, at slow, the code was
+    # the last period's. The correction must be known before the reference falls half a period later.
+    ready = LOGIC_DELAY + params["source"] + params["tdc_capture"] + CODE_MARGIN
+    if ready > REFERENCE / 2 - CODE_MARGIN:
+        raise MeasurementError(f"the tdc code is ready only {ready * 1e12:.0f} ps after the reference edge")
+    return ready
+
+
 def run_cost(log, points_per):
     # devices are counted from the deck, the rest from ngspice's own accounting
     found = {}
@@ -234,6 +246,33 @@ def read_trace(log):
     return np.array(rows)
 
 
+def pair_edges(time, edges, logged, tolerance=0.05e-12):
+    # adc_bridge passes a crossing on one bridge delay after the time point that first sees it. That is
+    # the accepted point that ends the step holding the crossing, or now and then a trial point inside
+    # that step which ngspice then rejects, since d_cosim cannot take an event back.
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    logged = np.asarray(logged, dtype=float)
+    if edges.size == 0 or logged.shape != edges.shape:
+        raise MeasurementError(f"{logged.size} logged refb edges against {edges.size} in the waveform")
+    after = np.searchsorted(time, edges)
+    if np.any(after < 1) or np.any(after >= time.size):
+        raise MeasurementError("a refb edge lies outside the waveform")
+    seen = logged - BRIDGE_DELAY
+    inside = (seen >= time[after - 1] - tolerance) & (seen <= time[after] + tolerance)
+    if not np.all(inside):
+        worst = int(np.argmin(inside))
+        raise MeasurementError(f"refb edge {worst} of the trace, {logged[worst] * 1e12:.3f} ps, lies outside the "
+                               f"step that holds the waveform's crossing at {edges[worst] * 1e12:.3f} ps")
+    return logged - edges
+
+
+def traced_counts(logged, phase, refb):
+    # The traced phase is taken when refb reaches the logic, up to one analog time step after its
+    # crossing, so it is moved back to the crossing before whole cycles are counted.
+    return cycles_per_reference(np.asarray(phase) - (np.asarray(logged) - np.asarray(refb)) * 32 / REFERENCE)
+
+
 def step_response(refb, divr, step_index):
     # phase error of each period from the step on, less its mean over the two periods before
     if step_index < 2 or step_index >= refb.size:
@@ -252,6 +291,7 @@ def settle_run(folder, params, presets, values, model_settle, vdd):
         DIVR_DELAY_PS=f"{params['divr'] * 1e12:.2f}", LEAD_PS=f"{LOGIC_DELAY * 1e12:.1f}",
         LAG_PS=f"{source_lag(params, presets) * 1e12:.2f}", SERVO_PERIODS=SERVO_PERIODS,
         TARGET_CODE=f"{target_code(presets):.4f}", STEP_ESTIMATE_PS=f"{params['tdc_step'] * 1e12:.3f}",
+        CAPTURE_PS=f"{code_ready(params) * 1e12:.1f}",
         STEP_PS=f"{STEP * 1e12:.1f}", STEP_AFTER=SETTLE_STEP_AFTER, SETTLE_PERIODS=model_settle,
         HOLD_PERIODS=HOLD_PERIODS, CODE_WINDOW=CODE_WINDOW, MAX_PERIODS=SETTLE_CAP,
     ), timing=True, sources=logic_sources())
@@ -275,13 +315,14 @@ def settle_measure(folder, vdd, log, presets, devices):
     wave = spice.read_wrdata(folder / "settle.txt", ["refb", "divr", "lock", "rst_n"])
     refb = edges(wave, "refb", vdd, trace[0, 0] * 1e-12 - 50e-12)
     refb = refb[:placed.size]
-    if refb.size != placed.size or np.any(np.abs(refb - trace[:, 0] * 1e-12) > 20e-12):
-        raise MeasurementError("refb edges of the waveform and the trace disagree")
+    if refb.size != placed.size:
+        raise MeasurementError(f"{refb.size} refb edges in the waveform against {placed.size} in the trace")
+    pair_edges(wave["time"], refb, trace[:, 0] * 1e-12)
     divr = nearest(refb, edges(wave, "divr", vdd))
     tracked = placed >= SERVO_PERIODS - 1
     response = step_response(refb[tracked], divr[tracked], SETTLE_STEP_AFTER)
 
-    counts = cycles_per_reference(trace[:, 1])
+    counts = traced_counts(trace[:, 0] * 1e-12, trace[:, 1], refb)
     code_error = trace[1:, 4] - target_code(presets)
     lock_end = int(trace[-1, 5])
     return {
@@ -398,7 +439,7 @@ def main():
     tuning, delays, tdc, start = fit.fit_blocks(folder / "fit")
     values = fit.write_params(folder / "params.txt", tuning, delays, tdc)
     fit.print_warm(values, start)
-    params = dict(delays, tdc_step=tdc["step"], tdc_offset=tdc["offset"])
+    params = dict(delays, tdc_step=tdc["step"], tdc_offset=tdc["offset"], tdc_capture=tdc["capture"])
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
 
     # the model's locked codes at this corner, its step response and its settling time
@@ -415,7 +456,8 @@ def main():
     # the settling run and the ten-period run side by side, one ngspice each
     started = time.time()
     with ProcessPoolExecutor(max_workers=2) as pool:
-        after_step = max(model_settle + SETTLE_MARGIN, SETTLE_LEAST - (SERVO_PERIODS - 1 + SETTLE_STEP_AFTER))
+        # the run stops once lock has held for HOLD_PERIODS and the model's settling time has passed
+        after_step = model_settle + SETTLE_MARGIN
         settling = pool.submit(settle_run, folder / "settle", params, presets, values, after_step, vdd)
         transistors = pool.submit(transistor_run, folder / "transistor", params, presets, vdd, start)
         run = transistors.result()

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from dco_tune import window_mean  # noqa: E402
 from meas.pulses import pulse_widths, shortest_pulse
 from meas.spice import SimulationError, cells, header, read_wrdata, run, workdir
 from meas.waveform import MeasurementError
@@ -14,9 +16,15 @@ PERIOD = 250e-12
 EDGE = 50e-12
 COLUMNS = ["clk_p", "clk_n", "vdd", "igate"]
 
-# rst_n sweep step: 10 ps keeps the bench near 10 minutes a corner on one core;
+# rst_n sweep step: 10 ps keeps the bench under 8 minutes a corner on one core;
 # OUTBUF_RESET_STEP_PS=2 gives the 2 ps sweep, about five times longer
 RESET_STEP = float(os.environ.get("OUTBUF_RESET_STEP_PS", "10")) * 1e-12
+
+# maximum steps: the phase sweeps keep 2 ps, since a runt pulse at slow and -40 C
+# moves by 5% of a period at 5 ps; in the ramps the shortest pulse is the steady
+# duty, which moves by under 0.3% of a period at 10 ps
+SWEEP_STEP = 2e-12
+RAMP_STEP = 10e-12
 
 # clk and clkb come from inverters like the buffer's output stage, ratioed for an
 # even duty at typical, with the divider and the wire as load
@@ -53,7 +61,7 @@ def pwl(name, node, events, start):
     return f"v{name} {name}_source 0 pwl({text})\nr{name} {name}_source {node} 500\n"
 
 
-def deck(title, sources, stop, supply="vsupply vdd 0 {vdd}", extra="", start=""):
+def deck(title, sources, stop, supply="vsupply vdd 0 {vdd}", extra="", start="", step=SWEEP_STEP):
     return "\n".join([
         title,
         header(),
@@ -65,7 +73,7 @@ def deck(title, sources, stop, supply="vsupply vdd 0 {vdd}", extra="", start="")
         extra,
         ".options method=trap",
         ".control",
-        f"tran 1p {stop:.6e} 0 2p {start}",
+        f"tran 1p {stop:.6e} 0 {step:.0e} {start}",
         "wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply)",
         ".endc",
         ".end",
@@ -121,8 +129,8 @@ def por_case(vdd):
 
 def ramp_case(vdd, state):
     # supply from 0.3 V to vdd in 50 ns with the latches forced open or shut;
-    # por comes from the bias block; at slow the gate had not started by 175 ns, so
-    # the gate is enabled only at 300 ns
+    # por comes from the bias block and falls at 133 ns at tt, 154 ns at slow and
+    # 170 ns at slow and -40 C, so rst_n rises only at 250 ns
     level = 0.3 if state else 0.0
     supply = f"vsupply vdd 0 pwl(0 0.3 50n {vdd})"
     extra = "\n".join([
@@ -132,10 +140,12 @@ def ramp_case(vdd, state):
         f"v(xgate.ln_fb)={0.3 - level} v(xgate.f1_qb)={0.3 - level} v(xgate.sync2)={0.3 - level} "
         f"v(xgate.sync3)={0.3 - level}",
     ])
-    sources = pwl("rst_n", "rst_n", [(300e-9, vdd)], 0.0)
-    sources += pwl("gate_en", "gate_en", [(310e-9 + PERIOD * 0.37, vdd)], 0.0)
-    text = deck(f"out_gate supply ramp, latches at {int(state)}", sources, 325e-9, supply, extra, "uic")
-    return text, 1, (0.0, 325e-9)
+    release = 250e-9
+    stop = release + 25e-9
+    sources = pwl("rst_n", "rst_n", [(release, vdd)], 0.0)
+    sources += pwl("gate_en", "gate_en", [(release + 10e-9 + PERIOD * 0.37, vdd)], 0.0)
+    text = deck(f"out_gate supply ramp, latches at {int(state)}", sources, stop, supply, extra, "uic", RAMP_STEP)
+    return text, 1, (0.0, stop)
 
 
 def bursts(time, value, level, window):
@@ -184,8 +194,8 @@ def main():
             worst = (share, f"{name} {output} {kind}")
 
         if name == "reset":
-            steady = (time > 3e-9) & (time < 5.5e-9)
-            power = float(np.mean(wave["igate"][steady])) * final
+            # time-weighted, since the steps are uneven
+            power = window_mean(time, wave["igate"], 3e-9, 5.5e-9) * final
 
     print(f"worst pulse: {worst[1]}", file=sys.stderr)
     print(f"min_pulse_pct = {100 * worst[0]:.2f}")

@@ -3,6 +3,7 @@
 * control inverter
 xinvn tune ctl vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum, static control
 xinvp tune ctl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum, static control
+c_tune_wire tune vss 0.3f ; 3 um of metal 1 to both varactors
 
 * varactor pair
 * The smallest inversion-mode device gives the unit step directly, so no series cap_cmim is needed,

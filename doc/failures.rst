@@ -152,27 +152,44 @@ Fit taken before the tail bias settled
    frequency at the same codes, and the ten-period run starts from the same tail bias and common mode,
    as the specification's preset voltages.
 
-Time step at fast on a fine unit's tune node (open)
+Time step at fast on a fine unit's tune node
    The ten-period run at fast stops with "timestep too small" at the tune node of a varactor unit, the node
    that the unit's minimum inverter drives and the varactor's source and drain share: at 49.7 ns on unit
    156 in a hand run of 2026-12-22, and at 18.8 ns on the sigma-delta unit in CI on a clean clone of
-   a7e72de. tt and slow run through. Not mended; the varactor's non-quasi-static model (rfmode=1) is the
-   first suspect, since it adds internal charge nodes under every varactor.
+   a7e72de. tt and slow run through. The tune node carried no capacitance of its own, only the minimum
+   inverter's drains and the varactors' source and drain charge, so each switching edge met a node of a
+   few tenths of a femtofarad.
+   Quasi-static varactors (rfmode=0) in the ten-period run were tried as the fix and as a way to cut its
+   points. A 30 ns run of that CI's fast deck with rfmode=0 passed 18.8 ns at 64 points a DCO cycle
+   against 80, but the fit with rfmode=0 at fast (hand run of 2026-12-22, schematic) reads the bands 1.75%
+   higher and the fine bank's range a quarter of the RF model's (16 MHz against 63 MHz at band 22), so
+   4.000 GHz falls between bands 27 and 28 and the model does not lock from those parameters. The loop's
+   gain hangs on the fine bank's capacitance, so the ten-period run keeps rfmode=1, and the change was
+   taken out.
+   Fix: the unit's tune wire, about 3 um of metal 1 to both varactors, is now in the schematic as 0.3 fF.
+   The same 22 ns of that CI's fast deck stopped at 18.8 ns without it and ran through with it (hand
+   runs of 2026-12-22, schematic).
 
-Reference edges against the logic's trace at slow (open)
+Reference edges against the logic's trace at slow
    The settling run at slow in CI on a clean clone of a7e72de ran its 250 periods but stopped on its own
    check that each refb edge of the waveform lies within 20 ps of the edge time in the logic's trace: they
-   sat 15 to 24 ps apart, the waveform's edge earlier, about 18 ps on average, where at tt they pass. The
-   phase figures use the waveform's edges alone, and the check is there to pair trace rows with edges;
-   the offset's cause, the bridge's detection of the slower refb edge at slow or the trace's time stamp,
-   is not found yet, and the check is unchanged.
+   sat 1 to 24 ps apart. The adc_bridge sees a crossing only at the first accepted time point on or after
+   it and passes it on one bridge delay (1 ps) later, and near the refb edges at slow the steps are 15 to
+   40 ps long. In the logs and waveforms of that CI at tt, slow and fast every traced edge sits on that
+   time point plus 1 ps within 0.001 ps. The fixed 20 ps gave way to a check on that step, widened since
+   to the whole step that holds the crossing (see the settling run at slow below). Re-measured from the same CI files, the settling runs at slow and fast both locked and held
+   lock, and their step responses stay 57.7% (slow) and 4.2% (fast) from the model's.
 
 Ten-period run at slow (open)
    In CI on a clean clone of a7e72de the ten-period run at slow counted 32 DCO periods in every reference
    period, but read the 100 ps step as 555 ps, and its phase error grew to 1,559 ps over the ten periods
    while the fine code rose 46 units, the wrong way. At slow the fit reads 501 ppm from the warm run at the
    reset codes and its band-16 residual is 718 ppm, which accounts for a few picoseconds a period, not
-   for this. Not found yet.
+   for this. Read again from that run's waveform, the run never settled: from the release of reset the
+   fine code swings between 65 and 154 units each period, and the divr edges come 5.75 and 10.2 ns apart
+   in turn (23 and 41 DCO cycles) while every reference period still holds 32 DCO cycles of clk. The
+   divider's retimed output, not the count, moves, so the divider's retiming at slow with the loop's
+   own buffer and integration settings is the first suspect. Not found yet.
 
 Fine range at slow from a running tail bias (open)
    Once the tuning bench started each point from a running oscillator's tail bias, the fine range at slow
@@ -292,3 +309,23 @@ Acquisition
    Frequency acquisition oscillated at 0.5 MHz a code and used every window. The step halves after a sign
    change. It still stops only on a count error of exactly zero, which makes lock from reset 45 to 63 us at
    typical in the model; ending on an error of one count or less is the next change.
+
+Settling run at slow against the model (open)
+   Re-measured from the files of the CI check of a7e72de, the settling run at slow locked, but its response
+   to the 100 ps step fell to 25 ps after about 20 periods and then drifted back to 44 ps by period 190,
+   where the model's, from the same presets and fitted parameters, undershoots to -31 ps and returns to
+   zero. The two differed by 57.7% of the model's response, against 4.2% at fast and 13.5% at tt. The
+   bench's reference servo read the TDC code 3.5 ns after emitting each reference edge, but at slow the
+   code is ready only 3.55 ns after it (400 ps out of the logic, 190 ps to refb and 2.98 ns of capture), so
+   each correction used the last period's code, and the step came while the loop still pulled in, 2.5 codes
+   off its target. The code is now read after the logic's delay, the source's delay and the fitted capture
+   time with 100 ps to spare. In a hand run of 2026-12-22 at slow (schematic) the servo ended on code 7
+   against a target of 7.5, and the response now undershoots to -14 ps, where the model's reaches -31 ps,
+   20.6% of the model's response apart, against the limit of 20. Open.
+
+   The same run stopped on its own check that pairs refb edges: one edge of 292 was logged 20 ps before
+   the waveform's crossing, at a trial time point inside the step that holds the crossing, which ngspice
+   rejected after d_cosim had taken the event. The check now asks that every logged edge lie inside the
+   step that holds its crossing. The trace's phase, used to count DCO cycles, is moved back by each
+   edge's lag first, since near a whole cycle the lag made the counts read 31 and 33 in turn and kept the
+   run from stopping.

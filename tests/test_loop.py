@@ -90,3 +90,58 @@ def test_mean_power_refuses_bad_input():
     garbled[3] = np.nan
     with pytest.raises(MeasurementError):
         loop.mean_power_mw(time, garbled, 1.2, 0, 10e-9)
+
+
+def test_logged_edges_sit_in_the_step_of_the_crossing():
+    time = np.array([0.0, 10e-12, 25e-12, 40e-12, 70e-12, 90e-12])
+    crossings = np.array([12e-12, 41e-12])
+    on_points = np.array([26e-12, 71e-12])
+    assert np.allclose(loop.pair_edges(time, crossings, on_points), on_points - crossings)
+    assert np.allclose(loop.pair_edges(time, crossings[::-1], on_points[::-1]), (on_points - crossings)[::-1])
+    # an event from a rejected trial point inside the step
+    assert np.allclose(loop.pair_edges(time, crossings, np.array([12e-12, 50e-12])), [0.0, 9e-12])
+
+
+def test_logged_edges_outside_the_step_fail():
+    time = np.array([0.0, 10e-12, 25e-12, 40e-12, 70e-12, 90e-12])
+    crossings = np.array([12e-12, 41e-12])
+    with pytest.raises(MeasurementError):
+        loop.pair_edges(time, crossings, np.array([26e-12, 71e-12]) + 2 * loop.BRIDGE_DELAY)
+    with pytest.raises(MeasurementError):
+        loop.pair_edges(time, crossings, np.array([26e-12, 38e-12]))
+    with pytest.raises(MeasurementError):
+        loop.pair_edges(time, crossings, np.array([26e-12]))
+    with pytest.raises(MeasurementError):
+        loop.pair_edges(time, np.array([]), np.array([]))
+    with pytest.raises(MeasurementError):
+        loop.pair_edges(time, np.array([95e-12]), np.array([96e-12]))
+
+
+def test_code_read_after_the_capture():
+    params = {"source": 200e-12, "tdc_capture": 2.0e-9}
+    ready = loop.code_ready(params)
+    assert ready == pytest.approx(loop.LOGIC_DELAY + 2.2e-9 + loop.CODE_MARGIN)
+    assert loop.code_ready({"source": 200e-12, "tdc_capture": 2.5e-9}) - ready == pytest.approx(0.5e-9)
+
+
+def test_code_too_late_for_the_period_fails():
+    with pytest.raises(MeasurementError):
+        loop.code_ready({"source": 200e-12, "tdc_capture": 3.4e-9})
+    with pytest.raises(KeyError):
+        loop.code_ready({"source": 200e-12})
+
+
+def test_traced_counts_from_the_crossings():
+    # the true phase sits just short of a whole cycle at every crossing; the logic sees every other edge late
+    refb = 1e-9 + np.arange(8) * loop.REFERENCE
+    phase = 32.0 * np.arange(1, 9) - 0.02
+    lag = np.array([30e-12, 0.0] * 4)
+    logged_phase = phase + lag * 32 / loop.REFERENCE
+    assert list(loop.traced_counts(refb + lag, logged_phase, refb)) == [32] * 7
+    assert list(loop.traced_counts(refb, logged_phase, refb)) == [31, 33] * 3 + [31]
+    assert list(loop.traced_counts(refb - lag, logged_phase, refb)) == [31, 33] * 3 + [31]
+
+
+def test_traced_counts_refuse_garbled_phase():
+    with pytest.raises(MeasurementError):
+        loop.traced_counts(np.zeros(3), np.array([0.0, 32.0, np.nan]), np.zeros(3))

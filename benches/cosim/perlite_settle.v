@@ -18,6 +18,7 @@ module perlite_settle #(
   parameter integer      SERVO_PERIODS = 3,
   parameter real         TARGET_CODE = 10.5,
   parameter real         STEP_ESTIMATE_PS = 12.0,
+  parameter real         CAPTURE_PS = 3500.0,
   parameter real         STEP_PS = 100.0,
   parameter integer      STEP_AFTER = 4,
   parameter integer      SETTLE_PERIODS = 150,
@@ -33,7 +34,6 @@ module perlite_settle #(
   output logic [7:0]  status
 );
 
-  localparam real CAPTURE_PS = 3500.0;
   localparam integer STEP_EDGE = (SERVO_PERIODS > 0 ? SERVO_PERIODS - 1 : 0) + STEP_AFTER;
 
   logic ckr, refb, ref_sync;
@@ -124,7 +124,9 @@ module perlite_settle #(
              lock, lor, tracking, placed);
     $fflush();
 
-    count = phase_last < 0.0 ? 0 : integer'($floor(phase)) - integer'($floor(phase_last));
+    // refb reaches the logic up to one analog time step after its crossing (40 ps at slow), so whole
+    // cycles come from the rounded phase advance; between floors they flip 31 and 33 near an integer
+    count = phase_last < 0.0 ? 0 : $rtoi(phase - phase_last + 0.5);
     phase_last = phase;
     if (lock && count == 32 && (real'(code) - TARGET_CODE <= CODE_WINDOW) &&
         (TARGET_CODE - real'(code) <= CODE_WINDOW))

@@ -39,7 +39,7 @@ and the tuning bench began to start each point from a running oscillator's tail 
 | shortest output pulse (% of period) | at least 40 | 41.3 | schematic |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
 | lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 29.8 at tt, 38.8 at slow and 20.2 at fast in the model bench with fitted parameters |
-| lock on transistors, model agreement, power | see the specification | met at tt; lock not met at slow and fast | loop bench (schematic), CI on a clean clone of a7e72de and a hand run of 2026-12-22, which agree at tt: the settling run locked, held lock over 250 periods and stayed 13.5% from the model (50 CPU minutes alone, 62 in CI); the ten-period run on every block as transistors (3,021 devices, 80 points a DCO cycle, 62 ms a point, 32 CPU minutes) counted 32 DCO periods in every reference period and took a 98 ps step to 49 ps. At slow the ten-period run did not correct its step, and at fast it stopped on a time step; the analog supply power in lock is 25.0 mW at tt, and the logic's power estimate is not built; see signoff/pending |
+| lock on transistors, model agreement, power | see the specification | met at tt; lock not met at slow and fast | loop bench (schematic), hand runs of 2026-12-22: at tt the settling run locked, held lock, stopped after 199 periods and stayed 13.6% from the model; the ten-period run on every block as transistors (3,021 devices, 80 points a DCO cycle) counted 32 DCO periods in every reference period and took a 98 ps step to 49 ps. At slow the settling run is 20.6% from the model and the ten-period run's divr edges move by 9 DCO cycles in turn; at fast the ten-period run stopped on a time step in the CI check of a7e72de. The analog supply power in lock is 25.0 mW at tt, and the logic's power estimate is not built; see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
@@ -54,6 +54,19 @@ kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys and the IHP SG1
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, the wall
 time of each bench and the loop deck's device count; `make plots` redraws the PNG plots in doc/.
+
+## CI time
+
+CI runs every bench at its corners on the machine's cores, eight here, and the loop bench sets its length.
+At each corner the loop bench fits the blocks and then runs its settling run and its ten-period
+transistor run side by side, one core each. In hand runs of 2026-12-22 at tt (schematic), with about
+twelve simulations sharing the eight cores, the fit took 17 minutes and the two runs 62 and 49 CPU
+minutes. Alone the fit took 11 minutes and the ten-period run 32; the settling run took 50 CPU minutes for
+250 periods alone, so about 40 for the 199 periods that it now runs at tt (an estimate). The settling run
+stops once the lock flag is high, lock has held for 32 periods and the model's settling time has passed. The plan's budget is 75 minutes on eight cores, and the last CI
+checks took longer (117 minutes for d9cc2fa), so the budget stands in signoff/pending as ci_time. On a
+machine with two cores CI takes several hours; that risk is accepted, since three corners of ten periods
+on 3,000 PSP devices cannot fit the specification's 30-minute aim.
 
 The project needs the sign-off command `signoff`, which is installed on these machines. It judges every
 row of the specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
