@@ -46,10 +46,13 @@ Performance
 
 Figures from ``signoff run signoff/perlite.toml`` on clean clones of commits 52df57c and c11730e (the CI
 checks of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second),
-schematic simulations unless marked. The tuning rows, dco_start, lock_time in the model bench and the
-closed loop come from the CI check on a clean clone of a7e72de (2026-12-22), after the tail bias loop was
-made four times stiffer and the tuning bench began to start each point from a running oscillator's tail
-bias; the other rows gave the same figures there. Limits are the specification's; "not run" rows stand in
+schematic simulations unless marked. The tuning rows come from the CI check on a clean clone of a7e72de
+(2026-12-22), after the tail bias loop was made four times stiffer and the tuning bench began to start each
+point from a running oscillator's tail bias; the other rows gave the same figures there. dco_start,
+lock_time in the model bench and the closed-loop rows come from CI on a clean clone of 7586249
+(2026-12-22), after dco_start began to run until the swing is flat, the loop bench's settling run to stop
+on its lock rule and its reference servo to read the TDC code after the capture; the tuning rows there
+moved by under 0.1% with the tune wire added to the varactor unit. Limits are the specification's; "not run" rows stand in
 signoff/pending with their reasons.
 
 .. list-table::
@@ -124,9 +127,9 @@ signoff/pending with their reasons.
    * - dco_start (ns)
      - at most 200
      - 105
-     - 116
-     - 89
-     - schematic
+     - 118
+     - 88
+     - schematic, CI on a clean clone of 7586249, run until the swing is flat
    * - bias_start (ns)
      - at most 1000
      - 0
@@ -165,21 +168,21 @@ signoff/pending with their reasons.
      - model
    * - lock_time from reset (us)
      - stretch, 10
-     - 63.5 (logic bench), 29.8 (model bench)
-     - 38.8 (model bench)
-     - 20.2 (model bench)
+     - 63.5 (logic bench), 30.0 (model bench)
+     - 30.5 (model bench)
+     - 20.3 (model bench)
      - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
    * - lock_tt and lock (locked, 1 = yes)
      - 1
-     - 1: settling run locked and held lock over 250 periods; ten-period run counted 32 every period and took a 98 ps step to 49 ps
-     - 0: ten-period run counted 32 every period, but its phase error grew from 555 to 1,559 ps and the fine code rose 46 units
-     - no figure: the ten-period run stopped at 18.8 ns on "timestep too small"
-     - schematic, loop bench in the CI check of a7e72de (tt also by hand, same figures); two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
+     - 1: settling run locked, held lock and stopped after 188 periods; ten-period run counted 32 every period and took a 98 ps step to 53 ps
+     - 0: ten-period run counted 32 every period, but its divr edges came 5.75 and 10.2 ns apart in turn and the fine code swung between 65 and 154 units
+     - 0: ten-period run corrected the step to 3 ps, but not every period held 32 DCO cycles
+     - schematic, loop bench in CI on a clean clone of 7586249; two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
    * - model_agreement (%)
      - at most 20
-     - 13.5
-     - no figure: the settling run's refb edges sat 15 to 24 ps from the logic's trace, past its 20 ps check
-     - no figure: the bench stopped with its ten-period run
+     - 13.0
+     - 14.7
+     - 4.3
      - schematic settling run against the model, same runs
    * - power in lock (mW)
      - at most 90

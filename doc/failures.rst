@@ -189,7 +189,14 @@ Ten-period run at slow (open)
    fine code swings between 65 and 154 units each period, and the divr edges come 5.75 and 10.2 ns apart
    in turn (23 and 41 DCO cycles) while every reference period still holds 32 DCO cycles of clk. The
    divider's retimed output, not the count, moves, so the divider's retiming at slow with the loop's
-   own buffer and integration settings is the first suspect. Not found yet.
+   own buffer and integration settings is the first suspect. The divider alone at slow (hand runs of
+   2026-12-22, schematic) divides cleanly from ideal clocks of 30 ps edges at 3.95 GHz for 120 ns, and
+   driven from the clk waveform of the ten-period run at slow (its complement taken as the supply less
+   clk) it gives div32 every 8.0 ns but divr 5.75 and 10.2 ns apart in turn, as in the loop. The count is
+   right and the retiming from d32 to divr fails with the buffer's clock at slow, which the divider bench,
+   driven from ideal clocks, does not show. The same run at trtol=1 gives the same edges. The first
+   suspect is the last retiming step, where r1 samples r2 on clk_late: the bench's 38 ps of slack at slow
+   holds for 30 ps clock edges, and the buffer's edges at slow are slower. Not mended yet.
 
 Fine range at slow from a running tail bias (open)
    Once the tuning bench started each point from a running oscillator's tail bias, the fine range at slow

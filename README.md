@@ -35,11 +35,11 @@ and the tuning bench began to start each point from a running oscillator's tail 
 | fine step (kHz), fine range (band steps) | at most 500, at least 2 | 373, 1.93 (not met at slow) | schematic |
 | TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic |
 | divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 38.3 | schematic, -40 and 125 C |
-| DCO start-up (ns) | at most 200 | 116 | schematic, bias as transistors |
+| DCO start-up (ns) | at most 200 | 118 | schematic, bias as transistors; CI on a clean clone of 7586249, with the run extended until the swing is flat |
 | shortest output pulse (% of period) | at least 40 | 41.3 | schematic |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
-| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 29.8 at tt, 38.8 at slow and 20.2 at fast in the model bench with fitted parameters |
-| lock on transistors, model agreement, power | see the specification | met at tt; lock not met at slow and fast | loop bench (schematic), hand runs of 2026-12-22: at tt the settling run locked, held lock, stopped after 199 periods and stayed 13.6% from the model; the ten-period run on every block as transistors (3,021 devices, 80 points a DCO cycle) counted 32 DCO periods in every reference period and took a 98 ps step to 49 ps. At slow the settling run is 20.6% from the model and the ten-period run's divr edges move by 9 DCO cycles in turn; at fast the ten-period run stopped on a time step in the CI check of a7e72de. The analog supply power in lock is 25.0 mW at tt, and the logic's power estimate is not built; see signoff/pending |
+| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 30.0 at tt, 30.5 at slow and 20.3 at fast in the model bench with fitted parameters (CI on a clean clone of 7586249) |
+| lock on transistors, model agreement, power | see the specification | lock met at tt, not at slow and fast; model agreement met (13.0, 14.7 and 4.3% at tt, slow and fast) | loop bench (schematic), CI on a clean clone of 7586249: the settling runs locked and held lock at every corner (188, 264 and 194 periods); the ten-period run on every block as transistors (3,277 devices, 80 points a DCO cycle) counted 32 DCO periods in every reference period at tt and took a 98 ps step to 53 ps. At slow its divr edges move by 9 DCO cycles in turn, and at fast it corrects the step but not every period holds 32 DCO cycles. The analog supply power in lock is 25.0 mW at tt, and the logic's power estimate is not built; see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
@@ -59,14 +59,14 @@ time of each bench and the loop deck's device count; `make plots` redraws the PN
 
 CI runs every bench at its corners on the machine's cores, eight here, and the loop bench sets its length.
 At each corner the loop bench fits the blocks and then runs its settling run and its ten-period
-transistor run side by side, one core each. In hand runs of 2026-12-22 at tt (schematic), with about
-twelve simulations sharing the eight cores, the fit took 17 minutes and the two runs 62 and 49 CPU
-minutes. Alone the fit took 11 minutes and the ten-period run 32; the settling run took 50 CPU minutes for
-250 periods alone, so about 40 for the 199 periods that it now runs at tt (an estimate). The settling run
-stops once the lock flag is high, lock has held for 32 periods and the model's settling time has passed. The plan's budget is 75 minutes on eight cores, and the last CI
-checks took longer (117 minutes for d9cc2fa), so the budget stands in signoff/pending as ci_time. On a
-machine with two cores CI takes several hours; that risk is accepted, since three corners of ten periods
-on 3,000 PSP devices cannot fit the specification's 30-minute aim.
+transistor run side by side, one core each. The settling run stops once the lock flag is high, lock has
+held for 32 periods and the model's settling time has passed. In CI on a clean clone of 7586249
+(2026-12-22) the loop bench started about 28 minutes in, behind the block benches, and at tt took 16
+minutes of fit, 48 minutes of settling run (188 periods) and 38 of ten-period run; the slow corner's
+settling run needed 264 periods and 63 minutes, since its lock flag rose late. CI took about 110 minutes
+on eight cores, inside the 120 allowed but over the plan's budget of 75, which stands in signoff/pending
+as ci_time. On a machine with two cores CI takes several hours; that risk is accepted, since three corners
+of ten periods on 3,000 PSP devices cannot fit the specification's 30-minute aim.
 
 The project needs the sign-off command `signoff`, which is installed on these machines. It judges every
 row of the specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
