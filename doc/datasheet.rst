@@ -52,7 +52,7 @@ point from a running oscillator's tail bias; the other rows gave the same figure
 lock_time in the model bench and the closed-loop rows come from CI on a clean clone of 7586249
 (2026-12-22), after dco_start began to run until the swing is flat, the loop bench's settling run to stop
 on its lock rule and its reference servo to read the TDC code after the capture; the tuning rows there
-moved by under 0.1% with the tune wire added to the varactor unit. Limits are the specification's; "not run" rows stand in
+moved by under 0.3% with the tune wire added to the varactor unit. Limits are the specification's; "not run" rows stand in
 signoff/pending with their reasons.
 
 .. list-table::
