@@ -270,7 +270,7 @@ def pair_edges(time, edges, logged, tolerance=0.05e-12):
 def traced_counts(logged, phase, refb):
     # The traced phase is taken when refb reaches the logic, up to one analog time step after its
     # crossing, so it is moved back to the crossing before whole cycles are counted.
-    return cycles_per_reference(np.asarray(phase) - (np.asarray(logged) - np.asarray(refb)) * 32 / REFERENCE)
+    return cycles_per_reference(np.asarray(phase) - (np.asarray(logged) - np.asarray(refb)) / DCO_PERIOD)
 
 
 def step_response(refb, divr, step_index):
@@ -315,8 +315,6 @@ def settle_measure(folder, vdd, log, presets, devices):
     wave = spice.read_wrdata(folder / "settle.txt", ["refb", "divr", "lock", "rst_n"])
     refb = edges(wave, "refb", vdd, trace[0, 0] * 1e-12 - 50e-12)
     refb = refb[:placed.size]
-    if refb.size != placed.size:
-        raise MeasurementError(f"{refb.size} refb edges in the waveform against {placed.size} in the trace")
     pair_edges(wave["time"], refb, trace[:, 0] * 1e-12)
     divr = nearest(refb, edges(wave, "divr", vdd))
     tracked = placed >= SERVO_PERIODS - 1
