@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.spice import SimulationError, cells, header, read_wrdata, run, workdir
+from meas.spice import SimulationError, cells, header, print_core_minutes, read_wrdata, run, workdir
 from meas.waveform import MeasurementError, crossings
 
 RAMP = 10e-6
@@ -144,3 +144,5 @@ if __name__ == "__main__":
     except (SimulationError, MeasurementError) as error:
         print(f"bias: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_core_minutes()

@@ -3,10 +3,37 @@ dco start-up from a supply ramp at the reset codes
 .include ../circuits/dco_core.sp
 .include ../circuits/band_bank.sp
 .include ../circuits/varactor_unit.sp
-.include ../circuits/fine_bank.sp
+.include ../circuits/varactor_group.sp
 .include ../circuits/dco.sp
 .include ../circuits/dco_buffer.sp
 .include ../circuits/bias.sp
+
+* fine bank at the reset code, units 0 to 127 on and the rest off, as one group of each state
+.subckt fine_bank outp outn fine254 fine253 fine252 fine251 fine250 fine249 fine248 fine247 fine246
++ fine245 fine244 fine243 fine242 fine241 fine240 fine239 fine238 fine237 fine236 fine235 fine234
++ fine233 fine232 fine231 fine230 fine229 fine228 fine227 fine226 fine225 fine224 fine223 fine222
++ fine221 fine220 fine219 fine218 fine217 fine216 fine215 fine214 fine213 fine212 fine211 fine210
++ fine209 fine208 fine207 fine206 fine205 fine204 fine203 fine202 fine201 fine200 fine199 fine198
++ fine197 fine196 fine195 fine194 fine193 fine192 fine191 fine190 fine189 fine188 fine187 fine186
++ fine185 fine184 fine183 fine182 fine181 fine180 fine179 fine178 fine177 fine176 fine175 fine174
++ fine173 fine172 fine171 fine170 fine169 fine168 fine167 fine166 fine165 fine164 fine163 fine162
++ fine161 fine160 fine159 fine158 fine157 fine156 fine155 fine154 fine153 fine152 fine151 fine150
++ fine149 fine148 fine147 fine146 fine145 fine144 fine143 fine142 fine141 fine140 fine139 fine138
++ fine137 fine136 fine135 fine134 fine133 fine132 fine131 fine130 fine129 fine128 fine127 fine126
++ fine125 fine124 fine123 fine122 fine121 fine120 fine119 fine118 fine117 fine116 fine115 fine114
++ fine113 fine112 fine111 fine110 fine109 fine108 fine107 fine106 fine105 fine104 fine103 fine102
++ fine101 fine100 fine99 fine98 fine97 fine96 fine95 fine94 fine93 fine92 fine91 fine90 fine89
++ fine88 fine87 fine86 fine85 fine84 fine83 fine82 fine81 fine80 fine79 fine78 fine77 fine76 fine75
++ fine74 fine73 fine72 fine71 fine70 fine69 fine68 fine67 fine66 fine65 fine64 fine63 fine62 fine61
++ fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47
++ fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33
++ fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19
++ fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4
++ fine3 fine2 fine1 fine0 sd vdd vss
+xgroup_on outp outn vdd vdd vss varactor_group units=128
+xgroup_off outp outn vss vdd vss varactor_group units=127
+xdither outp outn sd vdd vss varactor_unit
+.ends fine_bank
 
 * supply ramp through the package and grid
 vsupply supply_source 0 dc {vdd} pwl(0 0 20n {vdd})
@@ -159,5 +186,6 @@ let buffer_ma = tran1.buffer*1e3
 let swing_v = tran1.swing_pp/2
 let freq_ghz = 10/tran1.period/1e9
 print settle_ns tail_ma buffer_ma swing_v freq_ghz
+rusage everything
 .endc
 .end

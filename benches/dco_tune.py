@@ -6,9 +6,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import spice, waveform  # noqa: E402
+from meas.netlist import count_devices, group_fine_bank  # noqa: E402
 
-CELLS = ["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "bias"]
-LEVELS = ["fine_bank", "dco"]
+CELLS = ["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "bias"]
 ROOT = Path(__file__).resolve().parent.parent
 
 BANDS = 32
@@ -27,6 +27,10 @@ MEASURE_CYCLES = 4
 MIN_SWING = 0.1
 MAX_DRIFT = 1e-3
 CHECKED_BANDS = [0, 16, BANDS - 1]
+
+# the point run again with every unit of the fine bank single, and how far the groups may read from it
+WHOLE_CODES = (16, 128)
+GROUP_AGREEMENT = 50e-6
 
 # the warm run: its length, the window of its steady values, and the most the tail bias may move
 # between the last two windows; from its values a point is within 0.02% of its steady frequency
@@ -92,28 +96,26 @@ def start_conditions(start=None):
     return f"v(outp)={common + 0.05:.4f} v(outn)={common - 0.05:.4f} v(vb_tail)={start['vb_tail']:.4f}"
 
 
-def deck(points, folder, start=None, saves=()):
-    levels = "".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n" for name in LEVELS)
+def levels(level=None, keep=()):
+    # the fine bank and the dco level; given a level, the static units are one group of each state
+    bank = (ROOT / "circuits" / "fine_bank.sp").read_text()
+    if level is not None:
+        bank = group_fine_bank(bank, level, keep)
+    return bank + "\n" + (ROOT / "circuits" / "dco.sp").read_text() + "\n"
+
+
+def deck(item, path, start=None, saves=(), whole=False):
+    # one tuning point; whole keeps every unit of the fine bank single
     vectors = " ".join(["v(outp)", "v(outn)", *saves])
-    runs = []
-    for index, item in enumerate(points):
-        step = item["step"]
-        settle = item.get("settle_cycles", SETTLE_CYCLES) * item["steps"] * step
-        stop = settle + item.get("measure_cycles", MEASURE_CYCLES) * item["steps"] * step
-        runs.append("\n".join([
-            f"alterparam band = {item['band']}",
-            f"alterparam fine = {item['fine']}",
-            "reset",
-            f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}",
-            f"wrdata {Path(folder) / f'point{index}.txt'} {vectors}",
-            "destroy all",
-        ]))
+    step = item["step"]
+    settle = item.get("settle_cycles", SETTLE_CYCLES) * item["steps"] * step
+    stop = settle + item.get("measure_cycles", MEASURE_CYCLES) * item["steps"] * step
     return "\n".join([
-        "dco tuning curves",
+        "dco tuning point",
         spice.header(),
         spice.cells(CELLS),
-        levels,
-        ".param band=16 fine=128",
+        levels(None if whole else item["fine"]),
+        f".param band={item['band']} fine={item['fine']}",
         "",
         "* supply through the package and grid",
         "vsupply supply_source 0 dc {vdd}",
@@ -146,7 +148,9 @@ def deck(points, folder, start=None, saves=()):
         f".save {vectors}",
         ".options method=trap klu",
         ".control",
-        *runs,
+        f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}",
+        f"wrdata {path} {vectors}",
+        "rusage everything",
         ".endc",
         ".end",
         "",
@@ -183,22 +187,19 @@ def point_frequency(path, item):
         raise waveform.MeasurementError(f"{path}: {exc}") from exc
 
 
-def measure(points, folder, name="tune", start=None):
-    # one ngspice session for all points: alterparam and reset keep the models loaded
+def measure_point(item, folder, name, start=None, whole=False):
+    # one ngspice run a point, since the groups change with the code; its frequency and cost
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(points, folder.resolve(), start), folder, name)
-    return [point_frequency(folder / f"point{index}.txt", item) for index, item in enumerate(points)]
+    text = deck(item, (folder / f"{name}.txt").resolve(), start, whole=whole)
+    log = spice.run(text, folder, name)
+    frequency = point_frequency(folder / f"{name}.txt", item)
+    cycles = (item.get("settle_cycles", SETTLE_CYCLES) + item.get("measure_cycles", MEASURE_CYCLES))
+    return frequency, dict(spice.run_cost(log, cycles), devices=count_devices(text, None))
 
 
-def measure_frequency(band, fine, steps_per_cycle, folder, guess=None):
-    return measure([point(band, fine, steps_per_cycle, guess)], folder, f"band{band}_fine{fine}")[0]
-
-
-def band_table(fine, steps_per_cycle, folder, bands=range(BANDS), scale=1.0):
-    # scale: measured over plan frequency, from an earlier point at this corner
-    points = [point(band, fine, steps_per_cycle, scale * plan_frequency(band, fine)) for band in bands]
-    return dict(zip(bands, measure(points, folder, f"bands_fine{fine}")))
+def measure(points, folder, name="tune", start=None):
+    return [measure_point(item, folder, f"{name}{index}", start)[0] for index, item in enumerate(points)]
 
 
 def fine_range_steps(top, bottom, band_step):
@@ -251,8 +252,8 @@ def measure_warm(folder, band, units, step):
                 measure_cycles=kept)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(deck([item], folder.resolve(), saves=["v(vb_tail)"]), folder, "warm")
-    wave = spice.read_wrdata(folder / "point0.txt", ["outp", "outn", "vb_tail"])
+    spice.run(deck(item, (folder / "warm.txt").resolve(), saves=["v(vb_tail)"]), folder, "warm")
+    wave = spice.read_wrdata(folder / "warm.txt", ["outp", "outn", "vb_tail"])
     start = steady_start(wave["time"], wave["vb_tail"], (wave["outp"] + wave["outn"]) / 2.0)
     start["frequency"] = window_frequency(wave["time"], wave["outp"], wave["outn"], item["step"], item["steps"])
     return start
@@ -309,11 +310,24 @@ def main():
     points.append(dict(points[0], fine=1))
     points.append(point(16, 128, 400, scale * plan_frequency(16, 128)))
     points = [dict(item, settle_cycles=WARM_SETTLE_CYCLES) for item in points]
-    results = measure(points, folder / "tune", "tune", start)
+    runs = [measure_point(item, folder / "tune", f"tune{index}", start) for index, item in enumerate(points)]
+    results = [frequency for frequency, _ in runs]
 
     frequencies = dict(zip(codes, results))
     for name, value in figures(frequencies, results[-2], coarse, results[-1]).items():
         print(f"{name} = {value:.6g}")
+
+    # the same point with the whole bank, against its groups
+    index = codes.index(WHOLE_CODES)
+    group_cost = runs[index][1]
+    whole, whole_cost = measure_point(points[index], folder / "whole", "whole", start, whole=True)
+    spice.print_cost("group_point", group_cost, group_cost["devices"], "dco_cycle")
+    spice.print_cost("whole_point", whole_cost, whole_cost["devices"], "dco_cycle")
+    error = frequencies[WHOLE_CODES] / whole - 1.0
+    print(f"whole_bank_ghz = {whole / 1e9:.6f}")
+    print(f"group_error_ppm = {error * 1e6:.1f}")
+    if abs(error) > GROUP_AGREEMENT:
+        raise waveform.MeasurementError(f"the grouped bank reads {error * 1e6:.0f} ppm from the whole bank")
 
 
 if __name__ == "__main__":
@@ -322,3 +336,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, waveform.MeasurementError, OSError, KeyError) as exc:
         print(f"dco_tune: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_core_minutes()

@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.spice import SimulationError, cells, corner, header, read_wrdata, run, workdir  # noqa: E402
+from meas.spice import SimulationError, cells, corner, header, print_core_minutes, read_wrdata, run, workdir  # noqa: E402
 from meas.waveform import MeasurementError, crossings  # noqa: E402
 
 RATIO = 32
@@ -351,3 +351,5 @@ if __name__ == "__main__":
     except (SimulationError, MeasurementError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_core_minutes()

@@ -10,10 +10,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dco_tune  # noqa: E402
 from meas import spice  # noqa: E402
+from meas.netlist import count_devices  # noqa: E402
 from meas.waveform import MeasurementError, crossings  # noqa: E402
 
-LEAVES = ["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "divider", "ref_path", "tdc", "bias", "out_gate"]
-LEVELS = ["fine_bank", "dco"]
+LEAVES = ["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "divider", "ref_path", "tdc",
+          "bias", "out_gate"]
 REFERENCE = 8e-9
 REFERENCE_START = 2.2e-9
 LOOP_STEP = 4e-12
@@ -45,10 +46,6 @@ def fine_nodes():
     return " ".join(f"fine{k}" for k in range(254, -1, -1))
 
 
-def levels():
-    return "".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n" for name in LEVELS)
-
-
 def code_sources(band, units, vdd):
     # band bits and the fine bank held at one code through 1 k
     lines = []
@@ -66,8 +63,9 @@ def timing_deck(vdd, folder):
     band_nodes = "band4 band3 band2 band1 band0"
     return f"""perlite fit run: dco tuning points and divider delays
 {spice.header()}
-{spice.cells(["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "divider", "bias", "out_gate"])}
-{levels()}
+{spice.cells(["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "divider", "bias",
+              "out_gate"])}
+{dco_tune.levels(RESET_CODES[1])}
 vsupply supply 0 {{vdd}}
 xbias vb_tail iref por supply 0 bias
 xdco outp outn {band_nodes} {fine_nodes()} sd vb_tail supply 0 dco
@@ -101,6 +99,7 @@ set num_threads=1
 save v(clk) v(div8) v(div32) v(divr) i(vsupply)
 tran 1p {TIMING_STOP:.6e} 0 {LOOP_STEP * 1e12:.3g}p
 wrdata {folder}/fit.txt v(clk) v(div8) v(div32) v(divr) i(vsupply)
+rusage everything
 .endc
 .end
 """
@@ -125,6 +124,7 @@ set num_threads=1
 save v(ref_in) v(refb) v(div8) v(ckr)
 tran 1p 34n 0 20p
 wrdata {folder}/reference.txt v(ref_in) v(refb) v(div8) v(ckr)
+rusage everything
 .endc
 .end
 """
@@ -177,13 +177,16 @@ def measure_timing(folder):
     folder = Path(folder)
     vdd = spice.corner()["vdd"]
     half = vdd / 2.0
-    spice.run(timing_deck(vdd, folder), folder, "fit")
+    deck = timing_deck(vdd, folder)
+    log = spice.run(deck, folder, "fit")
     wave = spice.read_wrdata(folder / "fit.txt", ["clk", "div8", "div32", "divr", "idd"])
     time = wave["time"]
     running = crossings(time, wave["clk"], half)
+    cost = dict(spice.run_cost(log, running.size), devices=count_devices(deck, None))
     running = running[running > TIMING_SETTLED]
-    return {name: delay_after(edges_after(time, wave[name], half, TIMING_SETTLED), running)
-            for name in ("div8", "div32", "divr")}
+    delays = {name: delay_after(edges_after(time, wave[name], half, TIMING_SETTLED), running)
+              for name in ("div8", "div32", "divr")}
+    return delays, cost
 
 
 def measure_warm(folder):
@@ -209,7 +212,8 @@ def measure_reference(folder):
     folder = Path(folder)
     vdd = spice.corner()["vdd"]
     half = vdd / 2.0
-    spice.run(reference_deck(vdd, folder), folder, "reference")
+    deck = reference_deck(vdd, folder)
+    log = spice.run(deck, folder, "reference")
     wave = spice.read_wrdata(folder / "reference.txt", ["ref_in", "refb", "div8", "ckr"])
     time = wave["time"]
     ref_in = crossings(time, wave["ref_in"], half)
@@ -217,25 +221,34 @@ def measure_reference(folder):
     if ref_in.size < 3 or refb.size != ref_in.size:
         raise MeasurementError(f"{ref_in.size} reference edges against {refb.size} refb edges")
     starts = REFERENCE_START + REFERENCE * np.arange(refb.size)
+    cost = dict(spice.run_cost(log, refb.size), devices=count_devices(deck, None))
     return {
         "ref": float(np.median(refb - ref_in)),
         "source": float(np.median(refb - starts)),
         "sync": delay_after(crossings(time, wave["ckr"], half), crossings(time, wave["div8"], half, "fall"), 2e-9),
-    }
+    }, cost
 
 
 def fit_blocks(folder):
-    # The tuning runs take longer than the other three in turn, so two processes finish as soon as four
+    # The tdc run takes as long as the other three together, so two processes finish as soon as four
     # and leave the other cores to the benches beside this one.
     folder = Path(folder)
     with ProcessPoolExecutor(max_workers=2) as pool:
+        tdc = pool.submit(measure_tdc, folder / "tdc")
         tuning = pool.submit(measure_steady_tuning, folder / "tuning")
         timing = pool.submit(measure_timing, folder / "fit")
         reference = pool.submit(measure_reference, folder / "reference")
-        tdc = pool.submit(measure_tdc, folder / "tdc")
-        delays = dict(timing.result(), **reference.result())
+        (divider, timing_cost), (receiver, reference_cost) = timing.result(), reference.result()
         points, start = tuning.result()
-        return points, delays, tdc.result(), start
+        converter, tdc_cost = tdc.result()
+        costs = {"fit_timing": (timing_cost, "dco_cycle"), "fit_reference": (reference_cost, "reference_period"),
+                 "fit_tdc": (tdc_cost, "reference_period")}
+        return points, dict(divider, **receiver), converter, start, costs
+
+
+def print_costs(costs):
+    for name, (cost, unit) in costs.items():
+        spice.print_cost(name, cost, cost["devices"], unit)
 
 
 def edges_after(time, value, level, start):
@@ -297,8 +310,8 @@ xtdc refb divr divr2 tdc_cal1 tdc_cal0 {q} vdd 0 tdc
 set num_threads=1
 save {' '.join(f'v({n})' for n in q.split())}
 tran 1p {stop:.6e} 0 200p
-linearize
 wrdata {folder}/tdc.txt {' '.join(f'v({n})' for n in q.split())}
+rusage everything
 .endc
 .end
 """
@@ -331,7 +344,8 @@ def tdc_line(delays, codes, full=40):
 def measure_tdc(folder):
     folder = Path(folder)
     vdd = spice.corner()["vdd"]
-    spice.run(tdc_deck(folder, vdd), folder, "tdc")
+    deck = tdc_deck(folder, vdd)
+    log = spice.run(deck, folder, "tdc")
     data = np.loadtxt(folder / "tdc.txt", ndmin=2)
     if data.shape[1] != 80:
         raise MeasurementError(f"tdc waveform has {data.shape[1]} columns, not 80")
@@ -339,4 +353,5 @@ def measure_tdc(folder):
     starts = 4e-9 + np.arange(TDC_DELAYS.size) * REFERENCE
     codes, capture = tdc_codes(time, bits, vdd, starts)
     step, offset = tdc_line(TDC_DELAYS, codes)
-    return {"step": step, "offset": offset - 0.5 * step, "capture": capture, "codes": codes}
+    cost = dict(spice.run_cost(log, TDC_DELAYS.size), devices=count_devices(deck, None))
+    return {"step": step, "offset": offset - 0.5 * step, "capture": capture, "codes": codes}, cost

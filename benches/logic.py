@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.spice import workdir  # noqa: E402
+from meas.spice import print_core_minutes, workdir  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -225,4 +225,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    finally:
+        print_core_minutes()

@@ -17,7 +17,7 @@ import run_model  # noqa: E402
 from meas import cosim, spice  # noqa: E402
 from meas.lock import cycles_per_reference, locked, model_error_pct, periods_per_reference, settling_periods  # noqa: E402
 from meas.netlist import count_devices  # noqa: E402
-from meas.phase import nearest, phase_error  # noqa: E402
+from meas.phase import PhaseError, nearest, phase_error  # noqa: E402
 from meas.waveform import MeasurementError  # noqa: E402
 
 REFERENCE = 8e-9
@@ -42,6 +42,8 @@ CODE_MARGIN = 100e-12
 TRANSISTOR_FIRST = 2e-9
 TRANSISTOR_STEP_AFTER = 2
 TRANSISTOR_PERIODS = 10
+# fine units kept single either side of the preset level; the rest are one group of each state
+WINDOW_UNITS = 32
 
 def q_nodes():
     return " ".join(f"q{k}" for k in range(39, -1, -1))
@@ -124,6 +126,12 @@ def start_inverted(presets):
     return bits
 
 
+def fine_window(presets):
+    # the thermometer levels that the run may reach: units from low to high - 1 are kept single
+    level = presets["fine_word"] >> 8
+    return max(0, level - WINDOW_UNITS), min(255, level + WINDOW_UNITS)
+
+
 def transistor_deck(folder, vdd, stop, presets, start):
     fine = {("fine_%02d" % (k // 16), k % 16): f"fine{k}" for k in range(255)}
     inputs = {("clocks", 15): "ckr", ("clocks", 14): "refb", ("clocks", 13): "div8", ("clocks", 12): "div32",
@@ -143,7 +151,7 @@ def transistor_deck(folder, vdd, stop, presets, start):
     return f"""perlite loop transistor run: every analog block as transistors, logic in d_cosim
 {spice.header()}
 {spice.cells(fit.LEAVES)}
-{fit.levels()}
+{dco_tune.levels(presets["fine_word"] >> 8, range(*fine_window(presets)))}
 {(ROOT / "circuits" / "perlite.sp").read_text()}
 * the supply node is not called vdd: ngspice puts the parameter's value in place of a node named
 * like a parameter from the 100th node of an instance line on
@@ -172,11 +180,11 @@ set numdgt=12
 * not hang on the vernier's last code, and the fit's tuning points are taken at this trtol.
 set xtrtol=7
 {fit.OPERATING_POINT}
-save v(xtop.clk) v(refb) v(divr) v(lock) i(vsupply) v(rst_n) v(done) {" ".join(f"v(fine{k})" for k in range(255))}
+save v(xtop.clk) v(refb) v(divr) v(lock) i(vsupply) v(rst_n) v(done) v(sd) {" ".join(f"v(fine{k})" for k in range(255))}
 stop when v(done) > {vdd / 2:.4g}
 tran 1p {stop:.6e} 0 {fit.LOOP_STEP * 1e12:.3g}p
 let units = ({units}) / {vdd:.4g}
-wrdata {folder}/loop.txt v(xtop.clk) v(refb) v(divr) v(lock) units i(vsupply) v(rst_n)
+wrdata {folder}/loop.txt v(xtop.clk) v(refb) v(divr) v(lock) units i(vsupply) v(rst_n) v(sd)
 rusage everything
 .endc
 .end
@@ -205,22 +213,6 @@ def code_ready(params):
     if ready > REFERENCE / 2 - CODE_MARGIN:
         raise MeasurementError(f"the tdc code is ready only {ready * 1e12:.0f} ps after the reference edge")
     return ready
-
-
-def run_cost(log, points_per):
-    # devices are counted from the deck, the rest from ngspice's own accounting
-    found = {}
-    for name, pattern in (("cpu_s", r"Total analysis time \(seconds\) = ([0-9.]+)"),
-                          ("points", r"Accepted timepoints = (\d+)"),
-                          ("iterations", r"Total iterations = (\d+)")):
-        match = re.search(pattern, log)
-        if not match:
-            raise MeasurementError(f"ngspice printed no {name}")
-        found[name] = float(match.group(1))
-    found["points_per"] = found["points"] / points_per
-    found["iterations_per_point"] = found["iterations"] / found["points"]
-    found["ms_per_point"] = 1e3 * found["cpu_s"] / found["points"]
-    return found
 
 
 TRACE = "perlite_trace "
@@ -327,11 +319,11 @@ def settle_measure(folder, vdd, log, presets, devices):
         "response": response, "lock": lock_end, "periods": int(placed[-1]),
         "after_step": int(placed[-1] - step_edge),
         "locked": locked(lock_end, counts, code_error, window=HOLD_PERIODS, codes=CODE_WINDOW),
-        "cost": run_cost(log, placed[-1] + 1), "devices": devices,
+        "cost": spice.run_cost(log, placed[-1] + 1), "devices": devices,
     }
 
 
-def transistor_run(folder, params, presets, vdd, start):
+def transistor_run(folder, params, presets, vdd, start, values):
     folder = Path(folder)
     cosim.build("perlite_cosim", folder, dict(
         BAND_PRESET=presets["band"], FINE_PRESET=presets["fine_word"], NORM_PRESET=presets["norm"],
@@ -343,7 +335,7 @@ def transistor_run(folder, params, presets, vdd, start):
     deck = transistor_deck(folder, vdd, stop, presets, start)
     devices = count_devices(deck, None)
     log = spice.run(deck, folder, "loop", timeout=5400, stop_when=True)
-    return transistor_measure(folder, vdd, log, devices)
+    return transistor_measure(folder, vdd, log, devices, fine_window(presets), values, presets["band"])
 
 
 def mean_power_mw(time, current, vdd, start, stop):
@@ -356,16 +348,17 @@ def mean_power_mw(time, current, vdd, start, stop):
 
 
 def read_transistor_wave(folder):
-    return spice.read_wrdata(Path(folder) / "loop.txt", ["clk", "refb", "divr", "lock", "units", "idd", "rst_n"])
+    return spice.read_wrdata(Path(folder) / "loop.txt", ["clk", "refb", "divr", "lock", "units", "idd", "rst_n", "sd"])
 
 
 def transistor_phase(wave, vdd, least):
-    # reference edges of the ten-period run from its first on, and the phase error at each
+    # reference edges of the ten-period run from its first on, the divr edge paired with each, and the phase error
     refb = edges(wave, "refb", vdd, TRANSISTOR_FIRST)
     if refb.size < least:
         raise MeasurementError(f"only {refb.size} reference edges in the transistor run, {least} needed")
     refb = refb[:TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1]
-    return refb, phase_error(refb, nearest(refb, edges(wave, "divr", vdd)))
+    divr = nearest(refb, edges(wave, "divr", vdd))
+    return refb, divr, phase_error(refb, divr)
 
 
 def response_from_step(error):
@@ -374,55 +367,93 @@ def response_from_step(error):
     return error[after:] - error[after - 2:after].mean()
 
 
-def transistor_measure(folder, vdd, log, devices):
+def inside_window(units, window):
+    # the thermometer level stays where the units are single
+    units = np.asarray(units, dtype=float)
+    low, high = window
+    if units.size == 0 or not np.all(np.isfinite(units)):
+        raise MeasurementError("no usable fine level in the transistor run")
+    return bool(units.min() >= low - 0.5 and units.max() <= high + 0.5)
+
+
+def start_frequency(clk, start, stop):
+    # mean dco frequency from the clk rising edges between two times
+    clk = np.asarray(clk, dtype=float)
+    inside = clk[(clk >= start) & (clk <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"only {inside.size} clk edges between {start:.4g} and {stop:.4g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def model_frequency(values, band, units):
+    # the model's dco at a band and a mean count of units, sigma-delta unit included
+    return values["f_band"][band] - values["k_fine"][band] * units
+
+
+def transistor_measure(folder, vdd, log, devices, window, values, band):
     # the ten-period run's figures from its log and waveform
     folder = Path(folder)
     if not re.search(r"condition met: stop\s+when", log):
         raise MeasurementError("the transistor run ended before its last reference period")
 
     wave = read_transistor_wave(folder)
-    refb, error = transistor_phase(wave, vdd, TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1)
-    counts = periods_per_reference(refb, edges(wave, "clk", vdd))
+    refb, divr, error = transistor_phase(wave, vdd, TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1)
+    clk = edges(wave, "clk", vdd)
     units = np.interp(refb, wave["time"], wave["units"])
     power = mean_power_mw(wave["time"], wave["idd"], vdd, refb[TRANSISTOR_STEP_AFTER], refb[-1])
-    return {"counts": counts, "error": error, "units": units, "power_mw": power, "devices": devices,
-            "cost": run_cost(log, (refb[-1] - refb[0]) / DCO_PERIOD), "refb": refb}
+
+    # the dco before the step, against the fitted model at the same mean code
+    first, step = refb[0], refb[TRANSISTOR_STEP_AFTER]
+    frequency = start_frequency(clk, first, step)
+    code = dco_tune.window_mean(wave["time"], wave["units"] + wave["sd"] / vdd, first, step)
+    fitted = model_frequency(values, band, code)
+    return {"counts": periods_per_reference(divr, clk), "window_counts": periods_per_reference(refb, clk),
+            "error": error, "units": units, "power_mw": power, "devices": devices,
+            "inside": inside_window(wave["units"], window), "frequency": frequency, "fitted": fitted,
+            "offset_hz": frequency - fitted,
+            "cost": spice.run_cost(log, (refb[-1] - refb[0]) / DCO_PERIOD), "refb": refb}
 
 
-def print_cost(name, cost, devices, unit):
-    print(f"{name}_devices = {devices}")
-    print(f"{name}_points_per_{unit} = {cost['points_per']:.1f}")
-    print(f"{name}_iterations_per_point = {cost['iterations_per_point']:.2f}")
-    print(f"{name}_ms_per_point = {cost['ms_per_point']:.1f}")
-    print(f"{name}_cpu_minutes = {cost['cpu_s'] / 60:.2f}", flush=True)
-
-
-def transistor_figures(run, model):
-    # ten periods after the step, 32 dco periods each, and a correction of the right sign
+def transistor_figures(run, window):
+    # ten divr periods after the step, 32 dco periods each, and a phase error that falls after the step
     after = TRANSISTOR_STEP_AFTER
-    window = run["counts"][after:after + TRANSISTOR_PERIODS]
-    whole = window.size == TRANSISTOR_PERIODS and bool(np.all(window == 32))
-    late = run["error"][after] - run["error"][after - 1]
-    corrected = late > 0.5 * STEP * 1e12 and run["units"][-1] < run["units"][after] and run["error"][-1] < run["error"][after]
-    print(f"transistor_counts_ok = {int(whole)}")
-    print(f"transistor_step_ps = {late:.1f}")
-    print(f"transistor_units_moved = {run['units'][-1] - run['units'][after]:.1f}")
-    print(f"transistor_error_end_ps = {run['error'][-1] - run['error'][after - 1]:.1f}")
-    print(f"transistor_correction_ok = {int(corrected)}")
-
-    # the run's own response against the model's over the same periods, from edge times
+    counts = run["counts"][after:after + TRANSISTOR_PERIODS]
+    whole = counts.size == TRANSISTOR_PERIODS and bool(np.all(counts == 32))
+    reference = run["window_counts"][after:after + TRANSISTOR_PERIODS]
     response = response_from_step(run["error"])
-    span = min(response.size, model.size)
-    print(f"transistor_model_error_pct = {model_error_pct(model[:span], response[:span]):.1f}")
+    corrected = response[0] > 0.5 * STEP * 1e12 and response[-1] < response[0]
+    print(f"transistor_counts_ok = {int(whole)}")
+    print(f"transistor_counts_min = {counts.min()}")
+    print(f"transistor_counts_max = {counts.max()}")
+    print(f"transistor_window_counts_min = {reference.min()}")
+    print(f"transistor_window_counts_max = {reference.max()}")
+    print(f"transistor_step_ps = {response[0]:.1f}")
+    print(f"transistor_error_end_ps = {response[-1]:.1f}")
+    print(f"transistor_correction_ok = {int(corrected)}")
+    print(f"transistor_units_moved = {run['units'][-1] - run['units'][after]:.1f}")
+    print(f"transistor_window_low = {window[0]}")
+    print(f"transistor_window_high = {window[1]}")
+    print(f"transistor_window_ok = {int(run['inside'])}")
+    print(f"transistor_frequency_ghz = {run['frequency'] / 1e9:.6f}")
+    print(f"transistor_fitted_ghz = {run['fitted'] / 1e9:.6f}")
+    print(f"transistor_offset_ppm = {1e6 * run['offset_hz'] / run['fitted']:.0f}")
     print(f"transistor_power_mw = {run['power_mw']:.2f}", flush=True)
+    if not run["inside"]:
+        raise MeasurementError(f"the fine level left the window of single units, {window[0]} to {window[1]}")
     return whole and corrected
 
 
-def model_response(params_path, presets, periods, folder):
+def compared(model, response):
+    # the worst difference over the periods that both hold
+    span = min(response.size, model.size)
+    return model_error_pct(model[:span], response[:span])
+
+
+def model_response(params_path, presets, periods, folder, offset_hz=None):
     # the model's response to the same step from the same presets, one value a reference period
     # the model waits for its own lock before the step, within the same number of periods
     model = run_model.run_step(params_path, presets["band"], presets["fine_word"], presets["norm"],
-                               STEP * 1e12, max(periods, SETTLE_CAP), folder)
+                               STEP * 1e12, max(periods, SETTLE_CAP), folder, offset_hz=offset_hz)
     first = int(np.argmax(model["stepped"]))
     return (model["phase_ps"][first:] - model["phase_ps"][first - 2:first].mean())[:periods]
 
@@ -434,7 +465,8 @@ def main():
 
     # block fit
     started = time.time()
-    tuning, delays, tdc, start = fit.fit_blocks(folder / "fit")
+    tuning, delays, tdc, start, costs = fit.fit_blocks(folder / "fit")
+    fit.print_costs(costs)
     values = fit.write_params(folder / "params.txt", tuning, delays, tdc)
     fit.print_warm(values, start)
     params = dict(delays, tdc_step=tdc["step"], tdc_offset=tdc["offset"], tdc_capture=tdc["capture"])
@@ -457,14 +489,26 @@ def main():
         # the run stops once lock has held for HOLD_PERIODS and the model's settling time has passed
         after_step = model_settle + SETTLE_MARGIN
         settling = pool.submit(settle_run, folder / "settle", params, presets, values, after_step, vdd)
-        transistors = pool.submit(transistor_run, folder / "transistor", params, presets, vdd, start)
+        transistors = pool.submit(transistor_run, folder / "transistor", params, presets, vdd, start, values)
         run = transistors.result()
         print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
-        print_cost("transistor", run["cost"], run["devices"], "dco_cycle")
-        transistor_ok = transistor_figures(run, model)
+        spice.print_cost("transistor", run["cost"], run["devices"], "dco_cycle")
+        transistor_ok = transistor_figures(run, fine_window(presets))
+
+        # the ten periods against the model moved off by the run's own frequency offset
+        drifted = model_response(folder / "params.txt", presets, SETTLE_CAP, folder / "model", run["offset_hz"])
+        response = response_from_step(run["error"])
+        transistor_error = compared(drifted, response)
+        print(f"transistor_model_error_no_offset_pct = {compared(model, response):.1f}")
+        print(f"transistor_model_error_pct = {transistor_error:.1f}", flush=True)
+        span = min(drifted.size, response.size)
+        np.savetxt(folder / "ten_period_response.txt", np.column_stack([drifted[:span], response[:span]]),
+                   header="model_ps transistor_ps, the model moved off by the run's offset, one row a reference "
+                          "period from the step on", fmt="%.3f")
+
         settle = settling.result()
         print(f"settle_minutes = {(time.time() - started) / 60:.2f}")
-        print_cost("settle", settle["cost"], settle["devices"], "reference_period")
+        spice.print_cost("settle", settle["cost"], settle["devices"], "reference_period")
 
     print(f"settle_periods = {settle['periods']}")
     print(f"settle_periods_after_step = {settle['after_step']}")
@@ -473,7 +517,9 @@ def main():
     span = min(model.size, settle["response"].size)
     if span < model_settle:
         raise MeasurementError(f"only {span} periods after the step, the model settles in {model_settle}")
-    print(f"model_error_pct = {model_error_pct(model[:span], settle['response'][:span]):.1f}")
+    settle_error = model_error_pct(model[:span], settle["response"][:span])
+    print(f"settle_model_error_pct = {settle_error:.1f}")
+    print(f"model_error_pct = {max(settle_error, transistor_error):.1f}")
     np.savetxt(folder / "step_response.txt", np.column_stack([model[:span], settle["response"][:span]]),
                header="model_ps settle_ps, one row a reference period from the step on", fmt="%.3f")
 
@@ -484,6 +530,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, MeasurementError, run_model.ModelError, OSError) as exc:
+    except (spice.SimulationError, MeasurementError, PhaseError, run_model.ModelError, OSError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_core_minutes()

@@ -17,7 +17,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     started = time.time()
-    tuning, delays, tdc, start = fit.fit_blocks(folder / "fit")
+    tuning, delays, tdc, start, costs = fit.fit_blocks(folder / "fit")
+    fit.print_costs(costs)
     values = fit.write_params(folder / "params.txt", tuning, delays, tdc)
     fit.print_warm(values, start)
     print(f"f_top_ghz = {values['f_band'][0] / 1e9:.4f}")
@@ -40,4 +41,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    finally:
+        spice.print_core_minutes()

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from dco_tune import window_mean  # noqa: E402
 from meas.pulses import pulse_widths, shortest_pulse
-from meas.spice import SimulationError, cells, header, read_wrdata, run, workdir
+from meas.spice import SimulationError, cells, header, print_core_minutes, read_wrdata, run, workdir
 from meas.waveform import MeasurementError
 
 PERIOD = 250e-12
@@ -208,3 +208,5 @@ if __name__ == "__main__":
     except (SimulationError, MeasurementError) as error:
         print(f"outbuf: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_core_minutes()

@@ -19,13 +19,15 @@ OUTPUT = dco_tune.ROOT / "doc" / "tuning_tt.png"
 
 def main():
     folder = spice.workdir("/tmp/plot_tuning")
-    coarse, scale = dco_tune.calibrate(folder)
+    start = dco_tune.measure_warm(folder / "warm", *dco_tune.WARM_CODES, dco_tune.WARM_STEP)
+    coarse, scale = dco_tune.calibrate(folder, start)
 
     codes = [(band, fine) for band in FINE_BANDS for fine in FINE_CODES]
     codes += [(band, fine) for fine in (0, 255) for band in BAND_CODES]
     codes = list(dict.fromkeys(codes))
-    points = [dco_tune.point(band, fine, 200, scale * dco_tune.plan_frequency(band, fine)) for band, fine in codes]
-    frequencies = dict(zip(codes, dco_tune.measure(points, folder / "tune", "tune")))
+    points = [dict(dco_tune.point(band, fine, 200, scale * dco_tune.plan_frequency(band, fine)),
+                   settle_cycles=dco_tune.WARM_SETTLE_CYCLES) for band, fine in codes]
+    frequencies = dict(zip(codes, dco_tune.measure(points, folder / "tune", "tune", start)))
     for (band, fine), value in frequencies.items():
         print(f"band{band}_fine{fine}_ghz = {value / 1e9:.5f}")
 

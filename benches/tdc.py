@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.spice import SimulationError, cells, corner, header, measured, read_wrdata, run, workdir
+from meas.spice import SimulationError, cells, corner, header, measured, print_core_minutes, read_wrdata, run, workdir
 from meas.waveform import MeasurementError, crossings
 
 CODES = 40
@@ -205,3 +205,5 @@ if __name__ == "__main__":
     except (SimulationError, MeasurementError) as exc:
         print(f"tdc: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_core_minutes()

@@ -2,9 +2,23 @@ import re
 import sys
 from pathlib import Path
 
+# a command bench prints its own and its children's cpu; a deck is one ngspice, whose accounting is in its log
+COMMAND_CPU = re.compile(r"^core_minutes = ([0-9.]+)\s*$", re.MULTILINE)
+DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.]+)", re.MULTILINE)
+
+
+def core_minutes(text):
+    found = COMMAND_CPU.findall(text)
+    if found:
+        return float(found[-1])
+    found = DECK_CPU.findall(text)
+    if found:
+        return max(float(value) for value in found) / 60.0
+    return None
+
 
 def runs(folder):
-    # one row a bench run: bench, corner or sample, wall seconds from command line to last output
+    # one row a bench run: bench, corner or sample, wall seconds from command line to last output, log
     rows = []
     for command in sorted(Path(folder).glob("spec/*/*/*.cmd")):
         log = command.with_suffix("")
@@ -20,15 +34,24 @@ def main():
     if not rows:
         print(f"no bench runs under {folder}")
         return 1
-    print(f"{'bench':<12} {'run':<12} {'wall s':>8}")
+    status, benches = 0, {}
+    print(f"{'bench':<12} {'run':<12} {'wall s':>8} {'core min':>9}")
     for bench, run, seconds, log in rows:
-        print(f"{bench:<12} {run:<12} {seconds:8.0f}")
+        text = log.read_text(errors="replace")
+        cpu = core_minutes(text)
+        if cpu is None:
+            status = 1
+        else:
+            benches[bench] = benches.get(bench, 0.0) + cpu
+        print(f"{bench:<12} {run:<12} {seconds:8.0f} {'not printed' if cpu is None else f'{cpu:9.1f}':>9}")
         if bench == "loop":
-            text = log.read_text()
             for deck in ("settle", "transistor"):
                 found = re.search(rf"^{deck}_devices = (\d+)", text, re.MULTILINE)
                 print(f"{'':<12} {deck} deck devices: {found.group(1) if found else 'not printed'}")
-    return 0
+    for bench, cpu in benches.items():
+        print(f"core minutes of {bench}: {cpu:.1f}")
+    print(f"core minutes in all: {sum(benches.values()):.1f}{'' if status == 0 else ', some runs printed none'}")
+    return status
 
 
 if __name__ == "__main__":

@@ -32,6 +32,11 @@ xc_trim outp outn cap_cmim w={trim_side} l={trim_side} ; 0.6 pF
 xcoil outp outn ct coil
 xcore outp outn ct vb_tail supply vss dco_core
 xband outp outn band4 band3 band2 band1 band0 supply vss band_bank
+
+* fine bank and its rails, wire load estimate
+* the rails' load sits here, so that a bench may put groups of units in place of the bank's body
+cfine_rail_p outp vss 30f
+cfine_rail_n outn vss 30f
 xfine outp outn fine254 fine253 fine252 fine251 fine250 fine249 fine248 fine247 fine246 fine245
 + fine244 fine243 fine242 fine241 fine240 fine239 fine238 fine237 fine236 fine235 fine234 fine233
 + fine232 fine231 fine230 fine229 fine228 fine227 fine226 fine225 fine224 fine223 fine222 fine221

@@ -20,10 +20,6 @@
 + fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6
 + fine5 fine4 fine3 fine2 fine1 fine0 sd vdd vss
 
-* rail wire load, estimate
-cwp outp vss 30f
-cwn outn vss 30f
-
 * thermometer units
 xunit0 outp outn fine0 vdd vss varactor_unit
 xunit1 outp outn fine1 vdd vss varactor_unit

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing
 case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the
-plan added cases S1 to S3. "Exists" says whether the covering test is in the project now.
+plan added cases S1 to S3, and a review of the loop bench as it ran at three corners added T1 to T6, each
+checked against the waveforms of a CI run or a hand run. "Exists" says whether the covering test is in the
+project now.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +113,57 @@ plan added cases S1 to S3. "Exists" says whether the covering test is in the pro
      - After calibration, cal_fail clears when the fine word leaves its end and the lock counter runs again.
      - logic bench, returns near 4 ns with the fine word near each end
      - yes
+   * - T1
+     - The ten-period check counted clk edges in fixed reference windows. Where refb falls within a DCO period
+       moves with the divider's delay and with the correction itself, so at fast the windows read 32, 31, 32,
+       32, 33 while every divr period held 32.
+     - high
+     - Count clk periods between successive divr edges and judge the correction on the phase error; the
+       window count is printed beside it.
+     - loop bench, ten-period run at every corner; a test where the windows read 33 and 31 in turn and the
+       divr periods 32
+     - yes
+   * - T2
+     - The ten-period run starts off the fit's frequency, since d_cosim cuts its steps (80 points a cycle
+       against the fit's 62) and trapezoidal slowing differs between the two: +235, +298 and +694 ppm at tt,
+       slow and fast. At fast that drift made most of the correction.
+     - medium
+     - Measure the run's DCO frequency from clk edges over the periods before the step, against the model's
+       frequency at the run's mean code, and print the offset in ppm.
+     - loop bench at every corner (transistor_offset_ppm)
+     - yes
+   * - T3
+     - model_agreement judged only the settling run, whose oscillator is the model's own fit; the ten-period
+       run on transistors read 21.1% from the model at tt and nothing judged it.
+     - high
+     - model_agreement is the worse of the settling-run comparison and the ten-period comparison, with the
+       model moved off by the run's measured offset from the same presets.
+     - loop bench at every corner; a model test that an offset drifts the phase by its own amount
+     - yes
+   * - T4
+     - The divider bench drives clk with 25 ps edges and reads 38 ps of retiming slack at slow, but in the
+       ten-period run at slow divr comes 5.75 and 10.2 ns apart in turn, as the divider alone does from that
+       run's clk waveform.
+     - high
+     - Drive the divider bench from dco_buffer on a running tank at the corner and mend the retiming.
+     - divider_retime from the buffer at -40 and 125 C, and the ten-period run at slow
+     - no: the bench still drives ideal edges
+   * - T5
+     - Every DCO deck simulated the whole fine bank, 93% of a tuning point's CPU, though no fine control
+       moves in any run but the ten-period run; CI took 747 core-minutes and up to 128 minutes.
+     - high
+     - Static units as one varactor_group of each state with m on the kit devices, a window of single units
+       in the ten-period run, the loop bench first in the configuration.
+     - tuning bench against the whole bank at one point a corner; ten-period run fails when the level leaves
+       its window; netlist tests of the bank's order and of the group against the unit; CI prints each
+       bench's core-minutes
+     - yes
+   * - T6
+     - por falls 0.1 to 1.1 us before the bias current is within 10% of its final value, so the gate can be
+       released while the swing still grows; the miss of the output gate at slow and -40 C comes on por
+       release.
+     - medium
+     - por falls only after the bias current is within 10% and the DCO's start-up time has passed, or the gate
+       is shown safe with a growing clock.
+     - bias bench printing the margin from the 90% time to por's fall, and gate_pulse_cold
+     - no: gate_pulse_cold is pending and the margin is not printed

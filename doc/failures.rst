@@ -210,6 +210,23 @@ Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
    floor, but the banks measure 0.25 pF. The trim is now 20 um a side (0.6 pF).
 
+Simulation time
+---------------
+
+Static varactor units in every deck
+   CI took 747 core-minutes, and 110 to 128 minutes on eight cores against the 120 allowed, before the
+   noise, spur, flow and layout benches existed. ngspice evaluates every device at every time point, and
+   every DCO deck carried the whole fine bank, 1,020 devices of which 510 are non-quasi-static varactors,
+   though no fine control moves in any run but the ten-period run. The tuning bench took 39 minutes a
+   corner and the start-up bench 34 to 43. Units whose control is static are now one varactor_group of each
+   state, the unit with m on each kit device and its tune wire scaled. At tt a tuning point at band 16 and
+   fine code 128 took 0.08 CPU minutes grouped against 1.35 with the whole bank and read 6.2 ppm apart,
+   the tuning bench took 3.4 core-minutes and the start-up bench 1.6 (hand runs, schematic). The whole
+   bank is still simulated at that one point at every corner, and the bench fails where the two read more
+   than 50 ppm apart. The ten-period run keeps 65 units single around its preset level, 2.5 times the 13
+   units that the model's fine code moves over its ten periods with 750 ppm of offset, and fails if the
+   level leaves them; at tt it took 25.6 CPU minutes against 44 to 46 with 2,332 devices against 3,277.
+
 DCO core and bias
 ----------------
 

@@ -85,3 +85,40 @@ def count_devices(text, top="perlite"):
         return total
 
     return sum(count(top.lower(), frozenset()).values())
+
+
+UNIT = re.compile(r"^xunit(\d+)\s+outp\s+outn\s+fine(\d+)\s+vdd\s+vss\s+varactor_unit$", re.IGNORECASE)
+
+
+def group_fine_bank(text, level, keep=()):
+    # fine_bank with its static units as one varactor_group of each state at a thermometer level;
+    # units in keep stay single, for a run whose code moves among them
+    keep = set(keep)
+    lines, seen, ended = [], [], False
+    for raw in text.splitlines():
+        found = UNIT.match(raw.strip())
+        if found:
+            index = int(found.group(1))
+            if int(found.group(2)) != index:
+                raise MeasurementError(f"unit {index} is driven by fine{found.group(2)}")
+            seen.append(index)
+            if index in keep:
+                lines.append(raw)
+            continue
+        if raw.strip().lower().startswith(".ends"):
+            if seen != list(range(len(seen))) or not seen:
+                raise MeasurementError("the bank's units are not in thermometer order from unit 0")
+            if not 0 <= level <= len(seen) or not keep <= set(seen):
+                raise MeasurementError(f"level {level} or kept units outside a bank of {len(seen)}")
+            on = sum(1 for k in seen if k < level and k not in keep)
+            off = sum(1 for k in seen if k >= level and k not in keep)
+            # mult=0 would leave a group's tune node floating, so an empty group is left out
+            if on:
+                lines.append(f"xgroup_on outp outn vdd vdd vss varactor_group units={on}")
+            if off:
+                lines.append(f"xgroup_off outp outn vss vdd vss varactor_group units={off}")
+            ended = True
+        lines.append(raw)
+    if not ended:
+        raise MeasurementError("the bank has no .ends")
+    return "\n".join(lines) + "\n"

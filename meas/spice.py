@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -58,6 +59,39 @@ def run(deck, folder, name="run", timeout=1800, stop_when=False):
     if match:
         raise SimulationError(f"{name}: '{match.group(0).strip()}' in {log}")
     return text
+
+
+def run_cost(log, cycles):
+    # cost of one ngspice run from its rusage accounting; cycles: dco cycles or reference periods run
+    found = {}
+    for name, pattern in (("cpu_s", r"Total analysis time \(seconds\) = ([0-9.]+)"),
+                          ("points", r"Accepted timepoints = (\d+)"),
+                          ("iterations", r"Total iterations = (\d+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise SimulationError(f"ngspice printed no {name}")
+        found[name] = float(match.group(1))
+    if found["points"] <= 0 or cycles <= 0:
+        raise SimulationError(f"{found['points']:.0f} points over {cycles} cycles")
+    found["points_per"] = found["points"] / cycles
+    found["iterations_per_point"] = found["iterations"] / found["points"]
+    found["ms_per_point"] = 1e3 * found["cpu_s"] / found["points"]
+    return found
+
+
+def print_cost(name, cost, devices, unit):
+    print(f"{name}_devices = {devices}")
+    print(f"{name}_points_per_{unit} = {cost['points_per']:.1f}")
+    print(f"{name}_iterations_per_point = {cost['iterations_per_point']:.2f}")
+    print(f"{name}_ms_per_point = {cost['ms_per_point']:.1f}")
+    print(f"{name}_cpu_minutes = {cost['cpu_s'] / 60:.2f}", flush=True)
+
+
+def print_core_minutes():
+    # CPU of this bench and every process it has waited for, ngspice and the builds among them
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"core_minutes = {used / 60:.2f}", flush=True)
 
 
 def header(corner_file=None):

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
+from meas.lock import periods_per_reference  # noqa: E402
 from meas.waveform import MeasurementError  # noqa: E402
 
 LOG = """Circuit: perlite loop settling run
@@ -42,16 +43,6 @@ def test_step_response_against_the_periods_before():
     assert late == pytest.approx([-99.0, -89.0, -79.0, -69.0])
     with pytest.raises(MeasurementError):
         loop.step_response(refb, refb + lag, 1)
-
-
-def test_cost_from_ngspice_accounting():
-    log = "Total iterations = 4000\nAccepted timepoints = 1000\nTotal analysis time (seconds) = 50.0\n"
-    cost = loop.run_cost(log, 10)
-    assert cost["points_per"] == pytest.approx(100.0)
-    assert cost["iterations_per_point"] == pytest.approx(4.0)
-    assert cost["ms_per_point"] == pytest.approx(50.0)
-    with pytest.raises(MeasurementError):
-        loop.run_cost(log.replace("Total iterations", "Iterations"), 10)
 
 
 def test_bits_that_start_at_one():
@@ -145,3 +136,43 @@ def test_traced_counts_from_the_crossings():
 def test_traced_counts_refuse_garbled_phase():
     with pytest.raises(MeasurementError):
         loop.traced_counts(np.zeros(3), np.array([0.0, 32.0, np.nan]), np.zeros(3))
+
+
+def test_counts_between_divr_edges_hold_where_reference_windows_flip():
+    clk = np.arange(-2, 460) * 250e-12
+    divr = clk[32::32][:13] + 60e-12
+    # reference edges a few ps either side of a clk edge, as a corrected phase can put them
+    refb = divr - 60e-12 + np.where(np.arange(13) % 2, 5e-12, -5e-12)
+    assert list(periods_per_reference(divr, clk)) == [32] * 12
+    assert list(periods_per_reference(refb, clk)) == [33, 31] * 6
+
+
+def test_level_inside_the_window_of_single_units():
+    assert loop.inside_window([67.0, 70.4, 131.0], (67, 131))
+    assert not loop.inside_window([67.0, 66.0], (67, 131))
+    assert not loop.inside_window([132.0, 70.0], (67, 131))
+    with pytest.raises(MeasurementError):
+        loop.inside_window([], (67, 131))
+    with pytest.raises(MeasurementError):
+        loop.inside_window([70.0, np.nan], (67, 131))
+
+
+def test_window_around_the_preset_level():
+    assert loop.fine_window({"fine_word": 99 * 256 + 17}) == (99 - loop.WINDOW_UNITS, 99 + loop.WINDOW_UNITS)
+    assert loop.fine_window({"fine_word": 3 * 256}) == (0, 3 + loop.WINDOW_UNITS)
+    assert loop.fine_window({"fine_word": 250 * 256}) == (250 - loop.WINDOW_UNITS, 255)
+
+
+def test_start_frequency_from_clk_edges():
+    clk = np.arange(200) * 250e-12 + 3e-12
+    assert loop.start_frequency(clk, 2e-9, 18e-9) == pytest.approx(4e9)
+    assert loop.start_frequency(np.arange(100) * 500e-12, 2e-9, 18e-9) == pytest.approx(2e9)
+    with pytest.raises(MeasurementError):
+        loop.start_frequency(clk, 18e-9, 2e-9)
+
+
+def test_model_frequency_falls_with_units():
+    values = {"f_band": np.linspace(4.4e9, 3.8e9, 32), "k_fine": np.full(32, 300e3)}
+    assert loop.model_frequency(values, 0, 0) == pytest.approx(4.4e9)
+    assert loop.model_frequency(values, 0, 100.5) == pytest.approx(4.4e9 - 30.15e6)
+    assert loop.model_frequency(values, 31, 10) < loop.model_frequency(values, 30, 10)

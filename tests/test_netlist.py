@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from meas.netlist import count_devices
+from meas.netlist import count_devices, group_fine_bank, subcircuits
 from meas.waveform import MeasurementError
 
 INVERTER = """
@@ -63,3 +65,71 @@ let x = 1
 def test_deck_with_unknown_instance_fails():
     with pytest.raises(MeasurementError):
         count_devices("title\nx1 a b missing\n.end\n", None)
+
+
+ROOT = Path(__file__).resolve().parent.parent
+BANK = """.subckt fine_bank outp outn fine2 fine1 fine0 sd vdd vss
+* thermometer units
+xunit0 outp outn fine0 vdd vss varactor_unit
+xunit1 outp outn fine1 vdd vss varactor_unit
+xunit2 outp outn fine2 vdd vss varactor_unit
+xdither outp outn sd vdd vss varactor_unit
+.ends fine_bank
+"""
+
+
+def instances(text, name="fine_bank"):
+    return sorted(" ".join(fields) for fields in subcircuits(text)[name])
+
+
+def test_fine_bank_holds_255_units_in_thermometer_order_and_the_dither_unit():
+    body = subcircuits((ROOT / "circuits" / "fine_bank.sp").read_text())["fine_bank"]
+    units = [fields for fields in body if fields[0].lower().startswith("xunit")]
+    assert [fields[0] for fields in units] == [f"xunit{k}" for k in range(255)]
+    assert all(fields[1:] == ["outp", "outn", f"fine{k}", "vdd", "vss", "varactor_unit"] for k, fields in enumerate(units))
+    others = [fields for fields in body if not fields[0].lower().startswith("xunit")]
+    assert others == [["xdither", "outp", "outn", "sd", "vdd", "vss", "varactor_unit"]]
+
+
+def test_groups_take_the_static_units_at_a_level():
+    grouped = instances(group_fine_bank(BANK, 2))
+    assert grouped == sorted(["xdither outp outn sd vdd vss varactor_unit",
+                              "xgroup_on outp outn vdd vdd vss varactor_group units=2",
+                              "xgroup_off outp outn vss vdd vss varactor_group units=1"])
+    # a window keeps its units single, and an empty group is left out
+    kept = instances(group_fine_bank(BANK, 1, keep=range(1, 3)))
+    assert kept == sorted(["xdither outp outn sd vdd vss varactor_unit",
+                           "xgroup_on outp outn vdd vdd vss varactor_group units=1",
+                           "xunit1 outp outn fine1 vdd vss varactor_unit",
+                           "xunit2 outp outn fine2 vdd vss varactor_unit"])
+    assert "xgroup_on" not in group_fine_bank(BANK, 0)
+    assert "xgroup_off" not in group_fine_bank(BANK, 3)
+
+
+def test_grouping_a_garbled_bank_fails():
+    with pytest.raises(MeasurementError):
+        group_fine_bank(BANK.replace("xunit1 outp outn fine1", "xunit1 outp outn fine2"), 1)
+    with pytest.raises(MeasurementError):
+        group_fine_bank(BANK.replace("xunit1 outp outn fine1 vdd vss varactor_unit\n", ""), 1)
+    with pytest.raises(MeasurementError):
+        group_fine_bank(BANK.replace(".ends fine_bank\n", ""), 1)
+    with pytest.raises(MeasurementError):
+        group_fine_bank(BANK, 4)
+    with pytest.raises(MeasurementError):
+        group_fine_bank(BANK, 1, keep=[3])
+
+
+def test_the_start_up_bench_bank_is_the_grouped_bank_at_the_reset_code():
+    deck = (ROOT / "benches" / "dco_start.sp").read_text()
+    grouped = group_fine_bank((ROOT / "circuits" / "fine_bank.sp").read_text(), 128)
+    assert instances(deck) == instances(grouped)
+
+
+def test_a_group_is_the_unit_with_m_on_every_kit_device():
+    unit = subcircuits((ROOT / "circuits" / "varactor_unit.sp").read_text())["varactor_unit"]
+    group = subcircuits((ROOT / "circuits" / "varactor_group.sp").read_text())["varactor_group"]
+    devices = [fields for fields in group if fields[0].lower().startswith("x")]
+    assert all("m={units}" in fields for fields in devices)
+    assert [[f for f in fields if f != "m={units}"] for fields in devices] == [f for f in unit if f[0].startswith("x")]
+    assert [fields for fields in group if fields[0].startswith("c")] == [["c_tune_wire", "tune", "vss", "{0.3f*units}"]]
+    assert [fields for fields in unit if fields[0].startswith("c")] == [["c_tune_wire", "tune", "vss", "0.3f"]]

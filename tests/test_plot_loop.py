@@ -25,7 +25,7 @@ def write_wave(path, lag_ps):
             refb.append(r)
             divr.append(d)
     rows = np.column_stack([times, np.zeros(len(times)), times, refb, times, divr] +
-                           [np.column_stack([times, np.zeros(len(times))]) for _ in range(4)])
+                           [np.column_stack([times, np.zeros(len(times))]) for _ in range(5)])
     np.savetxt(path, rows)
 
 

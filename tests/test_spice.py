@@ -47,3 +47,16 @@ def test_a_failed_exit_or_an_impossible_cosimulation_delay_fails(tmp_path, monke
     monkeypatch.setattr(spice.subprocess, "run", fake_ngspice(log))
     with pytest.raises(spice.SimulationError):
         spice.run("deck", tmp_path, "late")
+
+
+def test_cost_from_ngspice_accounting():
+    log = "Total iterations = 4000\nAccepted timepoints = 1000\nTotal analysis time (seconds) = 50.0\n"
+    cost = spice.run_cost(log, 10)
+    assert cost["points_per"] == pytest.approx(100.0)
+    assert cost["iterations_per_point"] == pytest.approx(4.0)
+    assert cost["ms_per_point"] == pytest.approx(50.0)
+    assert spice.run_cost(log, 20)["points_per"] == pytest.approx(50.0)
+    with pytest.raises(spice.SimulationError):
+        spice.run_cost(log.replace("Total iterations", "Iterations"), 10)
+    with pytest.raises(spice.SimulationError):
+        spice.run_cost(log.replace("= 1000", "= 0"), 10)

@@ -41,12 +41,35 @@ def test_no_runs_is_an_error(tmp_path, capsys, monkeypatch):
     assert walltime.main() == 1
 
 
+def report(folder, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["walltime", str(folder)])
+    status = walltime.main()
+    return status, capsys.readouterr().out
+
+
 def test_loop_devices_are_printed(tmp_path, capsys, monkeypatch):
-    run_folder(tmp_path, "loop", "tt", 1000.0, 1600.0, "settle_devices = 1198\ntransistor_devices = 2728\n")
-    run_folder(tmp_path, "loop", "slow", 1000.0, 1600.0, "settle_devices = 1198\n")
-    monkeypatch.setattr(sys, "argv", ["walltime", str(tmp_path)])
-    assert walltime.main() == 0
-    printed = capsys.readouterr().out
+    run_folder(tmp_path, "loop", "tt", 1000.0, 1600.0, "settle_devices = 1198\ntransistor_devices = 2728\ncore_minutes = 20\n")
+    run_folder(tmp_path, "loop", "slow", 1000.0, 1600.0, "settle_devices = 1198\ncore_minutes = 30\n")
+    status, printed = report(tmp_path, monkeypatch, capsys)
+    assert status == 0
     assert "transistor deck devices: 2728" in printed
     assert "settle deck devices: 1198" in printed
     assert "transistor deck devices: not printed" in printed
+
+
+def test_core_minutes_of_a_command_and_of_a_deck():
+    assert walltime.core_minutes("x = 1\ncore_minutes = 3.50\n") == pytest.approx(3.5)
+    deck = "Total analysis time (seconds) = 30.0\nTotal analysis time (seconds) = 120.0\n"
+    assert walltime.core_minutes(deck) == pytest.approx(2.0)
+    assert walltime.core_minutes("settle_core_minutes = 9\nTotal elapsed time (seconds) = 60\n") is None
+
+
+def test_core_minutes_add_up_and_a_run_without_them_fails(tmp_path, capsys, monkeypatch):
+    run_folder(tmp_path, "tdc", "tt", 1000.0, 1030.0, "core_minutes = 1.5\n")
+    run_folder(tmp_path, "dco_start", "tt", 1000.0, 1100.0, "Total analysis time (seconds) = 90\n")
+    status, printed = report(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert "core minutes of dco_start: 1.5" in printed
+    assert "core minutes in all: 3.0" in printed
+    run_folder(tmp_path, "bias", "tt", 1000.0, 1010.0, "ibias_ua = 20\n")
+    assert report(tmp_path, monkeypatch, capsys)[0] == 1
