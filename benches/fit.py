@@ -229,11 +229,11 @@ def measure_reference(folder):
     }, cost
 
 
-def fit_blocks(folder):
+def fit_blocks(folder, workers=2):
     # The tdc run takes as long as the other three together, so two processes finish as soon as four
     # and leave the other cores to the benches beside this one.
     folder = Path(folder)
-    with ProcessPoolExecutor(max_workers=2) as pool:
+    with ProcessPoolExecutor(max_workers=workers) as pool:
         tdc = pool.submit(measure_tdc, folder / "tdc")
         tuning = pool.submit(measure_steady_tuning, folder / "tuning")
         timing = pool.submit(measure_timing, folder / "fit")

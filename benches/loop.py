@@ -438,8 +438,6 @@ def transistor_figures(run, window):
     print(f"transistor_fitted_ghz = {run['fitted'] / 1e9:.6f}")
     print(f"transistor_offset_ppm = {1e6 * run['offset_hz'] / run['fitted']:.0f}")
     print(f"transistor_power_mw = {run['power_mw']:.2f}", flush=True)
-    if not run["inside"]:
-        raise MeasurementError(f"the fine level left the window of single units, {window[0]} to {window[1]}")
     return whole and corrected
 
 
@@ -495,16 +493,18 @@ def main():
         spice.print_cost("transistor", run["cost"], run["devices"], "dco_cycle")
         transistor_ok = transistor_figures(run, fine_window(presets))
 
-        # the ten periods against the model moved off by the run's own frequency offset
-        drifted = model_response(folder / "params.txt", presets, SETTLE_CAP, folder / "model", run["offset_hz"])
-        response = response_from_step(run["error"])
-        transistor_error = compared(drifted, response)
-        print(f"transistor_model_error_no_offset_pct = {compared(model, response):.1f}")
-        print(f"transistor_model_error_pct = {transistor_error:.1f}", flush=True)
-        span = min(drifted.size, response.size)
-        np.savetxt(folder / "ten_period_response.txt", np.column_stack([drifted[:span], response[:span]]),
-                   header="model_ps transistor_ps, the model moved off by the run's offset, one row a reference "
-                          "period from the step on", fmt="%.3f")
+        # the ten periods against the model moved off by the run's own frequency offset; a run whose level
+        # left its single units simulated the wrong bank, so it is compared with nothing
+        if run["inside"]:
+            drifted = model_response(folder / "params.txt", presets, SETTLE_CAP, folder / "model", run["offset_hz"])
+            response = response_from_step(run["error"])
+            transistor_error = compared(drifted, response)
+            print(f"transistor_model_error_no_offset_pct = {compared(model, response):.1f}")
+            print(f"transistor_model_error_pct = {transistor_error:.1f}", flush=True)
+            span = min(drifted.size, response.size)
+            np.savetxt(folder / "ten_period_response.txt", np.column_stack([drifted[:span], response[:span]]),
+                       header="model_ps transistor_ps, the model moved off by the run's offset, one row a "
+                              "reference period from the step on", fmt="%.3f")
 
         settle = settling.result()
         print(f"settle_minutes = {(time.time() - started) / 60:.2f}")
@@ -519,10 +519,13 @@ def main():
         raise MeasurementError(f"only {span} periods after the step, the model settles in {model_settle}")
     settle_error = model_error_pct(model[:span], settle["response"][:span])
     print(f"settle_model_error_pct = {settle_error:.1f}")
-    print(f"model_error_pct = {max(settle_error, transistor_error):.1f}")
     np.savetxt(folder / "step_response.txt", np.column_stack([model[:span], settle["response"][:span]]),
                header="model_ps settle_ps, one row a reference period from the step on", fmt="%.3f")
+    if not run["inside"]:
+        low, high = fine_window(presets)
+        raise MeasurementError(f"the ten-period run's fine level left its single units, {low} to {high}")
 
+    print(f"model_error_pct = {max(settle_error, transistor_error):.1f}")
     print(f"locked = {int(settle['locked'] and transistor_ok)}")
     return 0
 

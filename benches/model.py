@@ -17,7 +17,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     started = time.time()
-    tuning, delays, tdc, start, costs = fit.fit_blocks(folder / "fit")
+    # one process: signoff starts this bench beside the loop bench, whose settling run sets CI's length
+    tuning, delays, tdc, start, costs = fit.fit_blocks(folder / "fit", workers=1)
     fit.print_costs(costs)
     values = fit.write_params(folder / "params.txt", tuning, delays, tdc)
     fit.print_warm(values, start)

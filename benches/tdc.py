@@ -146,7 +146,7 @@ def deck(plan, file):
         f".meas tran idd avg i(vsupply) from={refb[2]:.6e} to={stop:.6e}",
         # at the default trtol of 7 the time step lets each vernier edge
         # wander by up to 20 ps, more than a step
-        ".options method=trap trtol=1",
+        ".options method=trap trtol=1 klu",
         ".control",
         f"tran 100p {stop:.6e}",
         "let half = v(vdd) / 2",

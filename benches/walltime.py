@@ -18,14 +18,17 @@ def core_minutes(text):
 
 
 def runs(folder):
-    # one row a bench run: bench, corner or sample, wall seconds from command line to last output, log
+    # one row a bench run: bench, corner or sample, wall seconds from command line to last output, log,
+    # and the seconds from the first run's start to this one's
     rows = []
     for command in sorted(Path(folder).glob("spec/*/*/*.cmd")):
         log = command.with_suffix("")
         if not log.exists():
             raise FileNotFoundError(f"no log beside {command}")
-        rows.append((command.parent.parent.name, command.parent.name, log.stat().st_mtime - command.stat().st_mtime, log))
-    return rows
+        started = command.stat().st_mtime
+        rows.append([command.parent.parent.name, command.parent.name, log.stat().st_mtime - started, log, started])
+    first = min((row[4] for row in rows), default=0.0)
+    return [(bench, run, seconds, log, started - first) for bench, run, seconds, log, started in rows]
 
 
 def main():
@@ -35,15 +38,16 @@ def main():
         print(f"no bench runs under {folder}")
         return 1
     status, benches = 0, {}
-    print(f"{'bench':<12} {'run':<12} {'wall s':>8} {'core min':>9}")
-    for bench, run, seconds, log in rows:
+    print(f"{'bench':<12} {'run':<12} {'start min':>9} {'wall s':>8} {'core min':>9}")
+    for bench, run, seconds, log, started in rows:
         text = log.read_text(errors="replace")
         cpu = core_minutes(text)
         if cpu is None:
             status = 1
         else:
             benches[bench] = benches.get(bench, 0.0) + cpu
-        print(f"{bench:<12} {run:<12} {seconds:8.0f} {'not printed' if cpu is None else f'{cpu:9.1f}':>9}")
+        cores = "not printed" if cpu is None else f"{cpu:9.1f}"
+        print(f"{bench:<12} {run:<12} {started / 60:9.1f} {seconds:8.0f} {cores:>9}")
         if bench == "loop":
             for deck in ("settle", "transistor"):
                 found = re.search(rf"^{deck}_devices = (\d+)", text, re.MULTILINE)

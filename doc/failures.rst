@@ -206,6 +206,27 @@ Fine range at slow from a running tail bias (open)
    fine range fell with it; which part of the bank loses range was not separated. A wider varactor unit
    is the planned fix: the fine step at fast, 373 kHz, has room under its 500 kHz limit.
 
+Ten-period count in reference windows
+   In CI on a clean clone of 17b2904 the ten-period run at fast counted 32, 31, 32, 32, 33 clk periods in
+   its fixed reference windows while every divr period held 32, and lock at fast read as missed. Where
+   refb falls within a DCO period depends on the divider's delay at the corner, and the correction moves
+   the clk edges against the reference edges by up to the step, so a window's edge crossed a clk edge (the
+   clk edge before refb moved from 4 to 245 ps of the period and wrapped). The count is now taken between
+   successive divr edges, the window count is printed beside it, and the correction is judged on the phase
+   error, which must fall after the step.
+
+Ten-period run off the fit's frequency
+   The same CI read the ten-period run's clk over the two periods before the step at +235 ppm at tt, +298
+   at slow and +694 at fast against the fit's 4.000 GHz at the same codes, since d_cosim cuts that run's
+   steps to about 80 points a cycle where the fit's tuning points take 62, and trapezoidal slowing differs
+   by about 340 ppm between the two. At fast the drift made most of the correction, and the run read 69%
+   from the model, which nothing judged. The bench now measures the run's frequency from clk edges before
+   the step, against the model's frequency at the run's time-weighted mean code with the sigma-delta unit,
+   prints the offset, and runs the model from the same presets with the DCO moved off by that offset a
+   period before the two periods that precede the step, as the run is. model_agreement is the worse of
+   that comparison and the settling run's. At tt the run read 211 ppm, and its response lay 4.9% from the
+   model moved off by it against 21.3% from the model without it (hand run of 2026-12-23, schematic).
+
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
    floor, but the banks measure 0.25 pF. The trim is now 20 um a side (0.6 pF).
@@ -221,11 +242,12 @@ Static varactor units in every deck
    corner and the start-up bench 34 to 43. Units whose control is static are now one varactor_group of each
    state, the unit with m on each kit device and its tune wire scaled. At tt a tuning point at band 16 and
    fine code 128 took 0.08 CPU minutes grouped against 1.35 with the whole bank and read 6.2 ppm apart,
-   the tuning bench took 3.4 core-minutes and the start-up bench 1.6 (hand runs, schematic). The whole
+   the tuning bench took 3.4 core-minutes and the start-up bench 1.6 (hand runs of 2026-12-23, schematic). The whole
    bank is still simulated at that one point at every corner, and the bench fails where the two read more
-   than 50 ppm apart. The ten-period run keeps 65 units single around its preset level, 2.5 times the 13
-   units that the model's fine code moves over its ten periods with 750 ppm of offset, and fails if the
-   level leaves them; at tt it took 25.6 CPU minutes against 44 to 46 with 2,332 devices against 3,277.
+   than 50 ppm apart. The ten-period run keeps the 32 units either side of its preset level single, 2.5
+   times the 13 units that the model's fine code moves over its ten periods with 750 ppm of offset, and
+   fails if the level leaves them. At tt it took 25.6 CPU minutes against 44 to 46, with 2,332 devices
+   against 3,277 (hand run of 2026-12-23, schematic).
 
 DCO core and bias
 ----------------

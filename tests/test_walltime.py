@@ -23,9 +23,12 @@ def run_folder(root, bench, corner, start, end, text=""):
 def test_wall_time_from_command_to_log(tmp_path):
     run_folder(tmp_path, "loop", "tt", 1000.0, 1600.0, "settle_devices = 1200\ntransistor_devices = 2600\n")
     run_folder(tmp_path, "tdc", "slow", 1000.0, 1030.0)
-    rows = {(bench, run): seconds for bench, run, seconds, _ in walltime.runs(tmp_path)}
-    assert rows[("loop", "tt")] == pytest.approx(600.0)
-    assert rows[("tdc", "slow")] == pytest.approx(30.0)
+    rows = {(bench, run): (seconds, started) for bench, run, seconds, _, started in walltime.runs(tmp_path)}
+    assert rows[("loop", "tt")] == pytest.approx((600.0, 0.0))
+    assert rows[("tdc", "slow")] == pytest.approx((30.0, 0.0))
+    run_folder(tmp_path, "loop", "slow", 1900.0, 2000.0)
+    rows = {(bench, run): (seconds, started) for bench, run, seconds, _, started in walltime.runs(tmp_path)}
+    assert rows[("loop", "slow")] == pytest.approx((100.0, 900.0))
 
 
 def test_missing_log_fails(tmp_path):

@@ -128,12 +128,12 @@ module perlite_settle #(
     // cycles come from the rounded phase advance; between floors they flip 31 and 33 near an integer
     count = phase_last < 0.0 ? 0 : $rtoi(phase - phase_last + 0.5);
     phase_last = phase;
-    if (lock && count == 32 && (real'(code) - TARGET_CODE <= CODE_WINDOW) &&
-        (TARGET_CODE - real'(code) <= CODE_WINDOW))
+    // the locked test counts whole periods and the code window; the lock flag is judged at the end
+    if (count == 32 && (real'(code) - TARGET_CODE <= CODE_WINDOW) && (TARGET_CODE - real'(code) <= CODE_WINDOW))
       held = held + 1;
     else
       held = 0;
-    if ((held >= HOLD_PERIODS && placed - STEP_EDGE >= SETTLE_PERIODS) || placed >= MAX_PERIODS)
+    if ((lock && held >= HOLD_PERIODS && placed - STEP_EDGE >= SETTLE_PERIODS) || placed >= MAX_PERIODS)
       done <= 1'b1;
   end
 
