@@ -44,16 +44,11 @@ step when the reference returns.
 Performance
 -----------
 
-Figures from ``signoff run signoff/perlite.toml`` on clean clones of commits 52df57c and c11730e (the CI
-checks of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second),
-schematic simulations unless marked. The tuning rows come from the CI check on a clean clone of a7e72de
-(2026-12-22), after the tail bias loop was made four times stiffer and the tuning bench began to start each
-point from a running oscillator's tail bias; the other rows gave the same figures there. dco_start,
-lock_time in the model bench and the closed-loop rows come from CI on a clean clone of 7586249
-(2026-12-22), after dco_start began to run until the swing is flat, the loop bench's settling run to stop
-on its lock rule and its reference servo to read the TDC code after the capture; the tuning rows there
-moved by under 0.3% with the tune wire added to the varactor unit. Limits are the specification's; "not run" rows stand in
-signoff/pending with their reasons.
+Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clone of 4503a95 (2026-12-23),
+schematic simulations unless marked. Every DCO deck in that run simulates the fine bank's static units as
+one group of each state; the whole bank, run at band 16 and fine code 128 at each corner, read 3.8 to 7.1
+ppm from the groups. Limits are the specification's; "not run" rows stand in signoff/pending with their
+reasons.
 
 .. list-table::
    :header-rows: 1
@@ -84,15 +79,15 @@ signoff/pending with their reasons.
      - schematic
    * - fine_step (kHz)
      - at most 500
-     - 302
-     - 234
-     - 373
+     - 301
+     - 235
+     - 371
      - schematic
    * - band 16 at 50, 200, 400 steps a cycle (GHz)
      - printed
-     - 4.0339, 4.0373, 4.0376
-     - 3.9553, 3.9584, 3.9587
-     - 4.1165, 4.1212, 4.1214
+     - 4.0339, 4.0373, 4.0375
+     - 3.9552, 3.9584, 3.9586
+     - 4.1165, 4.1211, 4.1214
      - schematic
    * - tdc_step (ps)
      - under 20 at slow
@@ -128,8 +123,8 @@ signoff/pending with their reasons.
      - at most 200
      - 105
      - 118
-     - 88
-     - schematic, CI on a clean clone of 7586249, run until the swing is flat
+     - 89
+     - schematic, run until the swing is flat
    * - bias_start (ns)
      - at most 1000
      - 0
@@ -138,8 +133,8 @@ signoff/pending with their reasons.
      - schematic; the bias current passes 90% before the 10 us ramp ends
    * - gate_pulse (% of period)
      - at least 40
-     - 46.4
-     - 41.3
+     - 46.2
+     - 41.3; 14.6 at -40 C (gate_pulse_cold, not met)
      - 48.5
      - schematic
    * - logic_bench failures
@@ -168,28 +163,34 @@ signoff/pending with their reasons.
      - model
    * - lock_time from reset (us)
      - stretch, 10
-     - 63.5 (logic bench), 30.0 (model bench)
-     - 30.5 (model bench)
-     - 20.3 (model bench)
+     - 63.5 (logic bench), 29.9 (model bench)
+     - 38.6 (model bench)
+     - 20.2 (model bench)
      - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
    * - lock_tt and lock (locked, 1 = yes)
      - 1
-     - 1: settling run locked, held lock and stopped after 188 periods; ten-period run counted 32 every period and took a 98 ps step to 53 ps
-     - 0: ten-period run counted 32 every period, but its divr edges came 5.75 and 10.2 ns apart in turn and the fine code swung between 65 and 154 units
-     - 0: ten-period run corrected the step to 3 ps, but not every period held 32 DCO cycles
-     - schematic, loop bench in CI on a clean clone of 7586249; two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
+     - 1: settling run locked and stopped after 161 periods; ten-period run held 32 DCO periods between every pair of divr edges and took a 97 ps step to 52 ps
+     - 0: settling run locked and stopped after 229 periods, but the ten-period run's divr periods held 19 to 44 DCO periods and its fine level left its window of single units, so the bench failed
+     - 1: settling run locked and stopped after 181 periods; ten-period run held 32 between every pair of divr edges (the reference windows read 32 and 33) and took a 91 ps step to 1 ps
+     - schematic, loop bench; two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
+   * - ten-period run's frequency offset from the model (ppm)
+     - printed
+     - +211
+     - +242
+     - +690
+     - schematic, clk edges over the two periods before the step against the fitted model at the run's mean code
    * - model_agreement (%)
      - at most 20
-     - 13.0
-     - 14.7
-     - 4.3
-     - schematic settling run against the model, same runs
+     - 13.8 (settling run 13.8, ten-period run 4.9)
+     - no figure (settling run 15.2)
+     - 18.3 (settling run 3.5, ten-period run 18.3)
+     - schematic; the worse of the two runs, the ten-period run against the model moved off by the run's offset (21.3 and 68.9% without it at tt and fast)
    * - power in lock (mW)
      - at most 90
      - 25.0 analog only
      - 
      - 
-     - schematic, ten-period run of the same run; the logic's estimate is not built, so the row has no figure
+     - schematic, ten-period run; the logic's estimate is not built, so the row has no figure
    * - jitter, fom_1mhz, isf_tail, ref_spur
      - 
      - not run
@@ -197,20 +198,19 @@ signoff/pending with their reasons.
      - 
      - benches not built
 
-The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from the same tt hand run of the
-loop bench: the model and the settling run from the 100 ps step on, and the ten-period run's ten periods.
-The settling run ends about 8 ps late where the model ends near zero, inside the lock window of a tenth of a
-DCO period; the ten-period run's error falls about 5 ps a period, faster than the model's, which is the
-25.7% that the bench prints for it beside the settling run's 13.5%.
+The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from a hand run of the loop bench
+at tt on 2026-12-23 (schematic), which gave the CI check's figures at tt: the model and the settling run from
+the 100 ps step on, and the ten-period run with the model moved off by the run's 211 ppm. The settling run
+ends about 7 ps late where the model ends near zero, inside the lock window of a tenth of a DCO period.
 
-The output chain's supply power is 13.3 mW at tt (outbuf bench, schematic). The logic synthesises to about
-10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no placement).
+The output chain's supply power is 13.2 mW at tt (outbuf bench in the same CI check, schematic). The logic
+synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no placement).
 
 Runs not made
 -------------
 
-- Lock on transistors at slow and fast: the loop bench runs there in CI, and its ten-period run fails at
-  both (see the table); the causes are not found yet.
+- Lock on transistors at slow: the divider's retiming fails on the buffer's clock there, which the divider
+  bench, driven from ideal edges, does not show.
 - The logic's power estimate, which the power row adds to the analog blocks' 25.0 mW.
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.

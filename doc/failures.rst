@@ -196,7 +196,9 @@ Ten-period run at slow (open)
    right and the retiming from d32 to divr fails with the buffer's clock at slow, which the divider bench,
    driven from ideal clocks, does not show. The same run at trtol=1 gives the same edges. The first
    suspect is the last retiming step, where r1 samples r2 on clk_late: the bench's 38 ps of slack at slow
-   holds for 30 ps clock edges, and the buffer's edges at slow are slower. Not mended yet.
+   holds for 30 ps clock edges, and the buffer's edges at slow are slower. Not mended yet. In CI on a
+   clean clone of 4503a95 the run's divr periods held 19 to 44 DCO periods, and its fine level rose 45
+   units and left the window of single units, so the bench fails at slow.
 
 Fine range at slow from a running tail bias (open)
    Once the tuning bench started each point from a running oscillator's tail bias, the fine range at slow
@@ -213,7 +215,8 @@ Ten-period count in reference windows
    the clk edges against the reference edges by up to the step, so a window's edge crossed a clk edge (the
    clk edge before refb moved from 4 to 245 ps of the period and wrapped). The count is now taken between
    successive divr edges, the window count is printed beside it, and the correction is judged on the phase
-   error, which must fall after the step.
+   error, which must fall after the step. In CI on a clean clone of 4503a95 the run at fast held 32 between
+   every pair of divr edges while its windows read 32 and 33, and lock at fast was met.
 
 Ten-period run off the fit's frequency
    The same CI read the ten-period run's clk over the two periods before the step at +235 ppm at tt, +298
@@ -224,8 +227,9 @@ Ten-period run off the fit's frequency
    the step, against the model's frequency at the run's time-weighted mean code with the sigma-delta unit,
    prints the offset, and runs the model from the same presets with the DCO moved off by that offset a
    period before the two periods that precede the step, as the run is. model_agreement is the worse of
-   that comparison and the settling run's. At tt the run read 211 ppm, and its response lay 4.9% from the
-   model moved off by it against 21.3% from the model without it (hand run of 2026-12-23, schematic).
+   that comparison and the settling run's. In CI on a clean clone of 4503a95 (schematic) the run read
+   +211 ppm at tt and +690 at fast, and its response lay 4.9 and 18.3% from the model moved off by it,
+   against 21.3 and 68.9% from the model without it.
 
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
@@ -240,14 +244,14 @@ Static varactor units in every deck
    every DCO deck carried the whole fine bank, 1,020 devices of which 510 are non-quasi-static varactors,
    though no fine control moves in any run but the ten-period run. The tuning bench took 39 minutes a
    corner and the start-up bench 34 to 43. Units whose control is static are now one varactor_group of each
-   state, the unit with m on each kit device and its tune wire scaled. At tt a tuning point at band 16 and
-   fine code 128 took 0.08 CPU minutes grouped against 1.35 with the whole bank and read 6.2 ppm apart,
-   the tuning bench took 3.4 core-minutes and the start-up bench 1.6 (hand runs of 2026-12-23, schematic). The whole
-   bank is still simulated at that one point at every corner, and the bench fails where the two read more
-   than 50 ppm apart. The ten-period run keeps the 32 units either side of its preset level single, 2.5
-   times the 13 units that the model's fine code moves over its ten periods with 750 ppm of offset, and
-   fails if the level leaves them. At tt it took 25.6 CPU minutes against 44 to 46, with 2,332 devices
-   against 3,277 (hand run of 2026-12-23, schematic).
+   state, the unit with m on each kit device and its tune wire scaled. The whole bank is still simulated
+   at one tuning point at every corner, and the bench fails where the two read more than 50 ppm apart.
+   The ten-period run keeps the 32 units either side of its preset level single, 2.5 times the 13 units
+   that the model moves its fine code over the ten periods with 750 ppm of offset (model runs from the
+   parameters fitted at tt), and fails if the level leaves them. In CI on a clean clone of 4503a95 (schematic) the tuning bench took 3.0 to 3.1 core-minutes
+   a corner, the start-up bench 1.2 to 1.4, and the ten-period run 21 to 22 CPU minutes with 2,332 devices,
+   and the whole bank read 3.8 to 7.1 ppm from the groups; CI as a whole took 331 core-minutes and 62
+   minutes.
 
 DCO core and bias
 ----------------

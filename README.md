@@ -22,24 +22,23 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 ## Results
 
-Figures from `signoff run signoff/perlite.toml` on clean clones of commits 52df57c and c11730e (the CI checks
-of 2026-12-21, which gave the same figures; dco_start at tt and the model bench come from the second). All are
-schematic simulations or model runs; nothing is extracted yet. The datasheet
-(doc/datasheet.rst) has every row at every corner. The tuning, start-up, lock-time and loop rows come from
-the CI check on a clean clone of a7e72de (2026-12-22), after the tail bias loop was made four times stiffer
-and the tuning bench began to start each point from a running oscillator's tail bias.
+Figures from the CI check on a clean clone of 4503a95 (2026-12-23): `signoff run signoff/perlite.toml`,
+every bench at tt, slow and fast. All are schematic simulations or model runs; nothing is extracted yet. The
+datasheet (doc/datasheet.rst) has every row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
 |---|---|---|---|
 | tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.835 to 4.378 | schematic |
-| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 373, 1.93 (not met at slow) | schematic |
+| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 371, 1.93 (not met at slow) | schematic |
 | TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic |
 | divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 38.3 | schematic, -40 and 125 C |
-| DCO start-up (ns) | at most 200 | 118 | schematic, bias as transistors; CI on a clean clone of 7586249, with the run extended until the swing is flat |
-| shortest output pulse (% of period) | at least 40 | 41.3 | schematic |
+| DCO start-up (ns) | at most 200 | 118 | schematic, bias as transistors |
+| shortest output pulse (% of period) | at least 40 | 41.3; 14.6 at slow and -40 C (not met) | schematic |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
-| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 30.0 at tt, 30.5 at slow and 20.3 at fast in the model bench with fitted parameters (CI on a clean clone of 7586249) |
-| lock on transistors, model agreement, power | see the specification | lock met at tt, not at slow and fast; model agreement met (13.0, 14.7 and 4.3% at tt, slow and fast) | loop bench (schematic), CI on a clean clone of 7586249: the settling runs locked and held lock at every corner (188, 264 and 194 periods); the ten-period run on every block as transistors (3,277 devices, 80 points a DCO cycle) counted 32 DCO periods in every reference period at tt and took a 98 ps step to 53 ps. At slow its divr edges move by 9 DCO cycles in turn, and at fast it corrects the step but not every period holds 32 DCO cycles. The analog supply power in lock is 25.0 mW at tt, and the logic's power estimate is not built; see signoff/pending |
+| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 29.9 at tt, 38.6 at slow and 20.2 at fast in the model bench with fitted parameters |
+| lock on transistors | locked at every corner | met at tt and fast, not at slow | loop bench (schematic), two-run form; the settling runs lock at every corner, but at slow the ten-period run's divr periods hold 19 to 44 DCO cycles and its fine level leaves its window |
+| model agreement (%) | at most 20 | 13.8 at tt, 18.3 at fast, no figure at slow | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset; the settling run at slow reads 15.2 |
+| power (mW) | at most 90 at tt | 25.0, analog blocks only | ten-period run at tt; the logic's power estimate is not built, see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
@@ -49,24 +48,63 @@ kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys and the IHP SG1
 
 | command | what it does |
 |---|---|
-| `make run` | runs the model from reset to lock with the plan's typical parameters, then the loop bench at typical (block fit, settling run and the ten-period transistor run, side by side), and prints the figures; the loop bench takes about an hour here on two cores |
+| `make run` | runs the model from reset to lock with the plan's typical parameters, then the loop bench at typical (block fit, settling run and the ten-period transistor run, side by side), and prints the figures; the loop bench takes about 55 minutes and 80 core-minutes here |
 | `make test` | runs the project's own tests: the measurement code (pytest) and the logic's unit testbenches (Icarus) |
 
-Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, the wall
-time of each bench and the loop deck's device count; `make plots` redraws the PNG plots in doc/.
+Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
+start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
+plots in doc/.
 
 ## CI time
 
-CI runs every bench at its corners on the machine's cores, eight here, and the loop bench sets its length.
-At each corner the loop bench fits the blocks and then runs its settling run and its ten-period
-transistor run side by side, one core each. The settling run stops once the lock flag is high, lock has
-held for 32 periods and the model's settling time has passed. In CI on a clean clone of 7586249
-(2026-12-22) the loop bench started about 28 minutes in, behind the block benches, and at tt took 16
-minutes of fit, 48 minutes of settling run (188 periods) and 38 of ten-period run; the slow corner's
-settling run needed 264 periods and 63 minutes, since its lock flag rose late. CI took about 110 minutes
-on eight cores, inside the 120 allowed but over the plan's budget of 75, which stands in signoff/pending
-as ci_time. On a machine with two cores CI takes several hours; that risk is accepted, since three corners
-of ten periods on 3,000 PSP devices cannot fit the specification's 30-minute aim.
+CI runs every bench at its corners on the machine's cores, eight here. At each corner the loop bench fits the
+blocks and then runs its settling run and its ten-period transistor run side by side, one core each. Units of
+the fine bank whose control does not move during a run are simulated as one varactor_group of each state, with
+m on each kit device: in every tuning point, the start-up deck, the fit's decks and the ten-period run outside
+a window of 32 single units either side of its preset. The whole bank still runs at one tuning point a corner,
+and the tuning bench fails where the two read more than 50 ppm apart (3.8 to 7.1 ppm in CI).
+
+Core-minutes and wall time, before the groups (CI on a clean clone of 17b2904, 2026-12-22) and after (CI on
+a clean clone of 4503a95, 2026-12-23):
+
+| bench | runs | before | after, core-minutes a run |
+|---|---|---|---|
+| dco_tune | 3 | 39 minutes a run | 3.0 to 3.1 |
+| dco_start | 3 | 34 to 43 minutes a run | 1.2 to 1.4 |
+| tdc | 13 | about 8 minutes a run | 4.4 to 5.0 |
+| divider, bias, outbuf, logic | 9, 3, 4, 1 | not recorded a run | 57 in all |
+| model | 3 | 21 minutes a run | 4.2 to 4.4 |
+| loop | 3 | 74 to 86 minutes a run | 57 to 68, in 38 to 49 minutes a run |
+| in all | | 747 core-minutes, 128 minutes | 331 core-minutes, 62 minutes |
+
+The loop runs' cost in the same two CI checks:
+
+| run | devices | points | iterations a point | ms a point | CPU minutes |
+|---|---|---|---|---|---|
+| fit, before | | | | | 19.4 minutes at tt |
+| fit, after | 798 timing, 1,144 TDC | 62 to 71 a DCO cycle, 248 to 274 a reference period | 3.3 to 4.0, 5.8 to 6.2 | 7 to 8, 33 to 36 | 3.0 minutes a corner |
+| settling run, before | 1,218 | 376 to 449 a reference period | 5.5 | 39 to 44 | 55 to 65 |
+| settling run, after | 1,218 | 377 to 449 a reference period | 5.5 to 5.6 | 32 | 34 to 46 |
+| ten-period run, before | 3,277 | 79 to 84 a DCO cycle | 3.3 to 3.8 | 81 to 91 | 44 to 46 |
+| ten-period run, after | 2,332 | 79 to 85 a DCO cycle | 3.3 to 3.8 | 39 to 44 | 21 to 22 |
+
+CI took 62 minutes and 331 core-minutes, inside the plan's budget of 75 minutes and 450 core-minutes. The
+settling run at slow sets the length. signoff starts each run in the order of the first row that names its
+bench, the locked limits' rows first, so the loop bench started 12 minutes in, once every block run had
+started, although it is declared first (pending row loop_first). The settling run stops once the lock flag is
+high, the locked test (32 DCO periods a reference period and the code within 3 of its target) has held for 32
+periods, flag or not, and the model's settling time has passed; it then ran 161, 229 and 181 periods at tt,
+slow and fast, against 192, 260 and 212 in the CI check of bf4542b, whose rule counted the 32 periods only
+with the flag high. The lock flag at slow rose at period 229. Further cuts: the loop's rows ahead of the block
+benches' in the limits (12 minutes), a leaner vernier stage, and a line that does not carry the reference's
+falling edge (the TDC is nearly all of the settling deck, and the falling edge's trip through both lines costs
+as many points as the conversion). On a machine with two cores the 331 core-minutes take about 165 minutes;
+that risk is accepted.
+
+The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
+read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
+runs at tt, 2026-12-23), an estimated 3% of CI's core-minutes. Every bench that holds the bank is to simulate its
+extracted layout, which cannot be grouped, so the schematic keeps its 31 slices.
 
 The project needs the sign-off command `signoff`, which is installed on these machines. It judges every
 row of the specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
