@@ -88,18 +88,19 @@ The loop runs' cost in the same two CI checks:
 | ten-period run, before | 3,277 | 79 to 84 a DCO cycle | 3.3 to 3.8 | 81 to 91 | 44 to 46 |
 | ten-period run, after | 2,332 | 79 to 85 a DCO cycle | 3.3 to 3.8 | 39 to 44 | 21 to 22 |
 
-CI took 62 minutes and 331 core-minutes, inside the plan's budget of 75 minutes and 450 core-minutes. The
-settling run at slow sets the length. signoff starts each run in the order of the first row that names its
-bench, the locked limits' rows first, so the loop bench started 12 minutes in, once every block run had
-started, although it is declared first (pending row loop_first). The settling run stops once the lock flag is
-high, the locked test (32 DCO periods a reference period and the code within 3 of its target) has held for 32
-periods, flag or not, and the model's settling time has passed; it then ran 161, 229 and 181 periods at tt,
-slow and fast, against 192, 260 and 212 in the CI check of bf4542b, whose rule counted the 32 periods only
-with the flag high. The lock flag at slow rose at period 229. Further cuts: the loop's rows ahead of the block
-benches' in the limits (12 minutes), a leaner vernier stage, and a line that does not carry the reference's
-falling edge (the TDC is nearly all of the settling deck, and the falling edge's trip through both lines costs
-as many points as the conversion). On a machine with two cores the 331 core-minutes take about 165 minutes;
-that risk is accepted.
+CI took 62 minutes and 331 core-minutes, inside the plan's budget of 75 minutes and 450 core-minutes; the CI
+check of 67f9154, with the same benches and figures, took 69 minutes and 371 core-minutes on the same machine,
+whose speed varies from run to run. The settling run at slow sets the length. signoff starts each run in the
+order of the first row that names its bench, the locked limits' rows first, so the loop bench started 12
+minutes in, once every block run had started, although it is declared first (pending row loop_first). The
+settling run stops once the lock flag is high, the locked test (32 DCO periods a reference period and the code
+within 3 of its target) has held for 32 periods, flag or not, and the model's settling time has passed; it
+then ran 161, 229 and 181 periods at tt, slow and fast, against 192, 260 and 212 in the CI check of bf4542b,
+whose rule counted the 32 periods only with the flag high. The lock flag at slow rose at period 229. Further
+cuts: the loop's rows ahead of the block benches' in the limits (12 minutes), a leaner vernier stage, and a
+line that does not carry the reference's falling edge (the TDC is nearly all of the settling deck, and the
+falling edge's trip through both lines costs as many points as the conversion). On a machine with two cores
+the 331 core-minutes take about 165 minutes; that risk is accepted.
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
