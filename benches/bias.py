@@ -10,6 +10,9 @@ from meas.waveform import MeasurementError, crossings
 
 RAMP = 10e-6
 STOP = 14e-6
+RESTART_STOP = 5e-6
+# the dco_start limit, since por must also outlast the oscillator's start-up
+POR_MARGIN = 200e-9
 COLUMNS = ["vdd", "iref", "vb_tail", "por", "ibias", "icore"]
 
 # dco_core as the load on vb_tail; the bench's tank damper (20 ohm across
@@ -58,7 +61,7 @@ def restart_deck(file):
         ".ic v(xbias.vbn)=0 v(xbias.vbp)={vdd} v(xbias.src)=0 v(xbias.kick)=0 v(xbias.det)=0",
         ".options method=trap",
         ".control",
-        "tran 1n 4u 0 2n uic",
+        f"tran 1n {RESTART_STOP} 0 2n uic",
         SAVE.format(file=file),
         ".endc",
         ".end",
@@ -103,6 +106,19 @@ def por_release(time, por, supply):
     return falls[0]
 
 
+def por_margin(time, current, final, por, supply):
+    # from iref's 90% time to por's fall, positive when por falls later
+    return por_release(time, por, supply) - reach_time(time, current, final)
+
+
+def check_margin(margin, case):
+    if margin < 0:
+        raise MeasurementError(f"{case}: por falls {-margin * 1e9:.0f} ns before iref reaches 90%")
+    if margin < POR_MARGIN:
+        raise MeasurementError(f"{case}: por falls only {margin * 1e9:.0f} ns after iref reaches 90%, "
+                               f"under {POR_MARGIN * 1e9:.0f} ns")
+
+
 def main():
     folder = workdir("/tmp/bias_bench")
     folder.mkdir(parents=True, exist_ok=True)
@@ -117,6 +133,7 @@ def main():
     start = max(0.0, reached - RAMP)
     supply_at_start = float(np.interp(reached, time, wave["vdd"]))
     release = por_release(time, wave["por"], wave["vdd"]) - RAMP
+    margin = por_margin(time, iref, final, wave["por"], wave["vdd"])
     vdd = wave["vdd"][-1]
 
     restart_file = folder / "restart.txt"
@@ -126,6 +143,7 @@ def main():
     if abs(final_again - final) > 0.05 * final:
         raise MeasurementError(f"restart settles at {final_again:.3g} A against {final:.3g} A")
     restart = reach_time(again["time"], again["iref"], final_again)
+    margin_again = por_margin(again["time"], again["iref"], final_again, again["por"], again["vdd"])
 
     # start_ns is zero when the current is already within 10% at the end of the ramp
     print(f"start_ns = {start * 1e9:.1f}")
@@ -136,6 +154,11 @@ def main():
     print(f"por_release_ns = {release * 1e9:.1f}")
     print(f"tail_ma = {settled(time, wave['icore']) * 1e3:.3f}")
     print(f"power_mw = {settled(time, wave['ibias']) * vdd * 1e3:.4f}")
+    print(f"por_margin_ns = {margin * 1e9:.1f}")
+    print(f"restart_por_margin_ns = {margin_again * 1e9:.1f}", flush=True)
+
+    check_margin(margin, "ramp")
+    check_margin(margin_again, "restart")
 
 
 if __name__ == "__main__":

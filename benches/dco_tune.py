@@ -43,6 +43,17 @@ WARM_CODES = (16, 128)
 WARM_SETTLE_CYCLES = 8
 
 
+SUPPLY_AND_BIAS = """* supply through the package and grid
+vsupply supply_source 0 dc {vdd}
+rsupply supply_source supply 0.5
+cdecoupling supply 0 100p
+
+* bias block and its reference load
+xbias vb_tail iref por supply 0 bias
+xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+"""
+
+
 def plan_frequency(band, fine):
     capacitance = TANK_TOP + band * BAND_STEP + fine * FINE_STEP
     return 1.0 / (2 * np.pi * np.sqrt(COIL * capacitance))
@@ -117,14 +128,7 @@ def deck(item, path, start=None, saves=(), whole=False):
         levels(None if whole else item["fine"]),
         f".param band={item['band']} fine={item['fine']}",
         "",
-        "* supply through the package and grid",
-        "vsupply supply_source 0 dc {vdd}",
-        "rsupply supply_source supply 0.5",
-        "cdecoupling supply 0 100p",
-        "",
-        "* bias block and its reference load",
-        "xbias vb_tail iref por supply 0 bias",
-        "xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+        SUPPLY_AND_BIAS,
         "",
         control_sources(),
         "",

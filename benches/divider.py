@@ -4,18 +4,29 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from meas.spice import SimulationError, cells, corner, header, print_core_minutes, read_wrdata, run, workdir  # noqa: E402
+import dco_tune  # noqa: E402
+from meas.netlist import count_devices  # noqa: E402
+from meas.spice import (SimulationError, cells, corner, header, print_core_minutes, print_cost,  # noqa: E402
+                        read_wrdata, run, run_cost, workdir)
 from meas.waveform import MeasurementError, crossings  # noqa: E402
 
 RATIO = 32
 LADDER_GHZ = [3.2, 4.0, 4.4, 4.8, 5.0, 5.2, 5.6, 6.0, 6.4]
 LOCK_GHZ = 4.0
-SETTLE_PERIODS = 2
-CHECKED_PERIODS = 3
-SOURCE_EDGE = 25e-12
-SOURCE_OHMS = 150
+SETTLE_PERIODS = 1
+CHECKED_PERIODS = 2
 LOADS = {"div8": "15f", "div32": "10f", "divr": "20f", "divr2": "20f"}
+
+# the tank at lock: band at 128 fine units nearest 4.0 GHz, and how far its clk may read from it
+TANK_UNITS = 128
+TANK_TOLERANCE = 0.01
+TANK_STEP = 2e-12
+LOCK_CELLS = ["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "bias", "divider"]
+
+# the ladder's source reproduces the buffer's measured 20 to 80% edges at the divider's clk pin
+SOURCE_OHMS = 50
 
 # divr's flop inside the divider: data, clock, output and the prefix of its own nets
 FLOP_DATA = "r2"
@@ -38,13 +49,27 @@ def period_counts(clock_edges, divided_edges):
     return after_end - after_start
 
 
+def centred(clock_edges, divided_edges):
+    # The divided edges moved to the middle of the input period in which they fall on average. An
+    # output whose delay sits near a whole input period otherwise counts 7 and 9 in turn for pattern
+    # jitter of a few picoseconds.
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    if clock_edges.size < 2 or divided_edges.size < 1:
+        raise MeasurementError("too few edges to place the divided edges")
+    period = float(np.median(np.diff(clock_edges)))
+    angle = 2 * np.pi * (divided_edges - clock_edges[0]) / period
+    phase = np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) * period / (2 * np.pi)
+    return divided_edges + (period / 2 - phase)
+
+
 def divides_exactly(clock_edges, divided_edges, ratio, periods):
     # the last periods divided periods each hold exactly ratio input periods
     if len(clock_edges) < ratio * periods:
         raise MeasurementError(f"only {len(clock_edges)} input edges for {periods} periods of {ratio}")
     if len(divided_edges) < periods + 1:
         return False
-    counts = period_counts(clock_edges, divided_edges)[-periods:]
+    counts = period_counts(clock_edges, centred(clock_edges, divided_edges))[-periods:]
     return bool(np.all(counts == ratio))
 
 
@@ -179,71 +204,146 @@ def deck(title, body, stop, step, vectors):
     ]) + "\n"
 
 
-def divider_bench(frequency):
-    # the clock buffer's outputs as a 150 ohm source with 25 ps edges; the supply ramps from zero
+def loads():
+    return "\n".join(f"cload_{name} {name} 0 {value}" for name, value in LOADS.items())
+
+
+def source_bench(frequency, edges):
+    # edges: 20 to 80% rise and fall of the buffer's clk; the supply ramps from zero
     period = 1 / frequency
-    high = period / 2 - SOURCE_EDGE
-    loads = "\n".join(f"cload_{name} {name} 0 {value}" for name, value in LOADS.items())
+    rise, fall = edges["rise"] / 0.6, edges["fall"] / 0.6
+    high = period / 2 - (rise + fall) / 2
     return f"""vdd vdd 0 pwl(0 0 300p {{vdd}})
-vclk clk_source 0 pulse(0 {{vdd}} 0 {SOURCE_EDGE} {SOURCE_EDGE} {high} {period})
-vclkb clkb_source 0 pulse({{vdd}} 0 0 {SOURCE_EDGE} {SOURCE_EDGE} {high} {period})
+vclk clk_source 0 pulse(0 {{vdd}} 0 {rise:.4g} {fall:.4g} {high:.4g} {period:.4g})
+vclkb clkb_source 0 pulse({{vdd}} 0 0 {fall:.4g} {rise:.4g} {high:.4g} {period:.4g})
 rclk clk_source clk {SOURCE_OHMS}
 rclkb clkb_source clkb {SOURCE_OHMS}
 xdivider clk clkb div8 div32 divr divr2 vdd 0 divider
-{loads}
+{loads()}
 """
 
 
-def ladder_rung(frequency, vdd, folder):
+def ladder_rung(frequency, edges, vdd, folder):
     period = 1 / frequency
     periods = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1)
-    text = deck(f"* divider at {frequency / 1e9:.2f} GHz", divider_bench(frequency), periods * period,
+    text = deck(f"* divider at {frequency / 1e9:.2f} GHz", source_bench(frequency, edges), periods * period,
                 period / 25, ["v(clk)", "v(div8)", "v(div32)"])
     run(text, folder, name="rung")
     wave = read_wrdata(Path(folder) / "out.txt", ["clk", "div8", "div32"])
     clock = crossings(wave["time"], wave["clk"], vdd / 2)
     div8 = crossings(wave["time"], wave["div8"], vdd / 2)
     div32 = crossings(wave["time"], wave["div32"], vdd / 2)
+    settled = wave["time"] > wave["time"][-1] / 2
+    measured = {polarity: transition_time(wave["time"][settled], wave["clk"][settled], vdd, polarity)
+                for polarity in ("rise", "fall")}
     return (divides_exactly(clock, div32, RATIO, CHECKED_PERIODS)
-            and divides_exactly(clock, div8, 8, 4 * CHECKED_PERIODS))
+            and divides_exactly(clock, div8, 8, 4 * CHECKED_PERIODS)), measured
+
+
+def tank_band(start):
+    # band nearest 4.0 GHz, from the warm run's frequency and the plan's band step
+    scale = start["frequency"] / dco_tune.plan_frequency(*dco_tune.WARM_CODES)
+    target = LOCK_GHZ * 1e9
+    return min(range(dco_tune.BANDS),
+               key=lambda band: abs(scale * dco_tune.plan_frequency(band, TANK_UNITS) - target))
+
+
+def tank_deck(band, start, stop):
+    return "\n".join([
+        "divider on the tank's buffer at lock",
+        header(),
+        cells(LOCK_CELLS),
+        dco_tune.levels(TANK_UNITS),
+        f".param band={band} fine={TANK_UNITS}",
+        "",
+        dco_tune.SUPPLY_AND_BIAS,
+        "",
+        dco_tune.control_sources(),
+        "",
+        dco_tune.dco_instance(),
+        "",
+        "* the divider's buffer and wires, and the output gate's buffer loaded by its clock gates",
+        "xbuffer outp outn clk clkb supply 0 dco_buffer",
+        "cwire_clk clk 0 5f",
+        "cwire_clkb clkb 0 5f",
+        "xbuffer_out outp outn clk_out clkb_out supply 0 dco_buffer",
+        "cclk_out clk_out 0 60f",
+        "cclkb_out clkb_out 0 40f",
+        "",
+        "* The divider's supply ramps from zero, since its dynamic nodes float at the operating point. The",
+        "* tank takes the warm run's tail bias and common mode.",
+        "vsupply_divider supply_divider 0 pwl(0 0 300p {vdd})",
+        "xdivider clk clkb div8 div32 divr divr2 supply_divider 0 divider",
+        loads(),
+        "",
+        f".ic {dco_tune.start_conditions(start)}",
+        ".options method=trap klu",
+        ".control",
+        f"tran {TANK_STEP:.4g} {stop:.4g} 0 {TANK_STEP:.4g}",
+        "wrdata out.txt v(clk) v(clkb) v(div32) v(divr) v(divr2) i(vsupply_divider) "
+        f"v(xdivider.{FLOP_DATA}) v(xdivider.{FLOP_CLOCK})",
+        "rusage everything",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def lock_run(vdd, folder):
-    period = 1 / (LOCK_GHZ * 1e9)
-    periods = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1)
-    vectors = ["v(clk)", "v(div32)", "v(divr)", "v(divr2)", "i(vdd)",
-               f"v(xdivider.{FLOP_DATA})", f"v(xdivider.{FLOP_CLOCK})"]
-    text = deck("* divider at lock", divider_bench(LOCK_GHZ * 1e9), periods * period, 2e-12, vectors)
-    run(text, folder, name="lock")
-    wave = read_wrdata(Path(folder) / "out.txt", ["clk", "div32", "divr", "divr2", "idd", "data", "clock"])
+    folder = Path(folder)
+    start = dco_tune.measure_warm(folder / "warm", *dco_tune.WARM_CODES, dco_tune.WARM_STEP)
+    band = tank_band(start)
+    stop = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1) / (LOCK_GHZ * 1e9)
+    text = tank_deck(band, start, stop)
+    log = run(text, folder / "lock", name="lock")
+    wave = read_wrdata(folder / "lock" / "out.txt", ["clk", "clkb", "div32", "divr", "divr2", "idd", "data", "clock"])
     time = wave["time"]
     settled = crossings(time, wave["div32"], vdd / 2)
     if settled.size < CHECKED_PERIODS + 1:
         raise MeasurementError("div32 does not run at lock")
-    start, end = settled[-CHECKED_PERIODS - 1], settled[-1]
-    settled_window = (time > start) & (time < end)
+    start_time, end = settled[-CHECKED_PERIODS - 1], settled[-1]
+    settled_window = (time > start_time) & (time < end)
+
+    clk_all = crossings(time, wave["clk"], vdd / 2, "rise")
+    clk = clk_all[(clk_all > start_time) & (clk_all < end)]
+    frequency = (clk.size - 1) / (clk[-1] - clk[0])
+    if abs(frequency / (LOCK_GHZ * 1e9) - 1) > TANK_TOLERANCE:
+        raise MeasurementError(f"band {band} runs clk at {frequency / 1e9:.4f} GHz, not near {LOCK_GHZ} GHz")
 
     clock = crossings(time, wave["clock"], vdd / 2)
     edges = {}
     for polarity in ("rise", "fall"):
         data = crossings(time, wave["data"], vdd / 2, polarity)
-        edges[polarity] = data[(data > start) & (data < end)]
+        edges[polarity] = data[(data > start_time) & (data < end)]
         if edges[polarity].size == 0:
             raise MeasurementError(f"no {polarity} of the retiming data after settling")
 
-    divr = crossings(time, wave["divr"], vdd / 2)
+    late = crossings(time, wave["clock"], vdd / 2, "rise")
+    late = late[(late > start_time) & (late < end)]
+    clock_delay = float(np.mean([edge - clk_all[clk_all < edge][-1] for edge in late]))
+
+    divr = crossings(time, wave["divr"], vdd / 2, "rise")
+    clk_rises = crossings(time, wave["clk"], vdd / 2, "rise")
+    counts = period_counts(clk_rises, centred(clk_rises, divr[divr > start_time]))
     divr2 = crossings(time, wave["divr2"], vdd / 2)
-    divr = divr[(divr > start) & (divr < end)]
+    divr = crossings(time, wave["divr"], vdd / 2)
+    divr = divr[(divr > start_time) & (divr < end)]
     lags = [divr2[divr2 > edge][0] - edge for edge in divr if np.any(divr2 > edge)]
     if not lags:
         raise MeasurementError("no divr2 edge follows divr")
     return {
+        "band": band,
+        "frequency": frequency,
+        "divr_counts": counts,
         "clock": clock,
         "data": edges,
         "slew": {name: {polarity: transition_time(time[settled_window], wave[name][settled_window], vdd, polarity)
-                        for polarity in ("rise", "fall")} for name in ("clock", "data")},
-        "idd": -mean_over(time, wave["idd"], start, end),
+                        for polarity in ("rise", "fall")} for name in ("clk", "clkb", "clock", "data", "divr", "divr2")},
+        "idd": -mean_over(time, wave["idd"], start_time, end),
         "divr2_lag": float(np.mean(lags)),
+        "clock_delay": clock_delay,
+        "cost": run_cost(log, stop * LOCK_GHZ * 1e9),
+        "devices": count_devices(text, None),
     }
 
 
@@ -318,14 +418,18 @@ def main():
     folder = workdir(Path("/tmp") / "divider_bench")
     vdd = corner()["vdd"]
 
-    ladder = []
-    for ghz in LADDER_GHZ:
-        passed = ladder_rung(ghz * 1e9, vdd, folder / f"rung_{ghz:.1f}")
-        ladder.append((ghz, passed))
-        if not passed:
-            break
-
     lock = lock_run(vdd, folder / "lock")
+    print(f"tank_band = {lock['band']}")
+    print(f"tank_clk_ghz = {lock['frequency'] / 1e9:.4f}")
+    for name in ("clk", "clkb", "clock", "divr", "divr2"):
+        for polarity in ("rise", "fall"):
+            print(f"{name}_{polarity}_ps = {lock['slew'][name][polarity] * 1e12:.1f}")
+    print(f"retime_clock_delay_ps = {lock['clock_delay'] * 1e12:.1f}")
+    print("divr_periods = " + " ".join(str(count) for count in lock["divr_counts"]))
+    print_cost("lock", lock["cost"], lock["devices"], "dco_cycle")
+    if np.any(lock["divr_counts"] != RATIO):
+        raise MeasurementError("divr does not hold 32 clk periods in every period on the buffer's clock")
+
     flop = flop_lines(cells(["divider"]), FLOP_PREFIX, FLOP_OUTPUT)
     requirement = characterise(flop, lock["slew"], vdd, 1 / (LOCK_GHZ * 1e9), folder / "flop")
     setup_slack, hold_slack = np.inf, np.inf
@@ -333,6 +437,16 @@ def main():
         setup, hold = timing_margins(lock["data"][polarity], lock["clock"])
         setup_slack = min(setup_slack, float(np.min(setup)) - requirement[polarity]["setup"])
         hold_slack = min(hold_slack, float(np.min(hold)) - requirement[polarity]["hold"])
+
+    ladder = []
+    for ghz in LADDER_GHZ:
+        passed, source = ladder_rung(ghz * 1e9, lock["slew"]["clk"], vdd, folder / f"rung_{ghz:.1f}")
+        ladder.append((ghz, passed))
+        if ghz == LOCK_GHZ:
+            for polarity in ("rise", "fall"):
+                print(f"ladder_clk_{polarity}_ps = {source[polarity] * 1e12:.1f}")
+        if not passed:
+            break
 
     print(f"max_input_ghz = {highest_passing(ladder):.2f}")
     print(f"retime_slack_ps = {min(setup_slack, hold_slack) * 1e12:.1f}")

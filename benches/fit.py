@@ -106,7 +106,7 @@ rusage everything
 
 
 def reference_deck(vdd, folder):
-    # the receiver and retimer from the loop's reference source and a 500 MHz div8 with real edges
+    # the receiver and retimer from the loop's reference source and a 500 MHz div8 with the chip's edges
     edge = f"{BRIDGE_EDGE * 1e12:.0f}p"
     return f"""perlite fit run: reference path delays
 {spice.header()}
@@ -114,8 +114,13 @@ def reference_deck(vdd, folder):
 vdd vdd 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} {REFERENCE_START * 1e9:.3f}n {edge} {edge} 3.96n 8n)
 rref ref_src ref_in {BRIDGE_OHMS + REFERENCE_OHMS}
-vdiv div8_src 0 pulse(0 {{vdd}} 0.2n 30p 30p 0.97n 2n)
-rdiv div8_src div8 200
+* div8 through a copy of the divider's output stage and the chip's wire
+vdiv div8_src 0 pulse(0 {{vdd}} 0.2n 50p 50p 0.95n 2n)
+xdiv8_1_p div8_b div8_src vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+xdiv8_1_n div8_b div8_src 0 0 sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
+xdiv8_2_p div8 div8_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xdiv8_2_n div8 div8_b 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+cwire_div8 div8 0 10f
 xref ref_in div8 refb ref_sync ckr vdd 0 ref_path
 cload_refb refb 0 20f
 .options method=trap klu

@@ -165,7 +165,9 @@ rref ref_src ref_in {fit.REFERENCE_OHMS}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
 * started in lock: the tail bias and the tank's common mode at the values of the fit's warm run, a
 * running oscillator at this corner, since the tail bias loop takes tens of nanoseconds to reach them
-.ic v(xtop.vb_tail)={start['vb_tail']:.4f} v(outp)={start['common']:.4f} v(outn)={start['common']:.4f}
+.ic v(xtop.vb_tail)={start['vb_tail']:.4f} v(outp)={start['common']:.4f} v(outn)={start['common']:.4f} v(xtop.clk)=0 v(xtop.clkb)={vdd:.4g}
+* clk and clkb are held apart at the operating point: from the buffer's mid-rail outputs the retiming
+* clock's three inversions left divr undecided, and the logic's event loop never settled at tt
 * gmin stepping fails on this deck, and source stepping from these nodesets finds the operating point in
 * seconds at tt and slow; where it fails, at fast, the supply ramp set in the control section takes over
 .nodeset v(ref_in)=0 v(refb)=0 v(ref_sync)=0 v(ckr)=0

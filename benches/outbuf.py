@@ -14,10 +14,12 @@ from meas.waveform import MeasurementError
 
 PERIOD = 250e-12
 EDGE = 50e-12
-COLUMNS = ["clk_p", "clk_n", "vdd", "igate"]
+COLUMNS = ["clk_p", "clk_n", "vdd", "igate", "por"]
 
 # rst_n sweep step: 10 ps keeps the bench under 8 minutes a corner on one core;
 # OUTBUF_RESET_STEP_PS=2 gives the 2 ps sweep, about five times longer
+RAMP_RELEASE = 3.4e-6
+
 RESET_STEP = float(os.environ.get("OUTBUF_RESET_STEP_PS", "10")) * 1e-12
 
 # maximum steps: the phase sweeps keep 2 ps, since a runt pulse at slow and -40 C
@@ -74,7 +76,7 @@ def deck(title, sources, stop, supply="vsupply vdd 0 {vdd}", extra="", start="",
         ".options method=trap",
         ".control",
         f"tran 1p {stop:.6e} 0 {step:.0e} {start}",
-        "wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply)",
+        "wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply) v(por)",
         ".endc",
         ".end",
     ])
@@ -129,8 +131,8 @@ def por_case(vdd):
 
 def ramp_case(vdd, state):
     # supply from 0.3 V to vdd in 50 ns with the latches forced open or shut;
-    # por comes from the bias block and falls at 133 ns at tt, 154 ns at slow and
-    # 170 ns at slow and -40 C, so rst_n rises only at 250 ns
+    # por comes from the bias block, which holds it 1.5 to 3.1 us once the supply is up,
+    # so rst_n rises only at 3.4 us
     level = 0.3 if state else 0.0
     supply = f"vsupply vdd 0 pwl(0 0.3 50n {vdd})"
     extra = "\n".join([
@@ -140,7 +142,7 @@ def ramp_case(vdd, state):
         f"v(xgate.ln_fb)={0.3 - level} v(xgate.f1_qb)={0.3 - level} v(xgate.sync2)={0.3 - level} "
         f"v(xgate.sync3)={0.3 - level}",
     ])
-    release = 250e-9
+    release = RAMP_RELEASE
     stop = release + 25e-9
     sources = pwl("rst_n", "rst_n", [(release, vdd)], 0.0)
     sources += pwl("gate_en", "gate_en", [(release + 10e-9 + PERIOD * 0.37, vdd)], 0.0)
@@ -179,6 +181,8 @@ def main():
         inside = (time >= window[0]) & (time <= window[1])
         outputs = {"clk_p": wave["clk_p"][inside], "clk_n": wave["clk_n"][inside]}
         share, output, kind = shortest_pulse(time[inside], outputs, level, PERIOD)
+        if name.startswith("ramp") and np.interp(RAMP_RELEASE, time, wave["por"]) > 0.1 * final:
+            raise MeasurementError(f"{name}: por still high when rst_n is released")
 
         # every case must really gate the clock on and off as often as it was told
         for output_name in ("clk_p", "clk_n"):

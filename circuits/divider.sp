@@ -94,13 +94,17 @@ xr2_8 r2 d2 r2_c vss sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd
 xr2_9 r2_c r2_y vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ matches xr2_8
 
 * retiming clock
-* r2 settles one stage delay plus clock-to-q after a clk edge, 110 ps at fast and 200 ps at slow.
-* r1 and r0 are clocked one inverter pair behind clk, which tracks that delay, so that the next
-* edge falls with setup and hold margin at every corner. The edge count from clk to divr stays fixed.
-xlate_1_p clk_mid clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ weak first stage sets the delay, 1.0 um slows clk_late edges
-xlate_1_n clk_mid clk vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ half the pmos
-xlate_2_p clk_late clk_mid vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u $ sharp edge into 12 um of flop clock gates
-xlate_2_n clk_late clk_mid vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.725p ad=0.725p ps=5.58u pd=5.58u $ half the pmos
+* r2 settles one stage delay plus clock-to-q after a clk edge, 130 ps at fast and 245 ps at slow and
+* -40 C for its rising edge. r1 and r0 are clocked three inversions behind the fall of clkb, which
+* tracks that delay, so that the next edge falls with setup and hold margin at every corner. The edge
+* count from clk to divr stays fixed. Two inversions from clk left 25 ps of setup slack at slow and
+* -40 C, and the flops' setup grows steeply with the slew of clk_late.
+xlate_0_p clk_first clkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ light on clkb
+xlate_0_n clk_first clkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half the pmos
+xlate_1_p clk_mid clk_first vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ fan-out 3 into xlate_2
+xlate_1_n clk_mid clk_first vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ half the pmos
+xlate_2_p clk_late clk_mid vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ sharp edge into 12 um of flop clock gates
+xlate_2_n clk_late clk_mid vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ half the pmos
 
 * divr flop on clk_late
 xr1_1 r1_a r2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair charges r1_x, sets falling setup
@@ -149,15 +153,16 @@ xdiv32_2_p div32 div32_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=
 xdiv32_2_n div32 div32_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half the pmos
 
 * clkb balance
-* Only clk clocks the divider. clkb carries the same gate load so that the buffer's two outputs
-* keep equal edges for the output gate.
-xclkb_p vdd clkb vdd vdd sg13_lv_pmos w=4.3u l=0.13u as=1.247p ad=1.247p ps=9.18u pd=9.18u $ pmos gate width on clk
-xclkb_n vss clkb vss vss sg13_lv_nmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u $ nmos gate width on clk
+* clk clocks the stages and clkb the retiming clock. Dummy gates bring clkb to the gate load of clk
+* so that the two outputs of the buffer keep equal edges.
+xclkb_p vdd clkb vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.319p ad=0.319p ps=2.78u pd=2.78u $ pmos gate width on clk less xlate_0_p
+xclkb_n vss clkb vss vss sg13_lv_nmos w=3.4u l=0.13u as=0.986p ad=0.986p ps=7.48u pd=7.48u $ nmos gate width on clk less xlate_0_n
 
 * wire loads, estimated
 cw_clk clk vss 3f
 cw_clkb clkb vss 3f
 cw_clk_late clk_late vss 1f
+cw_clk_first clk_first vss 0.5f
 cw_d2 d2 vss 1f
 cw_d4 d4 vss 1f
 cw_d8 d8 vss 2f

@@ -146,8 +146,11 @@ project now.
        run's clk waveform.
      - high
      - Drive the divider bench from dco_buffer on a running tank at the corner and mend the retiming.
-     - divider_retime from the buffer at -40 and 125 C, and the ten-period run at slow
-     - no: the bench still drives ideal edges
+       The buffer's first stage was too small to reach the rails at slow and -40 C, and the retiming clock
+       now comes from clkb through three inversions.
+     - divider_retime from the buffer at -40 and 125 C at every corner, divider_speed from a source with
+       the buffer's measured edges, and the ten-period run at slow
+     - yes
    * - T5
      - Every DCO deck simulated the whole fine bank, 93% of a tuning point's CPU, though no fine control
        moves in any run but the ten-period run; CI took 747 core-minutes and up to 128 minutes.
@@ -165,5 +168,56 @@ project now.
      - medium
      - por falls only after the bias current is within 10% and the DCO's start-up time has passed, or the gate
        is shown safe with a growing clock.
-     - bias bench printing the margin from the 90% time to por's fall, and gate_pulse_cold
-     - no: gate_pulse_cold is pending and the margin is not printed
+     - bias bench printing the margin from the 90% time to por's fall and failing under 200 ns, and
+       gate_pulse_cold
+     - partly: the bias bench holds the margin at every corner; gate_pulse_cold is pending
+
+Clock inputs of the block benches
+---------------------------------
+
+Each clock input of a block bench is driven by the block that drives it in the chip at the bench's corner,
+or by a source whose edges match it. The settling run of the loop bench is the exception that its two-run
+form allows, with behavioural oscillator and dividers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 50
+
+   * - Bench
+     - Inputs
+     - Driven from
+   * - divider
+     - clk, clkb
+     - dco_buffer on a running tank at the band nearest 4.0 GHz and 128 fine units, started from a warm
+       run's tail bias and common mode, with the output gate's buffer beside it and 5 fF of wire on each
+   * - divider, speed ladder
+     - clk, clkb
+     - a pulse source through 50 ohm with the 20 to 80% edges measured on clk at lock; the bench prints
+       both
+   * - tdc
+     - refb, divr, divr2
+     - copies of the reference path's receiver and output inverter and of the divider's output stages, with
+       the chip's wire and the sampling flop's load, fed by 50 ps sources
+   * - outbuf
+     - clk, clkb
+     - inverters like the buffer's output stage, fed by 30 ps sources through 200 ohm and loaded by the
+       gate and 20 fF, not yet matched to the buffer's edges at the corner
+   * - model fit, timing run
+     - clk, clkb
+     - dco_buffer on the DCO, as in the chip
+   * - model fit, tdc run
+     - refb, divr
+     - 50 ps sources through 50 ohm, not matched; with the chip's edges the tdc bench's step moved by under
+       0.1% at slow and fast (hand runs of 2026-12-23, schematic)
+   * - model fit, reference run
+     - div8
+     - a copy of the divider's div8 output stage with the chip's 10 fF of wire, fed by a 50 ps source
+   * - loop, ten-period run
+     - every clock
+     - the chip's own blocks on transistors
+   * - loop, settling run
+     - refb, divr, divr2 into the TDC and reference path
+     - the behavioural oscillator and dividers through bridges with 40 ps edges through 100 ohm
+   * - dco_tune, dco_start, bias
+     - none
+     - no clock input

@@ -180,7 +180,7 @@ Reference edges against the logic's trace at slow
    to the whole step that holds the crossing (see the settling run at slow below). Re-measured from the same CI files, the settling runs at slow and fast both locked and held
    lock, and their step responses stay 57.7% (slow) and 4.2% (fast) from the model's.
 
-Ten-period run at slow (open)
+Ten-period run at slow
    In CI on a clean clone of a7e72de the ten-period run at slow counted 32 DCO periods in every reference
    period, but read the 100 ps step as 555 ps, and its phase error grew to 1,559 ps over the ten periods
    while the fine code rose 46 units, the wrong way. At slow the fit reads 501 ppm from the warm run at the
@@ -198,7 +198,12 @@ Ten-period run at slow (open)
    suspect is the last retiming step, where r1 samples r2 on clk_late: the bench's 38 ps of slack at slow
    holds for 30 ps clock edges, and the buffer's edges at slow are slower. Not mended yet. In CI on a
    clean clone of 4503a95 the run's divr periods held 19 to 44 DCO periods, and its fine level rose 45
-   units and left the window of single units, so the bench fails at slow.
+   units and left the window of single units, so the bench fails at slow. The cause was the buffer's
+   clock at slow, too slow for the retiming (see Buffer at slow and -40 C, and Retiming on the buffer's
+   clock). With both mended, the ten-period run at slow (hand run of the loop bench, 2026-12-23,
+   schematic) held 32 DCO periods between every pair of divr edges and in every reference window, read
+   the 100 ps step as 96.6 ps, corrected the right way and ended 55.9 ps from lock, its fine level moved
+   5 units and stayed in its window, and it read 2.8% from the model with its offset of 261 ppm.
 
 Fine range at slow from a running tail bias (open)
    Once the tuning bench started each point from a running oscillator's tail bias, the fine range at slow
@@ -265,8 +270,18 @@ PMOS tail below the pair
 
 Buffer second stage
    A DC-coupled second stage in dco_buffer sat off its switching point at slow. It is AC-coupled and
-   self-biased too. At slow and cold with 1.14 V the buffer still does not reach the rails with a 0.33 V
-   tank swing; this is open.
+   self-biased too.
+
+Buffer at slow and -40 C
+   Driven from a running tank at slow and -40 C (0.05 to 0.84 V on each side, band 15), the buffer gave clk
+   between 0.34 and 0.85 V and the divider stopped. In hand runs of 2026-12-23 (schematic) with sine inputs
+   of 0.4 V amplitude on each side, the first stage (2/4 um) swung 0.27 to 0.87 V and the 24 fF coupling
+   capacitor lost half of that to the second stage's gate, so the second stage swung 0.43 to 0.70 V. At
+   slow and 125 C clk reached the rails, but with 49 ps edges. The first stage is now 6/12 um behind 120 fF,
+   and the coupling capacitor 72 fF. With 0.3 V amplitude at slow and -40 C clk now swings rail to rail with
+   33 ps edges, and clk_out, under 60 fF, with 53 ps edges. In the divider bench on the tank (hand runs of
+   2026-12-23, schematic) clk has 20 to 80% edges of 25 to 27 ps at slow, 19 to 22 ps at tt and 15 to 18 ps
+   at fast. Each buffer now puts about 20 fF on each side of the tank, against 7 fF before.
 
 Buffer load in the whole chip
    In the first run of the whole transistor deck divr came at 1 to 40 DCO periods instead of 32, and the
@@ -278,8 +293,9 @@ Buffer load in the whole chip
    divider's retiming clock, one weak inverter pair behind clk, stopped toggling, and the gate's own
    bench failed at slow and -40 C with the smaller first stage. The output gate now has a second
    dco_buffer of its own on the tank, as its bench assumes, and the divider's buffer drives the divider
-   alone. The divider bench drives clk with 25 ps edges through 150 ohm, sharper than the buffer's, so the
-   retiming clock's margin against slow edges is not covered by it.
+   alone. The divider bench then drove clk with 25 ps edges through 150 ohm, sharper than the buffer's, so
+   the retiming clock's margin against slow edges was not covered by it. It now drives the divider from
+   the buffer on a running tank.
 
 Operating point at slow and cold
    The operating point of the start-up deck converged to the beta multiplier's zero-current state. The deck
@@ -288,6 +304,25 @@ Operating point at slow and cold
 Replica after the pair grew
    The bias replica was sized for the 96 um pair. It is now a two-finger pair replica with the copy device
    retrimmed to 2.4 um (5.04 mA at typical).
+
+Power-on release before the bias
+   In CI on a clean clone of 17b2904 (schematic) por fell at 0.95 V of the 10 us supply ramp at tt, while
+   iref reached 90% of its final value only at 1.00 V. At fast it fell at 0.89 V against 1.02 V and at slow
+   at 1.057 V against 1.072 V, so por came 0.1 to 1.1 us early. Both currents into det were fixed fractions
+   of the bias current, so only the 300 k resistor set the trip, at a few microamps. Hand runs of
+   2026-12-23 (schematic) found a second cause. The bias current keeps rising by 4.5% for each 100 mV of
+   supply at tt, because xm_wide's drain follows the supply, so at tt and fast its last 10% comes with the
+   last 0.2 to 0.24 V of the ramp. None of the thresholds tried, built from MOS thresholds, rppd and the bias
+   current, fell between the 90% point and the final supply at every corner, and at slow that window is
+   only 1.072 to 1.14 V. A supply-driven current through a PMOS and an NMOS threshold and 21 k is now
+   compared with an eighth of the bias current, and only after that trips does a copy of the bias current
+   charge 384 fF into the Schmitt trigger. det is also held empty while the core has no current. In those
+   hand runs ok tripped at 0.90 to 1.07 V, and por fell 1,640 ns after iref's 90% point at tt, 1,563 ns at
+   slow, 474 ns at fast and 3,591 ns at slow and -40 C. The restart deck gave 1,522 to 1,638 ns, and
+   3,077 ns at slow and -40 C. Power at tt rose from 0.4699 to 0.4723 mW. With the supply already up, por
+   now falls 1.6 to 1.8 us after it, and 3.2 us at slow and -40 C. The margin at fast holds for the 10 us
+   ramp but would shrink on a slower one, so this stays open until the core's current stops depending on
+   the supply.
 
 Divider
 -------
@@ -303,6 +338,26 @@ Hold glitch
 divr2 lag at slow
    r0's data came through the large divr buffer and landed in its setup window, giving 275 ps. A separate
    inverter feeds r0, and r0 stays an exact copy of r1.
+
+Retiming on the buffer's clock
+   The divider bench drove clk with 25 ps source edges through 150 ohm and read 38 ps of retiming slack at
+   slow. Driven from dco_buffer on a running tank (hand runs of 2026-12-23, schematic), the rising edge of
+   r2 came 244 ps after its clk edge at slow and -40 C and 133 ps after it at fast and 125 C, while the
+   inverter pair behind clk gave 98 and 75 ps, so setup at slow and -40 C and hold at fast bound together
+   (25 and 49 ps of slack). The setup of r1 also grows steeply with the slew of clk_late: 75 ps at a
+   36 ps edge, 80 ps at 46 ps, 115 ps at 54 ps and 145 ps at 60 ps. A second inverter pair behind clk
+   added 78 ps at slow and wrapped the sampling edge past the data (-80 ps). A weaker first stage or a
+   dummy gate on clk_mid slowed clk_late and lost slack (-7 and -37 ps). A sharper last stage alone gave
+   16 ps. clk_late now comes from clkb through three inversions with a 10/5 um last stage, and clkb's
+   dummy gates were cut by the first stage's width. The divider bench on the tank then read 66 to 69 ps of
+   slack at slow and 41 to 47 ps at fast, at -40 and 125 C.
+
+Ladder count across an input edge
+   At 4.8 GHz at slow the div8 output landed within a few picoseconds of a clk edge, and its pattern
+   jitter of about 20 ps with the state of the later stages moved it across that edge, so its periods
+   counted 7, 9, 8 and 8 clk edges while each was within 0.15 of a clk period of 8. The bench failed the
+   rung though the divider divided. Each divided edge is now moved to the middle of the clk period in
+   which it falls on average before the clk edges are counted.
 
 TDC and reference path
 ----------------------

@@ -170,3 +170,33 @@ def test_a_netlist_without_the_flop_raises():
         bench.flop_lines(netlist, "r9_", "r9")
     with pytest.raises(MeasurementError):
         bench.flop_lines(netlist.replace(".subckt divider", ".subckt nokit"), "r1_", "r1")
+
+
+# divided edges near an input edge
+
+def test_pattern_jitter_across_an_input_edge_still_divides():
+    edges = clock(32 * 8)
+    divided = edges[::8] + 0.99 * PERIOD + np.tile([-0.1, 0.1, 0.02, -0.03], 8) * PERIOD
+    assert set(bench.period_counts(edges, divided)) != {8}
+    assert bench.divides_exactly(edges, divided, 8, 20)
+
+
+def test_centred_edges_sit_midway_between_input_edges():
+    edges = clock(64)
+    for delay in (0.2, 0.7, 0.98):
+        moved = bench.centred(edges, edges[::8] + delay * PERIOD)
+        assert np.allclose(moved - edges[::8], 0.5 * PERIOD)
+
+
+def test_centred_needs_edges():
+    with pytest.raises(MeasurementError):
+        bench.centred(clock(1), clock(4))
+
+
+# tank band at lock
+
+def test_tank_band_from_the_warm_frequency():
+    plan = bench.dco_tune.plan_frequency(*bench.dco_tune.WARM_CODES)
+    assert bench.tank_band({"frequency": plan}) == 14
+    assert bench.tank_band({"frequency": 1.02 * plan}) == 18
+    assert bench.tank_band({"frequency": 0.98 * plan}) == 10

@@ -107,3 +107,58 @@ def test_unsettled_or_short_waveform_fails():
         tdc.conversions(time, code, midway, [1e-9], 8e-9)
     with pytest.raises(MeasurementError):
         tdc.conversions(time, code[:-1], midway, [1e-9], 4e-9)
+
+
+def pulses(vdd=1.2, rise=50e-12, fall=100e-12, top=1.0, count=3):
+    # trapezoids, 0 to 100% in rise and back in fall, one every 2 ns
+    time = np.arange(0.0, 2e-9 * count + 1e-9, 1e-12)
+    value = np.zeros_like(time)
+    for n in range(count):
+        begin = 0.5e-9 + 2e-9 * n
+        up = np.clip((time - begin) / rise, 0.0, 1.0)
+        down = np.clip((time - begin - 1e-9) / fall, 0.0, 1.0)
+        value += top * vdd * (up - down)
+    return time, value
+
+
+def test_edge_times_of_known_trapezoids():
+    time, value = pulses()
+    rises = tdc.transition_times(time, value, 1.2, "rise")
+    falls = tdc.transition_times(time, value, 1.2, "fall")
+    assert rises.size == falls.size == 3
+    assert rises == pytest.approx(30e-12, abs=0.5e-12)
+    assert falls == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_edge_times_follow_the_supply():
+    time, value = pulses(vdd=1.08, rise=40e-12, fall=80e-12)
+    assert tdc.transition_times(time, value, 1.08, "rise") == pytest.approx(24e-12, abs=0.5e-12)
+    assert tdc.transition_times(time, value, 1.08, "fall") == pytest.approx(48e-12, abs=0.5e-12)
+
+
+def test_missing_or_garbled_edges_fail():
+    time, value = pulses()
+    with pytest.raises(MeasurementError):
+        tdc.transition_times([], [], 1.2)
+    with pytest.raises(MeasurementError):
+        tdc.transition_times(time, np.zeros_like(time), 1.2)
+    with pytest.raises(MeasurementError):
+        tdc.transition_times(time, value[:-1], 1.2)
+    with pytest.raises(MeasurementError):
+        tdc.transition_times(time, np.where(time > 1e-9, np.nan, value), 1.2)
+    with pytest.raises(MeasurementError):
+        tdc.transition_times(time[::-1], value, 1.2)
+    with pytest.raises(MeasurementError):
+        tdc.transition_times(time, value, 0.0)
+    with pytest.raises(MeasurementError):
+        tdc.transition_times(time, value, 1.2, "both")
+
+
+def test_runt_pulse_fails():
+    time, value = pulses()
+    runt = pulses(top=0.7)[1]
+    mixed = np.where(time < 2e-9, runt, value)
+    with pytest.raises(MeasurementError):
+        tdc.transition_times(time, mixed, 1.2, "rise")
+    with pytest.raises(MeasurementError):
+        tdc.transition_times(time, pulses(top=0.7)[1], 1.2, "fall")
