@@ -170,6 +170,14 @@ Time step at fast on a fine unit's tune node
    The same 22 ns of that CI's fast deck stopped at 18.8 ns without it and ran through with it (hand
    runs of 2026-12-22, schematic).
 
+Operating point of the ten-period run at tt
+   With the retiming clock taken from clkb through three inversions, the ten-period run at tt (hand run of
+   2026-12-23, schematic) never began its transient. Source stepping failed, the transient operating point
+   finished, and the two alternated 94 times in 43 minutes, since the buffer's outputs sit at mid-rail at the
+   operating point, divr was left undecided and the logic's event loop did not settle. With the divider of
+   the commit before, or with clk held at 0 and clkb at the supply by an initial condition, source stepping
+   succeeded at once. The deck now holds clk and clkb apart at the operating point.
+
 Reference edges against the logic's trace at slow
    The settling run at slow in CI on a clean clone of a7e72de ran its 250 periods but stopped on its own
    check that each refb edge of the waveform lies within 20 ps of the edge time in the logic's trace: they
@@ -391,6 +399,15 @@ Latch timing
 
 Reset sweep at slow
    Two synchroniser flops gave late resolution and runts in the reset sweep at slow. A third flop was added.
+
+Ramp cases after the longer power-on hold (open)
+   Once por waited for the bias current and the oscillator's start, it fell 1.6 to 3.2 us after the
+   50 ns supply ramp of the gate's ramp cases, so those cases release rst_n at 3.4 us with the 4 GHz clock
+   running throughout. In CI on a clean clone of b9d0583 they advanced about 80 ns of simulated time a
+   minute under CI's load, and the first ramp case ran past the bench's 30-minute limit for one ngspice
+   run at every corner, so the outbuf bench failed. Its other cases read as before (46.4, 41.3 and 48.5% at
+   tt, slow and fast, and 14.6% on por release at slow and -40 C). The ramp cases are not mended yet.
+   Their cost lies in the clocked wait, not in the power-up or the release.
 
 Logic
 -----

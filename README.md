@@ -30,15 +30,15 @@ datasheet (doc/datasheet.rst) has every row at every corner.
 |---|---|---|---|
 | tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.835 to 4.378 | schematic |
 | fine step (kHz), fine range (band steps) | at most 500, at least 2 | 371, 1.93 (not met at slow) | schematic |
-| TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic |
-| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 38.3 | schematic, -40 and 125 C |
+| TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic, inputs through copies of their drivers (CI of b9d0583) |
+| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 40.6 | schematic, clk from dco_buffer on a running tank, -40 and 125 C (CI of b9d0583) |
 | DCO start-up (ns) | at most 200 | 118 | schematic, bias as transistors |
-| shortest output pulse (% of period) | at least 40 | 41.3; 14.6 at slow and -40 C (not met) | schematic |
+| shortest output pulse (% of period) | at least 40 | 41.3; 14.6 at slow and -40 C (not met) | schematic, enable, reset and por cases; in the CI of b9d0583 the ramp cases ran out of time, see signoff/pending |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
 | lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 29.9 at tt, 38.6 at slow and 20.2 at fast in the model bench with fitted parameters |
-| lock on transistors | locked at every corner | met at tt and fast, not at slow | loop bench (schematic), two-run form; the settling runs lock at every corner, but at slow the ten-period run's divr periods hold 19 to 44 DCO cycles and its fine level leaves its window |
-| model agreement (%) | at most 20 | 13.8 at tt, 18.3 at fast, no figure at slow | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset; the settling run at slow reads 15.2 |
-| power (mW) | at most 90 at tt | 25.0, analog blocks only | ten-period run at tt; the logic's power estimate is not built, see signoff/pending |
+| lock on transistors | locked at every corner | met at tt and fast (CI of 4503a95); with the mended buffer and retiming, the ten-period runs held 32 DCO periods between every pair of divr edges at tt, slow and fast (CI of b9d0583 at tt, hand runs of 2026-12-23 at slow and fast) and the settling runs locked at slow and fast in those hand runs | loop bench (schematic), two-run form |
+| model agreement (%) | at most 20 | 15.7 at slow and 18.3 at fast (hand runs of 2026-12-23); the ten-period run at tt read 5.1 (CI of b9d0583) | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset |
+| power (mW) | at most 90 at tt | 25.9, analog blocks only | ten-period run at tt (CI of b9d0583); the logic's power estimate is not built, see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
