@@ -318,16 +318,13 @@ def lock_run(vdd, folder):
         if edges[polarity].size == 0:
             raise MeasurementError(f"no {polarity} of the retiming data after settling")
 
-    late = crossings(time, wave["clock"], vdd / 2, "rise")
-    late = late[(late > start_time) & (late < end)]
+    late = clock[(clock > start_time) & (clock < end)]
     clock_delay = float(np.mean([edge - clk_all[clk_all < edge][-1] for edge in late]))
 
-    divr = crossings(time, wave["divr"], vdd / 2, "rise")
-    clk_rises = crossings(time, wave["clk"], vdd / 2, "rise")
-    counts = period_counts(clk_rises, centred(clk_rises, divr[divr > start_time]))
+    divr_all = crossings(time, wave["divr"], vdd / 2)
+    counts = period_counts(clk_all, centred(clk_all, divr_all[divr_all > start_time]))
     divr2 = crossings(time, wave["divr2"], vdd / 2)
-    divr = crossings(time, wave["divr"], vdd / 2)
-    divr = divr[(divr > start_time) & (divr < end)]
+    divr = divr_all[(divr_all > start_time) & (divr_all < end)]
     lags = [divr2[divr2 > edge][0] - edge for edge in divr if np.any(divr2 > edge)]
     if not lags:
         raise MeasurementError("no divr2 edge follows divr")

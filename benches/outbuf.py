@@ -18,9 +18,10 @@ COLUMNS = ["clk_p", "clk_n", "vdd", "igate", "por"]
 
 # rst_n sweep step: 10 ps keeps the bench under 8 minutes a corner on one core;
 # OUTBUF_RESET_STEP_PS=2 gives the 2 ps sweep, about five times longer
-RAMP_RELEASE = 3.4e-6
-
 RESET_STEP = float(os.environ.get("OUTBUF_RESET_STEP_PS", "10")) * 1e-12
+
+# rst_n release in the ramp cases, after por from the bias block has fallen
+RAMP_RELEASE = 3.4e-6
 
 # maximum steps: the phase sweeps keep 2 ps, since a runt pulse at slow and -40 C
 # moves by 5% of a period at 5 ps; in the ramps the shortest pulse is the steady
