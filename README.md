@@ -37,7 +37,7 @@ datasheet (doc/datasheet.rst) has every row at every corner.
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
 | lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 29.9 at tt, 38.6 at slow and 20.2 at fast in the model bench with fitted parameters |
 | lock on transistors | locked at every corner | met at tt and fast (CI of 4503a95); with the mended buffer and retiming, the ten-period runs held 32 DCO periods between every pair of divr edges at tt, slow and fast (CI of b9d0583 at tt, hand runs of 2026-12-23 at slow and fast) and the settling runs locked at slow and fast in those hand runs | loop bench (schematic), two-run form |
-| model agreement (%) | at most 20 | 15.7 at slow and 18.3 at fast (hand runs of 2026-12-23); the ten-period run at tt read 5.1 (CI of b9d0583) | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset |
+| model agreement (%) | at most 20 | 12.5 at tt (CI of b9d0583, settling run; the ten-period run read 5.1); 15.7 at slow and 18.3 at fast (hand runs of 2026-12-23); no value at slow and fast in the CI of b9d0583, where the loop bench failed on reading its waveforms | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset |
 | power (mW) | at most 90 at tt | 25.9, analog blocks only | ten-period run at tt (CI of b9d0583); the logic's power estimate is not built, see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
@@ -88,7 +88,7 @@ The loop runs' cost in the same two CI checks:
 | ten-period run, before | 3,277 | 79 to 84 a DCO cycle | 3.3 to 3.8 | 81 to 91 | 44 to 46 |
 | ten-period run, after | 2,332 | 79 to 85 a DCO cycle | 3.3 to 3.8 | 39 to 44 | 21 to 22 |
 
-CI took 62 minutes and 331 core-minutes, inside the plan's budget of 75 minutes and 450 core-minutes; the CI
+The CI check of b9d0583 took about 94 minutes and 484 core-minutes and failed: the outbuf bench's ramp cases ran out of time (89 core-minutes), the tdc bench with its copied drivers took 87 and the divider bench on the tank 36, so the block benches took 240 core-minutes against the plan's 150, and the loop bench started 23 to 26 minutes in. Before that, CI took 62 minutes and 331 core-minutes, inside the plan's budget of 75 minutes and 450 core-minutes; the CI
 check of 67f9154, with the same benches and figures, took 69 minutes and 371 core-minutes on the same machine,
 whose speed varies from run to run. The settling run at slow sets the length. signoff starts each run in the
 order of the first row that names its bench, the locked limits' rows first, so the loop bench started 12
