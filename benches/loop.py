@@ -261,10 +261,15 @@ def pair_edges(time, edges, logged, tolerance=0.05e-12):
     return logged - edges
 
 
-def traced_counts(logged, phase, refb):
+def traced_counts(logged, phase, refb, window=HOLD_PERIODS):
     # The traced phase is taken when refb reaches the logic, up to one analog time step after its
-    # crossing, so it is moved back to the crossing before whole cycles are counted.
-    return cycles_per_reference(np.asarray(phase) - (np.asarray(logged) - np.asarray(refb)) / DCO_PERIOD)
+    # crossing, so it is moved back to the crossing before whole cycles are counted. In lock the
+    # reference edges can sit on a DCO edge, where a count at the edges reads 31 and 33 in turn with
+    # no cycle slipped, so the cycles are counted half a cycle away from the mean place of the
+    # reference edges within a DCO cycle over the last window periods.
+    moved = np.asarray(phase, dtype=float) - (np.asarray(logged, dtype=float) - np.asarray(refb, dtype=float)) / DCO_PERIOD
+    place = np.angle(np.mean(np.exp(2j * np.pi * moved[-(window + 1):]))) / (2 * np.pi)
+    return cycles_per_reference(moved - place - 0.5)
 
 
 def step_response(refb, divr, step_index):
@@ -306,7 +311,7 @@ def settle_measure(folder, vdd, log, presets, devices):
         raise MeasurementError("the logic never reached tracking")
 
     # edge times from the waveform, one row a placed reference edge
-    wave = spice.read_wrdata(folder / "settle.txt", ["refb", "divr", "lock", "rst_n"])
+    wave = spice.read_wrdata(folder / "settle.txt", ["refb", "divr", "lock", "rst_n"], events=True)
     refb = edges(wave, "refb", vdd, trace[0, 0] * 1e-12 - 50e-12)
     refb = refb[:placed.size]
     pair_edges(wave["time"], refb, trace[:, 0] * 1e-12)
@@ -350,7 +355,8 @@ def mean_power_mw(time, current, vdd, start, stop):
 
 
 def read_transistor_wave(folder):
-    return spice.read_wrdata(Path(folder) / "loop.txt", ["clk", "refb", "divr", "lock", "units", "idd", "rst_n", "sd"])
+    return spice.read_wrdata(Path(folder) / "loop.txt", ["clk", "refb", "divr", "lock", "units", "idd", "rst_n", "sd"],
+                            events=True)
 
 
 def transistor_phase(wave, vdd, least):

@@ -64,6 +64,13 @@ cwire_divr2 divr2 0 5f
 # reads each delay back between the edges at the pins.
 SWEEP = np.arange(-35e-12, 900e-12, 35e-12)
 
+# The typical corner runs only the mismatch samples, which judge the step alone. Its sweep keeps
+# the same 35 ps points near the two ends of the range and leaves out the middle, where every code
+# is linear, and the saturated points past 650 ps: the first transition lies near zero at every
+# corner, and the last between the fast corner's, 315 ps, and the slow corner's, 630 ps. A sample
+# whose end falls outside these points has no saturated code at that end and fails.
+WINDOW_SWEEP = SWEEP[(SWEEP <= 40e-12) | ((SWEEP >= 270e-12) & (SWEEP <= 670e-12))]
+
 
 def transfer(delay_ps, code, codes=CODES):
     """Mean step and linear span from a swept thermometer code.
@@ -156,11 +163,11 @@ def latest_capture(results):
     return max(settle for _, settle in results)
 
 
-def schedule():
+def schedule(sweep=SWEEP):
     # conversion plan: (mode, start-to-stop delay, name)
     plan = [("00", 100e-12, "warm")]
     plan += [("00", -3.5e-9, "early"), ("00", 3.5e-9, "late")]
-    plan += [("00", float(d), "sweep") for d in SWEEP]
+    plan += [("00", float(d), "sweep") for d in sweep]
     plan += [("01", 100e-12, "zero"), ("10", 100e-12, "period")]
     return plan
 
@@ -223,7 +230,7 @@ def deck(plan, file):
 
 def main():
     folder = workdir("/tmp/tdc_bench")
-    plan = schedule()
+    plan = schedule(WINDOW_SWEEP if corner()["name"] == "tt" else SWEEP)
     log = run(deck(plan, "tdc.txt"), folder, "tdc")
     wave = read_wrdata(folder / "tdc.txt", COLUMNS)
     vdd = corner()["vdd"]

@@ -168,9 +168,12 @@ project now.
      - medium
      - por falls only after the bias current is within 10% and the DCO's start-up time has passed, or the gate
        is shown safe with a growing clock.
-     - bias bench printing the margin from the 90% time to por's fall and failing under 200 ns, and
-       gate_pulse_cold
-     - partly: the bias bench holds the margin at every corner; gate_pulse_cold is pending
+     - bias bench printing the margin from the 90% time to por's fall and failing under 200 ns; the
+       outbuf bench's release run, in which the bias block's own por falls on the running gate after a
+       supply ramp, and gate_pulse and gate_pulse_cold
+     - partly: the bias bench holds the margin at every corner; the release run read 39.3 to 49.4% at the
+       corners and 28.7% at slow and -40 C (hand runs of 2026-12-23, schematic);
+       gate_pulse at slow and gate_pulse_cold are pending
 
 Clock inputs of the block benches
 ---------------------------------
@@ -200,8 +203,10 @@ form allows, with behavioural oscillator and dividers.
        the chip's wire and the sampling flop's load, fed by 50 ps sources
    * - outbuf
      - clk, clkb
-     - inverters like the buffer's output stage, fed by 30 ps sources through 200 ohm and loaded by the
-       gate and 20 fF, not yet matched to the buffer's edges at the corner
+     - dco_buffer, as in the chip, fed by two sine sources at 4.0 GHz with the tank's differential swing
+       at the corner and temperature read from the dco_start bench at band 16 and 128 fine units (hand
+       runs of 2026-12-23, schematic), with 5 fF of wire on each; the buffer is ac-coupled, so the
+       sources' common mode does not matter
    * - model fit, timing run
      - clk, clkb
      - dco_buffer on the DCO, as in the chip

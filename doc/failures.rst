@@ -244,6 +244,33 @@ Ten-period run off the fit's frequency
    +211 ppm at tt and +690 at fast, and its response lay 4.9 and 18.3% from the model moved off by it,
    against 21.3 and 68.9% from the model without it.
 
+Reference placed on a start-up edge at fast
+   In CI on a clean clone of b9d0583 the loop bench at fast exited on 'divr: edge times do not increase'.
+   Read from a hand run of the same benches (2026-12-23, schematic), the ten-period run at fast, which
+   starts from a supply ramp where source stepping fails, gave a divr edge at 2.09 ns and the next at
+   14.08 ns, 1.5 reference periods later. The bench's reference source placed the reference on the first
+   divr edge after 2 ns, so every reference edge sat 3.9 ns from its divr edge, and pairing each with the
+   nearest divr edge gave one divr edge twice. The reference is now placed on the first divr edge that
+   comes at least half a reference period after another, which skips a start-up edge and costs one
+   reference period a run; a unit testbench holds the start-up edge, an even divr and two close edges.
+
+Event rows in the ten-period waveform at slow
+   The loop bench at slow in the same CI exited on 'time does not increase'. In the hand run's ten-period
+   waveform 120 rows repeat the time of the row before, at 37 times between 19.2 and 19.5 ns, with the
+   supply current and the sigma-delta output, sometimes clk and refb, differing between them: at an event
+   of d_cosim or a bridge ngspice writes a row for each event iteration at the same time. The loop
+   bench's readers keep the last row at each time, the solution the run goes on from; a time that goes
+   back still fails.
+
+Settling count on a DCO edge at slow
+   Read with those two mended, the settling run at slow of the same hand run held the lock flag and its
+   code within half a code of its target over its last 32 periods, but its count of DCO cycles from the
+   logic's trace read 31, 32, 33, 31 there, so the bench read it as not locked. The reference edges sat
+   on a DCO edge: their place within a DCO cycle drifted from 0.011 through 0 to 0.985 of a cycle over
+   the last 40 periods, 6 ps, with no cycle gained or lost. The cycles are now
+   counted half a cycle from the mean place of the reference edges over the last 32 periods; a slipped
+   cycle still reads 31 or 33. The same run then reads locked at slow and fast.
+
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
    floor, but the banks measure 0.25 pF. The trim is now 20 um a side (0.6 pF).
@@ -400,14 +427,40 @@ Latch timing
 Reset sweep at slow
    Two synchroniser flops gave late resolution and runts in the reset sweep at slow. A third flop was added.
 
-Ramp cases after the longer power-on hold (open)
+Ramp cases after the longer power-on hold
    Once por waited for the bias current and the oscillator's start, it fell 1.6 to 3.2 us after the
-   50 ns supply ramp of the gate's ramp cases, so those cases release rst_n at 3.4 us with the 4 GHz clock
+   50 ns supply ramp of the gate's ramp cases, so those cases released rst_n at 3.4 us with the 4 GHz clock
    running throughout. In CI on a clean clone of b9d0583 they advanced about 80 ns of simulated time a
    minute under CI's load, and the first ramp case ran past the bench's 30-minute limit for one ngspice
-   run at every corner, so the outbuf bench failed. Its other cases read as before (46.4, 41.3 and 48.5% at
-   tt, slow and fast, and 14.6% on por release at slow and -40 C). The ramp cases are not mended yet.
-   Their cost lies in the clocked wait, not in the power-up or the release.
+   run at every corner, so the outbuf bench failed. Their cost lay in the clocked wait, while por holds the
+   gate and nothing in it moves. The bench now splits them: each ramp case runs the clock through the ramp
+   and 60 ns of por's hold and fails unless por still holds and the outputs are quiet over the last 40 ns;
+   a run with the clock stopped carries the ramp on to por's fall at 1 ns steps and reads the bias block's
+   delay capacitor 10 ns before it; and a clocked release run restarts the bias block from that voltage,
+   so that por falls on its own, with rst_n and gate_en after it. At slow and -40 C (hand run of
+   2026-12-23, schematic, clock from inverters) the bench took 8.5 core-minutes, por fell 3.204 us after
+   the ramp's start, the ramp cases gave no pulse and the release run's shortest pulse was 44.8%.
+
+Output gate on the buffer's clock (open)
+   The outbuf bench drove clk and clkb from inverters with 30 ps source edges, which at slow and -40 C
+   swung clk only from 0.08 to 1.06 V (hand run of 2026-12-23, schematic). With dco_buffer in their place,
+   fed by sine sources of the tank's swing at the corner, the bench's shortest pulse read 47.5% at tt and
+   48.7% at fast but 9.6% at slow and 25.9% at slow and -40 C (hand runs of 2026-12-23, schematic), against
+   41.3% and 14.6% with the inverters. At slow and -40 C the short pulses are the first of a burst on clk_p:
+   sync3 comes 186 ps after clk rises, 61 ps into the latch's transparent half, and en_p reaches only
+   0.94 V by the next rise, so the NAND's first pulse is cut. At slow one enable phase of 32 gives a 24 ps
+   first pulse on clk_n; the first suspect is the synchroniser's TSPC flops, which do not regenerate and
+   may pass a late sample on (not yet read from the inner nodes).
+   Attempts, each run at slow and -40 C with the enable case and then, where it helped, the whole bench at
+   every corner (hand runs of 2026-12-23, schematic):
+
+   1. The third flop's output stage and the sync3 inverter's pull-down doubled, and its evaluate stack
+      widened from 2 to 3 um: the enable case read 24.0% against 30.2%, worse. Reverted.
+   2. The third flop clocked on clkb, so that sync3 settles before the latch opens: 41.7% on enable at slow
+      and -40 C, but the reset case fell to 27.1% there, 26.1% at slow and 27.6% at fast (48.7% before),
+      since the half-period path from the second flop to the third is short at fast. Reverted.
+
+   The planned fix is a regenerative first and second synchroniser flop, with a faster latch. Open.
 
 Logic
 -----

@@ -121,8 +121,11 @@ def cells(names=None):
     return "".join((ROOT / "circuits" / f"{n}.sp").read_text() + "\n" for n in names or [])
 
 
-def read_wrdata(path, columns):
-    # ngspice wrdata writes a time column before every vector
+def read_wrdata(path, columns, events=False):
+    # ngspice wrdata writes a time column before every vector. With event-driven devices (d_cosim and
+    # its bridges) ngspice writes a row for each event iteration at one time, the values after each;
+    # events=True keeps the last row at each time, the solution that the run goes on from. A time
+    # that goes back is kept, for the reader's own check to refuse.
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"missing waveform file {path}")
@@ -132,6 +135,8 @@ def read_wrdata(path, columns):
         raise SimulationError(f"unreadable waveform file {path}: {exc}") from exc
     if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
         raise SimulationError(f"{path}: {data.shape} does not hold {len(columns)} vectors")
+    if events:
+        data = data[np.append(data[1:, 0] != data[:-1, 0], True)]
     out = {"time": data[:, 0]}
     for k, name in enumerate(columns):
         out[name] = data[:, 2 * k + 1]

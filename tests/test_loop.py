@@ -129,8 +129,26 @@ def test_traced_counts_from_the_crossings():
     lag = np.array([30e-12, 0.0] * 4)
     logged_phase = phase + lag * 32 / loop.REFERENCE
     assert list(loop.traced_counts(refb + lag, logged_phase, refb)) == [32] * 7
-    assert list(loop.traced_counts(refb, logged_phase, refb)) == [31, 33] * 3 + [31]
-    assert list(loop.traced_counts(refb - lag, logged_phase, refb)) == [31, 33] * 3 + [31]
+    # counted half a cycle from where the edges sit, a lag under half a cycle leaves the counts whole
+    assert list(loop.traced_counts(refb, logged_phase, refb)) == [32] * 7
+    assert list(loop.traced_counts(refb - lag, logged_phase, refb)) == [32] * 7
+
+
+def test_traced_counts_hold_with_the_edges_on_a_dco_edge():
+    # the reference edges drift through a whole cycle, as at slow in lock: no slip, 32 every period
+    refb = 1e-9 + np.arange(40) * loop.REFERENCE
+    phase = 32.0 * np.arange(40) + np.linspace(0.011, -0.015, 40)
+    assert list(loop.traced_counts(refb, phase, refb)) == [32] * 39
+
+
+def test_traced_counts_show_a_slipped_cycle_either_way():
+    refb = 1e-9 + np.arange(40) * loop.REFERENCE
+    for slip, count in ((1.0, 33), (-1.0, 31)):
+        phase = 32.0 * np.arange(40) + 0.3
+        phase[20:] += slip
+        counts = loop.traced_counts(refb, phase, refb)
+        assert counts[19] == count
+        assert list(np.delete(counts, 19)) == [32] * 38
 
 
 def test_traced_counts_refuse_garbled_phase():

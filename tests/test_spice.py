@@ -60,3 +60,40 @@ def test_cost_from_ngspice_accounting():
         spice.run_cost(log.replace("Total iterations", "Iterations"), 10)
     with pytest.raises(spice.SimulationError):
         spice.run_cost(log.replace("= 1000", "= 0"), 10)
+
+
+# wrdata rows from an event-driven run
+
+def wrdata_file(path, rows):
+    # two vectors, each after its own copy of the time
+    path.write_text("".join(f" {t:.12e} {a:.12e} {t:.12e} {b:.12e}\n" for t, a, b in rows))
+    return path
+
+
+def test_event_rows_keep_the_last_value_at_each_time(tmp_path):
+    rows = [(1e-9, 0.1, 1.0), (2e-9, 0.2, 2.0), (2e-9, 0.5, 2.5), (2e-9, 0.7, 3.0), (3e-9, 0.9, 4.0)]
+    wave = spice.read_wrdata(wrdata_file(tmp_path / "w.txt", rows), ["a", "b"], events=True)
+    assert list(wave["time"]) == pytest.approx([1e-9, 2e-9, 3e-9])
+    assert list(wave["a"]) == pytest.approx([0.1, 0.7, 0.9])
+    assert list(wave["b"]) == pytest.approx([1.0, 3.0, 4.0])
+
+
+def test_rows_are_kept_as_written_without_events(tmp_path):
+    rows = [(1e-9, 0.1, 1.0), (2e-9, 0.2, 2.0), (2e-9, 0.5, 2.5)]
+    wave = spice.read_wrdata(wrdata_file(tmp_path / "w.txt", rows), ["a", "b"])
+    assert wave["time"].size == 3
+
+
+def test_a_time_that_goes_back_is_left_for_the_reader_to_refuse(tmp_path):
+    from meas.waveform import MeasurementError, crossings
+    rows = [(1e-9, 0.0, 0.0), (3e-9, 1.0, 0.0), (2e-9, 0.0, 0.0), (4e-9, 1.0, 0.0)]
+    wave = spice.read_wrdata(wrdata_file(tmp_path / "w.txt", rows), ["a", "b"], events=True)
+    assert wave["time"].size == 4
+    with pytest.raises(MeasurementError, match="does not increase"):
+        crossings(wave["time"], wave["a"], 0.5)
+
+
+def test_a_garbled_event_file_fails(tmp_path):
+    (tmp_path / "w.txt").write_text(" 1e-9 0.1 1e-9\n 2e-9 x 2e-9 0.3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "w.txt", ["a", "b"], events=True)

@@ -162,3 +162,28 @@ def test_runt_pulse_fails():
         tdc.transition_times(time, mixed, 1.2, "rise")
     with pytest.raises(MeasurementError):
         tdc.transition_times(time, pulses(top=0.7)[1], 1.2, "fall")
+
+
+# the typical corner's sweep near the two ends of the range
+
+@pytest.mark.parametrize("step_ps", [8.0, 11.7, 15.5])
+def test_window_sweep_reads_as_the_full_sweep(step_ps):
+    full = tdc.SWEEP * 1e12
+    window = tdc.WINDOW_SWEEP * 1e12
+    assert tdc.transfer(window, ideal(window, step_ps)) == pytest.approx(tdc.transfer(full, ideal(full, step_ps)))
+
+
+def test_window_sweep_fails_past_its_ends():
+    # a step of 17.5 ps puts the last transition at 682 ps, past the window's last point
+    window = tdc.WINDOW_SWEEP * 1e12
+    with pytest.raises(MeasurementError, match="both ends"):
+        tdc.transfer(window, ideal(window, 17.5))
+
+
+def test_window_sweep_keeps_every_point_at_the_ends():
+    # the same 35 ps points, with the middle of the range left out
+    full = set(np.round(tdc.SWEEP * 1e12))
+    window = np.round(tdc.WINDOW_SWEEP * 1e12)
+    assert set(window) <= full
+    assert {-35.0, 0.0, 35.0, 280.0, 665.0} <= set(window)
+    assert not set(window) & {70.0, 245.0, 700.0}

@@ -29,6 +29,7 @@ module reference_source #(
   localparam integer PREPARE_EDGE = SERVO_PERIODS > 0 ? SERVO_PERIODS - 1 : 0;
 
   realtime next_edge;
+  realtime previous;
   real correction;
   event prepare_now;
 
@@ -42,8 +43,17 @@ module reference_source #(
     // an edge on reset, so every asynchronous reset takes its value
     #1 reset_n = 1'b0;
 
+    // The first divr edge after FIRST_PS may come from the divider's start-up: at fast the ten-period
+    // run's supply ramp gave one 12 ns before the next, so a reference placed on it sat half a period
+    // from divr. The reference is placed on the first divr edge at least half a period after another.
     wait ($realtime >= FIRST_PS);
     @(posedge divr);
+    previous = $realtime;
+    @(posedge divr);
+    while ($realtime - previous < PERIOD_PS / 2.0) begin
+      previous = $realtime;
+      @(posedge divr);
+    end
     next_edge = $realtime + PERIOD_PS - LAG_PS - OUTPUT_DELAY_PS;
 
     for (integer edge_count = 0; edge_count < 1000000; edge_count = edge_count + 1) begin

@@ -6,6 +6,18 @@ mkdir -p "$out"
 passed=0
 failed=0
 
+# a testbench passes when it runs, says passed and reports no FAIL
+judge() {
+  name=$1
+  shift
+  if "$@" > "$out/$name.log" 2>&1 && grep -q "passed" "$out/$name.log" && ! grep -q "FAIL" "$out/$name.log"; then
+    passed=$((passed + 1))
+  else
+    failed=$((failed + 1))
+  fi
+  echo "$name: $(grep -E "passed" "$out/$name.log" | tail -1)"
+}
+
 run() {
   name=$1
   shift
@@ -15,12 +27,22 @@ run() {
     failed=$((failed + 1))
     return
   fi
-  if vvp -n "$out/$name.vvp" > "$out/$name.log" 2>&1 && grep -q "passed" "$out/$name.log" && ! grep -q "FAIL" "$out/$name.log"; then
-    passed=$((passed + 1))
-  else
+  judge "$name" vvp -n "$out/$name.vvp"
+}
+
+# the bench's reference source waits on $realtime, which Icarus cannot elaborate; it runs in Verilator,
+# as it does in the loop bench
+run_verilator() {
+  name=$1
+  shift
+  if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module "$name" -Mdir "$out/$name.obj" "$@" \
+      > "$out/$name.compile.log" 2>&1; then
+    echo "$name: compile failed"
+    tail -20 "$out/$name.compile.log"
     failed=$((failed + 1))
+    return
   fi
-  echo "$name: $(grep -E "passed" "$out/$name.log" | tail -1)"
+  judge "$name" "$out/$name.obj/V$name"
 }
 
 run tb_sigma_delta tb/unit/tb_sigma_delta.sv rtl/sigma_delta.sv
@@ -32,6 +54,7 @@ run tb_dco_watchdog tb/unit/tb_dco_watchdog.sv rtl/dco_watchdog.sv rtl/gray_coun
 run tb_register_block tb/unit/tb_register_block.sv rtl/register_block.sv rtl/sync2.sv
 run tb_perlite_logic_track tb/unit/tb_perlite_logic.sv rtl/*.sv
 run tb_perlite_logic_calibrate -Ptb_perlite_logic.TRACK=0 tb/unit/tb_perlite_logic.sv rtl/*.sv
+run_verilator tb_reference_source tb/unit/tb_reference_source.sv benches/cosim/reference_source.v
 
 echo "unit: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -49,7 +49,7 @@ kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys and the IHP SG1
 | command | what it does |
 |---|---|
 | `make run` | runs the model from reset to lock with the plan's typical parameters, then the loop bench at typical (block fit, settling run and the ten-period transistor run, side by side), and prints the figures; the loop bench at tt took 38 to 43 minutes and 57 to 66 core-minutes in the CI checks of 4503a95 and 67f9154 |
-| `make test` | runs the project's own tests: the measurement code (pytest) and the logic's unit testbenches (Icarus) |
+| `make test` | runs the project's own tests: the measurement code (pytest), the logic's unit testbenches (Icarus) and the loop bench's reference source (Verilator) |
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
