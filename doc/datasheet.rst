@@ -44,9 +44,9 @@ step when the reference returns.
 Performance
 -----------
 
-Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clone of 4503a95 (2026-12-23),
+Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clone of d29ef94 (2026-12-23),
 schematic simulations unless marked. Every DCO deck in that run simulates the fine bank's static units as
-one group of each state; the whole bank, run at band 16 and fine code 128 at each corner, read 3.8 to 7.1
+one group of each state; the whole bank, run at band 16 and fine code 128 at each corner, read 3.8 to 6.0
 ppm from the groups. Limits are the specification's; "not run" rows stand in signoff/pending with their
 reasons.
 
@@ -61,68 +61,68 @@ reasons.
      - kind
    * - band_low, lowest frequency (GHz)
      - at most 3.90
-     - 3.743
-     - 3.653
-     - 3.835
+     - 3.730
+     - 3.641
+     - 3.822
      - schematic, band bank not extracted
    * - band_high, highest frequency (GHz)
      - at least 4.10
-     - 4.440
-     - 4.378
-     - 4.509
+     - 4.421
+     - 4.361
+     - 4.488
      - schematic
    * - fine_range (band steps)
      - at least 2
-     - 2.61
-     - 1.93, not met
-     - 3.51
+     - 2.56
+     - 1.91, not met
+     - 3.44
      - schematic
    * - fine_step (kHz)
      - at most 500
-     - 301
-     - 235
-     - 371
+     - 289
+     - 226
+     - 357
      - schematic
    * - band 16 at 50, 200, 400 steps a cycle (GHz)
      - printed
-     - 4.0339, 4.0373, 4.0375
-     - 3.9552, 3.9584, 3.9586
-     - 4.1165, 4.1211, 4.1214
+     - 4.0193, 4.0226, 4.0229
+     - 3.9417, 3.9449, 3.9452
+     - 4.1010, 4.1057, 4.1059
      - schematic
    * - tdc_step (ps)
      - under 20 at slow
-     - 11.67
+     - 11.64 to 12.56 (mismatch samples)
      - 16.15
-     - 8.08
-     - schematic
+     - 8.07
+     - schematic; the typical corner runs only the mismatch samples, on a sweep near the two ends of the range
    * - tdc_step_mismatch, 10 samples (ps)
      - under 20
-     - 11.67 to 12.56
+     - 11.64 to 12.56
      - 
      - 
      - schematic, mismatch
    * - tdc_range (ps)
      - over 250 at fast
-     - 455
+     - 454 to 490 (mismatch samples)
      - 630
      - 315
      - schematic
    * - divider_speed (GHz)
      - at least 4.8
      - 6.4
-     - 4.8 (-40 C), 5.0 (125 C)
+     - 4.8 (-40 C and 125 C)
      - 6.4
      - schematic
    * - divider_retime slack (ps)
      - at least 30
-     - 83.4 (-40 C), 70.1 (125 C)
-     - 38.8 (-40 C), 38.3 (125 C)
-     - 56.6 (-40 C), 49.7 (125 C)
-     - schematic
+     - 70.4 (-40 C), 61.7 (125 C)
+     - 66.4 (-40 C), 69.5 (125 C)
+     - 47.4 (-40 C), 40.6 (125 C)
+     - schematic, clk from dco_buffer on a running tank
    * - dco_start (ns)
      - at most 200
-     - 105
-     - 118
+     - 107
+     - 120
      - 89
      - schematic, run until the swing is flat
    * - bias_start (ns)
@@ -130,13 +130,14 @@ reasons.
      - 0
      - 0
      - 0
-     - schematic; the bias current passes 90% before the 10 us ramp ends
+     - schematic; the bias current passes 90% before the 10 us ramp ends, and por falls 1,640, 1,563 and
+       474 ns after it at tt, slow and fast
    * - gate_pulse (% of period)
      - at least 40
-     - 46.2
-     - 41.3; 14.6 at -40 C (gate_pulse_cold, not met)
-     - 48.5
-     - schematic
+     - 47.5
+     - 9.56, not met; 25.85 at -40 C (gate_pulse_cold, not met)
+     - 48.7
+     - schematic, clk from dco_buffer on sine sources of the tank's swing
    * - logic_bench failures
      - 0
      - 0
@@ -169,27 +170,27 @@ reasons.
      - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
    * - lock_tt and lock (locked, 1 = yes)
      - 1
-     - 1: settling run locked and stopped after 161 periods; ten-period run held 32 DCO periods between every pair of divr edges and took a 97 ps step to 52 ps
-     - 0: settling run locked and stopped after 229 periods, but the ten-period run's divr periods held 19 to 44 DCO periods and its fine level left its window of single units, so the bench failed
-     - 1: settling run locked and stopped after 181 periods; ten-period run held 32 between every pair of divr edges (the reference windows read 32 and 33) and took a 91 ps step to 1 ps
+     - 1: settling run locked and stopped after 166 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 97.1 ps, ending 51.5 ps late
+     - 1: settling run locked and stopped after 205 periods; ten-period run held 32 and took the step as 96.7 ps, ending 59.6 ps late
+     - 1: settling run locked and stopped after 179 periods; ten-period run held 32 between every pair of divr edges (the reference windows read 32 and 33) and took the step as 91.3 ps, ending 10.4 ps late
      - schematic, loop bench; two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
    * - ten-period run's frequency offset from the model (ppm)
      - printed
-     - +211
-     - +242
-     - +690
+     - +272
+     - +287
+     - +699
      - schematic, clk edges over the two periods before the step against the fitted model at the run's mean code
    * - model_agreement (%)
      - at most 20
-     - 13.8 (settling run 13.8, ten-period run 4.9)
-     - no figure (settling run 15.2)
-     - 18.3 (settling run 3.5, ten-period run 18.3)
-     - schematic; the worse of the two runs, the ten-period run against the model moved off by the run's offset (21.3 and 68.9% without it at tt and fast)
+     - 11.7 (settling run 11.7, ten-period run 1.0)
+     - 22.3, not met (settling run 22.3, ten-period run 4.9)
+     - 11.0 (settling run 11.0, ten-period run 7.0)
+     - schematic; the worse of the two runs, the ten-period run against the model moved off by the run's offset (21.6, 17.5 and 59.9% without it)
    * - power in lock (mW)
      - at most 90
-     - 25.0 analog only
-     - 
-     - 
+     - 25.9 analog only
+     - 22.7 analog only
+     - 28.6 analog only
      - schematic, ten-period run; the logic's estimate is not built, so the row has no figure
    * - jitter, fom_1mhz, isf_tail, ref_spur
      - 
@@ -203,15 +204,13 @@ at tt on 2026-12-23 (schematic), which gave the CI check's figures at tt: the mo
 the 100 ps step on, and the ten-period run with the model moved off by the run's 211 ppm. The settling run
 ends about 7 ps late where the model ends near zero, inside the lock window of a tenth of a DCO period.
 
-The output chain's supply power is 13.2 mW at tt (outbuf bench in the same CI check, schematic). The logic
+The output gate's supply power is 13.2 mW at tt (outbuf bench in the same CI check, schematic; its clock buffer apart). The logic
 synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no placement).
 
 Runs not made
 -------------
 
-- Lock on transistors at slow: the divider's retiming fails on the buffer's clock there, which the divider
-  bench, driven from ideal edges, does not show.
-- The logic's power estimate, which the power row adds to the analog blocks' 25.0 mW.
+- The logic's power estimate, which the power row adds to the analog blocks' 25.9 mW at tt.
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.
 - The reference spur: needs the extracted band bank.

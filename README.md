@@ -22,23 +22,23 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 ## Results
 
-Figures from the CI check on a clean clone of 4503a95 (2026-12-23): `signoff run signoff/perlite.toml`,
+Figures from the CI check on a clean clone of d29ef94 (2026-12-23): `signoff run signoff/perlite.toml`,
 every bench at tt, slow and fast. All are schematic simulations or model runs; nothing is extracted yet. The
 datasheet (doc/datasheet.rst) has every row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
 |---|---|---|---|
-| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.835 to 4.378 | schematic |
-| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 371, 1.93 (not met at slow) | schematic |
-| TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic, inputs through copies of their drivers (CI of b9d0583) |
-| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 40.6 | schematic, clk from dco_buffer on a running tank, -40 and 125 C (CI of b9d0583) |
-| DCO start-up (ns) | at most 200 | 118 | schematic, bias as transistors |
-| shortest output pulse (% of period) | at least 40 | 41.3; 14.6 at slow and -40 C (not met) | schematic, enable, reset and por cases; in the CI of b9d0583 the ramp cases ran out of time, see signoff/pending |
+| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.822 to 4.361 | schematic |
+| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 357, 1.91 (not met at slow) | schematic |
+| TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic, inputs through copies of their drivers |
+| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 40.6 | schematic, clk from dco_buffer on a running tank, -40 and 125 C |
+| DCO start-up (ns) | at most 200 | 120 | schematic, bias as transistors |
+| shortest output pulse (% of period) | at least 40 | 9.56 at slow, 25.85 at slow and -40 C (not met); 47.5 at tt, 48.7 at fast | schematic, clock from dco_buffer on sine sources of the tank's swing; enable, reset, por, supply-ramp and release cases |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
-| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 29.9 at tt, 38.6 at slow and 20.2 at fast in the model bench with fitted parameters |
-| lock on transistors | locked at every corner | met at tt and fast (CI of 4503a95); with the mended buffer and retiming, the ten-period runs held 32 DCO periods between every pair of divr edges at tt, slow and fast (CI of b9d0583 at tt, hand runs of 2026-12-23 at slow and fast) and the settling runs locked at slow and fast in those hand runs | loop bench (schematic), two-run form |
-| model agreement (%) | at most 20 | 12.5 at tt (CI of b9d0583, settling run; the ten-period run read 5.1); 15.7 at slow and 18.3 at fast (hand runs of 2026-12-23); no value at slow and fast in the CI of b9d0583, where the loop bench failed on reading its waveforms | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset |
-| power (mW) | at most 90 at tt | 25.9, analog blocks only | ten-period run at tt (CI of b9d0583); the logic's power estimate is not built, see signoff/pending |
+| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 27.2 to 54.6 in the model bench with fitted parameters |
+| lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 166, 205 and 179 periods; ten-period runs held 32 DCO periods between every pair of divr edges and took the 100 ps step as 97.1, 96.7 and 91.3 ps | loop bench (schematic), two-run form |
+| model agreement (%) | at most 20 | 22.3 at slow (not met); 11.7 at tt, 11.0 at fast | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset (ten-period runs 1.0, 4.9 and 7.0) |
+| power (mW) | at most 90 at tt | 25.9, analog blocks only | ten-period run at tt; the logic's power estimate is not built, see signoff/pending |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
@@ -88,6 +88,15 @@ The loop runs' cost in the same two CI checks:
 | ten-period run, before | 3,277 | 79 to 84 a DCO cycle | 3.3 to 3.8 | 81 to 91 | 44 to 46 |
 | ten-period run, after | 2,332 | 79 to 85 a DCO cycle | 3.3 to 3.8 | 39 to 44 | 21 to 22 |
 
+The CI check of d29ef94 (2026-12-23) took 76 minutes and 419 core-minutes, one minute over the plan's 75:
+the block benches took 150 core-minutes (tdc 56, divider 41, outbuf 34, dco_tune 12, dco_start 6), the
+model 17, the logic 6 and the loop 246; the loop bench started 14.5 to 17.0 minutes in, and its settling
+runs took 46 to 53 CPU minutes at 39 to 41 ms a point and 376 to 451 points a reference period, with the
+ten-period runs beside them at 28 to 30. The tdc bench's mismatch samples at tt sweep the same 35 ps points
+near the two ends of the range only (20 conversions against 32), which cut a sample from 6.1 to 3.9
+core-minutes with the same step in a hand run; the outbuf bench splits its power-on hold into a clocked
+ramp, a stopped wait and a clocked release (8.3 to 8.7 core-minutes a run, where the clocked hold ran out of
+its 30 minutes). That CI failed only on the pending list, which still held the lock row that the run met.
 The CI check of b9d0583 took about 94 minutes and 484 core-minutes and failed: the outbuf bench's ramp cases ran out of time (89 core-minutes), the tdc bench with its copied drivers took 87 and the divider bench on the tank 36, so the block benches took 240 core-minutes against the plan's 150, and the loop bench started 23 to 26 minutes in. Before that, CI took 62 minutes and 331 core-minutes, inside the plan's budget of 75 minutes and 450 core-minutes; the CI
 check of 67f9154, with the same benches and figures, took 69 minutes and 371 core-minutes on the same machine,
 whose speed varies from run to run. The settling run at slow sets the length. signoff starts each run in the
