@@ -97,6 +97,9 @@ near the two ends of the range only (20 conversions against 32), which cut a sam
 core-minutes with the same step in a hand run; the outbuf bench splits its power-on hold into a clocked
 ramp, a stopped wait and a clocked release (8.3 to 8.7 core-minutes a run, where the clocked hold ran out of
 its 30 minutes). That CI failed only on the pending list, which still held the lock row that the run met.
+The CI check of 1c8a252, with that row gone, ended in SIGNOFF OPEN and passed in 69 minutes and 366
+core-minutes, the loop bench starting 12.7 to 14.6 minutes in; its figures equal those of d29ef94, and the
+machine's speed varies from run to run, so the plan's 75 minutes held on that run and was missed by a minute on the one before.
 The CI check of b9d0583 took about 94 minutes and 484 core-minutes and failed: the outbuf bench's ramp cases ran out of time (89 core-minutes), the tdc bench with its copied drivers took 87 and the divider bench on the tank 36, so the block benches took 240 core-minutes against the plan's 150, and the loop bench started 23 to 26 minutes in. Before that, CI took 62 minutes and 331 core-minutes, inside the plan's budget of 75 minutes and 450 core-minutes; the CI
 check of 67f9154, with the same benches and figures, took 69 minutes and 371 core-minutes on the same machine,
 whose speed varies from run to run. The settling run at slow sets the length. signoff starts each run in the
