@@ -163,6 +163,7 @@ xbias vb_tail iref por vdd 0 bias
 xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 """
 
+
 def ramp_supply(vdd):
     return f"vsupply vdd 0 pwl(0 0.3 {RAMP_TIME:.6e} {vdd})"
 
@@ -265,8 +266,9 @@ def ramp_figures(name, wave, vdd):
 def main():
     folder = workdir("/tmp/outbuf_bench")
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    clock = clocks(tank_swing(corner()["name"], corner()["temp"]))
+    where = corner()
+    vdd = where["vdd"]
+    clock = clocks(tank_swing(where["name"], where["temp"]))
     found = []
     power = None
 
