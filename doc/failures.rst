@@ -482,8 +482,16 @@ Fine word at its end
 
 Acquisition
    Frequency acquisition oscillated at 0.5 MHz a code and used every window. The step halves after a sign
-   change. It still stops only on a count error of exactly zero, which makes lock from reset 45 to 63 us at
-   typical in the model; ending on an error of one count or less is the next change.
+   change.
+
+Acquisition time
+   Acquisition stopped only on a count error of exactly zero, so a residual of one count (about 1 MHz) cost
+   further 1024-period windows of 8.2 us each, and lock from reset took 63.5 us in the logic bench and 29.1,
+   54.6 and 27.2 us at tt, slow and fast in the model (CI of 1c8a252). Acquisition now ends within one count,
+   and a step sized from a whole window within four counts is taken without a window to confirm it. The logic
+   bench reads 21.3 us (hand run of 2026-12-24), and the model on the fitted parameters of that CI reads 20.2,
+   23.6 and 20.0 us (model, hand runs of 2026-12-24). The stretch limit of 10 us is not met, since band search
+   alone takes 6.4 to 8.5 us.
 
 Settling run at slow against the model (open)
    Re-measured from the files of the CI check of a7e72de, the settling run at slow locked, but its response

@@ -24,7 +24,7 @@ module freq_acquire #(
 
   state_t             state;
   logic signed [13:0] error;
-  logic               coarse, stepped, last_positive;
+  logic               coarse, stepped, last_positive, final_step;
   logic [1:0]         damping;
   logic [2:0]         windows;
   logic [1:0]         settle;
@@ -63,6 +63,7 @@ module freq_acquire #(
       coarse        <= 1'b0;
       stepped       <= 1'b0;
       last_positive <= 1'b0;
+      final_step    <= 1'b0;
       damping       <= '0;
       windows       <= '0;
       settle        <= '0;
@@ -90,6 +91,7 @@ module freq_acquire #(
         coarse        <= 1'b1;
         stepped       <= initial_error != 8'sd0;
         last_positive <= initial_error > 8'sd0;
+        final_step    <= 1'b0;
         damping       <= '0;
         windows       <= '0;
         settle        <= '0;
@@ -138,7 +140,9 @@ module freq_acquire #(
               load      <= 1'b1;
               load_word <= error > 0 ? (raised[16] ? 16'hffff : raised[15:0])
                                      : (lowered[16] ? 16'h0000 : lowered[15:0]);
-              state     <= SETTLE;
+              done      <= final_step;
+              if (final_step) state <= IDLE;
+              else            state <= SETTLE;
             end
           end
 
@@ -170,11 +174,15 @@ module freq_acquire #(
             last_positive <= measured > TARGET;
             if (stepped && (measured > TARGET) != last_positive && damping != 2'd3)
               damping <= damping + 1'b1;
-            if (measured == TARGET || windows == 3'(MAX_WINDOWS - 1)) begin
+            // within one count the residual is under 1 MHz, inside the phase loop's pull-in
+            if ((measured + 13'd1 >= TARGET && measured <= TARGET + 13'd1) || windows == 3'(MAX_WINDOWS - 1)) begin
               done  <= 1'b1;
               state <= IDLE;
             end else begin
-              state <= SIZE;
+              // A step sized from a whole window within four counts leaves well under 1 MHz, so
+              // it is taken without a window to confirm it.
+              final_step <= measured + 13'd4 >= TARGET && measured <= TARGET + 13'd4;
+              state      <= SIZE;
             end
           end
 
