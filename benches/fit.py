@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dco_tune  # noqa: E402
 from meas import spice  # noqa: E402
-from meas.netlist import count_devices  # noqa: E402
+from meas.netlist import VARACTOR_CELLS, count_devices, varactor_rfmode  # noqa: E402
 from meas.waveform import MeasurementError, crossings  # noqa: E402
 
 LEAVES = ["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "divider", "ref_path", "tdc",
@@ -156,7 +156,8 @@ def print_warm(values, start):
     print(f"warm_vb_tail_v = {start['vb_tail']:.4f}")
     print(f"warm_common_v = {start['common']:.4f}")
     print(f"warm_frequency_ghz = {start['frequency'] / 1e9:.5f}")
-    print(f"fit_check_ppm = {check * 1e6:.0f}", flush=True)
+    print(f"fit_check_ppm = {check * 1e6:.0f}")
+    print(f"varactor_rfmode = {varactor_rfmode(spice.cells(list(VARACTOR_CELLS)))}", flush=True)
 
 
 def band_table(f0, band_ratio, unit_ratio):

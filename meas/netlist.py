@@ -122,3 +122,25 @@ def group_fine_bank(text, level, keep=()):
     if not ended:
         raise MeasurementError("the bank has no .ends")
     return "\n".join(lines) + "\n"
+
+
+VARACTOR_CELLS = ("varactor_unit", "varactor_group")
+
+
+def varactor_rfmode(text):
+    # the rfmode of every MOS varactor (drain tied to source) in the varactor cells, which must agree
+    bodies = subcircuits(text)
+    modes = set()
+    for cell in VARACTOR_CELLS:
+        if cell not in bodies:
+            raise MeasurementError(f"no subcircuit {cell}")
+        for fields in bodies[cell]:
+            if fields[0][0].lower() != "x" or not KIT.match(instance_model(fields)) or fields[1] != fields[3]:
+                continue
+            found = [f.split("=", 1)[1] for f in fields if f.lower().startswith("rfmode=")]
+            if len(found) != 1:
+                raise MeasurementError(f"{cell}: {fields[0]} sets no single rfmode")
+            modes.add(found[0])
+    if len(modes) != 1:
+        raise MeasurementError(f"varactor cells disagree on rfmode: {sorted(modes) or 'no devices'}")
+    return int(modes.pop())

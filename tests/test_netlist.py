@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from meas.netlist import count_devices, group_fine_bank, subcircuits
+from meas.netlist import count_devices, group_fine_bank, subcircuits, varactor_rfmode
 from meas.waveform import MeasurementError
 
 INVERTER = """
@@ -133,3 +133,37 @@ def test_a_group_is_the_unit_with_m_on_every_kit_device():
     assert [[f for f in fields if f != "m={units}"] for fields in devices] == [f for f in unit if f[0].startswith("x")]
     assert [fields for fields in group if fields[0].startswith("c")] == [["c_tune_wire", "tune", "vss", "{0.3f*units}"]]
     assert [fields for fields in unit if fields[0].startswith("c")] == [["c_tune_wire", "tune", "vss", "0.3f"]]
+
+
+VARACTORS = """.subckt varactor_unit outp outn tune vdd vss
+xvarp tune outp tune vss sg13_lv_nmos w=0.15u l=0.13u rfmode={unit}
+xvarn tune outn tune vss sg13_lv_nmos w=0.15u l=0.13u rfmode=1
+xinvn tune fine vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends
+.subckt varactor_group outp outn tune vdd vss
+xvarp tune outp tune vss sg13_lv_nmos w=0.15u l=0.13u rfmode={group} m={{units}}
+.ends
+"""
+
+
+def test_reads_the_varactor_model_of_the_cells():
+    assert varactor_rfmode(VARACTORS.format(unit=1, group=1)) == 1
+    assert varactor_rfmode(VARACTORS.format(unit=1, group=1).replace("rfmode=1", "rfmode=0")) == 0
+
+
+def test_the_projects_varactor_cells_use_the_rf_model():
+    text = "".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in ("varactor_unit", "varactor_group"))
+    assert varactor_rfmode(text) == 1
+
+
+@pytest.mark.parametrize("unit, group", [(0, 1), (1, 0)])
+def test_varactor_cells_that_disagree_fail(unit, group):
+    with pytest.raises(MeasurementError):
+        varactor_rfmode(VARACTORS.format(unit=unit, group=group))
+
+
+def test_a_varactor_without_rfmode_or_a_missing_cell_fails():
+    with pytest.raises(MeasurementError):
+        varactor_rfmode(VARACTORS.format(unit=1, group=1).replace(" rfmode=1 m=", " m="))
+    with pytest.raises(MeasurementError):
+        varactor_rfmode(VARACTORS.format(unit=1, group=1).split(".subckt varactor_group")[0])
