@@ -29,8 +29,9 @@ LOGIC_DELAY = 400e-12
 # adc_bridge delay into the logic
 BRIDGE_DELAY = 1e-12
 
-# settling run: servo periods, tracked periods before the step, stop rule and cap
-SERVO_PERIODS = 3
+# settling run: servo periods (three to the target code, five halving about its edge), tracked periods
+# before the step, stop rule and cap
+SERVO_PERIODS = 8
 SETTLE_STEP_AFTER = 4
 HOLD_PERIODS = 32
 CODE_WINDOW = 3

@@ -3,14 +3,17 @@
 // bench reference, placed on divr
 // Each edge is emitted OUTPUT_DELAY_PS early, because the bridge out of d_cosim adds that latency and
 // divr reaches this module without it. The first SERVO_PERIODS edges move with the tdc code, with the
-// logic held in reset, until the conversion reads TARGET_CODE. After the first conversion with the
-// servo done, reset is released and prepare is raised while the capture is stable.
+// logic held in reset: COARSE_PERIODS edges bring the code to TARGET_CODE, and the rest halve their move
+// each period about the code's edge, so that the loop starts where it would sit in lock, on the edge
+// between two codes, as the model does. After the first conversion with the servo done, reset is
+// released and prepare is raised while the capture is stable.
 module reference_source #(
   parameter real    PERIOD_PS = 8000.0,
   parameter real    FIRST_PS = 1000.0,
   parameter real    LAG_PS = 500.0,
   parameter real    OUTPUT_DELAY_PS = 0.0,
   parameter integer SERVO_PERIODS = 0,
+  parameter integer COARSE_PERIODS = 3,
   parameter real    TARGET_CODE = 10.5,
   parameter real    STEP_ESTIMATE_PS = 12.0,
   parameter real    CAPTURE_PS = 3500.0,
@@ -63,8 +66,11 @@ module reference_source #(
 
       // the code is held from CAPTURE_PS on
       #(CAPTURE_PS) correction = 0.0;
-      if (edge_count < SERVO_PERIODS)
+      if (edge_count < SERVO_PERIODS && edge_count < COARSE_PERIODS)
         correction = (real'(code) + 0.5 - TARGET_CODE) * STEP_ESTIMATE_PS;
+      else if (edge_count < SERVO_PERIODS)
+        correction = (real'(code) + 0.5 > TARGET_CODE ? 1.0 : -1.0) * STEP_ESTIMATE_PS
+                     / real'(2 ** (edge_count - COARSE_PERIODS + 1));
       if (edge_count == PREPARE_EDGE) -> prepare_now;
 
       #(next_edge + PERIOD_PS / 2.0 - $realtime) reference = 1'b0;

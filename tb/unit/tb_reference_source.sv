@@ -12,6 +12,31 @@ module tb_reference_source;
   reference_source #(.FIRST_PS(2000.0), .LAG_PS(500.0)) close_glitch (
     .divr(divr_close), .code(6'd0), .reference(ref_close), .reset_n(), .prepare(), .placed());
 
+  // servo against a tdc of 17 ps steps and a 10 ps offset, estimated at 16 ps: after three coarse and
+  // five halving periods the reference sits on the edge between codes 7 and 8, 146 ps before divr
+  logic divr_servo = 1'b0, ref_servo;
+  logic [5:0] code_servo = 6'd0;
+  integer placed_servo;
+  realtime settled_delay = -1;
+  reference_source #(.FIRST_PS(2000.0), .LAG_PS(95.0), .SERVO_PERIODS(8), .COARSE_PERIODS(3),
+                     .TARGET_CODE(7.5), .STEP_ESTIMATE_PS(16.0)) servo (
+    .divr(divr_servo), .code(code_servo), .reference(ref_servo), .reset_n(), .prepare(), .placed(placed_servo));
+
+  initial begin
+    #7805;
+    repeat (16) begin
+      divr_servo = 1'b1;
+      #4000 divr_servo = 1'b0;
+      #4000;
+    end
+  end
+
+  always @(posedge ref_servo) begin
+    automatic realtime delay = 7805.0 + 8000.0 * $ceil(($realtime - 7805.0) / 8000.0) - $realtime;
+    code_servo = 6'($floor((delay - 10.0) / 17.0));
+    if (placed_servo == 8) settled_delay = delay;
+  end
+
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
     else begin
@@ -62,11 +87,12 @@ module tb_reference_source;
   end
 
   initial begin
-    #60000;
+    #130000;
     // placed edge plus a period less the lag
     check(rise_start > 21579 && rise_start < 21581, $sformatf("start-up edge: reference at %0t", rise_start));
     check(rise_even > 23304 && rise_even < 23306, $sformatf("even divr: reference at %0t", rise_even));
     check(rise_close > 20499 && rise_close < 20501, $sformatf("close edges: reference at %0t", rise_close));
+    check(settled_delay > 145.0 && settled_delay < 147.0, $sformatf("servo: reference %0.2f ps before divr", settled_delay));
     $display("tb_reference_source: %0d passed, %0d failed", passed, failed);
     $finish;
   end
