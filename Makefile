@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: deps test unit pytest model loop run signoff pending plots clean
+.PHONY: deps test unit pytest model loop power run signoff pending plots clean
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -20,6 +20,9 @@ model: deps
 
 loop: deps
 	signoff sim signoff/perlite.toml loop --corner $(CORNER)
+
+power: deps
+	$(PYTHON) benches/logic_power.py --corner $(CORNER) --out $(BUILD)/logic_power
 
 run: model loop
 

@@ -1,5 +1,4 @@
 import argparse
-import os
 import random
 import re
 import shutil
@@ -10,7 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import synthesis  # noqa: E402
 from meas.spice import print_core_minutes, workdir  # noqa: E402
 
 
@@ -94,28 +95,9 @@ def build(folder):
 
 def reset_unknown(folder):
     # unknown outputs after reset, on the logic as written and on its gates
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-    liberty = kit / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    models = [kit / "verilog" / "sg13g2_stdcell.v", kit / "verilog" / "sg13g2_udp.v"]
-    for path in [liberty, *models]:
-        if not path.exists():
-            raise BenchError(f"missing {path}")
-    if shutil.which("yosys") is None:
-        raise BenchError("yosys not found")
     logic = sorted((ROOT / "rtl").glob("*.sv"))
-    gates = folder / "perlite_logic_gates.v"
-    script = "; ".join([
-        f"read_slang {' '.join(map(str, logic))} --top perlite_logic",
-        "synth -top perlite_logic",
-        f"dfflibmap -liberty {liberty}",
-        f"abc -liberty {liberty}",
-        "opt_clean",
-        f"write_verilog -noattr {gates}",
-    ])
-    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
-    (folder / "synthesis.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not gates.exists():
-        raise BenchError(f"synthesis failed:\n{result.stderr[-2000:]}")
+    models = synthesis.cell_models()
+    gates = synthesis.synthesise(folder, synthesis.liberty("typ_1p20V_25C"))
 
     counts = {}
     for form, sources in (("rtl", logic), ("gates", [gates, *models])):
@@ -173,7 +155,7 @@ def main():
     try:
         counts = reset_unknown(folder) if not arguments.only else None
         image = build(folder) if not arguments.reset_only else None
-    except (BenchError, subprocess.TimeoutExpired) as exc:
+    except (BenchError, synthesis.SynthesisError, subprocess.TimeoutExpired) as exc:
         print(exc, file=sys.stderr)
         return 1
     if counts is not None:

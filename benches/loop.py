@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import dco_tune  # noqa: E402
 import fit  # noqa: E402
+import logic_power  # noqa: E402
 import run_model  # noqa: E402
 from meas import cosim, spice  # noqa: E402
 from meas.lock import cycles_per_reference, locked, model_error_pct, periods_per_reference, settling_periods  # noqa: E402
@@ -500,6 +501,7 @@ def main():
         print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
         spice.print_cost("transistor", run["cost"], run["devices"], "dco_cycle")
         transistor_ok = transistor_figures(run, fine_window(presets))
+        logic_ok = logic_power.print_power(folder / "power", folder / "params.txt", presets, run["power_mw"])
 
         # the ten periods against the model moved off by the run's own frequency offset; a run whose level
         # left its single units simulated the wrong bank, so it is compared with nothing
@@ -535,7 +537,7 @@ def main():
 
     print(f"model_error_pct = {max(settle_error, transistor_error):.1f}")
     print(f"locked = {int(settle['locked'] and transistor_ok)}")
-    return 0
+    return 0 if logic_ok else 1
 
 
 if __name__ == "__main__":

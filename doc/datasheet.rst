@@ -188,10 +188,10 @@ reasons.
      - schematic; the worse of the two runs, the ten-period run against the model moved off by the run's offset (21.6, 17.5 and 59.9% without it)
    * - power in lock (mW)
      - at most 90
-     - 25.9 analog only
-     - 22.7 analog only
-     - 28.6 analog only
-     - schematic, ten-period run; the logic's estimate is not built, so the row has no figure
+     - 44.4 (25.9 analog, 18.4 logic)
+     - 37.8 (22.7 analog, 15.1 logic)
+     - 50.9 (28.6 analog, 22.3 logic)
+     - analog blocks: schematic, ten-period run; logic: estimate, hand run of 2026-12-24 (see Logic power)
    * - jitter, fom_1mhz, isf_tail, ref_spur
      - 
      - not run
@@ -207,10 +207,47 @@ ends about 7 ps late where the model ends near zero, inside the lock window of a
 The output gate's supply power is 13.2 mW at tt (outbuf bench in the same CI check, schematic; its clock buffer apart). The logic
 synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no placement).
 
+Logic power
+-----------
+
+The loop bench adds an estimate of the logic's supply power to the analog blocks' and prints it as
+logic_power_mw and the sum as power_mw. The logic is synthesised with Yosys onto sg13g2_stdcell at the
+corner's Liberty (typ_1p20V_25C at tt, slow_1p08V_125C at slow and fast_1p32V_m40C at fast, since the kit has
+no file at 1.14 or 1.26 V), with the loop's presets and tracking start. The gates then replace the RTL in the
+model, which runs from those presets at the corner's fitted parameters, and every net is dumped over the
+1024 reference periods after lock has held for 16. OpenSTA reads the dump with the clocks at their rates in
+lock (ckr, refb and div32 at 8 ns, div8 at 2 ns) and reports the cells' power. Each clock net is driven by a
+port in the netlist, so its load is added as C V^2 f. The bench fails where any step fails, where a pin has no
+activity from the dump, or where a dumped clock differs from its rate in lock.
+
+The figures below come from a hand run of that step on 2026-12-24, called as the loop bench calls it, with
+the fitted parameters and locked presets that the loop bench left in the CI check of 1c8a252 at each corner.
+They are estimates from the synthesised netlist, without a clock tree or wires. In mW:
+
+====================================== ========= ========= =========
+Part                                   tt        slow      fast
+====================================== ========= ========= =========
+flops on ckr (2,030)                   14.47     11.89     17.47
+flops on div8 (57)                     1.84      1.54      2.23
+flops on div32 (42) and refb (12)      0.43      0.36      0.53
+combinational cells                    0.38      0.31      0.33
+clock nets from their ports            1.32      1.00      1.73
+logic in all                           18.43     15.10     22.29
+====================================== ========= ========= =========
+
+Every flop sits on one of the four clocks, and its row holds its internal power and the switching of its
+output. Leakage is 2 uW at tt. Note that OpenSTA 3.1.0 adds a flop's clock-pin energy
+without a when condition, which the kit's Liberty gives as a default, to the state-dependent entry that
+applies. Its power debug output for one idle ckr flop at tt reads 2.71 uW from the state-dependent entry and
+3.99 uW from the default, so roughly 9 mW of the 18.4 mW at tt is that default (estimate, from those per-flop
+figures). The estimate is therefore high. The clock tree that the flow will add is missing from it.
+`make power` repeats the step at tt from the model with the plan's parameters (18.44 mW in a hand run on
+2026-12-24, presets band 14, fine word 35444, norm 336).
+
 Runs not made
 -------------
 
-- The logic's power estimate, which the power row adds to the analog blocks' 25.9 mW at tt.
+- The loop bench with its power step in CI: no CI check has printed power_mw yet.
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.
 - The reference spur: needs the extracted band bank.

@@ -38,13 +38,14 @@ datasheet (doc/datasheet.rst) has every row at every corner.
 | lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 27.2 to 54.6 in the model bench with fitted parameters |
 | lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 166, 205 and 179 periods; ten-period runs held 32 DCO periods between every pair of divr edges and took the 100 ps step as 97.1, 96.7 and 91.3 ps | loop bench (schematic), two-run form |
 | model agreement (%) | at most 20 | 22.3 at slow (not met); 11.7 at tt, 11.0 at fast | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset (ten-period runs 1.0, 4.9 and 7.0) |
-| power (mW) | at most 90 at tt | 25.9, analog blocks only | ten-period run at tt; the logic's power estimate is not built, see signoff/pending |
+| power (mW) | at most 90 at tt | 44.4: 25.9 analog blocks and 18.4 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt in the CI check of 1c8a252, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock, from a hand run of the loop bench's power step on 2026-12-24 with that check's fitted parameters and presets; no CI check has printed power_mw yet |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
 
 Both commands install what they need (the Python packages in requirements.txt) on a fresh machine of this
-kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT.
+kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys, OpenSTA (sta) and the IHP SG13G2 kit
+under $PDK_ROOT.
 
 | command | what it does |
 |---|---|
@@ -53,7 +54,8 @@ kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys and the IHP SG1
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
-plots in doc/.
+plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the
+model with the plan's typical parameters, in about half a minute.
 
 ## CI time
 
