@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing
 case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the
-plan added cases S1 to S3, and a review of the loop bench as it ran at three corners added T1 to T6, each
-checked against the waveforms of a CI run or a hand run. "Exists" says whether the covering test is in the
-project now.
+plan added cases S1 to S3, a review of the first build added L1 to L8, and a review of the loop bench as it ran
+at three corners added T1 to T6, each checked against the waveforms of a CI run or a hand run. "Exists" says
+whether the covering test is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +113,71 @@ project now.
      - After calibration, cal_fail clears when the fine word leaves its end and the lock counter runs again.
      - logic bench, returns near 4 ns with the fine word near each end
      - yes
+   * - L1
+     - At trtol=1 the DCO and buffer alone take 142 points a cycle, and the 2,728-device transistor deck costs
+       150 to 170 ms a point, so ten periods with a warm-up take two to three hours a corner.
+     - high
+     - Integration settings per run, a warm-up of at most one reference period, grouped static varactor
+       units, each run printing its cost.
+     - loop bench, printing devices, points a DCO cycle, iterations a point and ms a point for each run
+     - yes: the ten-period runs took 23 to 28 CPU minutes with 2,345 devices (CI of 1c8a252, schematic)
+   * - L2
+     - The loop bench added a fixed 3.0 mW for the logic, so a logic drawing 30 mW would still read as met.
+     - medium
+     - The logic's power estimated from its synthesised netlist with the activity of the run, printed apart
+       and marked as an estimate.
+     - loop bench, power row at tt
+     - yes: 18.4 mW of logic at tt beside 25.9 mW of analog blocks (logic: hand run of 2026-12-24, estimate;
+       analog: CI of 1c8a252, schematic)
+   * - L3
+     - Frequency acquisition moved the fine word on 1024-period counts (8.2 us each) and stopped only on an
+       error of exactly zero, so lock from reset took 28.6 us at tt and 47.0 us at slow.
+     - low
+     - Acquisition ends within one count, and a step sized from a whole window within four counts is taken
+       without a window to confirm it.
+     - model bench, lock_time at every corner (a stretch row)
+     - yes: 20.2, 23.6 and 20.0 us at tt, slow and fast against 29.1, 54.6 and 27.2 us before, on the fitted
+       parameters of the CI of 1c8a252 (model, hand runs of 2026-12-24); the stretch limit of 10 us is not met
+   * - L4
+     - A 100 ps step leaves an error that moves by less than one TDC step between periods 53 and 85, so a
+       rule that stops on a flat error reports the undershoot as settled before the lock flag rises.
+     - medium
+     - Stop once the lock flag is high, the locked test has held for 32 periods and the model's own settling
+       time to within one TDC step has passed, with a cap that fails the run.
+     - loop bench, printing the settling run's periods and the model's settling time
+     - yes
+   * - L5
+     - The settling deck took 460 points a period at 50 to 70 ms a point, 66 to 92 minutes for the 173
+       periods that settling needs at tt.
+     - high
+     - Bridge only the edges that the transistor blocks need, sized from the model's settling time at each
+       corner, and print the cost.
+     - loop bench, printing the settling run's points a period and ms a point
+     - partly: the settling runs took 38.8, 45.8 and 49.0 CPU minutes at tt, slow and fast (CI of 1c8a252,
+       schematic), over the 45 of the plan at slow and fast
+   * - L6
+     - CI took 265 core-minutes before the loop was added, 133 minutes on a 2-core machine.
+     - medium
+     - Budget on the 8 cores that the project runs on, and state the departure from the 30-minute aim and
+       the 2-core risk in the README.
+     - CI printing its wall time and each bench's core-minutes
+     - yes: 69 minutes and 366 core-minutes (CI of 1c8a252)
+   * - L7
+     - The settling run's oscillator is the model's own fit, so its agreement tests the TDC, reference path
+       and logic but not the DCO's gain in closed loop.
+     - medium
+     - Compare the ten-period run's response, from edge times, with the model's over the same periods from
+       the same presets, and print it beside model_agreement.
+     - loop bench at every corner
+     - yes
+   * - L8
+     - The varactor at rfmode=0 reads 1.9% higher than the kit's RF model, so a slow top that misses band_high
+       under rfmode=1 would pass under rfmode=0.
+     - high
+     - rfmode=1 in every bench that judges a tuning, noise or spur row.
+     - the varactor cells, which set rfmode=1 for every bench and for both loop runs; the fit prints it
+     - yes: rfmode=0 in the ten-period run cut the fine range to a quarter and was taken out (see the
+       design failures)
    * - T1
      - The ten-period check counted clk edges in fixed reference windows. Where refb falls within a DCO period
        moves with the divider's delay and with the correction itself, so at fast the windows read 32, 31, 32,
