@@ -5,67 +5,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.spice import SimulationError, cells, header, print_core_minutes, read_wrdata, run, workdir
+from meas.spice import SimulationError, print_core_minutes, read_wrdata, run_deck, workdir
 from meas.waveform import MeasurementError, crossings
 
+# the supply ramp of bias_ramp.sp
 RAMP = 10e-6
-STOP = 14e-6
-RESTART_STOP = 5e-6
 # the dco_start limit, since por must also outlast the oscillator's start-up
 POR_MARGIN = 200e-9
+CELLS = ["bias", "dco_core", "coil"]
 COLUMNS = ["vdd", "iref", "vb_tail", "por", "ibias", "icore"]
-
-# dco_core as the load on vb_tail; the bench's tank damper (20 ohm across
-# outp and outn, under the pair's 2/gm) keeps it from oscillating, because a
-# 4 GHz tank over a 14 us ramp is far too long a run for a bias figure
-LOAD = """
-vbias vdd vdd_bias 0
-vcore vdd vdd_core 0
-xbias vb_tail iref por vdd_bias 0 bias
-viref iref iref_load 0
-xiref_load iref_load iref_load 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xcore outp outn ct vb_tail vdd_core 0 dco_core
-xcoil outp outn ct coil
-rdamp outp outn 20
-"""
-
-SAVE = "wrdata {file} v(vdd) i(viref) v(vb_tail) v(por) i(vbias) i(vcore)"
-
-
-def ramp_deck(file):
-    return "\n".join([
-        "bias start-up from a supply ramp",
-        header(),
-        cells(["bias", "dco_core", "coil"]),
-        f"vsupply vdd_source 0 pwl(0 0 {RAMP} {{vdd}})",
-        "rsupply vdd_source vdd 0.5",
-        LOAD,
-        ".options method=trap",
-        ".control",
-        f"tran 2n {STOP} 0 5n",
-        SAVE.format(file=file),
-        ".endc",
-        ".end",
-    ])
-
-
-def restart_deck(file):
-    # hold the beta multiplier at its zero-current point with the supply up
-    return "\n".join([
-        "bias start-up from the zero-current state",
-        header(),
-        cells(["bias", "dco_core", "coil"]),
-        "vsupply vdd_source 0 {vdd}",
-        "rsupply vdd_source vdd 0.5",
-        LOAD,
-        ".ic v(xbias.vbn)=0 v(xbias.vbp)={vdd} v(xbias.src)=0 v(xbias.kick)=0 v(xbias.det)=0",
-        ".options method=trap",
-        ".control",
-        f"tran 1n {RESTART_STOP} 0 2n uic",
-        SAVE.format(file=file),
-        ".endc",
-        ".end",
-    ])
 
 
 def settled(time, value):
@@ -123,9 +71,8 @@ def main():
     folder = workdir("/tmp/bias_bench")
     folder.mkdir(parents=True, exist_ok=True)
 
-    ramp_file = folder / "ramp.txt"
-    run(ramp_deck(ramp_file.name), folder, "ramp")
-    wave = read_wrdata(ramp_file, COLUMNS)
+    run_deck("bias_ramp.sp", folder, "ramp", CELLS)
+    wave = read_wrdata(folder / "ramp.txt", COLUMNS)
     time = wave["time"]
     iref = wave["iref"]
     final = settled(time, iref)
@@ -136,9 +83,8 @@ def main():
     margin = por_margin(time, iref, final, wave["por"], wave["vdd"])
     vdd = wave["vdd"][-1]
 
-    restart_file = folder / "restart.txt"
-    run(restart_deck(restart_file.name), folder, "restart")
-    again = read_wrdata(restart_file, COLUMNS)
+    run_deck("bias_restart.sp", folder, "restart", CELLS)
+    again = read_wrdata(folder / "restart.txt", COLUMNS)
     final_again = settled(again["time"], again["iref"])
     if abs(final_again - final) > 0.05 * final:
         raise MeasurementError(f"restart settles at {final_again:.3g} A against {final:.3g} A")

@@ -61,6 +61,24 @@ def run(deck, folder, name="run", timeout=1800, stop_when=False):
     return text
 
 
+def run_deck(deck, folder, name, cell_names=None, files=None, timeout=1800, stop_when=False):
+    # a deck of benches/ run in the folder, with the corner, the cells and the driver's own files beside it
+    source = ROOT / "benches" / deck
+    if not source.exists():
+        raise SimulationError(f"missing deck {source}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    beside = {"corner.sp": header(), "cells.sp": cells(cell_names)}
+    beside.update(files or {})
+    for file_name, text in beside.items():
+        (folder / file_name).write_text(text)
+    return run(source.read_text(), folder, name, timeout, stop_when)
+
+
+def parameters(values):
+    return "".join(f".param {name}={value}\n" for name, value in values.items())
+
+
 def run_cost(log, cycles):
     # cost of one ngspice run from its rusage accounting; cycles: dco cycles or reference periods run
     found = {}

@@ -1,0 +1,56 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from meas import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+DECKS = {
+    "bias": ["bias_ramp.sp", "bias_restart.sp"],
+}
+
+
+@pytest.mark.parametrize("bench", sorted(DECKS))
+def test_each_deck_starts_with_a_title_and_is_run_by_its_driver(bench):
+    driver = (ROOT / "benches" / f"{bench}.py").read_text()
+    for deck in DECKS[bench]:
+        lines = (ROOT / "benches" / deck).read_text().splitlines()
+        assert lines[0].strip() and lines[0][0] not in "*.+"
+        assert lines[-1] == ".end"
+        assert re.search(rf'run_deck\(\s*"{re.escape(deck)}"', driver)
+
+
+@pytest.mark.parametrize("bench", sorted(DECKS))
+def test_no_deck_text_is_left_in_a_driver(bench):
+    driver = (ROOT / "benches" / f"{bench}.py").read_text()
+    for word in (".control", ".endc", ".options", ".include", "tran "):
+        assert word not in driver
+
+
+def test_a_deck_runs_with_its_corner_cells_and_files_beside_it(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(text, folder, name, timeout, stop_when):
+        seen.update(text=text, folder=folder, name=name)
+        return "log"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt bias a b\n.ends\n")
+    folder = tmp_path / "run"
+    files = {"ramp.param": spice.parameters({"stop": "14u", "band": 16})}
+    assert spice.run_deck("bias_ramp.sp", folder, "ramp", files=files) == "log"
+    assert seen["text"] == (ROOT / "benches" / "bias_ramp.sp").read_text()
+    assert seen["name"] == "ramp"
+    assert (folder / "corner.sp").read_text() == ".temp 27\n"
+    assert (folder / "cells.sp").read_text() == ".subckt bias a b\n.ends\n"
+    assert (folder / "ramp.param").read_text() == ".param stop=14u\n.param band=16\n"
+
+
+def test_a_missing_deck_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing deck"):
+        spice.run_deck("nodeck.sp", tmp_path, "none")
