@@ -5,7 +5,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.spice import SimulationError, cells, corner, header, measured, print_core_minutes, read_wrdata, run, workdir
+from meas.spice import (SimulationError, control_values, corner, measured, print_core_minutes, read_wrdata,
+                        run_deck, workdir)
 from meas.waveform import MeasurementError, crossings
 
 CODES = 40
@@ -16,48 +17,6 @@ FIRST = 2e-9
 DCO_PERIOD = 250e-12
 HOLD = 0.5e-9
 COLUMNS = ["refb", "divr", "divr2", "code", "midway"]
-
-# Each clock pin is driven by a copy of the stage that drives it in the chip, so that its edges
-# follow the corner. The copies sit on their own supply, which keeps idd the TDC's own current.
-DRIVERS = """\
-vdrive vdd_drive 0 {vdd}
-
-* receiver and output inverter of ref_path, from the pad
-xrx1 rx_1 ref_in vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xrx2 rx_1 ref_in 0 0 sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xrx3 refb rx_1 vdd_drive vdd_drive sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
-xrx4 refb rx_1 0 0 sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-cwire_refb_path refb 0 5f
-cwire_refb refb 0 10f
-
-* master of the ref_path sampling flop on refb
-* Its clocks are held as just after a rising div8 edge, pass gates on, since the reference edges
-* lie on rising div8 edges at lock.
-xf1_1 refb vdd_drive f1_m 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xf1_2 refb 0 f1_m vdd_drive sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xf1_3 f1_mb f1_m vdd_drive vdd_drive sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
-xf1_4 f1_mb f1_m 0 0 sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xf1_5 f1_fa f1_mb vdd_drive vdd_drive sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xf1_6 f1_m vdd_drive f1_fa vdd_drive sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xf1_7 f1_m 0 f1_fb 0 sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xf1_8 f1_fb f1_mb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-
-* divr output stages of divider, from the retiming flop
-xdivr_1_p divr_b r1 vdd_drive vdd_drive sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
-xdivr_1_n divr_b r1 0 0 sg13_lv_nmos w=0.75u l=0.13u as=0.2175p ad=0.2175p ps=2.08u pd=2.08u
-xdivr_2_p divr divr_b vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xdivr_2_n divr divr_b 0 0 sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-cw_divr_b divr_b 0 0.5f
-cwire_divr divr 0 5f
-
-* divr2 output stages of divider
-xdivr2_1_p divr2_b r0 vdd_drive vdd_drive sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
-xdivr2_1_n divr2_b r0 0 0 sg13_lv_nmos w=0.75u l=0.13u as=0.2175p ad=0.2175p ps=2.08u pd=2.08u
-xdivr2_2_p divr2 divr2_b vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xdivr2_2_n divr2 divr2_b 0 0 sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-cw_divr2_b divr2_b 0 0.5f
-cwire_divr2 divr2 0 5f
-"""
 
 # start-to-stop delays of the sweep, past saturation for a 21 ps step
 # They are set at the sources. The drivers shift them by a few picoseconds, so the transfer
@@ -189,49 +148,29 @@ def select_train(plan, bit):
     return " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points)
 
 
-def deck(plan, file):
+def edge_sources(plan):
+    # reference and stop sources, and the run's length
     ref_in = [FIRST + n * PERIOD for n in range(len(plan))]
     r1 = [r + d for r, (_, d, _) in zip(ref_in, plan)]
     r0 = [d + DCO_PERIOD for d in r1]
     stop = ref_in[-1] + PERIOD + 1e-9
-    qs = " ".join(f"q{k}" for k in range(CODES - 1, -1, -1))
-    code = " + ".join(f"(v(q{k}) gt half)" for k in range(CODES))
-    midway = " + ".join(f"(abs(v(q{k}) - half) lt 0.6 * half)" for k in range(CODES))
-    return "\n".join([
-        "tdc transfer, calibration and capture",
-        header(),
-        cells(["tdc"]),
-        "vsupply vdd 0 {vdd}",
+    sources = "\n".join([
         f"vref ref_in 0 pwl({pulse_train(ref_in)})",
         f"vr1 r1 0 pwl({pulse_train(r1)})",
         f"vr0 r0 0 pwl({pulse_train(r0)})",
-        DRIVERS,
-        f"vcal1 cal1_source 0 pwl({select_train(plan, 0)})",
-        f"vcal0 cal0_source 0 pwl({select_train(plan, 1)})",
-        "rcal1 cal1_source cal1 1k",
-        "rcal0 cal0_source cal0 1k",
-        f"xtdc refb divr divr2 cal1 cal0 {qs} vdd 0 tdc",
-        "\n".join(f"cq{k} q{k} 0 5f" for k in range(CODES)),
-        f".save v(refb) v(divr) v(divr2) v(vdd) {' '.join(f'v(q{k})' for k in range(CODES))} i(vsupply)",
-        f".meas tran idd avg i(vsupply) from={ref_in[2]:.6e} to={stop:.6e}",
-        # at the default trtol of 7 the time step lets each vernier edge
-        # wander by up to 20 ps, more than a step
-        ".options method=trap trtol=1 klu",
-        ".control",
-        f"tran 100p {stop:.6e}",
-        "let half = v(vdd) / 2",
-        f"let code = {code}",
-        f"let midway = {midway}",
-        f"wrdata {file} v(refb) v(divr) v(divr2) code midway",
-        ".endc",
-        ".end",
-    ])
+    ]) + "\n"
+    return sources + control_values({"idd_from": f"{ref_in[2]:.6e}", "stop": f"{stop:.6e}"})
+
+
+def select_sources(plan):
+    return (f"vcal1 cal1_source 0 pwl({select_train(plan, 0)})\n"
+            f"vcal0 cal0_source 0 pwl({select_train(plan, 1)})\n")
 
 
 def main():
     folder = workdir("/tmp/tdc_bench")
     plan = schedule(WINDOW_SWEEP if corner()["name"] == "tt" else SWEEP)
-    log = run(deck(plan, "tdc.txt"), folder, "tdc")
+    log = run_deck("tdc.sp", folder, "tdc", ["tdc"], {"edges.sp": edge_sources(plan), "selects.sp": select_sources(plan)})
     wave = read_wrdata(folder / "tdc.txt", COLUMNS)
     vdd = corner()["vdd"]
     time = wave["time"]

@@ -17,6 +17,8 @@ FATAL = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 
+INCLUDE = re.compile(r"^\.include[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
 # a tran halted by its own stop condition
 STOPPED = re.compile(r"condition met: stop\s+when .*\n(.*\n)*?.*tran simulation interrupted", re.IGNORECASE)
 
@@ -68,15 +70,44 @@ def run_deck(deck, folder, name, cell_names=None, files=None, timeout=1800, stop
         raise SimulationError(f"missing deck {source}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    text = source.read_text()
     beside = {"corner.sp": header(), "cells.sp": cells(cell_names)}
     beside.update(files or {})
-    for file_name, text in beside.items():
-        (folder / file_name).write_text(text)
-    return run(source.read_text(), folder, name, timeout, stop_when)
+    if f"{name}.sp" in beside:
+        raise SimulationError(f"{name}.sp would be both the deck and a file that it includes")
+    # a fragment that the deck includes from benches/ goes beside it too
+    for included in INCLUDE.findall(text):
+        if included not in beside and (ROOT / "benches" / included).exists():
+            beside[included] = (ROOT / "benches" / included).read_text()
+    for file_name, content in beside.items():
+        (folder / file_name).write_text(content)
+    return run(text, folder, name, timeout, stop_when)
+
+
+def expanded(folder, name):
+    # a deck that run_deck ran, with the files beside it in place of their includes
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    if not path.exists():
+        raise SimulationError(f"missing deck {path}")
+
+    def inline(match):
+        included = folder / match.group(1)
+        return included.read_text() if included.exists() else match.group(0)
+
+    return INCLUDE.sub(inline, path.read_text())
 
 
 def parameters(values):
     return "".join(f".param {name}={value}\n" for name, value in values.items())
+
+
+def control_values(values):
+    # A run's times go to the deck as quoted control variables ($name), which ngspice reads as the
+    # literal text. A .param in braces comes back from numparam up to an ulp away, enough to move a
+    # measure whose window starts on a breakpoint.
+    lines = "".join(f'set {name} = "{value}"\n' for name, value in values.items())
+    return ".control\n" + lines + ".endc\n"
 
 
 def run_cost(log, cycles):

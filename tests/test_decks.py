@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 DECKS = {
     "bias": ["bias_ramp.sp", "bias_restart.sp"],
+    "tdc": ["tdc.sp"],
 }
 
 
@@ -25,7 +26,7 @@ def test_each_deck_starts_with_a_title_and_is_run_by_its_driver(bench):
 @pytest.mark.parametrize("bench", sorted(DECKS))
 def test_no_deck_text_is_left_in_a_driver(bench):
     driver = (ROOT / "benches" / f"{bench}.py").read_text()
-    for word in (".control", ".endc", ".options", ".include", "tran "):
+    for word in ('".end"', ".options", ".option ", ".include", "tran ", "wrdata "):
         assert word not in driver
 
 
@@ -54,3 +55,14 @@ def test_a_deck_runs_with_its_corner_cells_and_files_beside_it(tmp_path, monkeyp
 def test_a_missing_deck_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing deck"):
         spice.run_deck("nodeck.sp", tmp_path, "none")
+
+
+def test_run_times_go_to_the_deck_as_literal_text():
+    text = spice.control_values({"stop": "1.630000e-07", "vectors": "v(a) v(b)"})
+    assert text.splitlines() == [".control", 'set stop = "1.630000e-07"', 'set vectors = "v(a) v(b)"', ".endc"]
+
+
+def test_a_file_named_as_the_deck_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, timeout, stop_when: "log")
+    with pytest.raises(spice.SimulationError, match="both the deck"):
+        spice.run_deck("tdc.sp", tmp_path, "tdc", files={"tdc.sp": ".param a=1\n"})
