@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dco_tune  # noqa: E402
 from meas.netlist import count_devices  # noqa: E402
-from meas.spice import (SimulationError, cells, corner, header, print_core_minutes, print_cost,  # noqa: E402
-                        read_wrdata, run, run_cost, workdir)
+from meas.spice import (SimulationError, cells, control_values, corner, expanded, parameters,  # noqa: E402
+                        print_core_minutes, print_cost, read_wrdata, run_cost, run_deck, workdir)
 from meas.waveform import MeasurementError, crossings  # noqa: E402
 
 RATIO = 32
@@ -17,16 +17,11 @@ LADDER_GHZ = [3.2, 4.0, 4.4, 4.8, 5.0, 5.2, 5.6, 6.0, 6.4]
 LOCK_GHZ = 4.0
 SETTLE_PERIODS = 1
 CHECKED_PERIODS = 2
-LOADS = {"div8": "15f", "div32": "10f", "divr": "20f", "divr2": "20f"}
 
 # the tank at lock: band at 128 fine units nearest 4.0 GHz, and how far its clk may read from it
 TANK_UNITS = 128
 TANK_TOLERANCE = 0.01
-TANK_STEP = 2e-12
 LOCK_CELLS = ["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "bias", "divider"]
-
-# the ladder's source reproduces the buffer's measured 20 to 80% edges at the divider's clk pin
-SOURCE_OHMS = 50
 
 # divr's flop inside the divider: data, clock, output and the prefix of its own nets
 FLOP_DATA = "r2"
@@ -189,46 +184,19 @@ def flop_lines(netlist, prefix, output):
     return lines
 
 
-def deck(title, body, stop, step, vectors):
-    return "\n".join([
-        title,
-        header(),
-        cells(["divider"]),
-        body,
-        ".option method=trap",
-        ".control",
-        f"tran {step:.4g} {stop:.4g} uic",
-        "wrdata out.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def loads():
-    return "\n".join(f"cload_{name} {name} 0 {value}" for name, value in LOADS.items())
-
-
-def source_bench(frequency, edges):
-    # edges: 20 to 80% rise and fall of the buffer's clk; the supply ramps from zero
+def clock_sources(frequency, edges):
+    # edges: 20 to 80% rise and fall of the buffer's clk, which the sources reproduce at the clk pin
     period = 1 / frequency
     rise, fall = edges["rise"] / 0.6, edges["fall"] / 0.6
     high = period / 2 - (rise + fall) / 2
-    return f"""vdd vdd 0 pwl(0 0 300p {{vdd}})
-vclk clk_source 0 pulse(0 {{vdd}} 0 {rise:.4g} {fall:.4g} {high:.4g} {period:.4g})
-vclkb clkb_source 0 pulse({{vdd}} 0 0 {fall:.4g} {rise:.4g} {high:.4g} {period:.4g})
-rclk clk_source clk {SOURCE_OHMS}
-rclkb clkb_source clkb {SOURCE_OHMS}
-xdivider clk clkb div8 div32 divr divr2 vdd 0 divider
-{loads()}
-"""
+    stop = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1) * period
+    return (f"vclk clk_source 0 pulse(0 {{vdd}} 0 {rise:.4g} {fall:.4g} {high:.4g} {period:.4g})\n"
+            f"vclkb clkb_source 0 pulse({{vdd}} 0 0 {fall:.4g} {rise:.4g} {high:.4g} {period:.4g})\n"
+            + control_values({"step": f"{period / 25:.4g}", "stop": f"{stop:.4g}"}))
 
 
 def ladder_rung(frequency, edges, vdd, folder):
-    period = 1 / frequency
-    periods = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1)
-    text = deck(f"* divider at {frequency / 1e9:.2f} GHz", source_bench(frequency, edges), periods * period,
-                period / 25, ["v(clk)", "v(div8)", "v(div32)"])
-    run(text, folder, name="rung")
+    run_deck("divider_rung.sp", folder, "rung", ["divider"], {"clock.sp": clock_sources(frequency, edges)})
     wave = read_wrdata(Path(folder) / "out.txt", ["clk", "div8", "div32"])
     clock = crossings(wave["time"], wave["clk"], vdd / 2)
     div8 = crossings(wave["time"], wave["div8"], vdd / 2)
@@ -248,54 +216,18 @@ def tank_band(start):
                key=lambda band: abs(scale * dco_tune.plan_frequency(band, TANK_UNITS) - target))
 
 
-def tank_deck(band, start, stop):
-    return "\n".join([
-        "divider on the tank's buffer at lock",
-        header(),
-        cells(LOCK_CELLS),
-        dco_tune.levels(TANK_UNITS),
-        f".param band={band} fine={TANK_UNITS}",
-        "",
-        dco_tune.SUPPLY_AND_BIAS,
-        "",
-        dco_tune.control_sources(),
-        "",
-        dco_tune.dco_instance(),
-        "",
-        "* the divider's buffer and wires, and the output gate's buffer loaded by its clock gates",
-        "xbuffer outp outn clk clkb supply 0 dco_buffer",
-        "cwire_clk clk 0 5f",
-        "cwire_clkb clkb 0 5f",
-        "xbuffer_out outp outn clk_out clkb_out supply 0 dco_buffer",
-        "cclk_out clk_out 0 60f",
-        "cclkb_out clkb_out 0 40f",
-        "",
-        "* The divider's supply ramps from zero, since its dynamic nodes float at the operating point. The",
-        "* tank takes the warm run's tail bias and common mode.",
-        "vsupply_divider supply_divider 0 pwl(0 0 300p {vdd})",
-        "xdivider clk clkb div8 div32 divr divr2 supply_divider 0 divider",
-        loads(),
-        "",
-        f".ic {dco_tune.start_conditions(start)}",
-        ".options method=trap klu",
-        ".control",
-        f"tran {TANK_STEP:.4g} {stop:.4g} 0 {TANK_STEP:.4g}",
-        "wrdata out.txt v(clk) v(clkb) v(div32) v(divr) v(divr2) i(vsupply_divider) "
-        f"v(xdivider.{FLOP_DATA}) v(xdivider.{FLOP_CLOCK})",
-        "rusage everything",
-        ".endc",
-        ".end",
-        "",
-    ])
+def start_file(band, start):
+    return parameters({"band": band, "fine": TANK_UNITS}) + f".ic {dco_tune.start_conditions(start)}\n"
 
 
 def lock_run(vdd, folder):
     folder = Path(folder)
     start = dco_tune.measure_warm(folder / "warm", *dco_tune.WARM_CODES, dco_tune.WARM_STEP)
     band = tank_band(start)
+    # the run's length in divider_lock.sp
     stop = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1) / (LOCK_GHZ * 1e9)
-    text = tank_deck(band, start, stop)
-    log = run(text, folder / "lock", name="lock")
+    files = {"levels.sp": dco_tune.levels(TANK_UNITS), "start.sp": start_file(band, start)}
+    log = run_deck("divider_lock.sp", folder / "lock", "lock", LOCK_CELLS, files)
     wave = read_wrdata(folder / "lock" / "out.txt", ["clk", "clkb", "div32", "divr", "divr2", "idd", "data", "clock"])
     time = wave["time"]
     settled = crossings(time, wave["div32"], vdd / 2)
@@ -340,7 +272,7 @@ def lock_run(vdd, folder):
         "divr2_lag": float(np.mean(lags)),
         "clock_delay": clock_delay,
         "cost": run_cost(log, stop * LOCK_GHZ * 1e9),
-        "devices": count_devices(text, None),
+        "devices": count_devices(expanded(folder / "lock", "lock"), None),
     }
 
 
@@ -376,9 +308,8 @@ def characterise(flop, slew, vdd, period, folder):
             ]
             vectors += [f"v(ck{k})", f"v(d{k})", f"v(q{k})"]
             cases.append((polarity, lead))
-    text = "\n".join(["* retiming flop setup and hold", header(), *lines, ".option method=trap", ".control",
-                      f"tran 0.5p {stop:.4g}", "wrdata out.txt " + " ".join(vectors), ".endc", ".end"]) + "\n"
-    run(text, folder, name="flop")
+    copies = "\n".join(lines) + "\n" + control_values({"stop": f"{stop:.4g}", "vectors": " ".join(vectors)})
+    run_deck("divider_flop.sp", folder, "flop", files={"copies.sp": copies})
     names = [f"{kind}{k}" for k in range(len(cases)) for kind in ("ck", "d", "q")]
     wave = read_wrdata(Path(folder) / "out.txt", names)
     time = wave["time"]

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
     "bias": ["bias_ramp.sp", "bias_restart.sp"],
     "tdc": ["tdc.sp"],
+    "divider": ["divider_lock.sp", "divider_rung.sp", "divider_flop.sp"],
 }
 
 
@@ -66,3 +67,22 @@ def test_a_file_named_as_the_deck_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda text, folder, name, timeout, stop_when: "log")
     with pytest.raises(spice.SimulationError, match="both the deck"):
         spice.run_deck("tdc.sp", tmp_path, "tdc", files={"tdc.sp": ".param a=1\n"})
+
+
+def test_a_fragment_from_benches_goes_beside_the_deck_and_expands_in_place(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, timeout, stop_when: "log")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    files = {"levels.sp": ".subckt fine_bank a b\n.ends\n", "start.sp": ".param band=17\n"}
+    spice.run_deck("divider_lock.sp", tmp_path, "lock", files=files)
+    (tmp_path / "lock.sp").write_text((ROOT / "benches" / "divider_lock.sp").read_text())
+    fragment = (ROOT / "benches" / "dco_at_code.sp").read_text()
+    assert (tmp_path / "dco_at_code.sp").read_text() == fragment
+    text = spice.expanded(tmp_path, "lock")
+    assert ".include" not in text
+    assert fragment in text and ".param band=17\n" in text
+    assert text.index(".subckt fine_bank") < text.index("xdivider")
+
+
+def test_expanding_a_missing_deck_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing deck"):
+        spice.expanded(tmp_path, "lock")

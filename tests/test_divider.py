@@ -200,3 +200,15 @@ def test_tank_band_from_the_warm_frequency():
     assert bench.tank_band({"frequency": plan}) == 14
     assert bench.tank_band({"frequency": 1.02 * plan}) == 18
     assert bench.tank_band({"frequency": 0.98 * plan}) == 10
+
+
+def test_rung_source_reproduces_the_measured_edges():
+    lines = bench.clock_sources(4e9, {"rise": 18e-12, "fall": 24e-12}).splitlines()
+    clk = [float(word) for word in lines[0].split("(")[1].rstrip(")").split()[2:]]
+    clkb = [float(word) for word in lines[1].split("(")[1].rstrip(")").split()[2:]]
+    assert clk == pytest.approx([0, 30e-12, 40e-12, 90e-12, 250e-12])
+    assert clkb == pytest.approx([0, 40e-12, 30e-12, 90e-12, 250e-12])
+    assert lines[0].startswith("vclk clk_source 0 pulse(0 {vdd} ")
+    assert lines[1].startswith("vclkb clkb_source 0 pulse({vdd} 0 ")
+    assert 'set step = "1e-11"' in lines
+    assert 'set stop = "3.2e-08"' in lines
