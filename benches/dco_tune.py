@@ -13,8 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BANDS = 32
 FINE_UNITS = 255
-CONTROL_OHMS = 1000
-WIRE = "10f"
 
 # frequency plan, used only to place the time step before a point is measured
 COIL = 1.0e-9
@@ -43,17 +41,6 @@ WARM_CODES = (16, 128)
 WARM_SETTLE_CYCLES = 8
 
 
-SUPPLY_AND_BIAS = """* supply through the package and grid
-vsupply supply_source 0 dc {vdd}
-rsupply supply_source supply 0.5
-cdecoupling supply 0 100p
-
-* bias block and its reference load
-xbias vb_tail iref por supply 0 bias
-xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-"""
-
-
 def plan_frequency(band, fine):
     capacitance = TANK_TOP + band * BAND_STEP + fine * FINE_STEP
     return 1.0 / (2 * np.pi * np.sqrt(COIL * capacitance))
@@ -65,38 +52,6 @@ def point(band, fine, steps_per_cycle, guess=None):
         raise ValueError(f"no such code: band {band}, fine {fine}")
     frequency = guess or plan_frequency(band, fine)
     return {"band": band, "fine": fine, "steps": steps_per_cycle, "step": 1.0 / (steps_per_cycle * frequency)}
-
-
-def control_sources():
-    lines = ["* band and fine codes from logic outputs over long wires"]
-    for bit in range(5):
-        level = f"vdd*(floor(band/{2 ** bit})-2*floor(band/{2 ** (bit + 1)}))"
-        lines.append(f"vband{bit} band{bit}_source 0 dc {{{level}}}")
-        lines.append(f"rband{bit} band{bit}_source band{bit} {CONTROL_OHMS}")
-        lines.append(f"cband{bit} band{bit} 0 {WIRE}")
-    for unit in range(FINE_UNITS):
-        lines.append(f"vfine{unit} fine{unit}_source 0 dc {{fine > {unit} ? vdd : 0}}")
-        lines.append(f"rfine{unit} fine{unit}_source fine{unit} {CONTROL_OHMS}")
-        lines.append(f"cfine{unit} fine{unit} 0 {WIRE}")
-    lines.append("vsd sd_source 0 dc 0")
-    lines.append(f"rsd sd_source sd {CONTROL_OHMS}")
-    lines.append(f"csd sd 0 {WIRE}")
-    return "\n".join(lines)
-
-
-def dco_instance():
-    nodes = ["outp", "outn"] + [f"band{bit}" for bit in range(4, -1, -1)]
-    nodes += [f"fine{unit}" for unit in range(FINE_UNITS - 1, -1, -1)]
-    nodes += ["sd", "vb_tail", "supply", "0", "dco"]
-    lines, row = [], ["xdco"]
-    for node in nodes:
-        row.append(node)
-        if len(row) == 16:
-            lines.append(" ".join(row))
-            row = ["+"]
-    if len(row) > 1:
-        lines.append(" ".join(row))
-    return "\n".join(lines)
 
 
 def start_conditions(start=None):
@@ -115,50 +70,21 @@ def levels(level=None, keep=()):
     return bank + "\n" + (ROOT / "circuits" / "dco.sp").read_text() + "\n"
 
 
-def deck(item, path, start=None, saves=(), whole=False):
-    # one tuning point; whole keeps every unit of the fine bank single
-    vectors = " ".join(["v(outp)", "v(outn)", *saves])
+def start_file(band, fine, start=None):
+    return spice.parameters({"band": band, "fine": fine}) + f".ic {start_conditions(start)}\n"
+
+
+def run_point(item, folder, name, start=None, whole=False):
+    # one tuning point in its own folder; whole keeps every unit of the fine bank single
     step = item["step"]
     settle = item.get("settle_cycles", SETTLE_CYCLES) * item["steps"] * step
     stop = settle + item.get("measure_cycles", MEASURE_CYCLES) * item["steps"] * step
-    return "\n".join([
-        "dco tuning point",
-        spice.header(),
-        spice.cells(CELLS),
-        levels(None if whole else item["fine"]),
-        f".param band={item['band']} fine={item['fine']}",
-        "",
-        SUPPLY_AND_BIAS,
-        "",
-        control_sources(),
-        "",
-        "* the supply node is not called vdd here, since ngspice puts a parameter's value in place",
-        "* of any node from the 100th on that shares the parameter's name",
-        dco_instance(),
-        "",
-        "* the divider's buffer, loaded by its first stage, and the output gate's, loaded by its clock gates",
-        "xbuffer outp outn clk clkb supply 0 dco_buffer",
-        "cclk clk 0 10f",
-        "cclkb clkb 0 10f",
-        "xbuffer_out outp outn clk_out clkb_out supply 0 dco_buffer",
-        "cclk_out clk_out 0 60f",
-        "cclkb_out clkb_out 0 40f",
-        "",
-        "* The coil shorts outp to outn at dc, so this 0.1 V difference leaves the coil with an initial",
-        "* current of tens of mA, near the running swing. A larger difference kicks the tank far past it",
-        "* and the step control stalls. Given a running oscillator's tail bias and common mode, the start",
-        "* takes them, since the tail bias loop needs tens of nanoseconds to reach them from its operating point.",
-        f".ic {start_conditions(start)}",
-        f".save {vectors}",
-        ".options method=trap klu",
-        ".control",
-        f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}",
-        f"wrdata {path} {vectors}",
-        "rusage everything",
-        ".endc",
-        ".end",
-        "",
-    ])
+    timing = spice.control_values({"step": f"{step:.6e}", "stop": f"{stop:.6e}", "settle": f"{settle:.6e}"})
+    files = {"levels.sp": levels(None if whole else item["fine"]),
+             "start.sp": start_file(item["band"], item["fine"], start) + timing}
+    folder = Path(folder) / name
+    log = spice.run_deck("dco_tune.sp", folder, name, CELLS, files)
+    return log, folder
 
 
 def window_frequency(time, plus, minus, step, steps):
@@ -193,13 +119,10 @@ def point_frequency(path, item):
 
 def measure_point(item, folder, name, start=None, whole=False):
     # one ngspice run a point, since the groups change with the code; its frequency and cost
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = deck(item, (folder / f"{name}.txt").resolve(), start, whole=whole)
-    log = spice.run(text, folder, name)
-    frequency = point_frequency(folder / f"{name}.txt", item)
+    log, folder = run_point(item, folder, name, start, whole)
+    frequency = point_frequency(folder / "out.txt", item)
     cycles = (item.get("settle_cycles", SETTLE_CYCLES) + item.get("measure_cycles", MEASURE_CYCLES))
-    return frequency, dict(spice.run_cost(log, cycles), devices=count_devices(text, None))
+    return frequency, dict(spice.run_cost(log, cycles), devices=count_devices(spice.expanded(folder, name), None))
 
 
 def measure(points, folder, name="tune", start=None):
@@ -254,11 +177,12 @@ def measure_warm(folder, band, units, step):
     kept = 2 * WARM_WINDOW * frequency
     item = dict(point(band, units, 1.0 / (step * frequency)), settle_cycles=WARM_STOP * frequency - kept,
                 measure_cycles=kept)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(item, (folder / "warm.txt").resolve(), saves=["v(vb_tail)"]), folder, "warm")
-    wave = spice.read_wrdata(folder / "warm.txt", ["outp", "outn", "vb_tail"])
-    start = steady_start(wave["time"], wave["vb_tail"], (wave["outp"] + wave["outn"]) / 2.0)
+    _, folder = run_point(item, folder, "warm")
+    wave = spice.read_wrdata(folder / "out.txt", ["outp", "outn"])
+    bias = spice.read_wrdata(folder / "bias.txt", ["vb_tail"])
+    if not np.array_equal(bias["time"], wave["time"]):
+        raise waveform.MeasurementError("the tail bias and the tank were written at different times")
+    start = steady_start(wave["time"], bias["vb_tail"], (wave["outp"] + wave["outn"]) / 2.0)
     start["frequency"] = window_frequency(wave["time"], wave["outp"], wave["outn"], item["step"], item["steps"])
     return start
 

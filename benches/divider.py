@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dco_tune  # noqa: E402
 from meas.netlist import count_devices  # noqa: E402
-from meas.spice import (SimulationError, cells, control_values, corner, expanded, parameters,  # noqa: E402
-                        print_core_minutes, print_cost, read_wrdata, run_cost, run_deck, workdir)
+from meas.spice import (SimulationError, cells, control_values, corner, expanded, print_core_minutes,  # noqa: E402
+                        print_cost, read_wrdata, run_cost, run_deck, workdir)
 from meas.waveform import MeasurementError, crossings  # noqa: E402
 
 RATIO = 32
@@ -216,17 +216,13 @@ def tank_band(start):
                key=lambda band: abs(scale * dco_tune.plan_frequency(band, TANK_UNITS) - target))
 
 
-def start_file(band, start):
-    return parameters({"band": band, "fine": TANK_UNITS}) + f".ic {dco_tune.start_conditions(start)}\n"
-
-
 def lock_run(vdd, folder):
     folder = Path(folder)
     start = dco_tune.measure_warm(folder / "warm", *dco_tune.WARM_CODES, dco_tune.WARM_STEP)
     band = tank_band(start)
     # the run's length in divider_lock.sp
     stop = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1) / (LOCK_GHZ * 1e9)
-    files = {"levels.sp": dco_tune.levels(TANK_UNITS), "start.sp": start_file(band, start)}
+    files = {"levels.sp": dco_tune.levels(TANK_UNITS), "start.sp": dco_tune.start_file(band, TANK_UNITS, start)}
     log = run_deck("divider_lock.sp", folder / "lock", "lock", LOCK_CELLS, files)
     wave = read_wrdata(folder / "lock" / "out.txt", ["clk", "clkb", "div32", "divr", "divr2", "idd", "data", "clock"])
     time = wave["time"]

@@ -11,6 +11,7 @@ DECKS = {
     "bias": ["bias_ramp.sp", "bias_restart.sp"],
     "tdc": ["tdc.sp"],
     "divider": ["divider_lock.sp", "divider_rung.sp", "divider_flop.sp"],
+    "dco_tune": ["dco_tune.sp"],
 }
 
 

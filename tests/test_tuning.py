@@ -146,3 +146,25 @@ def test_steady_start_refuses_a_moving_bias_either_way():
         vb_tail = 0.393 + sign * (vb_tail - 0.393)
         with pytest.raises(MeasurementError, match="still moving"):
             dco_tune.steady_start(time, vb_tail, np.full(time.size, 0.48))
+
+
+def test_a_point_runs_its_deck_with_the_code_start_and_run_times_beside_it(tmp_path, monkeypatch):
+    seen = {}
+
+    def run_deck(deck, folder, name, cell_names, files):
+        seen.update(deck=deck, folder=folder, name=name, files=files)
+        return "log"
+
+    monkeypatch.setattr(dco_tune.spice, "run_deck", run_deck)
+    item = dco_tune.point(16, 128, 200, 4.0e9)
+    start = {"common": 0.47, "vb_tail": 0.39}
+    log, folder = dco_tune.run_point(item, tmp_path, "tune3", start)
+    assert (log, folder, seen["deck"], seen["name"]) == ("log", tmp_path / "tune3", "dco_tune.sp", "tune3")
+    lines = seen["files"]["start.sp"].splitlines()
+    assert lines[:3] == [".param band=16", ".param fine=128", ".ic v(outp)=0.5200 v(outn)=0.4200 v(vb_tail)=0.3900"]
+    assert 'set step = "1.250000e-12"' in lines
+    assert 'set settle = "7.500000e-10"' in lines
+    assert 'set stop = "1.750000e-09"' in lines
+    assert "xgroup_on" in seen["files"]["levels.sp"]
+    dco_tune.run_point(item, tmp_path, "whole", start, whole=True)
+    assert "xgroup_on" not in seen["files"]["levels.sp"]
