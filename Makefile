@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
+SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop run signoff pending plots clean
+.PHONY: deps test unit pytest model loop run signoff pending plots clean crossings crossing-runs
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -25,6 +26,29 @@ run: model loop
 
 signoff:
 	bash .ci/signoff.sh
+
+# crossings of the specification's ranges, outside CI, two ngspice processes at a time
+CROSSINGS := slow_cold fast_hot_low slow_passives_bcs fast_passives_wcs
+CROSSING_BENCHES := model tdc divider dco_tune dco_start bias
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench)/spec/table.md))
+
+crossings: deps
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	git rev-parse --short HEAD > $(BUILD)/crossings/commit
+	@$(MAKE) --no-print-directory -k -j2 -O crossing-runs; status=$$?; \
+	for table in $(CROSSING_RUNS); do echo; echo "$$table"; cat $$table 2>/dev/null || echo "no table: the run failed"; done; \
+	exit $$status
+
+crossing-runs: $(CROSSING_RUNS)
+
+.DELETE_ON_ERROR:
+
+# signoff empties its --out folder, so each run's log sits beside it
+$(BUILD)/crossings/%/spec/table.md:
+	@mkdir -p $(BUILD)/crossings/$(patsubst %/,%,$(dir $*))
+	signoff sim crossings/perlite_crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --samples 0 \
+		--out $(BUILD)/crossings/$* 2>&1 | tee $(BUILD)/crossings/$*.log; exit $${PIPESTATUS[0]}
 
 pending:
 	@cat signoff/pending
