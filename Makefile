@@ -42,9 +42,8 @@ crossings: deps
 
 crossing-runs: $(CROSSING_RUNS)
 
-.DELETE_ON_ERROR:
-
-# signoff empties its --out folder, so each run's log sits beside it
+# signoff exits 1 on a missed row and leaves its table, which is kept and printed; its --out folder is
+# emptied first, so the log sits beside it
 $(BUILD)/crossings/%/spec/table.md:
 	@mkdir -p $(BUILD)/crossings/$(patsubst %/,%,$(dir $*))
 	signoff sim crossings/perlite_crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --samples 0 \

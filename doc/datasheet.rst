@@ -216,5 +216,6 @@ Runs not made
 - The reference spur: needs the extracted band bank.
 - The band bank's layout, DRC, LVS and extraction.
 - The logic's OpenROAD flow and its slack.
-- Each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot
-  at low supply).
+- The output gate's bench and the loop bench at the crossings of the specification's ranges. The other
+  blocks' shortest benches were run there (Corner crossings, Results), and the bias block's power-on flag
+  failed at two crossings.

@@ -55,6 +55,12 @@ Other targets: `make signoff` runs every configuration in signoff/ and prints th
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
 plots in doc/.
 
+`make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
+ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
+ngspice processes at a time. It took 60 minutes on commit 2f58a04. The results are in the manual Corner
+crossings. The fine range is missed at ss and -40 C, the bias block's power-on flag fails at ff and 125 C
+and at ss with bcs resistors, and the model bench's fit starts with the bias block off at ss and -40 C.
+
 ## CI time
 
 CI runs every bench at its corners on the machine's cores, eight here. At each corner the loop bench fits the
