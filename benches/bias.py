@@ -14,6 +14,8 @@ RESTART_STOP = 5e-6
 # the dco_start limit, since por must also outlast the oscillator's start-up
 POR_MARGIN = 200e-9
 COLUMNS = ["vdd", "iref", "vb_tail", "por", "ibias", "icore"]
+# a tenth of the 26 uA that the beta multiplier is sized for; its zero-current state leaks nanoamps
+STARTED = 2.6e-6
 
 # dco_core as the load on vb_tail; the bench's tank damper (20 ohm across
 # outp and outn, under the pair's 2/gm) keeps it from oscillating, because a
@@ -91,6 +93,19 @@ def reach_time(time, current, final):
     return edges[-1]
 
 
+def start_delay(time, current, begin=RAMP):
+    # from begin to the last entry above 90% of the final current, and that entry's time; a bias still
+    # in its zero-current state has no entry and reads as the whole run after begin, a lower bound
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.size < 2 or time.shape != current.shape:
+        raise MeasurementError("no current waveform to judge the start")
+    tail = current[time >= time[-1] - 0.5e-6]
+    if tail.size >= 10 and np.all(np.isfinite(tail)) and np.max(np.abs(tail)) < STARTED:
+        return float(time[-1]) - begin, None
+    reached = reach_time(time, current, settled(time, current))
+    return max(0.0, reached - begin), reached
+
+
 def por_release(time, por, supply):
     # por must follow the supply up during the ramp and then fall exactly once
     level = por - 0.5 * supply
@@ -128,36 +143,43 @@ def main():
     wave = read_wrdata(ramp_file, COLUMNS)
     time = wave["time"]
     iref = wave["iref"]
-    final = settled(time, iref)
-    reached = reach_time(time, iref, final)
-    start = max(0.0, reached - RAMP)
-    supply_at_start = float(np.interp(reached, time, wave["vdd"]))
-    release = por_release(time, wave["por"], wave["vdd"]) - RAMP
-    margin = por_margin(time, iref, final, wave["por"], wave["vdd"])
-    vdd = wave["vdd"][-1]
+    start, reached = start_delay(time, iref)
 
     restart_file = folder / "restart.txt"
     run(restart_deck(restart_file.name), folder, "restart")
     again = read_wrdata(restart_file, COLUMNS)
-    final_again = settled(again["time"], again["iref"])
-    if abs(final_again - final) > 0.05 * final:
-        raise MeasurementError(f"restart settles at {final_again:.3g} A against {final:.3g} A")
-    restart = reach_time(again["time"], again["iref"], final_again)
-    margin_again = por_margin(again["time"], again["iref"], final_again, again["por"], again["vdd"])
+    restart, restarted = start_delay(again["time"], again["iref"], begin=0.0)
 
     # start_ns is zero when the current is already within 10% at the end of the ramp
     print(f"start_ns = {start * 1e9:.1f}")
-    print(f"start_vdd_v = {supply_at_start:.3f}")
-    print(f"restart_ns = {restart * 1e9:.1f}")
+    print(f"restart_ns = {restart * 1e9:.1f}", flush=True)
+
+    # a bias left in its zero-current state fails its row on these figures, and has no others
+    for case, moment in (("ramp", reached), ("restart", restarted)):
+        if moment is None:
+            print(f"bias: the {case} run's iref stays under {STARTED * 1e6:.1f} uA", file=sys.stderr)
+    if reached is None:
+        return
+
+    final = settled(time, iref)
+    vdd = wave["vdd"][-1]
+    margin = por_margin(time, iref, final, wave["por"], wave["vdd"])
+    print(f"start_vdd_v = {float(np.interp(reached, time, wave['vdd'])):.3f}")
     print(f"ibias_ua = {final * 1e6:.2f}")
     print(f"vb_tail_v = {settled(time, wave['vb_tail']):.4f}")
-    print(f"por_release_ns = {release * 1e9:.1f}")
+    print(f"por_release_ns = {(por_release(time, wave['por'], wave['vdd']) - RAMP) * 1e9:.1f}")
     print(f"tail_ma = {settled(time, wave['icore']) * 1e3:.3f}")
     print(f"power_mw = {settled(time, wave['ibias']) * vdd * 1e3:.4f}")
-    print(f"por_margin_ns = {margin * 1e9:.1f}")
-    print(f"restart_por_margin_ns = {margin_again * 1e9:.1f}", flush=True)
-
+    print(f"por_margin_ns = {margin * 1e9:.1f}", flush=True)
     check_margin(margin, "ramp")
+    if restarted is None:
+        return
+
+    final_again = settled(again["time"], again["iref"])
+    if abs(final_again - final) > 0.05 * final:
+        raise MeasurementError(f"restart settles at {final_again:.3g} A against {final:.3g} A")
+    margin_again = por_margin(again["time"], again["iref"], final_again, again["por"], again["vdd"])
+    print(f"restart_por_margin_ns = {margin_again * 1e9:.1f}", flush=True)
     check_margin(margin_again, "restart")
 
 

@@ -137,11 +137,16 @@ rusage everything
 
 def dco_fit(frequencies):
     # f = f0 / sqrt(1 + band * b + units * u), from the four tuning points
+    # A bank that tunes the wrong way is fitted with its own sign and left to the model, whose lock row
+    # then fails, because a refusal here would read as a broken bench rather than a broken circuit.
     f0, f16, f16_full, f31 = (frequencies[key] for key in POINTS)
+    if not all(np.isfinite(value) and value > 0 for value in (f0, f16, f16_full, f31)):
+        raise MeasurementError(f"unusable tuning points: {f0:.4g} {f16:.4g} {f16_full:.4g} {f31:.4g} Hz")
     band_ratio = ((f0 / f31) ** 2 - 1.0) / 31.0
     unit_ratio = ((f0 / f16_full) ** 2 - (f0 / f16) ** 2) / 255.0
-    if band_ratio <= 0 or unit_ratio <= 0:
-        raise MeasurementError(f"tuning does not fall with band and fine: {band_ratio:.3g} {unit_ratio:.3g}")
+    corners = [1.0 + band * band_ratio + units * unit_ratio for band in (0, 31) for units in (0, 255)]
+    if min(corners) <= 0:
+        raise MeasurementError(f"no tank fits the points: {band_ratio:.3g} a band, {unit_ratio:.3g} a unit")
     residual = f0 / np.sqrt(1.0 + 16 * band_ratio) / f16 - 1.0
     return f0, band_ratio, unit_ratio, residual
 

@@ -32,8 +32,9 @@ def main():
     result = run_model.run_reset(folder / "params.txt", folder / "model")
     print(f"locked = {result['locked']}")
     if not result["locked"]:
-        print("the model did not lock from reset", file=sys.stderr)
-        return 1
+        # a figure that fails its row, not a failed simulation, so the exit status stays 0
+        print(f"the model did not lock from reset, ending in band {result['band']}", file=sys.stderr)
+        return 0
     print(f"band = {result['band']}")
     print(f"fine_word = {result['fine_word']}")
     print(f"norm = {result['norm']}")

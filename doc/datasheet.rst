@@ -47,8 +47,8 @@ Performance
 Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clone of d29ef94 (2026-12-23),
 schematic simulations unless marked. Every DCO deck in that run simulates the fine bank's static units as
 one group of each state; the whole bank, run at band 16 and fine code 128 at each corner, read 3.8 to 6.0
-ppm from the groups. Limits are the specification's; "not run" rows stand in signoff/pending with their
-reasons.
+ppm from the groups. Limits are the specification's, except those of bias_restart and model_lock, which are
+the project's own rows; "not run" rows stand in signoff/pending with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,13 @@ reasons.
      - 0
      - schematic; the bias current passes 90% before the 10 us ramp ends, and por falls 1,640, 1,563 and
        474 ns after it at tt, slow and fast
+   * - bias_restart (ns)
+     - at most 1000
+     - 67.6
+     - 81.6
+     - 50.2
+     - schematic; from the zero-current state with the supply up, hand runs of the bias bench
+       (``signoff sim``, 2026-12-24) before the row was added
    * - gate_pulse (% of period)
      - at least 40
      - 47.5
@@ -168,6 +175,13 @@ reasons.
      - 38.6 (model bench)
      - 20.2 (model bench)
      - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
+   * - model_lock, lock from reset in the model (1 = yes)
+     - 1
+     - 1
+     - 1
+     - 1
+     - model bench with parameters fitted at each corner; the row judges the locked figure that the bench
+       printed before the row was added
    * - lock_tt and lock (locked, 1 = yes)
      - 1
      - 1: settling run locked and stopped after 166 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 97.1 ps, ending 51.5 ps late

@@ -92,3 +92,64 @@ def test_empty_waveforms_raise():
     empty = np.array([])
     with pytest.raises(MeasurementError):
         bench.por_margin(empty, empty, FINAL, empty, empty)
+
+
+# start delay after the ramp
+
+def test_start_300_ns_after_the_ramp():
+    time = np.arange(0.0, 14e-6, 1e-9)
+    iref = FINAL * np.clip((time - 4e-6) / 7e-6, 0.0, 1.0)
+    start, reached = bench.start_delay(time, iref)
+    assert start == pytest.approx(300e-9, abs=2e-9)
+    assert reached == pytest.approx(10.3e-6, abs=2e-9)
+
+
+def test_start_within_the_ramp_is_zero():
+    time, supply, iref, por = ramp([])
+    start, reached = bench.start_delay(time, iref)
+    assert start == 0.0
+    assert reached == pytest.approx(REACHED, abs=2e-9)
+
+
+def test_start_takes_the_last_entry_above_90_percent():
+    time = np.arange(0.0, 14e-6, 1e-9)
+    for dip, expected in (((10.5e-6, 10.8e-6), 800e-9), ((10.3e-6, 10.4e-6), 400e-9)):
+        iref = np.where(time >= 10.2e-6, FINAL, 0.5 * FINAL)
+        iref[(time >= dip[0]) & (time < dip[1])] = 0.5 * FINAL
+        assert bench.start_delay(time, iref)[0] == pytest.approx(expected, abs=2e-9)
+
+
+def test_zero_current_state_reads_the_whole_run_after_the_ramp():
+    time = np.arange(0.0, 14e-6, 1e-9)
+    leakage = np.full_like(time, 5e-9)
+    start, reached = bench.start_delay(time, leakage)
+    assert reached is None
+    assert start == pytest.approx(4e-6, abs=2e-9)
+    assert start > 1e-6
+
+
+def test_start_of_an_unsettled_current_raises():
+    time = np.arange(0.0, 14e-6, 1e-9)
+    ringing = FINAL * (1.0 + 0.2 * np.sin(2 * np.pi * time / 100e-9))
+    with pytest.raises(MeasurementError):
+        bench.start_delay(time, ringing)
+
+
+def test_start_of_an_empty_or_garbled_waveform_raises():
+    with pytest.raises(MeasurementError):
+        bench.start_delay(np.array([]), np.array([]))
+    time = np.arange(0.0, 14e-6, 1e-9)
+    garbled = np.full_like(time, np.nan)
+    with pytest.raises(MeasurementError):
+        bench.start_delay(time, garbled)
+
+
+def test_restart_counts_from_the_start_of_its_run():
+    time = np.arange(0.0, 5e-6, 1e-9)
+    iref = FINAL * np.clip(time / 100e-9, 0.0, 1.0)
+    start, reached = bench.start_delay(time, iref, begin=0.0)
+    assert start == pytest.approx(90e-9, abs=2e-9)
+    leakage = np.full_like(time, 70e-9)
+    start, reached = bench.start_delay(time, leakage, begin=0.0)
+    assert reached is None
+    assert start == pytest.approx(5e-6, abs=2e-9)

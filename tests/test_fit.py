@@ -23,8 +23,32 @@ def test_dco_fit_recovers_an_ideal_tank():
     assert abs(residual) < 1e-12
 
 
-def test_dco_fit_refuses_a_tuning_of_the_wrong_sign():
-    frequencies = {(b, u): ideal(b, -u) for b, u in fit.POINTS}
+def test_dco_fit_keeps_a_fine_bank_that_tunes_the_wrong_way():
+    frequencies = {(b, u): ideal(b, u, unit_ratio=-1.7e-4) for b, u in fit.POINTS}
+    f0, band_ratio, unit_ratio, residual = fit.dco_fit(frequencies)
+    assert band_ratio == pytest.approx(0.0126)
+    assert unit_ratio == pytest.approx(-1.7e-4)
+    top, gain = fit.band_table(f0, band_ratio, unit_ratio)
+    assert np.all(gain < 0)
+    assert gain[16] == pytest.approx((ideal(16, 0, unit_ratio=-1.7e-4) - ideal(16, 255, unit_ratio=-1.7e-4)) / 255)
+
+
+def test_dco_fit_keeps_a_band_bank_that_tunes_the_wrong_way():
+    frequencies = {(b, u): ideal(b, u, band_ratio=-0.0126) for b, u in fit.POINTS}
+    assert fit.dco_fit(frequencies)[1] == pytest.approx(-0.0126)
+
+
+def test_dco_fit_refuses_points_that_no_tank_fits():
+    frequencies = {(b, u): ideal(b, u) for b, u in fit.POINTS}
+    frequencies[(16, 255)] = 10 * frequencies[(16, 0)]
+    with pytest.raises(MeasurementError):
+        fit.dco_fit(frequencies)
+
+
+@pytest.mark.parametrize("value", [0.0, -4e9, np.nan])
+def test_dco_fit_refuses_a_missing_or_garbled_point(value):
+    frequencies = {(b, u): ideal(b, u) for b, u in fit.POINTS}
+    frequencies[(16, 255)] = value
     with pytest.raises(MeasurementError):
         fit.dco_fit(frequencies)
 

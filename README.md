@@ -123,6 +123,24 @@ The project needs the sign-off command `signoff`, which is installed on these ma
 row of the specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending, which CI prints.
 
+## Planted faults
+
+Each [[fault]] in signoff/perlite.toml is a patch in tests/faults/ that signoff applies to a copy of the
+project, where the row that it names must fail on a printed figure. The figures below come from hand runs of
+the one bench on patched copies (`signoff sim`, 2026-12-24), schematic for the bias bench and model for the
+other two.
+
+| fault | slip | row | figure in the patched copy |
+|---|---|---|---|
+| bias_kick_to_ground | the start-up's kick device wired from vbn to ground instead of from vbp to vbn | bias_start | 4000 ns at tt and fast, 0 at slow, where leakage at 125 C starts the bias during the ramp; restart_ns 5000 at every corner |
+| varactor_on_control | the varactor pair's source and drain on ctl instead of tune, in varactor_unit and varactor_group | model_lock | locked = 0 at every corner, with -226.8, -178.5 and -285.9 kHz a unit fitted at band 16 at tt, slow and fast |
+| monitor_high_side_only | the frequency monitor's lower bound dropped | monitor_wide | monitor_missed = 3 (the three cases below the target), logic_bench failures = 3 |
+
+A bias that stays in its zero-current state reads as the whole run after the ramp (4,000 ns) or after the
+restart (5,000 ns). These are lower bounds, printed so that the row fails on a figure. For the same reason
+the model bench exits 0 when it prints locked = 0, and the logic bench exits non-zero only when a case did
+not run to its end. The fit keeps a tuning gain of either sign and leaves the verdict to the model.
+
 ## Layout of the repository
 
 | folder | contents |
