@@ -45,9 +45,12 @@ RAMP_STEP = 10e-12
 # clk and clkb come from a dco_buffer like the one that drives the gate in the chip, fed by the tank
 # as two sine sources at 4.0 GHz. The buffer is ac-coupled, so only the swing matters: the tank's
 # differential peak from the dco_start bench at band 16 and 128 fine units (hand runs of 2026-12-23,
-# schematic), by corner and temperature. The buffer's supply current passes a source of its own, so
-# that igate stays the gate's own current; the wires to the gate are estimated at 5 fF a side.
-TANK_SWING = {("tt", 27.0): 0.957, ("slow", 125.0): 0.873, ("slow", -40.0): 0.749, ("fast", -40.0): 0.982}
+# and make crossings on 2f58a04 for the crossings, schematic), by corner and temperature. The buffer's
+# supply current passes a source of its own, so that igate stays the gate's own current; the wires to
+# the gate are estimated at 5 fF a side.
+TANK_SWING = {("tt", 27.0): 0.957, ("slow", 125.0): 0.873, ("slow", -40.0): 0.749, ("fast", -40.0): 0.982,
+              ("slow_cold", -40.0): 0.7485, ("fast_hot_low", 125.0): 1.096, ("slow_passives_bcs", 125.0): 0.982,
+              ("fast_passives_wcs", -40.0): 0.7494}
 TANK_COMMON = 0.6
 
 

@@ -16,7 +16,7 @@ Ports
 Port           Direction Description
 ============== ========= ==============================================================
 ref_in         in        125 MHz reference from a 50 ohm source, 50 ps edges
-rst_n          in        asynchronous reset, low active
+rst_n          in        reset, low active: clears the logic at once and closes the output gate through its synchroniser
 sck, csn, sdi  in        register port, sampled by ckr, sck up to 10 MHz
 sdo            out       register read data
 clk_p, clk_n   out       4.000 GHz differential clock, 200 fF per side
@@ -33,8 +33,9 @@ Operation
 
 After reset the DCO runs at band 16 and fine code 128 with the output gated off. The logic searches the
 bands by counting div8 edges in windows of 64 to 256 reference periods, checks the neighbouring band, moves
-the fine word until a 1024-period count is within one count of the target, and normalises the TDC by
-averaging 16 conversions of one DCO period and 16 of zero. The phase loop then runs at four times its gains
+the fine word until a 1024-period count is within one count of the target (a step sized from a count within
+four is taken without a count to confirm it), and normalises the TDC by averaging 16 conversions of one DCO
+period and 16 of zero. The phase loop then runs at four times its gains
 while the TDC code saturates and at its 1 MHz gains after that. Lock is asserted after 64 consecutive
 reference periods with a phase error under a tenth of a DCO period. The output gate opens on lock and the
 enable register, and closes on loss of reference, on a monitor error (unless auto-gating is off) and on

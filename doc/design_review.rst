@@ -68,7 +68,8 @@ whether the covering test is in the project now.
    * - R7
      - out_gate has no reset, so a latch that powers up open passes runt pulses during DCO start-up.
      - medium
-     - por holds the synchroniser and latch cleared, rst_n clears only the first flop.
+     - por holds the synchroniser and latch cleared, rst_n clears the first flop's input, so the gate closes
+       through the synchroniser as it does on gate_en.
      - outbuf bench from a supply ramp with the latch in each state and rst_n swept across a clk period
      - partly: rst_n in 10 ps steps in CI; the 2 ps sweep is a mode of the bench, not yet run
    * - R8

@@ -441,7 +441,7 @@ Ramp cases after the longer power-on hold
    2026-12-23, schematic, clock from inverters) the bench took 8.5 core-minutes, por fell 3.204 us after
    the ramp's start, the ramp cases gave no pulse and the release run's shortest pulse was 44.8%.
 
-Output gate on the buffer's clock (open)
+Output gate on the buffer's clock
    The outbuf bench drove clk and clkb from inverters with 30 ps source edges, which at slow and -40 C
    swung clk only from 0.08 to 1.06 V (hand run of 2026-12-23, schematic). With dco_buffer in their place,
    fed by sine sources of the tank's swing at the corner, the bench's shortest pulse read 47.5% at tt and
@@ -460,7 +460,31 @@ Output gate on the buffer's clock (open)
       and -40 C, but the reset case fell to 27.1% there, 26.1% at slow and 27.6% at fast (48.7% before),
       since the half-period path from the second flop to the third is short at fast. Reverted.
 
-   The planned fix is a regenerative first and second synchroniser flop, with a faster latch. Open.
+   At slow a 4 GHz half period is about 1.4 FO4 (85 to 95 ps a FO4 at slow and at slow and -40 C), so a
+   stage of stacked PMOS cannot settle a heavy node within one phase, and every path of the gate is launched
+   by data. Further attempts, each with the enable case at slow and -40 C and at slow (hand runs of
+   2026-12-24, schematic):
+
+   3. Two static master-slave flops tapered from a 1 um master: 37.7% and 4.1%. The second master could not
+      charge the wide slave's input, so sync3 sat at 0.25 V and en_p reached 0.87 V.
+   4. A static first flop, then the TSPC second and third flops each sampling the previous flop's inverted
+      node, the third flop's precharge in series with a por-gated PMOS: 6.4% and 27.7%. The master took five
+      half periods to flip, and the third flop precharged to 0.6 V.
+   5. As 4 with a 2 um master, the por set moved to sync3, a 14 um latch pull-up and short-channel keepers:
+      the first pulses became whole (114 ps), but disabling failed, 10.0% and 15.5%, since sync3 rose only
+      to 0.8 to 0.9 V through a 4 um evaluate stack.
+   6. Attempt 3 with every stage widened (2 to 8 um), then doubled: 34.2% and 30.4%, then 21.3% and 21.0%.
+      The masters stopped short of the rail.
+
+   Fix: gate_en, rst_n and porb meet in a three-input NAND before a static master-slave first flop on clk
+   and clkb with clocked feedback, which regenerates a sample taken as gate_en moves. The second and third
+   flops stay TSPC, each sampling the previous flop's inverted node, and the third flop has an 8 um
+   evaluate stack, a 12 um pull-up and a 3 um output stack. The latches' pull-up is 14 um with 0.13 um
+   keepers. rst_n now closes the gate through the synchroniser, as gate_en does, and por still clears every
+   stage at once. The whole outbuf bench reads 47.60% at tt, 44.07% at slow, 48.71% at fast and 43.57% at
+   slow and -40 C (hand runs of 2026-12-24, schematic). Enabling takes 7.3 to 8.1 periods at slow against
+   4.5 to 5.3 for disabling, because the first flop's latches do not settle within half a period there, and
+   en_p rises to 0.37 V (0.52 V at -40 C) one clk rise before the real enable without making a pulse.
 
 Logic
 -----
