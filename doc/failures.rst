@@ -517,7 +517,7 @@ Acquisition time
    23.6 and 20.0 us (model, hand runs of 2026-12-24). The stretch limit of 10 us is not met, since band search
    alone takes 6.4 to 8.5 us.
 
-Settling run at slow against the model (open)
+Settling run at slow against the model
    Re-measured from the files of the CI check of a7e72de, the settling run at slow locked, but its response
    to the 100 ps step fell to 25 ps after about 20 periods and then drifted back to 44 ps by period 190,
    where the model's, from the same presets and fitted parameters, undershoots to -31 ps and returns to
@@ -528,7 +528,17 @@ Settling run at slow against the model (open)
    off its target. The code is now read after the logic's delay, the source's delay and the fitted capture
    time with 100 ps to spare. In a hand run of 2026-12-22 at slow (schematic) the servo ended on code 7
    against a target of 7.5, and the response now undershoots to -14 ps, where the model's reaches -31 ps,
-   20.6% of the model's response apart, against the limit of 20. Open.
+   20.6% of the model's response apart, against the limit of 20, and the CI check of d29ef94 read 22.3%.
+
+   The rest was the TDC's quantisation. The servo placed the reference where the linear fit of the TDC
+   reads the target code 7.5, and the transistor TDC read a steady 7 there, so the 100 ps step read as 6
+   codes and moved the fine word by 8 units. The model's loop sits in lock where its code changes between 7
+   and 8, so its step read as 7 codes and moved the word by 10 units, and its response fell a third faster.
+   The servo now brings the code to its target in three periods and then halves its move about the code's
+   edge for five more, so that the run steps from where its own loop would sit in lock, as the model does.
+   In a hand run of 2026-12-24 at slow (schematic) the code changed between 7 and 8 before the step, the step
+   read 6 to 7 codes, and the settling run came within 9.5% of the model, with the ten-period run at 5.1%. A
+   Verilator testbench holds the servo against a TDC whose step differs from its estimate.
 
    The same run stopped on its own check that pairs refb edges: one edge of 292 was logged 20 ps before
    the waveform's crossing, at a trial time point inside the step that holds the crossing, which ngspice
