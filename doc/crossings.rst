@@ -402,6 +402,52 @@ fast_passives_wcs
      - 28.40 (locked in band 12, ref_delay 106.9 ps)
      - stretch missed
 
+Output gate
+~~~~~~~~~~~
+
+The outbuf bench ran later, on the output gate with the static first flop, with the tank swing at each
+crossing taken from that crossing's dco_start run (``signoff sim crossings/perlite_crossings.toml outbuf``
+on commit 20ecc00, 2026-12-24, schematic). The limit of gate_pulse is at least 40% of a period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - enable (%)
+     - reset (%)
+     - por (%)
+     - release (%)
+     - min_pulse_pct
+     - result
+   * - slow_cold
+     - 46.1
+     - 43.5
+     - 44.8
+     - 47.4
+     - 43.53
+     - met
+   * - fast_hot_low
+     - 48.9
+     - 48.6
+     - 48.8
+     - 48.9
+     - 48.63
+     - met
+   * - slow_passives_bcs
+     - 44.1
+     - 32.8
+     - 44.1
+     - not run
+     - no value
+     - missed
+   * - fast_passives_wcs
+     - 49.0
+     - 48.6
+     - 48.9
+     - 49.4
+     - 48.63
+     - met
+
 Misses
 ------
 
@@ -434,13 +480,16 @@ model at slow_cold
    died away from 0.82 to 0.16 V peak to peak. The bench's operating point fails here, not the DCO, which
    starts in 109 ns in the dco_start bench at the same crossing.
 
+outbuf at slow_passives_bcs
+   The reset case gave a shortest pulse of 32.8% of a period, and the bench then stopped, because the bias
+   block's por never falls at this crossing (see bias at slow_passives_bcs), so the release case has no
+   figure. The reset case's short pulse has not been read from the waveforms yet.
+
 The model's lock_time misses the stretch row at the three crossings where it ran, as it does at tt, slow
 and fast in CI (29.9, 38.6 and 20.2 us).
 
 Not run
 -------
 
-- outbuf (the output gate's shortest pulse) is not yet run at the crossings, because the output gate is
-  being redesigned.
 - The loop bench, with the model's agreement and lock on transistors, is not run at the crossings.
 - The model bench at slow_cold gave no figures, as described above.
