@@ -22,14 +22,14 @@ RESET_STEP = float(os.environ.get("OUTBUF_RESET_STEP_PS", "10")) * 1e-12
 
 # The ramp cases run the clock through the supply ramp and the first part of por's hold, by then
 # por has cleared the gate whatever state its latches powered up in. Nothing moves in the gate
-# while por holds it, so the rest of the hold, 1.5 to 3.1 us, runs with the clock stopped, and a
+# while por holds it, so the rest of the hold, 1.4 to 3.4 us, runs with the clock stopped, and a
 # clocked release run restarts the bias block just before por's fall with rst_n and gate_en after it.
 RAMP_TIME = 50e-9
 RAMP_HOLD = 60e-9
 QUIET = 40e-9
 RELEASE_LEAD = 10e-9
-# The restarted bias block lets por fall later than the lead, 21.5 ns in at slow and -40 C (hand run,
-# schematic), so rst_n rises at 60 ns, past that fall, and gate_en 10 ns after rst_n.
+# The restarted bias block lets por fall later than the lead, 22.3 ns in at slow and -40 C (schematic),
+# so rst_n rises at 60 ns, past that fall, and gate_en 10 ns after rst_n.
 RELEASE_RESET = 60e-9
 ENABLE_AFTER = 10e-9
 # the stopped run ends by this time, past por's latest fall, at 1 ns steps at most

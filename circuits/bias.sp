@@ -28,28 +28,26 @@ xc_tail vb_tail vss cap_cmim w=30u l=30u ; loop pole and tank feedthrough
 c_tail_wire vb_tail vss 30f
 
 * power-on flag
-* ok rises once the supply drives more current through two thresholds and xr_sense than
-* an eighth of the bias current, at 0.90 to 1.07 V of a 10 us ramp across corners
+* ok rises once the supply drives more current through one pmos threshold, one nmos threshold and
+* xr_sense than an eighth of the bias current, at 0.58 to 0.99 V of a 10 us ramp across corners
 xm_sense_top sense sense vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; one pmos threshold, 3 uA at tt
 xr_sense sense sense_low vss rppd w=0.5u l=40u ; 21 k, same film as xr_beta
 xm_sense_bottom sense_low sense_low vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; one nmos threshold
-xm_ok_up ok sense vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; twice the sense current, 6 uA at tt
+xm_ok_up ok sense vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u ; 2.5 times the sense current, since at twice it ok stalls at 0.52 V at ss, 125 C and bcs resistors
 xm_ok_down ok vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; an eighth of the bias current, 3.3 uA
 xm_okb_p okb ok vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; inverter
 xm_okb_n okb ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; inverter
 
 * delay
-* the bias current still rises about 4% for each 100 mV of supply above the trip of ok, and at
-* fast it reaches 90% of its final value only 0.12 V higher, so the delay covers that part of a
-* 10 us ramp as well as the oscillator's start-up
-* the copy is fed through its own diode, since a long gate on vbp slowed the core's start by 10 ns
-xm_feed feed vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; a sixteenth of the bias current, 1.6 uA
-xm_feed_diode feed feed vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; small gate, a private node
-xm_charge charge feed vdd vdd sg13_lv_pmos w=0.5u l=18u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; 0.18 uA at tt
+* The bias current follows the supply up to the end of the ramp at ff and 125 C, and there ok trips
+* earliest, so det is charged by a grounded-gate pmos rather than a copy of the bias current. Its
+* current goes with (vdd - Vtp)^2 and the hole mobility, so it is small low in the ramp and at 125 C,
+* which stretches the delay where ok trips early and keeps it within 1.4 to 3.3 us from a settled supply.
+xm_charge charge vss vdd vdd sg13_lv_pmos w=0.5u l=100u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; 0.09 to 0.24 uA across corners at full supply
 xm_switch det okb charge vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; charges det once ok is high
 xm_reset det okb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; empties det while ok is low
 xm_clear det kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; empties det while the core has no current
-xc_delay det vss cap_cmim w=16u l=16u ; 384 fF, 1.6 us to the schmitt threshold at tt
+xc_delay det vss cap_cmim w=16u l=16u ; 384 fF, 2.0 us to the schmitt threshold at tt
 
 * schmitt trigger and driver
 xm_schmitt_p1 px det vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; schmitt stack

@@ -413,18 +413,15 @@ fine_range at slow_cold
    and 1.66 (read from the run's tuning waveforms). The same devices, passives and supply at 125 C (slow in
    CI) read 1.91, so the MOS varactors' swing shrinks further when cold. The row is already missed at slow.
 
-bias at fast_hot_low
-   por falls at 0.93 V of the 10 us supply ramp, 1.2 us before iref reaches 90% of its final 39.1 uA. In a
-   rerun of the bench's ramp deck ok is asserted at 0.79 V, with iref at 49%, which is below the 0.90 V that
-   the flag is designed for. The bias current then keeps following the supply (70% at 0.93 V, 90% at
-   1.07 V), and the 1.27 us delay after ok ends before it settles.
-
-bias at slow_passives_bcs
-   por never falls. In a rerun of the bench's ramp deck the ok node rests at 0.52 V with the supply at
-   1.14 V, under the okb inverter's threshold, so det is held empty. The likely cause is the flag's
-   comparison itself. The eighth of the bias current that pulls ok down (bias current 32.9 uA) rises faster
-   than 1/R as rppd falls to its bcs value, while the sense current that pulls ok up goes as 1/R, and the
-   sense branch's two ss thresholds leave it little headroom at 1.14 V. At slow, with wcs rppd, ok trips.
+bias at fast_hot_low and slow_passives_bcs
+   At fast_hot_low por fell at 0.93 V of the 10 us supply ramp, 1.2 us before iref reached 90% of its final
+   39.1 uA. At ff and 125 C the bias current follows the supply to the end of the ramp (49% when ok was
+   asserted at 0.79 V, 90% at 1.07 V), so the delay, charged by a copy of the bias current, ran out first.
+   At slow_passives_bcs por never fell. The ok node rested at 0.52 V with the supply at 1.14 V, under the
+   okb inverter's threshold, because the eighth of the bias current that pulls ok down (32.9 uA with bcs
+   rppd) outran twice the sense current. Both were read from reruns of the bench's ramp deck. The flag was
+   changed after this run, and the bias bench now passes at all four crossings (Power-on flag after the
+   change, below).
 
 model at slow_cold
    The fit's timing run stopped with no divider edges. Source stepping failed, and the transient operating
@@ -436,6 +433,44 @@ model at slow_cold
 
 The model's lock_time misses the stretch row at the three crossings where it ran, as it does at tt, slow
 and fast in CI (29.9, 38.6 and 20.2 us).
+
+Power-on flag after the change
+------------------------------
+
+ok is now pulled up by 2.5 times the sense current, and det is charged by a grounded-gate pmos whose
+current goes with (vdd - Vtp)^2 and the hole mobility, so the delay is longest where ok trips early in the
+ramp and at 125 C. The bias current, vb_tail and the start-up are unchanged. Figures from ``signoff sim`` of
+the bias bench with crossings/perlite_crossings.toml (2026-12-24, schematic). The margins run from iref's
+90% time to por's fall, and the bench fails under 200 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - bias_start (ns)
+     - bias_restart (ns)
+     - ramp margin (ns)
+     - restart margin (ns)
+   * - slow_cold
+     - 0
+     - 74.7
+     - 2,657
+     - 2,319
+   * - fast_hot_low
+     - 0
+     - 65.5
+     - 872
+     - 2,169
+   * - slow_passives_bcs
+     - 0
+     - 71.4
+     - 1,884
+     - 2,696
+   * - fast_passives_wcs
+     - 0
+     - 49.3
+     - 1,278
+     - 1,636
 
 Not run
 -------

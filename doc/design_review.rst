@@ -237,8 +237,8 @@ whether the covering test is in the project now.
      - bias bench printing the margin from the 90% time to por's fall and failing under 200 ns; the
        outbuf bench's release run, in which the bias block's own por falls on the running gate after a
        supply ramp, and gate_pulse and gate_pulse_cold
-     - partly: the bias bench holds the margin at every corner; the release run read 39.3 to 49.4% at the
-       corners and 28.7% at slow and -40 C (hand runs of 2026-12-23, schematic);
+     - partly: the bias bench holds the margin at every corner and crossing; the release run read 39.3 to
+       49.4% at the corners and 28.7% at slow and -40 C (hand runs of 2026-12-23, schematic);
        gate_pulse at slow and gate_pulse_cold are pending
 
 Clock inputs of the block benches

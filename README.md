@@ -60,8 +60,9 @@ model with the plan's typical parameters, in about half a minute.
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
 ngspice processes at a time. It took 60 minutes on commit 2f58a04. The results are in the manual Corner
-crossings. The fine range is missed at ss and -40 C, the bias block's power-on flag fails at ff and 125 C
-and at ss with bcs resistors, and the model bench's fit starts with the bias block off at ss and -40 C.
+crossings. The fine range is missed at ss and -40 C, and the model bench's fit starts with the bias block
+off at ss and -40 C. The bias block's power-on flag failed at ff and 125 C and at ss with bcs resistors on
+that commit, and its bench passes at all four crossings since the flag was changed.
 
 ## CI time
 
