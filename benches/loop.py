@@ -29,6 +29,10 @@ STEP = 100e-12
 LOGIC_DELAY = 400e-12
 # adc_bridge delay into the logic
 BRIDGE_DELAY = 1e-12
+# Each logic output in the ten-period run carries an estimated 10 fF of wire to its block. Behind the
+# bridge's 100 ohm alone, sd's node held about 1 fF, and at fast trapezoidal integration rang on it
+# from step to step until the step fell under 1e-23 s at 52 ns.
+LOGIC_WIRE = 10e-15
 
 # settling run: servo periods (three to the target code, five halving about its edge), tracked periods
 # before the step, stop rule and cap
@@ -56,8 +60,9 @@ def logic_sources():
     return sorted((ROOT / "rtl").glob("*.sv")) + [cosim_folder / "bench_logic.v", cosim_folder / "reference_source.v"]
 
 
-def bridges(folder, top, inputs, outputs, vdd, delay, inverted=()):
-    # d_cosim with its bits in the order of the shim's header; inverted bits leave the logic inverted
+def bridges(folder, top, inputs, outputs, vdd, delay, inverted=(), wire=None):
+    # d_cosim with its bits in the order of the shim's header; inverted bits leave the logic inverted;
+    # wire is a capacitance from each driven output to ground
     in_bits = cosim.ports(folder, top, "input")
     out_bits = cosim.ports(folder, top, "output")
     digital_in = [f"d_{name}_{k}" for name, k in in_bits]
@@ -82,6 +87,8 @@ def bridges(folder, top, inputs, outputs, vdd, delay, inverted=()):
             model = "from_logic_inverted" if bit in inverted else "from_logic"
             lines.append(f"aout_{digital} [{digital}] [{node}_drive] {model}")
             lines.append(f"rdrive_{node} {node}_drive {node} {fit.BRIDGE_OHMS}")
+            if wire:
+                lines.append(f"cwire_{node} {node} 0 {wire * 1e15:.0f}f")
     return "\n".join(lines)
 
 
@@ -163,7 +170,7 @@ xtop ref_in rst_n {band_nodes} {fine_nodes} sd tdc_cal1 tdc_cal0 gate_en {q_node
 cload_p clk_p 0 200f
 cload_n clk_n 0 200f
 rref ref_src ref_in {fit.REFERENCE_OHMS}
-{bridges(folder, "perlite_cosim", inputs, outputs, vdd, LOGIC_DELAY, start_inverted(presets))}
+{bridges(folder, "perlite_cosim", inputs, outputs, vdd, LOGIC_DELAY, start_inverted(presets), LOGIC_WIRE)}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
 * started in lock: the tail bias and the tank's common mode at the values of the fit's warm run, a
 * running oscillator at this corner, since the tail bias loop takes tens of nanoseconds to reach them

@@ -170,6 +170,15 @@ Time step at fast on a fine unit's tune node
    The same 22 ns of that CI's fast deck stopped at 18.8 ns without it and ran through with it (hand
    runs of 2026-12-22, schematic).
 
+Ten-period run at fast: a time step too small on sd
+   With the new output gate, the ten-period run at fast stopped at 52.2 ns on "timestep too small" at the
+   dither unit's tune node (hand run of 2026-12-24, schematic). In the run's waveform sd, the dither
+   unit's control, held near 0 V but changed sign from one time point to the next for the last dozen
+   points, the ringing of trapezoidal integration on a node with almost no capacitance. Every logic
+   output of that run reached its block through the bridge's 100 ohm alone, and sd carried only the
+   dither unit's inverter gates, about 1 fF. Each logic output in the ten-period run now carries 10 fF,
+   an estimate of its wire from the logic to the block.
+
 Operating point of the ten-period run at tt
    With the retiming clock taken from clkb through three inversions, the ten-period run at tt (hand run of
    2026-12-23, schematic) never began its transient. Source stepping failed, the transient operating point

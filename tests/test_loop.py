@@ -194,3 +194,14 @@ def test_model_frequency_falls_with_units():
     assert loop.model_frequency(values, 0, 0) == pytest.approx(4.4e9)
     assert loop.model_frequency(values, 0, 100.5) == pytest.approx(4.4e9 - 30.15e6)
     assert loop.model_frequency(values, 31, 10) < loop.model_frequency(values, 30, 10)
+
+
+def test_bridges_put_a_wire_on_each_driven_output(monkeypatch):
+    bits = {"input": [("code", 0)], "output": [("word", 1), ("word", 0)]}
+    monkeypatch.setattr(loop.cosim, "ports", lambda folder, top, direction: bits[direction])
+    outputs = {("word", 1): "fine1", ("word", 0): "sd"}
+    bare = loop.bridges("folder", "top", {("code", 0): "q0"}, outputs, 1.2, 400e-12)
+    wired = loop.bridges("folder", "top", {("code", 0): "q0"}, outputs, 1.2, 400e-12, wire=10e-15)
+    assert "cwire_" not in bare
+    assert "cwire_fine1 fine1 0 10f" in wired and "cwire_sd sd 0 10f" in wired
+    assert wired.count("cwire_") == 2
