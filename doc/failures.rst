@@ -171,8 +171,8 @@ Time step at fast on a fine unit's tune node
    runs of 2026-12-22, schematic).
 
 Ten-period run at fast: a time step too small on sd
-   With the new output gate, the ten-period run at fast stopped at 52.2 ns on "timestep too small" at the
-   dither unit's tune node (hand run of 2026-12-24, schematic). In the run's waveform sd, the dither
+   In a hand run of the loop bench at fast on 20ecc00 (2026-12-24, schematic), the ten-period run stopped
+   at 52.2 ns on "timestep too small" at the dither unit's tune node. In the run's waveform sd, the dither
    unit's control, held near 0 V but changed sign from one time point to the next for the last dozen
    points, the ringing of trapezoidal integration on a node with almost no capacitance. Every logic
    output of that run reached its block through the bridge's 100 ohm alone, and sd carried only the
