@@ -62,7 +62,9 @@ ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resis
 ngspice processes at a time. It took 60 minutes on commit 2f58a04. The results are in the manual Corner
 crossings. The fine range is missed at ss and -40 C, and the model bench's fit starts with the bias block
 off at ss and -40 C. The bias block's power-on flag failed at ff and 125 C and at ss with bcs resistors on
-that commit, and its bench passes at all four crossings since the flag was changed.
+that commit, and its bench passes at all four crossings since the flag was changed. The output gate's bench,
+run later at the crossings, meets its row at three of them and reads 32.8% at ss with bcs resistors and
+capacitors on a reset. Each miss stands as a row of the pending list.
 
 ## CI time
 
