@@ -19,14 +19,19 @@ def core_minutes(text):
 
 def runs(folder):
     # one row a bench run: bench, corner or sample, wall seconds from command line to last output, log,
-    # and the seconds from the first run's start to this one's
+    # and the seconds from the first run's start to this one's; a planted fault's runs are named
+    # FAULT/BENCH
     rows = []
-    for command in sorted(Path(folder).glob("spec/*/*/*.cmd")):
+    commands = sorted(Path(folder).glob("spec/*/*/*.cmd")) + sorted(Path(folder).glob("faults/*/run/spec/*/*/*.cmd"))
+    for command in commands:
         log = command.with_suffix("")
         if not log.exists():
             raise FileNotFoundError(f"no log beside {command}")
+        bench = command.parent.parent.name
+        if command.parts[-5] == "run" and command.parts[-7] == "faults":
+            bench = f"{command.parts[-6]}/{bench}"
         started = command.stat().st_mtime
-        rows.append([command.parent.parent.name, command.parent.name, log.stat().st_mtime - started, log, started])
+        rows.append([bench, command.parent.name, log.stat().st_mtime - started, log, started])
     first = min((row[4] for row in rows), default=0.0)
     return [(bench, run, seconds, log, started - first) for bench, run, seconds, log, started in rows]
 

@@ -76,3 +76,12 @@ def test_core_minutes_add_up_and_a_run_without_them_fails(tmp_path, capsys, monk
     assert "core minutes in all: 3.0" in printed
     run_folder(tmp_path, "bias", "tt", 1000.0, 1010.0, "ibias_ua = 20\n")
     assert report(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_a_faults_runs_are_named_for_it(tmp_path):
+    run_folder(tmp_path, "bias", "tt", 1000.0, 1010.0, "core_minutes = 0.05\n")
+    run_folder(tmp_path / "faults" / "bias_kick_to_ground" / "run", "bias", "fast", 1600.0, 1612.0,
+               "core_minutes = 0.07\n")
+    rows = {(bench, run): (seconds, started) for bench, run, seconds, _, started in walltime.runs(tmp_path)}
+    assert rows[("bias", "tt")] == pytest.approx((10.0, 0.0))
+    assert rows[("bias_kick_to_ground/bias", "fast")] == pytest.approx((12.0, 600.0))
