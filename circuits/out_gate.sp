@@ -23,16 +23,16 @@ xm_take_nc take_b porb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.4
 * first synchroniser flop, static master transparent while clk is low
 * static latches regenerate a sample taken as gate_en changes, where a tspc stage passes
 * a mid-rail level on to the next flop
-xm_m1_in_p1 m1_a enable_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; the slave's input at fan-out 1
-xm_m1_in_p2 m1 clk m1_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; the slave's input at fan-out 1
-xm_m1_in_n2 m1 clkb m1_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; the slave's input at fan-out 1
-xm_m1_in_n1 m1_b enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; the slave's input at fan-out 1
-xm_m1_fb_p m1_fb m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense
-xm_m1_fb_n m1_fb m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; feedback sense
-xm_m1_keep_p1 m1_c m1_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, half the input's strength
-xm_m1_keep_p2 m1 clkb m1_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
-xm_m1_keep_n2 m1 clk m1_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked feedback
-xm_m1_keep_n1 m1_d m1_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked feedback, half the input's strength
+xm_m1_in_p1 m1_a enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up, doubled so that m1 passes mid-rail within one clk low at slow
+xm_m1_in_p2 m1 clk m1_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up
+xm_m1_in_n2 m1 clkb m1_b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down, half the pull-up
+xm_m1_in_n1 m1_b enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down
+xm_m1_fb_p m1_fb m1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, sized with the keepers
+xm_m1_fb_n m1_fb m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense, sized with the keepers
+xm_m1_keep_p1 m1_c m1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, half the input's strength, resolves a part-way m1 within clk high
+xm_m1_keep_p2 m1 clkb m1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
+xm_m1_keep_n2 m1 clk m1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
+xm_m1_keep_n1 m1_d m1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, half the input's strength, resolves a part-way m1 within clk high
 xm_m1_clear m1 por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear, outruns the feedback
 
 * first synchroniser flop, static slave transparent while clk is high
@@ -40,12 +40,12 @@ xm_s1_in_p1 s1_a m1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=
 xm_s1_in_p2 f1_qb clkb s1_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; the second flop's input at fan-out 1
 xm_s1_in_n2 f1_qb clk s1_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; the second flop's input at fan-out 1
 xm_s1_in_n1 s1_b m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; the second flop's input at fan-out 1
-xm_s1_fb_p s1_fb f1_qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense
-xm_s1_fb_n s1_fb f1_qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; feedback sense
-xm_s1_keep_p1 s1_c s1_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
-xm_s1_keep_p2 f1_qb clk s1_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
-xm_s1_keep_n2 f1_qb clkb s1_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked feedback
-xm_s1_keep_n1 s1_d s1_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked feedback
+xm_s1_fb_p s1_fb f1_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, sized with the keepers
+xm_s1_fb_n s1_fb f1_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense, sized with the keepers
+xm_s1_keep_p1 s1_c s1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, as strong as the input, resolves a part-way f1_qb within clk low
+xm_s1_keep_p2 f1_qb clk s1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
+xm_s1_keep_n2 f1_qb clkb s1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
+xm_s1_keep_n1 s1_d s1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, as strong as the input, resolves a part-way f1_qb within clk low
 xm_s1_set f1_qb porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set, outruns the feedback
 
 * second synchroniser flop, tspc, set by por only
@@ -70,7 +70,7 @@ xm_f2_out_n sync2 f2_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.
 * third synchroniser flop, tspc, set by por only
 xm_f3_p1 f3_a f2_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; series pair, charges f3_n1 within clk low
 xm_f3_p2 f3_n1 clk f3_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; series pair, charges f3_n1 within clk low
-xm_f3_n1 f3_n1 f2_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; held off while clk is high
+xm_f3_n1 f3_n1 f2_qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; empties f3_n1 and the 8 um evaluate gate within clk low at slow
 xm_f3_p4 f3_n2 clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; precharge
 xm_f3_n2 f3_n2 f3_n1 f3_c vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; evaluate stack, empties f3_n2 before the output stack can pull sync3 down
 xm_f3_n3 f3_c clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; evaluate stack, empties f3_n2 before the output stack can pull sync3 down
