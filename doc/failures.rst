@@ -491,9 +491,27 @@ Output gate on the buffer's clock
    evaluate stack, a 12 um pull-up and a 3 um output stack. The latches' pull-up is 14 um with 0.13 um
    keepers. rst_n now closes the gate through the synchroniser, as gate_en does, and por still clears every
    stage at once. The whole outbuf bench reads 47.60% at tt, 44.07% at slow, 48.71% at fast and 43.57% at
-   slow and -40 C (hand runs of 2026-12-24, schematic). Enabling takes 7.3 to 8.1 periods at slow against
+   slow and -40 C (hand runs of 2026-12-24, schematic). Enabling took 7.3 to 8.1 periods at slow against
    4.5 to 5.3 for disabling, because the first flop's latches do not settle within half a period there, and
    en_p rises to 0.37 V (0.52 V at -40 C) one clk rise before the real enable without making a pulse.
+
+Output gate at ss with bcs passives
+   At ss, 1.14 V and 125 C with bcs resistors and capacitors, the outbuf bench's reset case read 32.8%:
+   the first pulse after a reset was 101 ps on clk_p and 82 ps on clk_n (outbuf run on 20ecc00, and a
+   private copy of the reset case with por from a source, 2026-12-24, schematic). Every synchroniser stage
+   left its node part-way for more than a phase. The master reached 0.4 V and its feedback pulled it back,
+   the slave held f1_qb at 0.3 to 0.45 V, and sync3 fell in steps with its keeper pulling it back up in each
+   clk low phase, so en_p rose to 0.97 V one clk rise early. Attempts, each with the private reset case at
+   that crossing: the master's input stack doubled alone, 40.6%; with the slave's input stack doubled too,
+   22.1%; with the third flop's input NMOS at 3 um instead, 43.7% there but 34.6% in the whole bench at
+   slow; the third flop's output stack widened to 6 um on top, 43.1% there but 10.0% in the enable case at
+   slow and -40 C; sync3's keeper halved with a half keeper on f3_n2, 38.0%.
+   Fix: the master's input stack at 4 and 2 um, the master's and slave's keepers and sense inverters at 2
+   and 1 um, and the third flop's input NMOS at 3 um. The private reset case reads 43.5% at the crossing,
+   and the whole bench 47.64% at tt, 42.43% at slow, 48.71% at fast, 42.38% at slow and -40 C, 42.36% at
+   slow_cold and 48.63% at fast_passives_wcs (hand runs of 2026-12-24, schematic). The slow corners lost
+   1.2 to 1.6 points, the gate opens about one period later (10 to 11 periods from rst_n's rise at slow),
+   and sync3 still falls in steps.
 
 Logic
 -----
