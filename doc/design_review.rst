@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing
 case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the
-plan added cases S1 to S3, a review of the first build added L1 to L8, and a review of the loop bench as it ran
-at three corners added T1 to T6, each checked against the waveforms of a CI run or a hand run. "Exists" says
-whether the covering test is in the project now.
+plan added cases S1 to S3, a review of the first build added L1 to L8, a review of the loop bench as it ran at
+three corners added T1 to T6, each checked against the waveforms of a CI run or a hand run, and the runs at the
+crossings of the corners added C1 to C4. "Exists" says whether the covering test is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -237,9 +237,37 @@ whether the covering test is in the project now.
      - bias bench printing the margin from the 90% time to por's fall and failing under 200 ns; the
        outbuf bench's release run, in which the bias block's own por falls on the running gate after a
        supply ramp, and gate_pulse and gate_pulse_cold
-     - partly: the bias bench holds the margin at every corner and crossing; the release run read 39.3 to
-       49.4% at the corners and 28.7% at slow and -40 C (hand runs of 2026-12-23, schematic);
-       gate_pulse at slow and gate_pulse_cold are pending
+     - yes: the bias bench holds the margin at every corner and crossing, and the release run reads 43.8%
+       at slow and 46.7% at slow and -40 C (hand runs of 2026-12-24, schematic)
+   * - C1
+     - At ff, 1.14 V and 125 C the bias block's ok trips at 0.79 V of a 10 us ramp, and por falls 1.2 us
+       before the bias current settles; at ss, 1.14 V and 125 C with bcs resistors ok rests at 0.52 V and
+       por never falls.
+     - high
+     - ok pulled up by 2.5 times the sense current, and the delay charged by a grounded-gate PMOS whose
+       current is smallest early in the ramp and at 125 C.
+     - make crossings, bias bench at four crossings
+     - yes
+   * - C2
+     - At ss, 1.14 V and 125 C with bcs resistors and capacitors the output gate's first pulse after a
+       reset is 82 ps, since every synchroniser stage leaves its node part-way for more than a phase.
+     - high
+     - A stronger first flop and a wider input to the third flop.
+     - outbuf bench at the crossings
+     - partly: a private copy of the reset case at that crossing; the whole bench not run there since
+   * - C3
+     - At ss, 1.14 V and -40 C the fine range is 1.65 band steps.
+     - medium
+     - A wider varactor unit, not made yet.
+     - make crossings, dco_tune
+     - yes, missed
+   * - C4
+     - At ss, 1.14 V and -40 C the model bench's fit finds the bias block near zero current in its
+       transient operating point, and the oscillator dies in its 22 ns timing run.
+     - medium
+     - None yet; dco_start starts the DCO in 109 ns there from a supply ramp.
+     - make crossings, model bench
+     - yes, missed
 
 Clock inputs of the block benches
 ---------------------------------
