@@ -479,8 +479,12 @@ model at slow_cold
 
 outbuf at slow_passives_bcs
    The reset case gave a shortest pulse of 32.8% of a period, and the bench then stopped, because the bias
-   block's por never falls at this crossing (see bias at slow_passives_bcs), so the release case has no
-   figure. The reset case's short pulse has not been read from the waveforms yet.
+   block's por never fell at this crossing on that commit, so the release case has no figure. The first
+   pulse after a reset was cut because every synchroniser stage left its node part-way for more than a
+   phase. The gate was changed after this run (design failures, Output gate at ss with bcs passives): a
+   private copy of the reset case reads 43.5% at this crossing, and the whole bench 42.36% at slow_cold and
+   48.63% at fast_passives_wcs (hand runs of 2026-12-24, schematic). The whole bench has not been run again
+   at slow_passives_bcs or fast_hot_low.
 
 The model's lock_time misses the stretch row at the three crossings where it ran, as it does at tt, slow
 and fast in CI (29.9, 38.6 and 20.2 us).
