@@ -254,7 +254,8 @@ crossings of the corners added C1 to C4. "Exists" says whether the covering test
      - high
      - A stronger first flop and a wider input to the third flop.
      - outbuf bench at the crossings
-     - partly: a private copy of the reset case at that crossing; the whole bench not run there since
+     - yes, missed: the reset case reads 43.5% there, but a por release gives 24.35% (outbuf run on
+       cab58f3, 2026-12-24, schematic)
    * - C3
      - At ss, 1.14 V and -40 C the fine range is 1.65 band steps.
      - medium
