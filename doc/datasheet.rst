@@ -16,7 +16,7 @@ Ports
 Port           Direction Description
 ============== ========= ==============================================================
 ref_in         in        125 MHz reference from a 50 ohm source, 50 ps edges
-rst_n          in        reset, low active: clears the logic at once and closes the output gate through its synchroniser
+rst_n          in        asynchronous reset, low active
 sck, csn, sdi  in        register port, sampled by ckr, sck up to 10 MHz
 sdo            out       register read data
 clk_p, clk_n   out       4.000 GHz differential clock, 200 fF per side
@@ -172,17 +172,17 @@ the project's own rows; "not run" rows stand in signoff/pending with their reaso
      - model
    * - lock_time from reset (us)
      - stretch, 10
-     - 63.5 (logic bench), 29.9 (model bench)
-     - 38.6 (model bench)
-     - 20.2 (model bench)
-     - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
+     - 21.3 (logic bench), 20.2 (model bench)
+     - 23.5 (model bench)
+     - 20.0 (model bench)
+     - model, CI check of cab58f3 (2026-12-24); the logic bench uses plan parameters and 16 start phases, the
+       model bench fitted ones
    * - model_lock, lock from reset in the model (1 = yes)
      - 1
      - 1
      - 1
      - 1
-     - model bench with parameters fitted at each corner; the row judges the locked figure that the bench
-       printed before the row was added
+     - model bench with parameters fitted at each corner, CI check of cab58f3 (2026-12-24)
    * - lock_tt and lock (locked, 1 = yes)
      - 1
      - 1: settling run locked and stopped after 166 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 97.1 ps, ending 51.5 ps late
@@ -195,6 +195,12 @@ the project's own rows; "not run" rows stand in signoff/pending with their reaso
      - +287
      - +699
      - schematic, clk edges over the two periods before the step against the fitted model at the run's mean code
+   * - lock and model_agreement in the CI check of cab58f3 (2026-12-24)
+     - 1, at most 20%
+     - locked; 7.2 (settling run 6.7 after 180 periods, ten-period run 7.2)
+     - locked; 7.2 (settling run 7.2 after 230 periods, ten-period run 0.8)
+     - no value: the ten-period run stopped at 60.2 ns on a time step too small
+     - schematic, loop bench; the rows below are from the CI check of d29ef94
    * - model_agreement (%)
      - at most 20
      - 11.7 (settling run 11.7, ten-period run 1.0)
@@ -203,10 +209,11 @@ the project's own rows; "not run" rows stand in signoff/pending with their reaso
      - schematic; the worse of the two runs, the ten-period run against the model moved off by the run's offset (21.6, 17.5 and 59.9% without it)
    * - power in lock (mW)
      - at most 90
-     - 44.4 (25.9 analog, 18.4 logic)
-     - 37.8 (22.7 analog, 15.1 logic)
-     - 50.9 (28.6 analog, 22.3 logic)
-     - analog blocks: schematic, ten-period run; logic: estimate, hand run of 2026-12-24 (see Logic power)
+     - 44.40 (25.96 analog, 18.44 logic)
+     - 37.83 (22.71 analog, 15.12 logic)
+     - no value: the ten-period run stopped
+     - CI check of cab58f3 (2026-12-24); analog blocks: schematic, ten-period run; logic: estimate (see Logic
+       power)
    * - jitter, fom_1mhz, isf_tail, ref_spur
      - 
      - not run

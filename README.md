@@ -22,7 +22,7 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 ## Results
 
-Figures from the CI check on a clean clone of d29ef94 (2026-12-23): `signoff run signoff/perlite.toml`,
+Figures from the CI check on a clean clone of cab58f3 (2026-12-24): `signoff run signoff/perlite.toml`,
 every bench at tt, slow and fast. All are schematic simulations or model runs; nothing is extracted yet. The
 datasheet (doc/datasheet.rst) has every row at every corner.
 
@@ -32,13 +32,13 @@ datasheet (doc/datasheet.rst) has every row at every corner.
 | fine step (kHz), fine range (band steps) | at most 500, at least 2 | 357, 1.91 (not met at slow) | schematic |
 | TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic, inputs through copies of their drivers |
 | divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 40.6 | schematic, clk from dco_buffer on a running tank, -40 and 125 C |
-| DCO start-up (ns) | at most 200 | 120 | schematic, bias as transistors |
-| shortest output pulse (% of period) | at least 40 | 9.56 at slow, 25.85 at slow and -40 C (not met); 47.5 at tt, 48.7 at fast | schematic, clock from dco_buffer on sine sources of the tank's swing; enable, reset, por, supply-ramp and release cases |
+| DCO start-up (ns), bias start-up (ns) | at most 200, at most 1000 | 119, 0 (por falls 913 to 2,402 ns after the bias current settles) | schematic, bias as transistors |
+| shortest output pulse (% of period) | at least 40 | a gate with a static first flop read 42.43 at slow, 42.38 at slow and -40 C, 47.64 at tt and 48.71 at fast, but is held back (see the design failures, Ten-period run at fast with the static first flop); the TSPC gate in place read 9.56 at slow and 25.85 at slow and -40 C (not met) in the CI check of 1c8a252 | schematic, clock from dco_buffer on sine sources of the tank's swing; enable, reset, por, supply-ramp and release cases |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
-| lock from reset (us) | stretch, 10 | 63.5 | model: logic bench with plan parameters; 27.2 to 54.6 in the model bench with fitted parameters |
-| lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 166, 205 and 179 periods; ten-period runs held 32 DCO periods between every pair of divr edges and took the 100 ps step as 97.1, 96.7 and 91.3 ps | loop bench (schematic), two-run form |
-| model agreement (%) | at most 20 | 22.3 at slow (not met); 11.7 at tt, 11.0 at fast | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset (ten-period runs 1.0, 4.9 and 7.0) |
-| power (mW) | at most 90 at tt | 44.4: 25.9 analog blocks and 18.4 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt in the CI check of 1c8a252, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock, from a hand run of the loop bench's power step on 2026-12-24 with that check's fitted parameters and presets; no CI check has printed power_mw yet |
+| lock from reset (us) | stretch, 10 | 23.5 (20.2 at tt, 20.0 at fast); 21.3 in the logic bench | model with fitted parameters; logic bench with plan parameters |
+| lock on transistors | locked at every corner | met at tt and slow in the CI check of cab58f3: settling runs locked in 180 and 230 periods, ten-period runs held 32 DCO periods between every pair of divr edges and took the 100 ps step as 96.5 ps at tt and slow; at fast the ten-period run stopped at 60.2 ns on a time step too small, so that check failed (see the design failures) | loop bench (schematic), two-run form |
+| model agreement (%) | at most 20 | 7.2 at tt (settling run 6.7, ten-period run 7.2) and 7.2 at slow (settling run 7.2, ten-period run 0.8); no value at fast, where the ten-period run stopped | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset |
+| power (mW) | at most 90 at tt | 44.40: 25.96 analog blocks and 18.44 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
@@ -75,55 +75,25 @@ m on each kit device: in every tuning point, the start-up deck, the fit's decks 
 a window of 32 single units either side of its preset. The whole bank still runs at one tuning point a corner,
 and the tuning bench fails where the two read more than 50 ppm apart (3.8 to 7.1 ppm in CI).
 
-Core-minutes and wall time, before the groups (CI on a clean clone of 17b2904, 2026-12-22) and after (CI on
-a clean clone of 4503a95, 2026-12-23):
+The CI check of cab58f3 (2026-12-24) failed: the ten-period run at fast stopped at 60.2 ns on a time step
+too small, so the lock, model agreement and power rows at fast gave no value. Its loop bench started about 17
+minutes in on a machine that was also running other benches, and its settling runs took 54.7 CPU minutes at tt
+(180 periods) and more at slow and fast, against the plan's 45. The CI check of 1c8a252 (2026-12-23) passed in
+69 minutes and 366 core-minutes: the block benches took 130 core-minutes (tdc 52, divider 35, outbuf 29,
+dco_tune 10, dco_start 5), and its settling runs 38.8, 45.8 and 49.0 CPU minutes at tt, slow and fast. Since
+then the settling run's servo takes five more periods, the logic's power estimate adds about half a minute a
+corner, and the three planted faults add a model bench at each corner, a logic bench and a bias bench after
+the specification.
 
-| bench | runs | before | after, core-minutes a run |
-|---|---|---|---|
-| dco_tune | 3 | 39 minutes a run | 3.0 to 3.1 |
-| dco_start | 3 | 34 to 43 minutes a run | 1.2 to 1.4 |
-| tdc | 13 | about 8 minutes a run | 4.4 to 5.0 |
-| divider, bias, outbuf, logic | 9, 3, 4, 1 | not recorded a run | 57 in all |
-| model | 3 | 21 minutes a run | 4.2 to 4.4 |
-| loop | 3 | 74 to 86 minutes a run | 57 to 68, in 38 to 49 minutes a run |
-| in all | | 747 core-minutes, 128 minutes | 331 core-minutes, 62 minutes |
-
-The loop runs' cost in the same two CI checks:
-
-| run | devices | points | iterations a point | ms a point | CPU minutes |
-|---|---|---|---|---|---|
-| fit, before | | | | | 19.4 minutes at tt |
-| fit, after | 798 timing, 1,144 TDC | 62 to 71 a DCO cycle, 248 to 274 a reference period | 3.3 to 4.0, 5.8 to 6.2 | 7 to 8, 33 to 36 | 3.0 minutes a corner |
-| settling run, before | 1,218 | 376 to 449 a reference period | 5.5 | 39 to 44 | 55 to 65 |
-| settling run, after | 1,218 | 377 to 449 a reference period | 5.5 to 5.6 | 32 | 34 to 46 |
-| ten-period run, before | 3,277 | 79 to 84 a DCO cycle | 3.3 to 3.8 | 81 to 91 | 44 to 46 |
-| ten-period run, after | 2,332 | 79 to 85 a DCO cycle | 3.3 to 3.8 | 39 to 44 | 21 to 22 |
-
-The CI check of d29ef94 (2026-12-23) took 76 minutes and 419 core-minutes, one minute over the plan's 75:
-the block benches took 150 core-minutes (tdc 56, divider 41, outbuf 34, dco_tune 12, dco_start 6), the
-model 17, the logic 6 and the loop 246; the loop bench started 14.5 to 17.0 minutes in, and its settling
-runs took 46 to 53 CPU minutes at 39 to 41 ms a point and 376 to 451 points a reference period, with the
-ten-period runs beside them at 28 to 30. The tdc bench's mismatch samples at tt sweep the same 35 ps points
-near the two ends of the range only (20 conversions against 32), which cut a sample from 6.1 to 3.9
-core-minutes with the same step in a hand run; the outbuf bench splits its power-on hold into a clocked
-ramp, a stopped wait and a clocked release (8.3 to 8.7 core-minutes a run, where the clocked hold ran out of
-its 30 minutes). That CI failed only on the pending list, which still held the lock row that the run met.
-The CI check of 1c8a252, with that row gone, ended in SIGNOFF OPEN and passed in 69 minutes and 366
-core-minutes, the loop bench starting 12.7 to 14.6 minutes in; its figures equal those of d29ef94, and the
-machine's speed varies from run to run, so the plan's 75 minutes held on that run and was missed by a minute on the one before.
-The CI check of b9d0583 took about 94 minutes and 484 core-minutes and failed: the outbuf bench's ramp cases ran out of time (89 core-minutes), the tdc bench with its copied drivers took 87 and the divider bench on the tank 36, so the block benches took 240 core-minutes against the plan's 150, and the loop bench started 23 to 26 minutes in. Before that, CI took 62 minutes and 331 core-minutes, inside the plan's budget of 75 minutes and 450 core-minutes; the CI
-check of 67f9154, with the same benches and figures, took 69 minutes and 371 core-minutes on the same machine,
-whose speed varies from run to run. The settling run at slow sets the length. signoff starts each run in the
-order of the first row that names its bench, the locked limits' rows first, so the loop bench started 12
-minutes in, once every block run had started, although it is declared first (pending row loop_first). The
-settling run stops once the lock flag is high, the locked test (32 DCO periods a reference period and the code
-within 3 of its target) has held for 32 periods, flag or not, and the model's settling time has passed; it
-then ran 161, 229 and 181 periods at tt, slow and fast, against 192, 260 and 212 in the CI check of bf4542b,
-whose rule counted the 32 periods only with the flag high. The lock flag at slow rose at period 229. Further
-cuts: the loop's rows ahead of the block benches' in the limits (12 minutes), a leaner vernier stage, and a
-line that does not carry the reference's falling edge (the TDC is nearly all of the settling deck, and the
-falling edge's trip through both lines costs as many points as the conversion). On a machine with two cores
-the 331 core-minutes take about 165 minutes; that risk is accepted.
+The plan (architecture, Simulation time) budgets 75 minutes and 450 core-minutes on these eight cores, 45
+CPU minutes for each loop run and 120 core-minutes for the block benches, against the 30 minutes that the
+specification aims at. On a machine with two cores CI would take about half its core-minutes in minutes, over
+the 120-minute limit; that risk is accepted. signoff starts each run in the order of the first row that names
+its bench, the locked limits' rows first, so the loop bench starts only once every block run has started
+(pending row loop_first), and the planted faults run after the specification. Further cuts: a TDC line that
+does not carry the reference's falling edge (the TDC is nearly all of the settling deck, and the falling
+edge's trip through both lines costs as many points as the conversion), a leaner vernier stage, and the
+divider's runs at the corner's own temperature, which repeat the corner's run.
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
