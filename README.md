@@ -76,9 +76,12 @@ a window of 32 single units either side of its preset. The whole bank still runs
 and the tuning bench fails where the two read more than 50 ppm apart (3.8 to 7.1 ppm in CI).
 
 The CI check of cab58f3 (2026-12-24) failed: the ten-period run at fast stopped at 60.2 ns on a time step
-too small, so the lock, model agreement and power rows at fast gave no value. Its loop bench started about 17
-minutes in on a machine that was also running other benches, and its settling runs took 54.7 CPU minutes at tt
-(180 periods) and more at slow and fast, against the plan's 45. The CI check of 1c8a252 (2026-12-23) passed in
+too small, so the lock row at fast gave no value (the output gate with a static first flop, since held back,
+was in that check). It took about 100 minutes and 475 core-minutes on a machine that was also running other
+benches: the specification 86.5 minutes, with the loop bench starting 14.5 to 16.5 minutes in and settling
+runs of 54.7 CPU minutes at tt (180 periods) and 66.3 at slow (230 periods) against the plan's 45, then the
+planted faults 12 minutes (23 core-minutes). The block benches took 155 core-minutes (tdc 58, outbuf 40,
+divider 39, dco_tune 12, dco_start 6). The CI check of 1c8a252 (2026-12-23) passed in
 69 minutes and 366 core-minutes: the block benches took 130 core-minutes (tdc 52, divider 35, outbuf 29,
 dco_tune 10, dco_start 5), and its settling runs 38.8, 45.8 and 49.0 CPU minutes at tt, slow and fast. Since
 then the settling run's servo takes five more periods, the logic's power estimate adds about half a minute a
