@@ -8,33 +8,49 @@ c_enable_wire gate_en vss 5f
 c_reset_wire rst_n vss 5f
 c_por_wire por vss 5f
 
-* clears
-xm_porb_p porb por vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; drives three set and clear inputs
-xm_porb_n porb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; drives three set and clear inputs
-xm_clear_pa clear1 rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand, one flop load
-xm_clear_pb clear1 porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand, one flop load
-xm_clear_na clear1 rst_n clear_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand stack
-xm_clear_nb clear_mid porb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand stack
+* enable, cleared by rst_n or por
+* both clear the enable at the first master's input, so a reset reaches the gate through
+* the same flops as gate_en and no later stage changes between clk edges
+xm_porb_p porb por vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; drives the set devices and the nand
+xm_porb_n porb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; drives the set devices and the nand
+xm_take_pa enable_b gate_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand3, one master input
+xm_take_pb enable_b rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand3
+xm_take_pc enable_b porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; nand3
+xm_take_na enable_b gate_en take_a vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; nand3 stack
+xm_take_nb take_a rst_n take_b vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; nand3 stack
+xm_take_nc take_b porb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; nand3 stack
 
-* first synchroniser flop, tspc, cleared by rst_n or por
-xm_f1_p1 f1_a gate_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
-xm_f1_p2 f1_n1 clk f1_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
-xm_f1_n1 f1_n1 gate_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held off while clk is high
-xm_f1_p3 f1_b clear1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stops precharge under clear
-xm_f1_p4 f1_n2 clk f1_b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; precharge
-xm_f1_n2 f1_n2 f1_n1 f1_c vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; evaluate stack
-xm_f1_n3 f1_c clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; evaluate stack
-xm_f1_n4 f1_n2 clear1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clear
-xm_f1_p5 f1_qb f1_n2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; output stage
-xm_f1_n5 f1_qb f1_n2 f1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; output stack
-xm_f1_n6 f1_d clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; output stack
-xm_f1_keep f1_qb sync1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, holds the cleared state with clk stopped
-xm_f1_out_p sync1 f1_qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper control only
-xm_f1_out_n sync1 f1_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper control only
+* first synchroniser flop, static master transparent while clk is low
+* static latches regenerate a sample taken as gate_en changes, where a tspc stage passes
+* a mid-rail level on to the next flop
+xm_m1_in_p1 m1_a enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up, doubled so that m1 passes mid-rail within one clk low at slow
+xm_m1_in_p2 m1 clk m1_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up
+xm_m1_in_n2 m1 clkb m1_b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down, half the pull-up
+xm_m1_in_n1 m1_b enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down
+xm_m1_fb_p m1_fb m1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, sized with the keepers
+xm_m1_fb_n m1_fb m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense, sized with the keepers
+xm_m1_keep_p1 m1_c m1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, half the input's strength, resolves a part-way m1 within clk high
+xm_m1_keep_p2 m1 clkb m1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
+xm_m1_keep_n2 m1 clk m1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
+xm_m1_keep_n1 m1_d m1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, half the input's strength, resolves a part-way m1 within clk high
+xm_m1_clear m1 por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear, outruns the feedback
+
+* first synchroniser flop, static slave transparent while clk is high
+xm_s1_in_p1 s1_a m1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; the second flop's input at fan-out 1
+xm_s1_in_p2 f1_qb clkb s1_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; the second flop's input at fan-out 1
+xm_s1_in_n2 f1_qb clk s1_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; the second flop's input at fan-out 1
+xm_s1_in_n1 s1_b m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; the second flop's input at fan-out 1
+xm_s1_fb_p s1_fb f1_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, sized with the keepers
+xm_s1_fb_n s1_fb f1_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense, sized with the keepers
+xm_s1_keep_p1 s1_c s1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, as strong as the input, resolves a part-way f1_qb within clk low
+xm_s1_keep_p2 f1_qb clk s1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
+xm_s1_keep_n2 f1_qb clkb s1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
+xm_s1_keep_n1 s1_d s1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, as strong as the input, resolves a part-way f1_qb within clk low
+xm_s1_set f1_qb porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set, outruns the feedback
 
 * second synchroniser flop, tspc, set by por only
-* it samples the first flop's inverted node, so the later flops are high while the
-* gate is off and the latch takes the last one without a further inversion
+* each flop samples the inverted node of the one before with no inverter between, so the
+* third flop's node (sync3) is high while the gate is off and goes straight to the latch
 xm_f2_p1 f2_a f1_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
 xm_f2_p2 f2_n1 clk f2_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
 xm_f2_n1 f2_n1 f1_qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held off while clk is high
@@ -48,42 +64,38 @@ xm_f2_n5 f2_qb f2_n2 f2_d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p p
 xm_f2_n6 f2_d clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack
 xm_f2_set_qb f2_qb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set
 xm_f2_keep f2_qb sync2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, holds the off state with clk stopped
-xm_f2_out_p sync2 f2_qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; next flop input
-xm_f2_out_n sync2 f2_qb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.2175p ad=0.2175p ps=2.08u pd=2.08u ; next flop input
+xm_f2_out_p sync2 f2_qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper control only
+xm_f2_out_n sync2 f2_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper control only
 
-* third synchroniser flop, set by por only
-* a third stage gives the second a full period to resolve, which the slow
-* corner needs at 4 ghz before the latch may take the enable
-xm_f3_p1 f3_a sync2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
-xm_f3_p2 f3_n1 clk f3_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
-xm_f3_n1 f3_n1 sync2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held off while clk is high
-xm_f3_set_n1 f3_n1 por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set, stops the evaluate
-xm_f3_p4 f3_n2 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; precharge
-xm_f3_set_n2 f3_n2 porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set, holds the output pull-up off
-xm_f3_n2 f3_n2 f3_n1 f3_c vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; evaluate stack, fast to the latch
-xm_f3_n3 f3_c clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; evaluate stack, fast to the latch
-xm_f3_p5 f3_qb f3_n2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stage, fast to the latch
-xm_f3_n5 f3_qb f3_n2 f3_d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack, fast to the latch
-xm_f3_n6 f3_d clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack, fast to the latch
-xm_f3_set_qb f3_qb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set
-xm_f3_keep f3_qb sync3 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, holds the off state with clk stopped
-xm_f3_out_p sync3 f3_qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; drives the clocked inverter at fan-out 2
-xm_f3_out_n sync3 f3_qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; drives the clocked inverter at fan-out 2
+* third synchroniser flop, tspc, set by por only
+xm_f3_p1 f3_a f2_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; series pair, charges f3_n1 within clk low
+xm_f3_p2 f3_n1 clk f3_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; series pair, charges f3_n1 within clk low
+xm_f3_n1 f3_n1 f2_qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; empties f3_n1 and the 8 um evaluate gate within clk low at slow
+xm_f3_p4 f3_n2 clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; precharge
+xm_f3_n2 f3_n2 f3_n1 f3_c vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; evaluate stack, empties f3_n2 before the output stack can pull sync3 down
+xm_f3_n3 f3_c clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; evaluate stack, empties f3_n2 before the output stack can pull sync3 down
+xm_f3_set sync3 porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set
+xm_f3_p5 sync3 f3_n2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; raises sync3 into the latch's wide input before clk falls at slow
+xm_f3_n5 sync3 f3_n2 f3_d vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stack, falls well inside clk high and keeps f3_n2 light
+xm_f3_n6 f3_d clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stack, falls well inside clk high and keeps f3_n2 light
+xm_f3_keep sync3 f3_hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; holds the off state with clk stopped and restores the dip at each clk rise
+xm_f3_hold_p f3_hold sync3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper control only
+xm_f3_hold_n f3_hold sync3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper control only
 
 * latch transparent while clk is low
 * a clocked inverter drives the nand input directly, one stage from clk, because
 * a pass gate and a further inverter do not settle within half a period at slow
-xm_lp_in_p1 lp_a sync3 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 as=2.9p ad=2.9p ps=20.58u pd=20.58u ; stacked pull-up, nand input at fan-out 1
-xm_lp_in_p2 en_p clk lp_a vdd sg13_lv_pmos w=10u l=0.13u ng=3 as=2.9p ad=2.9p ps=20.58u pd=20.58u ; stacked pull-up
+xm_lp_in_p1 lp_a sync3 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up, raises en_p within clk low at slow
+xm_lp_in_p2 en_p clk lp_a vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up
 xm_lp_in_n2 en_p clkb lp_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
 xm_lp_in_n1 lp_b sync3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
 xm_lp_fb_p lp_fb en_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
 xm_lp_fb_n lp_fb en_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
-xm_lp_keep_p1 lp_c lp_fb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long keeper, slower than a late flip
-xm_lp_keep_p2 en_p clkb lp_c vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper
-xm_lp_keep_n2 en_p clk lp_d vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; long keeper, slower than a late flip
-xm_lp_keep_n1 lp_d lp_fb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper
-xm_lp_clear en_p por vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
+xm_lp_keep_p1 lp_c lp_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper, holds en_p against the nand's clk coupling
+xm_lp_keep_p2 en_p clkb lp_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
+xm_lp_keep_n2 en_p clk lp_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
+xm_lp_keep_n1 lp_d lp_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper, holds en_p against the nand's clk coupling
+xm_lp_clear en_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear, outruns the keeper
 
 * latch transparent while clk is high
 xm_ln_inv_p en_pb en_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; settles while clk is low, fan-out 2
@@ -94,10 +106,10 @@ xm_ln_in_n2 en_n clk ln_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p p
 xm_ln_in_n1 ln_b en_pb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
 xm_ln_fb_p ln_fb en_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
 xm_ln_fb_n ln_fb en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
-xm_ln_keep_p1 ln_c ln_fb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long keeper, slower than a late flip
-xm_ln_keep_p2 en_n clk ln_c vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper
-xm_ln_keep_n2 en_n clkb ln_d vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; long keeper, slower than a late flip
-xm_ln_keep_n1 ln_d ln_fb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper
+xm_ln_keep_p1 ln_c ln_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper, holds en_n against the nand's clkb coupling
+xm_ln_keep_p2 en_n clk ln_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
+xm_ln_keep_n2 en_n clkb ln_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
+xm_ln_keep_n1 ln_d ln_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper, holds en_n against the nand's clkb coupling
 xm_ln_clear en_n por vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
 
 * gate and driver, clk_p

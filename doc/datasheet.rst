@@ -16,7 +16,7 @@ Ports
 Port           Direction Description
 ============== ========= ==============================================================
 ref_in         in        125 MHz reference from a 50 ohm source, 50 ps edges
-rst_n          in        asynchronous reset, low active
+rst_n          in        reset, low active: clears the logic at once and closes the output gate through its synchroniser
 sck, csn, sdi  in        register port, sampled by ckr, sck up to 10 MHz
 sdo            out       register read data
 clk_p, clk_n   out       4.000 GHz differential clock, 200 fF per side
@@ -142,10 +142,10 @@ the project's own rows; "not run" rows stand in signoff/pending with their reaso
        (``signoff sim``, 2026-12-24) before the row was added
    * - gate_pulse (% of period)
      - at least 40
-     - 47.5
-     - 9.56, not met; 25.85 at -40 C (gate_pulse_cold, not met)
-     - 48.7
-     - schematic, clk from dco_buffer on sine sources of the tank's swing
+     - 47.64
+     - 42.43; 42.38 at -40 C (gate_pulse_cold)
+     - 48.71
+     - schematic, CI check of cab58f3 (2026-12-24), clk from dco_buffer on sine sources of the tank's swing
    * - logic_bench failures
      - 0
      - 0

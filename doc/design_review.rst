@@ -68,7 +68,8 @@ crossings of the corners added C1 to C4. "Exists" says whether the covering test
    * - R7
      - out_gate has no reset, so a latch that powers up open passes runt pulses during DCO start-up.
      - medium
-     - por holds the synchroniser and latch cleared, rst_n clears only the first flop.
+     - por holds the synchroniser and latch cleared, rst_n clears the first flop's input, so the gate closes
+       through the synchroniser as it does on gate_en.
      - outbuf bench from a supply ramp with the latch in each state and rst_n swept across a clk period
      - partly: rst_n in 10 ps steps in CI; the 2 ps sweep is a mode of the bench, not yet run
    * - R8
@@ -236,9 +237,8 @@ crossings of the corners added C1 to C4. "Exists" says whether the covering test
      - bias bench printing the margin from the 90% time to por's fall and failing under 200 ns; the
        outbuf bench's release run, in which the bias block's own por falls on the running gate after a
        supply ramp, and gate_pulse and gate_pulse_cold
-     - partly: the bias bench holds the margin at every corner and crossing; with the gate held back the
-       release run read 43.8% at slow and 46.7% at slow and -40 C (CI check of cab58f3, schematic), and
-       gate_pulse at slow and gate_pulse_cold are pending with the TSPC gate in place
+     - yes: the bias bench holds the margin at every corner and crossing, and the release run reads 43.8%
+       at slow and 46.7% at slow and -40 C (CI check of cab58f3, schematic)
    * - C1
      - At ff, 1.14 V and 125 C the bias block's ok trips at 0.79 V of a 10 us ramp, and por falls 1.2 us
        before the bias current settles; at ss, 1.14 V and 125 C with bcs resistors ok rests at 0.52 V and
@@ -254,8 +254,8 @@ crossings of the corners added C1 to C4. "Exists" says whether the covering test
      - high
      - A stronger first flop and a wider input to the third flop.
      - outbuf bench at the crossings
-     - yes, missed: with the gate held back, the reset case read 43.5% there but a por release 24.35%
-       (outbuf run on cab58f3, 2026-12-24, schematic)
+     - yes, missed: the reset case reads 43.5% there, but a por release gives 24.35% (outbuf run on
+       cab58f3, 2026-12-24, schematic)
    * - C3
      - At ss, 1.14 V and -40 C the fine range is 1.65 band steps.
      - medium

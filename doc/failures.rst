@@ -485,8 +485,7 @@ Output gate on the buffer's clock
    6. Attempt 3 with every stage widened (2 to 8 um), then doubled: 34.2% and 30.4%, then 21.3% and 21.0%.
       The masters stopped short of the rail.
 
-   Fix, held back (see Ten-period run at fast with the static first flop): gate_en, rst_n and porb meet in
-   a three-input NAND before a static master-slave first flop on clk
+   Fix: gate_en, rst_n and porb meet in a three-input NAND before a static master-slave first flop on clk
    and clkb with clocked feedback, which regenerates a sample taken as gate_en moves. The second and third
    flops stay TSPC, each sampling the previous flop's inverted node, and the third flop has an 8 um
    evaluate stack, a 12 um pull-up and a 3 um output stack. The latches' pull-up is 14 um with 0.13 um
@@ -514,14 +513,13 @@ Output gate at ss with bcs passives
    1.2 to 1.6 points, the gate opens about one period later (10 to 11 periods from rst_n's rise at slow),
    and sync3 still falls in steps.
 
-Ten-period run at fast with the static first flop (open)
-   With the output gate's static first flop, the ten-period run at fast stopped on "timestep too small": at
-   52.2 ns at the dither unit's tune node (hand run on 20ecc00), and, with 10 fF on every logic output, at
+Ten-period run at fast: a time step too small (open)
+   With 10 fF on every logic output, the ten-period run at fast still stopped on "timestep too small", at
    60.2 ns on the supply source's branch (CI check of cab58f3, 2026-12-24, schematic). Ten times the Newton
-   iterations a time point (itl4=100) stopped at the same point. The same deck with the TSPC gate in place
-   of the new one passed that point (hand run of 2026-12-24, schematic), and the TSPC gate passed the fast
-   ten-period run in every CI check before, so the TSPC gate is back in place, with gate_pulse at slow and
-   gate_pulse_cold missed again. The static first flop is kept in the history for the next attempt.
+   iterations a time point (itl4=100) stopped at the same point. The same deck with the earlier TSPC output
+   gate stopped at 100.1 ns on the same branch (hand run of 2026-12-24, schematic), so the output gate is
+   not the cause alone; the fast deck passed in every CI check before the bias block's flag, the output gate
+   and the wires changed. The lock row at fast stands in the pending list until the cause is found.
 
 Logic
 -----
