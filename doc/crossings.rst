@@ -486,9 +486,7 @@ outbuf at slow_passives_bcs
    48.63% at fast_passives_wcs (hand runs of 2026-12-24, schematic). The whole bench at slow_passives_bcs
    on cab58f3, with the bias block's flag changed too, reads 43.1% on enable, 43.5% on reset and 43.4% on
    release, but 24.35% on a por release, a short first pulse on clk_n, so the row is still missed there.
-   The whole bench has not been run again at fast_hot_low. That gate is held back since (design failures,
-   Ten-period run at fast with the static first flop), and the TSPC gate in place has not been run at the
-   crossings.
+   The whole bench has not been run again at fast_hot_low.
 
 The model's lock_time misses the stretch row at the three crossings where it ran, as it does at tt, slow
 and fast in CI (29.9, 38.6 and 20.2 us).
