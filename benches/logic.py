@@ -99,6 +99,7 @@ def reset_unknown(folder):
     models = synthesis.cell_models()
     gates = synthesis.synthesise(folder, synthesis.liberty("typ_1p20V_25C"))
 
+    # each form reset by rst_n, and by por with rst_n tied high
     counts = {}
     for form, sources in (("rtl", logic), ("gates", [gates, *models])):
         image = folder / f"reset_{form}.vvp"
@@ -107,15 +108,17 @@ def reset_unknown(folder):
                                 capture_output=True, text=True)
         if result.returncode != 0 or not image.exists():
             raise BenchError(f"reset test build on {form} failed:\n{result.stderr[-2000:]}")
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
-        (folder / f"reset_{form}.log").write_text(result.stdout + result.stderr)
-        match = re.search(r"^reset_unknown (\d+)$", result.stdout, re.MULTILINE)
-        if result.returncode != 0 or not match:
-            raise BenchError(f"reset test on {form} did not finish")
-        counts[form] = int(match.group(1))
-        for line in result.stdout.splitlines():
-            if line.startswith("unknown "):
-                print(f"reset {form}: {line}")
+        counts[form] = 0
+        for source, arguments in (("rst_n", []), ("por", ["+by_por"])):
+            result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, timeout=600)
+            (folder / f"reset_{form}_{source}.log").write_text(result.stdout + result.stderr)
+            match = re.search(r"^reset_unknown (\d+)$", result.stdout, re.MULTILINE)
+            if result.returncode != 0 or not match:
+                raise BenchError(f"reset test on {form} by {source} did not finish")
+            counts[form] += int(match.group(1))
+            for line in result.stdout.splitlines():
+                if line.startswith("unknown "):
+                    print(f"reset {form} by {source}: {line}")
     return counts
 
 

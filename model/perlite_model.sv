@@ -48,7 +48,7 @@ module perlite_model #(
     .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .NORM_PRESET(NORM_PRESET),
     .TRACK_START(TRACK_START), .ENABLE_RESET(ENABLE_RESET)
   ) logic_core (
-    .ckr, .refb, .div8, .div32, .ref_sync, .rst_n, .q, .sck, .csn, .sdi, .sdo,
+    .ckr, .refb, .div8, .div32, .ref_sync, .rst_n, .por, .q, .sck, .csn, .sdi, .sdo,
     .band, .fine, .sd, .tdc_cal, .gate_en, .lock, .lor, .mon_err, .cal_fail
   );
 

@@ -5,7 +5,7 @@ module perlite_logic #(
   parameter bit          TRACK_START = 1'b0,
   parameter bit          ENABLE_RESET = 1'b1
 ) (
-  input  logic         ckr, refb, div8, div32, ref_sync, rst_n,
+  input  logic         ckr, refb, div8, div32, ref_sync, rst_n, por,
   input  logic [39:0]  q,
   input  logic         sck, csn, sdi,
   output logic         sdo,
@@ -50,10 +50,13 @@ module perlite_logic #(
   logic        lock_div8, gate_div8, autogate_div8;
 
   // reset synchronisers, one a domain
-  reset_sync u_rst_ckr   (.clk(ckr),   .arst_n(rst_n), .rst_n(rst_ckr_n));
-  reset_sync u_rst_div8  (.clk(div8),  .arst_n(rst_n), .rst_n(rst_div8_n));
-  reset_sync u_rst_div32 (.clk(div32), .arst_n(rst_n), .rst_n(rst_div32_n));
-  reset_sync u_rst_refb  (.clk(refb),  .arst_n(rst_n), .rst_n(rst_refb_n));
+  // The bias block's power-on flag resets the logic too, since rst_n may be tied high at power-up.
+  logic reset_n;
+  assign reset_n = rst_n & ~por;
+  reset_sync u_rst_ckr   (.clk(ckr),   .arst_n(reset_n), .rst_n(rst_ckr_n));
+  reset_sync u_rst_div8  (.clk(div8),  .arst_n(reset_n), .rst_n(rst_div8_n));
+  reset_sync u_rst_div32 (.clk(div32), .arst_n(reset_n), .rst_n(rst_div32_n));
+  reset_sync u_rst_refb  (.clk(refb),  .arst_n(reset_n), .rst_n(rst_refb_n));
 
   // loss of reference on div8, dco watchdog on refb
   lor_detect u_lor (.div8(div8), .rst_n(rst_div8_n), .ref_sync(ref_sync), .lor(lor_div8));
@@ -66,7 +69,7 @@ module perlite_logic #(
   // Either loss asserts hold_n at once, while ckr may be stopped, and releases
   // it two ckr cycles after the loss has gone, like a reset.
   assign lost = lor_div8 | dco_dead;
-  reset_sync u_hold (.clk(ckr), .arst_n(rst_n & ~lost), .rst_n(hold_n));
+  reset_sync u_hold (.clk(ckr), .arst_n(reset_n & ~lost), .rst_n(hold_n));
 
   // The dropout flag belongs to the hold reset domain. It stays set through a
   // loss and one cycle beyond, so a calibration window open across a dropout

@@ -13,7 +13,7 @@ module bench_logic #(
   parameter integer      PREPARE_CYCLES = 250,
   parameter real         FAST_HALF_PS = 2.0
 ) (
-  input  logic         ckr, refb, div8, div32, ref_sync, rst_n, prepare,
+  input  logic         ckr, refb, div8, div32, ref_sync, rst_n, por, prepare,
   input  logic [39:0]  q,
   input  logic         sck, csn, sdi,
   output logic         sdo,
@@ -51,7 +51,7 @@ module bench_logic #(
     .TRACK_START(1'b1),
     .ENABLE_RESET(1'b1)
   ) core (
-    .ckr(ckr_logic), .refb, .div8, .div32, .ref_sync, .rst_n, .q(q_logic),
+    .ckr(ckr_logic), .refb, .div8, .div32, .ref_sync, .rst_n, .por, .q(q_logic),
     .sck, .csn, .sdi, .sdo,
     .band, .fine, .sd, .tdc_cal, .gate_en, .lock, .lor, .mon_err, .cal_fail
   );

@@ -25,8 +25,8 @@ module perlite_cosim #(
   output logic [14:0] fine_15
 );
 
-  logic ckr, refb, div8, div32, ref_sync, divr, sck, csn, sdi;
-  assign {ckr, refb, div8, div32, ref_sync, divr, sck, csn, sdi} = clocks[15:7];
+  logic ckr, refb, div8, div32, ref_sync, divr, sck, csn, sdi, por;
+  assign {ckr, refb, div8, div32, ref_sync, divr, sck, csn, sdi, por} = clocks[15:6];
 
   logic [39:0] q;
   assign q = {q_top, q_middle, q_bottom};
@@ -50,7 +50,7 @@ module perlite_cosim #(
     .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .NORM_PRESET(NORM_PRESET),
     .TARGET_CODE(integer'(TARGET_CODE))
   ) core (
-    .ckr, .refb, .div8, .div32, .ref_sync, .rst_n, .prepare, .q,
+    .ckr, .refb, .div8, .div32, .ref_sync, .rst_n, .por, .prepare, .q,
     .sck, .csn, .sdi, .sdo,
     .band, .fine, .sd, .tdc_cal, .gate_en, .lock, .lor, .mon_err, .cal_fail, .tracking
   );

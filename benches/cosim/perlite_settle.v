@@ -67,7 +67,7 @@ module perlite_settle #(
     .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .NORM_PRESET(NORM_PRESET),
     .TARGET_CODE(integer'(TARGET_CODE))
   ) core (
-    .ckr, .refb, .div8, .div32, .ref_sync, .rst_n, .prepare, .q,
+    .ckr, .refb, .div8, .div32, .ref_sync, .rst_n, .por(1'b0), .prepare, .q,
     .sck(1'b0), .csn(1'b1), .sdi(1'b0), .sdo,
     .band, .fine, .sd, .tdc_cal, .gate_en, .lock, .lor, .mon_err, .cal_fail, .tracking
   );

@@ -2,7 +2,7 @@
 module tb_perlite_logic;
   parameter bit TRACK = 1'b1;
 
-  logic         ckr = 1'b0, refb = 1'b0, div8 = 1'b0, div32 = 1'b0, ref_sync = 1'b0, rst_n = 1'b0;
+  logic         ckr = 1'b0, refb = 1'b0, div8 = 1'b0, div32 = 1'b0, ref_sync = 1'b0, rst_n = 1'b0, por = 1'b0;
   logic [39:0]  q = '0;
   logic         sck = 1'b0, csn = 1'b1, sdi = 1'b0;
   logic         sdo, sd, gate_en, lock, lor, mon_err, cal_fail;
