@@ -14,7 +14,7 @@ from meas.netlist import VARACTOR_CELLS, count_devices, varactor_rfmode  # noqa:
 from meas.waveform import MeasurementError, crossings  # noqa: E402
 
 LEAVES = ["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "divider", "ref_path", "tdc",
-          "bias", "out_gate"]
+          "bias", "out_gate", "decap"]
 REFERENCE = 8e-9
 REFERENCE_START = 2.2e-9
 LOOP_STEP = 4e-12
@@ -36,6 +36,8 @@ OPERATING_POINT = "optran 0 0 1 5p 1n 1n"
 BRIDGE_EDGE = 40e-12
 BRIDGE_OHMS = 100
 REFERENCE_OHMS = 50
+# the supply pad and its bond wire
+PAD_OHMS = 0.5
 
 
 def bus(prefix, width, value):
@@ -64,9 +66,11 @@ def timing_deck(vdd, folder):
     return f"""perlite fit run: dco tuning points and divider delays
 {spice.header()}
 {spice.cells(["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "divider", "bias",
-              "out_gate"])}
+              "out_gate", "decap"])}
 {dco_tune.levels(RESET_CODES[1])}
-vsupply supply 0 {{vdd}}
+vsupply supply_source 0 {{vdd}}
+rsupply supply_source supply {PAD_OHMS}
+xdecap supply 0 decap
 xbias vb_tail iref por supply 0 bias
 xdco outp outn {band_nodes} {fine_nodes()} sd vb_tail supply 0 dco
 xbuffer outp outn clk clkb supply 0 dco_buffer

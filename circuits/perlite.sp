@@ -20,7 +20,11 @@
 + fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 sd tdc_cal1 tdc_cal0 gate_en q39 q38 q37 q36
 + q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12
-+ q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 refb ckr ref_sync div8 div32 divr outp outn clk_p clk_n supply vss
++ q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 refb ckr ref_sync div8 div32 divr por outp outn clk_p clk_n supply
++ vss
+
+* decoupling, so that the drivers' edges into 200 fF do not land on the pad
+xdecap supply vss decap
 
 * bias and oscillator
 xbias vb_tail iref por supply vss bias
@@ -61,6 +65,7 @@ xtdc refb divr divr2 tdc_cal1 tdc_cal0 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q
 xgate clk_out clkb_out gate_en rst_n por clk_p clk_n supply vss out_gate
 
 * routing between blocks
+cwire_por por vss 20f
 cwire_clk clk vss 5f
 cwire_clkb clkb vss 5f
 cwire_clk_out clk_out vss 5f
