@@ -50,6 +50,12 @@ TRANSISTOR_STEP_AFTER = 2
 TRANSISTOR_PERIODS = 10
 # fine units kept single either side of the preset level; the rest are one group of each state
 WINDOW_UNITS = 32
+# periods after the step in which the proportional path moves the fine level, and the share of the
+# model's move that the transistor run must make
+KICK_PERIODS = 5
+KICK_SHARE = 0.5
+# the twin and the stepped run are one run until the step
+TWIN_TOLERANCE = 0.1e-12
 
 def q_nodes():
     return " ".join(f"q{k}" for k in range(39, -1, -1))
@@ -103,8 +109,10 @@ def settle_deck(folder, vdd):
     stop = (SETTLE_CAP + 4) * REFERENCE
     return f"""perlite loop settling run: behavioural oscillator and dividers, transistor reference path and tdc
 {spice.header()}
-{spice.cells(["ref_path", "tdc"])}
-vsupply supply 0 {{vdd}}
+{spice.cells(["ref_path", "tdc", "decap"])}
+vsupply supply_source 0 {{vdd}}
+rsupply supply_source supply {fit.PAD_OHMS}
+xdecap supply 0 decap
 xref ref_in div8 refb ref_sync ckr supply 0 ref_path
 xtdc refb divr divr2 tdc_cal1 tdc_cal0 {q_nodes()} supply 0 tdc
 cload_div8 div8 0 10f
@@ -145,7 +153,7 @@ def transistor_deck(folder, vdd, stop, presets, start):
     fine = {("fine_%02d" % (k // 16), k % 16): f"fine{k}" for k in range(255)}
     inputs = {("clocks", 15): "ckr", ("clocks", 14): "refb", ("clocks", 13): "div8", ("clocks", 12): "div32",
               ("clocks", 11): "ref_sync", ("clocks", 10): "divr", ("clocks", 9): "0", ("clocks", 8): "supply",
-              ("clocks", 7): "0"}
+              ("clocks", 7): "0", ("clocks", 6): "por"}
     inputs.update({("q_top", k): f"q{32 + k}" for k in range(8)})
     inputs.update({("q_middle", k): f"q{16 + k}" for k in range(16)})
     inputs.update({("q_bottom", k): f"q{k}" for k in range(16)})
@@ -164,9 +172,10 @@ def transistor_deck(folder, vdd, stop, presets, start):
 {(ROOT / "circuits" / "perlite.sp").read_text()}
 * the supply node is not called vdd: ngspice puts the parameter's value in place of a node named
 * like a parameter from the 100th node of an instance line on
-vsupply supply 0 {{vdd}}
+vsupply supply_source 0 {{vdd}}
+rsupply supply_source supply {fit.PAD_OHMS}
 xtop ref_in rst_n {band_nodes} {fine_nodes} sd tdc_cal1 tdc_cal0 gate_en {q_nodes()}
-+ refb ckr ref_sync div8 div32 divr outp outn clk_p clk_n supply 0 perlite
++ refb ckr ref_sync div8 div32 divr por outp outn clk_p clk_n supply 0 perlite
 cload_p clk_p 0 200f
 cload_n clk_n 0 200f
 rref ref_src ref_in {fit.REFERENCE_OHMS}
@@ -339,13 +348,14 @@ def settle_measure(folder, vdd, log, presets, devices):
     }
 
 
-def transistor_run(folder, params, presets, vdd, start, values):
+def transistor_run(folder, params, presets, vdd, start, values, step=STEP):
+    # the ten-period run, or with step=0 its twin
     folder = Path(folder)
     cosim.build("perlite_cosim", folder, dict(
         BAND_PRESET=presets["band"], FINE_PRESET=presets["fine_word"], NORM_PRESET=presets["norm"],
         FIRST_PS=f"{TRANSISTOR_FIRST * 1e12:.0f}", LAG_PS=f"{source_lag(params, presets) * 1e12:.2f}",
         OUTPUT_DELAY_PS=f"{LOGIC_DELAY * 1e12:.1f}", TARGET_CODE=f"{target_code(presets):.4f}",
-        STEP_PS=f"{STEP * 1e12:.1f}", STEP_AFTER=TRANSISTOR_STEP_AFTER, LAST_EDGE=TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1,
+        STEP_PS=f"{step * 1e12:.1f}", STEP_AFTER=TRANSISTOR_STEP_AFTER, LAST_EDGE=TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1,
     ), timing=True, sources=logic_sources())
     stop = TRANSISTOR_FIRST + (TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 4) * REFERENCE
     deck = transistor_deck(folder, vdd, stop, presets, start)
@@ -431,14 +441,49 @@ def transistor_measure(folder, vdd, log, devices, window, values, band):
             "cost": spice.run_cost(log, (refb[-1] - refb[0]) / DCO_PERIOD), "refb": refb}
 
 
-def transistor_figures(run, window):
-    # ten divr periods after the step, 32 dco periods each, and a phase error that falls after the step
+def kick(units, after, periods=KICK_PERIODS):
+    # the fine level's largest move in the periods after the step, against its mean over the two before
+    units = np.asarray(units, dtype=float)
+    if after < 2 or units.ndim != 1 or units.size < after + 1 + periods:
+        raise MeasurementError(f"{units.size} fine levels do not span the step at {after} and {periods} periods after")
+    if not np.all(np.isfinite(units)):
+        raise MeasurementError("fine level holds a non-finite value")
+    moves = units[after + 1:after + 1 + periods] - units[after - 2:after].mean()
+    return float(moves[np.argmax(np.abs(moves))])
+
+
+def kick_agrees(measured, expected, share=KICK_SHARE):
+    # the transistor loop's proportional move has the model's sign and at least a share of its size
+    if not (np.isfinite(measured) and np.isfinite(expected)) or expected == 0:
+        raise MeasurementError(f"the model's fine level does not move after the step ({expected!r})")
+    return bool(np.sign(measured) == np.sign(expected) and abs(measured) >= share * abs(expected))
+
+
+def twin_difference(run, twin):
+    # The twin starts from the same presets and differs only in the step, so its warm-up, supply and
+    # frequency offset are the stepped run's own and cancel in the difference of the two. Before the
+    # step the two runs are the same run.
     after = TRANSISTOR_STEP_AFTER
-    counts = run["counts"][after:after + TRANSISTOR_PERIODS]
-    whole = counts.size == TRANSISTOR_PERIODS and bool(np.all(counts == 32))
+    if run["error"].shape != twin["error"].shape or run["units"].shape != twin["units"].shape:
+        raise MeasurementError("the ten-period run and its twin hold different numbers of periods")
+    before = np.abs(run["error"][:after] - twin["error"][:after])
+    if np.any(before > TWIN_TOLERANCE * 1e12):
+        raise MeasurementError(f"the twin differs from the run by {before.max():.3f} ps before the step")
+    return response_from_step(run["error"]) - response_from_step(twin["error"]), run["units"] - twin["units"]
+
+
+def transistor_figures(run, twin, window, expected_kick):
+    # ten divr periods after the step in both runs, 32 dco periods each; against the twin, a fine level
+    # that moves the way the model's does right after the step and a phase error that falls
+    after = TRANSISTOR_STEP_AFTER
+    counts = np.concatenate([r["counts"][after:after + TRANSISTOR_PERIODS] for r in (run, twin)])
+    whole = counts.size == 2 * TRANSISTOR_PERIODS and bool(np.all(counts == 32))
     reference = run["window_counts"][after:after + TRANSISTOR_PERIODS]
-    response = response_from_step(run["error"])
+    response, units = twin_difference(run, twin)
+    moved = kick(units, after)
+    kicked = kick_agrees(moved, expected_kick)
     corrected = response[0] > 0.5 * STEP * 1e12 and response[-1] < response[0]
+    alone = response_from_step(run["error"])
     print(f"transistor_counts_ok = {int(whole)}")
     print(f"transistor_counts_min = {counts.min()}")
     print(f"transistor_counts_max = {counts.max()}")
@@ -446,16 +491,22 @@ def transistor_figures(run, window):
     print(f"transistor_window_counts_max = {reference.max()}")
     print(f"transistor_step_ps = {response[0]:.1f}")
     print(f"transistor_error_end_ps = {response[-1]:.1f}")
+    print(f"transistor_alone_step_ps = {alone[0]:.1f}")
+    print(f"transistor_alone_error_end_ps = {alone[-1]:.1f}")
+    print(f"twin_drift_ps = {twin['error'][-1] - twin['error'][after - 1]:.1f}")
     print(f"transistor_correction_ok = {int(corrected)}")
+    print(f"transistor_kick_units = {moved:.1f}")
+    print(f"model_kick_units = {expected_kick:.1f}")
+    print(f"transistor_kick_ok = {int(kicked)}")
     print(f"transistor_units_moved = {run['units'][-1] - run['units'][after]:.1f}")
     print(f"transistor_window_low = {window[0]}")
     print(f"transistor_window_high = {window[1]}")
-    print(f"transistor_window_ok = {int(run['inside'])}")
+    print(f"transistor_window_ok = {int(run['inside'] and twin['inside'])}")
     print(f"transistor_frequency_ghz = {run['frequency'] / 1e9:.6f}")
     print(f"transistor_fitted_ghz = {run['fitted'] / 1e9:.6f}")
     print(f"transistor_offset_ppm = {1e6 * run['offset_hz'] / run['fitted']:.0f}")
     print(f"transistor_power_mw = {run['power_mw']:.2f}", flush=True)
-    return whole and corrected
+    return whole and kicked and corrected, response
 
 
 def compared(model, response):
@@ -464,13 +515,15 @@ def compared(model, response):
     return model_error_pct(model[:span], response[:span])
 
 
-def model_response(params_path, presets, periods, folder, offset_hz=None):
-    # the model's response to the same step from the same presets, one value a reference period
+def model_response(params_path, presets, periods, folder):
+    # the model's response to the same step from the same presets, one value a reference period, and its
+    # fine level from two periods before the step
     # the model waits for its own lock before the step, within the same number of periods
     model = run_model.run_step(params_path, presets["band"], presets["fine_word"], presets["norm"],
-                               STEP * 1e12, max(periods, SETTLE_CAP), folder, offset_hz=offset_hz)
+                               STEP * 1e12, max(periods, SETTLE_CAP), folder)
     first = int(np.argmax(model["stepped"]))
-    return (model["phase_ps"][first:] - model["phase_ps"][first - 2:first].mean())[:periods]
+    response = (model["phase_ps"][first:] - model["phase_ps"][first - 2:first].mean())[:periods]
+    return response, model["fine"][first - 2:first + periods]
 
 
 def main():
@@ -494,35 +547,36 @@ def main():
         return 1
     for key in ("band", "fine_word", "norm"):
         print(f"preset_{key} = {presets[key]}")
-    model = model_response(folder / "params.txt", presets, SETTLE_CAP, folder / "model")
+    model, model_fine = model_response(folder / "params.txt", presets, SETTLE_CAP, folder / "model")
+    model_kick = kick(model_fine, 2)
     model_settle = settling_periods(model, tdc["step"] * 1e12)
     print(f"model_settle_periods = {model_settle}")
 
-    # the settling run and the ten-period run side by side, one ngspice each
+    # the settling run, the ten-period run and its twin without the step side by side, one ngspice each
     started = time.time()
-    with ProcessPoolExecutor(max_workers=2) as pool:
+    with ProcessPoolExecutor(max_workers=3) as pool:
         # the run stops once lock has held for HOLD_PERIODS and the model's settling time has passed
         after_step = model_settle + SETTLE_MARGIN
         settling = pool.submit(settle_run, folder / "settle", params, presets, values, after_step, vdd)
         transistors = pool.submit(transistor_run, folder / "transistor", params, presets, vdd, start, values)
-        run = transistors.result()
+        twins = pool.submit(transistor_run, folder / "twin", params, presets, vdd, start, values, 0.0)
+        run, twin = transistors.result(), twins.result()
         print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
         spice.print_cost("transistor", run["cost"], run["devices"], "dco_cycle")
-        transistor_ok = transistor_figures(run, fine_window(presets))
+        spice.print_cost("twin", twin["cost"], twin["devices"], "dco_cycle")
+        transistor_ok, response = transistor_figures(run, twin, fine_window(presets), model_kick)
         logic_ok = logic_power.print_power(folder / "power", folder / "params.txt", presets, run["power_mw"])
 
-        # the ten periods against the model moved off by the run's own frequency offset; a run whose level
-        # left its single units simulated the wrong bank, so it is compared with nothing
-        if run["inside"]:
-            drifted = model_response(folder / "params.txt", presets, SETTLE_CAP, folder / "model", run["offset_hz"])
-            response = response_from_step(run["error"])
-            transistor_error = compared(drifted, response)
-            print(f"transistor_model_error_no_offset_pct = {compared(model, response):.1f}")
+        # the ten periods against the model from the same presets, on the difference with the twin; a run
+        # whose level left its single units simulated the wrong bank, so it is compared with nothing
+        inside = run["inside"] and twin["inside"]
+        if inside:
+            transistor_error = compared(model, response)
             print(f"transistor_model_error_pct = {transistor_error:.1f}", flush=True)
-            span = min(drifted.size, response.size)
-            np.savetxt(folder / "ten_period_response.txt", np.column_stack([drifted[:span], response[:span]]),
-                       header="model_ps transistor_ps, the model moved off by the run's offset, one row a "
-                              "reference period from the step on", fmt="%.3f")
+            span = min(model.size, response.size)
+            np.savetxt(folder / "ten_period_response.txt", np.column_stack([model[:span], response[:span]]),
+                       header="model_ps transistor_ps, the ten-period run less its twin, one row a reference "
+                              "period from the step on", fmt="%.3f")
 
         settle = settling.result()
         print(f"settle_minutes = {(time.time() - started) / 60:.2f}")
@@ -539,7 +593,7 @@ def main():
     print(f"settle_model_error_pct = {settle_error:.1f}")
     np.savetxt(folder / "step_response.txt", np.column_stack([model[:span], settle["response"][:span]]),
                header="model_ps settle_ps, one row a reference period from the step on", fmt="%.3f")
-    if not run["inside"]:
+    if not inside:
         low, high = fine_window(presets)
         raise MeasurementError(f"the ten-period run's fine level left its single units, {low} to {high}")
 

@@ -25,8 +25,6 @@ module model_run #(
   int periods = 300;
   int step_after = 16;
   real step_ps = 0.0;
-  real offset_hz = 0.0;
-  bit offset_given = 0;
   real phase_ps = 0.0;
   int period_count = 0;
   int stop_locked = 0;
@@ -90,23 +88,15 @@ module model_run #(
     void'($value$plusargs("step_ps=%g", step_ps));
     void'($value$plusargs("step_after=%d", step_after));
     void'($value$plusargs("stop_locked=%d", stop_locked));
-    offset_given = $value$plusargs("offset_hz=%g", offset_hz);
 
     #1 rst_n = 0;
     #1999 por = 0;
     #20000 rst_n = 1;
 
     // a phase step once the loop has held lock, then the settling periods
-    // With an offset the dco moves off one reference period before the two that precede the step, as in
-    // a transistor run started in lock, whose first reference edge is placed a period after a divr edge.
     if (step_ps != 0.0) begin
       wait (locked_count >= step_after || period_count >= periods);
       if (locked_count >= step_after) begin
-        if (offset_given) begin
-          @(posedge dut.refb) dut.offset_hz = offset_hz;
-          repeat (2) @(posedge dut.refb);
-          @(posedge dut.ckr);
-        end
         dut.divr_shift = step_ps;
         $fdisplay(log_file, "S %.3f %.3f %0d", $realtime, step_ps, period_count);
         periods = period_count + periods;

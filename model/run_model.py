@@ -135,14 +135,11 @@ def check_invariants(log):
         raise ModelError(f"model invariants broken: {broken}")
 
 
-def run_step(params_path, band, fine_word, norm, step_ps=100, periods=300, folder=None, rtl=None, offset_hz=None):
-    # offset_hz: the dco moves off by this much shortly before the step, as a transistor run started in lock
+def run_step(params_path, band, fine_word, norm, step_ps=100, periods=300, folder=None, rtl=None):
     folder = Path(folder or Path(tempfile.gettempdir()) / "perlite_model")
     image = build(folder, band, fine_word, norm, track=True, rtl=rtl)
-    log_path = Path(folder) / ("step.log" if offset_hz is None else "step_offset.log")
+    log_path = Path(folder) / "step.log"
     arguments = [f"+periods={periods}", f"+step_ps={step_ps}", "+step_after=16", "+align"]
-    if offset_hz is not None:
-        arguments.append(f"+offset_hz={offset_hz:.6e}")
     log, _ = simulate(image, params_path, log_path, arguments)
     check_invariants(log)
     if log["step"] is None:

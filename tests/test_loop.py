@@ -205,3 +205,79 @@ def test_bridges_put_a_wire_on_each_driven_output(monkeypatch):
     assert "cwire_" not in bare
     assert "cwire_fine1 fine1 0 10f" in wired and "cwire_sd sd 0 10f" in wired
     assert wired.count("cwire_") == 2
+
+
+def test_kick_is_the_largest_move_after_the_step():
+    units = np.array([140, 138, 139, 139, 131, 130, 133, 135, 136, 137, 138], dtype=float)
+    assert loop.kick(units, 2) == pytest.approx(130 - 139)
+    assert loop.kick(280 - units, 2) == pytest.approx(9)
+    with pytest.raises(MeasurementError):
+        loop.kick(units[:5], 2)
+    with pytest.raises(MeasurementError):
+        loop.kick(units, 1)
+    garbled = units.copy()
+    garbled[4] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.kick(garbled, 2)
+
+
+def test_kick_must_follow_the_model():
+    assert loop.kick_agrees(-6.0, -8.0)
+    assert not loop.kick_agrees(6.0, -8.0)
+    assert not loop.kick_agrees(-3.0, -8.0)
+    assert not loop.kick_agrees(0.0, -8.0)
+    assert loop.kick_agrees(5.0, 8.0) and not loop.kick_agrees(-5.0, 8.0)
+    with pytest.raises(MeasurementError):
+        loop.kick_agrees(-6.0, 0.0)
+
+
+def ten_period_run(units, error):
+    after = loop.TRANSISTOR_STEP_AFTER
+    size = after + loop.TRANSISTOR_PERIODS + 1
+    return {"counts": np.full(size - 1, 32), "window_counts": np.full(size - 1, 32), "units": np.asarray(units, float),
+            "error": np.asarray(error, float), "offset_hz": 5.2e6, "fitted": 4e9, "frequency": 4.0052e9,
+            "inside": True, "power_mw": 25.0}
+
+
+PERIODS = np.arange(loop.TRANSISTOR_STEP_AFTER + loop.TRANSISTOR_PERIODS + 1)
+AFTER = PERIODS >= loop.TRANSISTOR_STEP_AFTER
+LATER = PERIODS > loop.TRANSISTOR_STEP_AFTER
+# a run 1,300 ppm fast, whose error falls 10.4 ps a period, and whose loop pulls the fine level back
+DRIFT = -10.4 * PERIODS
+TWIN_UNITS = 107.0 - 0.5 * PERIODS
+
+
+def test_drift_alone_does_not_pass_a_frozen_loop():
+    # The drift falls as fast as a loop would pull in, so the stepped run alone reads as a correction.
+    # Against its twin, a frozen loop shows a step that stays and a fine level that does not move.
+    twin = ten_period_run(TWIN_UNITS, DRIFT)
+    frozen = ten_period_run(TWIN_UNITS, DRIFT + np.where(AFTER, 100.0, 0.0))
+    locked, response = loop.transistor_figures(frozen, twin, (75, 139), -8.0)
+    assert not locked
+    assert response == pytest.approx(np.full(loop.TRANSISTOR_PERIODS + 1, 100.0))
+
+
+def test_a_working_loop_against_its_twin():
+    twin = ten_period_run(TWIN_UNITS, DRIFT)
+    pulled = DRIFT + np.where(AFTER, 100.0, 0.0) - np.where(LATER, 6.0 * (PERIODS - loop.TRANSISTOR_STEP_AFTER), 0.0)
+    working = ten_period_run(TWIN_UNITS - np.where(LATER, 7.0, 0.0), pulled)
+    locked, response = loop.transistor_figures(working, twin, (75, 139), -8.0)
+    assert locked
+    assert response[0] == pytest.approx(100.0) and response[-1] == pytest.approx(40.0)
+
+    # a kick of the wrong sign, or a count of 31 in the twin, fails
+    wrong = ten_period_run(TWIN_UNITS + np.where(LATER, 7.0, 0.0), pulled)
+    assert not loop.transistor_figures(wrong, twin, (75, 139), -8.0)[0]
+    slipped = ten_period_run(TWIN_UNITS, DRIFT)
+    slipped["counts"][loop.TRANSISTOR_STEP_AFTER + 3] = 31
+    assert not loop.transistor_figures(working, slipped, (75, 139), -8.0)[0]
+
+
+def test_twin_that_differs_before_the_step_fails():
+    twin = ten_period_run(TWIN_UNITS, DRIFT)
+    moved = ten_period_run(TWIN_UNITS, DRIFT + np.where(PERIODS < 1, 3.0, 0.0) + np.where(AFTER, 100.0, 0.0))
+    with pytest.raises(MeasurementError):
+        loop.transistor_figures(moved, twin, (75, 139), -8.0)
+    short = ten_period_run(TWIN_UNITS[:-1], DRIFT[:-1])
+    with pytest.raises(MeasurementError):
+        loop.transistor_figures(twin, short, (75, 139), -8.0)
