@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,7 @@ FINE_UNITS = 255
 
 # frequency plan, used only to place the time step before a point is measured
 COIL = 1.0e-9
+COIL_LOSS_FREQUENCY = 4e9
 TANK_TOP = 1.32e-12
 BAND_STEP = 16.6e-15
 FINE_STEP = 0.224e-15
@@ -31,8 +33,8 @@ WHOLE_CODES = (16, 128)
 GROUP_AGREEMENT = 50e-6
 
 # the warm run: its length, the window of its steady values, and the most the tail bias may move
-# between the last two windows; from its values a point is within 0.02% of its steady frequency
-# after 2 ns (tt)
+# between the last two windows; started from its values a point reads within 0.01% of its frequency
+# 30 ns later after 2 ns, and the fine range about 1% low (ss, 1.14 V, -40 C)
 WARM_STOP = 64e-9
 WARM_WINDOW = 8e-9
 WARM_DRIFT = 0.5e-3
@@ -54,12 +56,33 @@ def point(band, fine, steps_per_cycle, guess=None):
     return {"band": band, "fine": fine, "steps": steps_per_cycle, "step": 1.0 / (steps_per_cycle * frequency)}
 
 
+def coil_q(header=None):
+    # the coil's quality factor from the corner's header, which every deck includes
+    number = r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
+    found = re.findall(rf"^\.param\s+coil_q\s*=\s*{number}\s*$", header or spice.header(), re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1 or float(found[0]) <= 0:
+        raise waveform.MeasurementError(f"the corner's header sets coil_q {len(found)} times or not above 0")
+    return float(found[0])
+
+
+def start_kick(swing, frequency, quality):
+    # The .ic's difference across the coil leaves a dc coil current of difference / r, where r is the
+    # coil's series loss, set at 4 GHz in coil.sp. A difference that makes it the running tank's peak
+    # coil current, swing / (2 pi f L), starts the tank at its running energy. A fixed 0.1 V started it
+    # with up to twice that energy, and points taken 2 ns later read 300 to 400 ppm low (ss, -40 C).
+    if not (swing > 0 and frequency > 0 and quality > 0):
+        raise waveform.MeasurementError(f"no start from swing {swing}, {frequency} Hz, coil_q {quality}")
+    loss = 2 * np.pi * COIL_LOSS_FREQUENCY * COIL / quality
+    return swing * loss / (2 * np.pi * frequency * COIL)
+
+
 def start_conditions(start=None):
-    # start: the tail bias and tank common mode of a running oscillator, from an earlier run at this corner
+    # start: the tail bias, tank common mode, swing and frequency of a running oscillator at this corner
     if start is None:
         return "v(outp)=0.63 v(outn)=0.53"
     common = start["common"]
-    return f"v(outp)={common + 0.05:.4f} v(outn)={common - 0.05:.4f} v(vb_tail)={start['vb_tail']:.4f}"
+    half = start_kick(start["swing"], start["frequency"], coil_q()) / 2
+    return f"v(outp)={common + half:.4f} v(outn)={common - half:.4f} v(vb_tail)={start['vb_tail']:.4f}"
 
 
 def levels(level=None, keep=()):
@@ -170,6 +193,16 @@ def steady_start(time, vb_tail, common, window=WARM_WINDOW, drift=WARM_DRIFT):
     return {"vb_tail": last, "common": window_mean(time, common, end - window, end)}
 
 
+def steady_swing(time, plus, minus, window=WARM_WINDOW):
+    # differential amplitude, half the peak to peak of outp - outn over the last window
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
+    keep = time >= time[-1] - window
+    if np.count_nonzero(keep) < 2 or not np.all(np.isfinite(difference[keep])):
+        raise waveform.MeasurementError("no usable tank samples in the last window")
+    return 0.5 * float(difference[keep].max() - difference[keep].min())
+
+
 def measure_warm(folder, band, units, step):
     # a long run at one code: the tail bias loop takes tens of nanoseconds to settle from its
     # operating point, and the frequency rises by about 0.7% as it does (tt)
@@ -184,6 +217,7 @@ def measure_warm(folder, band, units, step):
         raise waveform.MeasurementError("the tail bias and the tank were written at different times")
     start = steady_start(wave["time"], bias["vb_tail"], (wave["outp"] + wave["outn"]) / 2.0)
     start["frequency"] = window_frequency(wave["time"], wave["outp"], wave["outn"], item["step"], item["steps"])
+    start["swing"] = steady_swing(wave["time"], wave["outp"], wave["outn"])
     return start
 
 
@@ -223,10 +257,11 @@ def figures(frequencies, one_unit, coarse, fine):
 def main():
     folder = spice.workdir("/tmp/dco_tune")
 
-    # every point starts from the running oscillator's tail bias and common mode
+    # every point starts from the running oscillator's tail bias, common mode and coil current
     start = measure_warm(folder / "warm", *WARM_CODES, WARM_STEP)
     print(f"warm_vb_tail_v = {start['vb_tail']:.4f}")
-    print(f"warm_common_v = {start['common']:.4f}", flush=True)
+    print(f"warm_common_v = {start['common']:.4f}")
+    print(f"warm_swing_v = {start['swing']:.4f}", flush=True)
     coarse, scale = calibrate(folder, start)
 
     codes = [(0, 0), (16, 128)]

@@ -3,10 +3,11 @@ dco tuning point
 .include cells.sp
 .include levels.sp
 
-* The coil shorts outp to outn at dc, so the start's 0.1 V difference leaves the coil with an initial
-* current of tens of mA, near the running swing. A larger difference kicks the tank far past it and
-* the step control stalls. Given a running oscillator's tail bias and common mode, the start takes
-* them, since the tail bias loop needs tens of nanoseconds to reach them from its operating point.
+* The coil shorts outp to outn at dc, so the start's difference leaves the coil with an initial
+* current of tens of mA. Given a running oscillator, the difference makes that current the running
+* tank's peak coil current, and the start takes its tail bias and common mode, since the tail bias
+* loop needs tens of nanoseconds to reach them from its operating point. A difference far above it
+* kicks the tank past its swing and the step control stalls.
 .include start.sp
 .include dco_at_code.sp
 

@@ -10,7 +10,7 @@ xinvp tune ctl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u 
 c_tune_wire tune vss {0.3f*units} ; 3 um of metal 1 a unit
 
 * varactor pair
-xvarp tune outp tune vss sg13_lv_nmos w=0.15u l=0.13u rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m={units} ; as varactor_unit
-xvarn tune outn tune vss sg13_lv_nmos w=0.15u l=0.13u rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m={units} ; as varactor_unit
+xvarp tune outp tune vss sg13_lv_nmos w=0.36u l=0.13u rfmode=1 as=0.1044p ad=0.1044p ps=1.3u pd=1.3u m={units} ; as varactor_unit
+xvarn tune outn tune vss sg13_lv_nmos w=0.36u l=0.13u rfmode=1 as=0.1044p ad=0.1044p ps=1.3u pd=1.3u m={units} ; as varactor_unit
 
 .ends varactor_group

@@ -156,8 +156,9 @@ def test_a_point_runs_its_deck_with_the_code_start_and_run_times_beside_it(tmp_p
         return "log"
 
     monkeypatch.setattr(dco_tune.spice, "run_deck", run_deck)
+    monkeypatch.setattr(dco_tune.spice, "header", lambda: ".temp 27\n.param coil_q=10\n")
     item = dco_tune.point(16, 128, 200, 4.0e9)
-    start = {"common": 0.47, "vb_tail": 0.39}
+    start = {"common": 0.47, "vb_tail": 0.39, "swing": 1.0, "frequency": 4.0e9}
     log, folder = dco_tune.run_point(item, tmp_path, "tune3", start)
     assert (log, folder, seen["deck"], seen["name"]) == ("log", tmp_path / "tune3", "dco_tune.sp", "tune3")
     lines = seen["files"]["start.sp"].splitlines()
@@ -168,3 +169,33 @@ def test_a_point_runs_its_deck_with_the_code_start_and_run_times_beside_it(tmp_p
     assert "xgroup_on" in seen["files"]["levels.sp"]
     dco_tune.run_point(item, tmp_path, "whole", start, whole=True)
     assert "xgroup_on" not in seen["files"]["levels.sp"]
+
+
+def test_start_kick_gives_the_running_coil_current():
+    # 1 V of swing at 4 GHz is 39.8 mA in 1 nH, and the coil's loss at coil_q 10 is 2.51 ohm
+    assert dco_tune.start_kick(1.0, 4.0e9, 10.0) == pytest.approx(0.1, rel=1e-9)
+    assert dco_tune.start_kick(0.77, 3.986e9, 10.0) == pytest.approx(0.0773, abs=1e-4)
+    assert dco_tune.start_kick(1.0, 4.0e9, 12.0) < dco_tune.start_kick(1.0, 4.0e9, 10.0)
+    assert dco_tune.start_kick(1.0, 3.6e9, 10.0) > dco_tune.start_kick(1.0, 4.0e9, 10.0)
+    for swing, frequency, quality in ((0.0, 4e9, 10), (1.0, -4e9, 10), (1.0, 4e9, 0), (float("nan"), 4e9, 10)):
+        with pytest.raises(MeasurementError):
+            dco_tune.start_kick(swing, frequency, quality)
+
+
+def test_coil_q_is_read_from_the_header_once():
+    assert dco_tune.coil_q(".lib models mos_ss\n.temp -40\n.param vdd=1.14\n.param coil_q=10\n") == 10.0
+    for header in (".param vdd=1.14\n", ".param coil_q=10\n.param coil_q=12\n", ".param coil_q=abc\n",
+                   ".param coil_q=0\n"):
+        with pytest.raises(MeasurementError):
+            dco_tune.coil_q(header)
+
+
+def test_steady_swing_of_a_sine():
+    time = np.linspace(0.0, 16e-9, 16001)
+    plus = 0.48 + 0.4 * np.sin(2 * np.pi * 4e9 * time)
+    minus = 0.48 - 0.4 * np.sin(2 * np.pi * 4e9 * time)
+    # the early part is larger and lies outside the last window
+    plus[time < 4e-9] *= 2
+    assert dco_tune.steady_swing(time, plus, minus) == pytest.approx(0.8, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        dco_tune.steady_swing(time, plus, np.where(time > 12e-9, np.nan, minus))
