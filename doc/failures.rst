@@ -368,6 +368,28 @@ Power-on release before the bias
    ramp but would shrink on a slower one, so this stays open until the core's current stops depending on
    the supply.
 
+Fine range at slow and at ss and -40 C
+   The fine range read 1.911 band steps at slow (band 31) and 1.648 at ss, 1.14 V, -40 C with wcs passives
+   (band 16), against at least 2 (tuning bench, hand runs on b5b02ab, 2026-12-24, schematic). A unit's on
+   state inverts its channel under the tank's common mode, about 0.46 V, which lies near the threshold, so
+   its step follows the threshold and the swing. Driven alone by the running swing at 4 GHz, the 0.15 um
+   unit moved 0.120 fF differential at ss and -40 C and 0.213 fF at ff and -40 C, 1.78 times apart. A
+   growth by one factor at every corner had to lie between 1.21 (the range at ss and -40 C) and 1.33 (the
+   step of 375 kHz at ff, 1.14 V, 125 C, make crossings on 2f58a04). Widening at minimum length narrows
+   the spread (1.68 times at 0.36 um) and lengthening widens it (1.72 at 0.15 by 0.18 um), so the units
+   are now 0.36 um wide. The tuning bench then reads at least 2.198 band steps and at most 449 kHz at tt,
+   slow, fast and both of those crossings (hand runs on dc37c14, 2026-12-24, schematic).
+
+   The bench's figure was checked against the same codes settled for 30 to 40 ns at ss, 1.14 V, -40 C.
+   Each point started with 0.1 V across the coil, up to twice the running tank's energy, and read 300 to
+   410 ppm below its settled frequency 2 ns later. Points now start at the running tank's coil current and
+   read within 70 ppm. The fine range still reads about 1% low (2.198 against 2.217 settled, 1.648 against
+   1.664 before), because a point at the full fine code settles its common mode over about 20 ns.
+
+   1. 0.15 by 0.13 um (before): 1.911 at slow, 1.648 at ss, 1.14 V, -40 C.
+   2. 0.34 by 0.13 um: 2.144 at ss, 1.14 V, -40 C, and 418 kHz at fast, 439 kHz at ff, 1.14 V, 125 C.
+   3. 0.36 by 0.13 um: 2.198 at ss, 1.14 V, -40 C, and 425 kHz at fast, 449 kHz at ff, 1.14 V, 125 C.
+
 Divider
 -------
 
