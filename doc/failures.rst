@@ -222,13 +222,13 @@ Ten-period run at slow
    the 100 ps step as 96.6 ps, corrected the right way and ended 55.9 ps from lock, its fine level moved
    5 units and stayed in its window, and it read 2.8% from the model with its offset of 261 ppm.
 
-Fine range at slow from a running tail bias (open)
+Fine range at slow from a running tail bias
    Once the tuning bench started each point from a running oscillator's tail bias, the fine range at slow
    read 1.93 band steps at band 31 (at least 2; CI on a clean clone of a7e72de, schematic), where the
    earlier start, a few cycles after an initial condition, read 2.11; tt fell from 2.93 to 2.61 and fast
    from 4.02 to 3.51. The running tank swings about a tenth less (0.99 against 1.1 V at tt), and the
-   fine range fell with it; which part of the bank loses range was not separated. A wider varactor unit
-   is the planned fix: the fine step at fast, 373 kHz, has room under its 500 kHz limit.
+   fine range fell with it. The varactor units were widened; see DCO core and bias, Fine range at slow
+   and at ss and -40 C.
 
 Ten-period count in reference windows
    In CI on a clean clone of 17b2904 the ten-period run at fast counted 32, 31, 32, 32, 33 clk periods in
