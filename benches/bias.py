@@ -5,11 +5,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.spice import SimulationError, print_core_minutes, read_wrdata, run_deck, workdir
+from meas.spice import (SimulationError, control_values, parameters, print_core_minutes, read_wrdata, run_deck,
+                        workdir)
 from meas.waveform import MeasurementError, crossings
 
-# the supply ramp of bias_ramp.sp
-RAMP = 10e-6
 # the dco_start limit, since por must also outlast the oscillator's start-up
 POR_MARGIN = 200e-9
 CELLS = ["bias", "dco_core", "coil"]
@@ -17,10 +16,18 @@ COLUMNS = ["vdd", "iref", "vb_tail", "por", "ibias", "icore"]
 # a tenth of the 26 uA that the beta multiplier is sized for; its zero-current state leaks nanoamps
 STARTED = 2.6e-6
 
+# Supply ramps. The 1 ms ramp moves 1.2 mV a microsecond, so 100 ns steps follow it, and its final values
+# are read over 4 us after the ramp, where the steps are still 100 ns at most.
+RAMPS = {
+    "10us": {"ramp": 10e-6, "after": 6e-6, "step": 2e-9, "maxstep": 5e-9, "window": 0.5e-6},
+    "1ms": {"ramp": 1e-3, "after": 8e-6, "step": 20e-9, "maxstep": 100e-9, "window": 4e-6},
+}
+START_RAMP = "10us"
 
-def settled(time, value):
-    # mean over the last 0.5 us, which must be quiet
-    tail = value[time >= time[-1] - 0.5e-6]
+
+def settled(time, value, window=0.5e-6):
+    # mean over the last window, which must be quiet
+    tail = value[time >= time[-1] - window]
     if tail.size < 10:
         raise MeasurementError("too few samples to judge the final value")
     mean = float(np.mean(tail))
@@ -41,16 +48,16 @@ def reach_time(time, current, final):
     return edges[-1]
 
 
-def start_delay(time, current, begin=RAMP):
+def start_delay(time, current, begin, window=0.5e-6):
     # from begin to the last entry above 90% of the final current, and that entry's time; a bias still
     # in its zero-current state has no entry and reads as the whole run after begin, a lower bound
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     if time.size < 2 or time.shape != current.shape:
         raise MeasurementError("no current waveform to judge the start")
-    tail = current[time >= time[-1] - 0.5e-6]
+    tail = current[time >= time[-1] - window]
     if tail.size >= 10 and np.all(np.isfinite(tail)) and np.max(np.abs(tail)) < STARTED:
         return float(time[-1]) - begin, None
-    reached = reach_time(time, current, settled(time, current))
+    reached = reach_time(time, current, settled(time, current, window))
     return max(0.0, reached - begin), reached
 
 
@@ -74,6 +81,16 @@ def por_margin(time, current, final, por, supply):
     return por_release(time, por, supply) - reach_time(time, current, final)
 
 
+def por_state(time, current, final, por, supply):
+    # time, supply and bias current when por falls, the current also as a share of its final value
+    if np.shape(current) != np.shape(time) or not np.all(np.isfinite(current)):
+        raise MeasurementError("no finite current waveform beside por")
+    moment = por_release(time, por, supply)
+    level = float(np.interp(moment, time, current))
+    return {"time": moment, "vdd": float(np.interp(moment, time, supply)), "current": level,
+            "share": level / final}
+
+
 def check_margin(margin, case):
     if margin < 0:
         raise MeasurementError(f"{case}: por falls {-margin * 1e9:.0f} ns before iref reaches 90%")
@@ -82,19 +99,43 @@ def check_margin(margin, case):
                                f"under {POR_MARGIN * 1e9:.0f} ns")
 
 
+def run_ramp(folder, name, timing):
+    ramp = timing["ramp"]
+    files = {"timing.sp": parameters({"ramp": f"{ramp:.6e}"}) + control_values({
+        "step": f"{timing['step']:.6e}", "stop": f"{ramp + timing['after']:.6e}",
+        "maxstep": f"{timing['maxstep']:.6e}"})}
+    run_deck("bias_ramp.sp", folder / name, "ramp", CELLS, files)
+    return read_wrdata(folder / name / "ramp.txt", COLUMNS)
+
+
+def ramp_figures(name, wave, timing):
+    # figures of one ramp, printed before any of them is judged
+    time, iref, supply, por = wave["time"], wave["iref"], wave["vdd"], wave["por"]
+    final = settled(time, iref, timing["window"])
+    reached = reach_time(time, iref, final)
+    state = por_state(time, iref, final, por, supply)
+    margin = state["time"] - reached
+    print(f"ramp_{name}_iref90_vdd_v = {float(np.interp(reached, time, supply)):.3f}")
+    print(f"ramp_{name}_por_vdd_v = {state['vdd']:.3f}")
+    print(f"ramp_{name}_por_iref_ua = {state['current'] * 1e6:.2f}")
+    print(f"ramp_{name}_por_iref_pct = {state['share'] * 100:.1f}")
+    print(f"ramp_{name}_por_after_ramp_ns = {(state['time'] - timing['ramp']) * 1e9:.1f}")
+    print(f"ramp_{name}_por_margin_ns = {margin * 1e9:.1f}", flush=True)
+    return margin
+
+
 def main():
     folder = workdir("/tmp/bias_bench")
     folder.mkdir(parents=True, exist_ok=True)
 
-    run_deck("bias_ramp.sp", folder, "ramp", CELLS)
-    wave = read_wrdata(folder / "ramp.txt", COLUMNS)
-    time = wave["time"]
-    iref = wave["iref"]
-    start, reached = start_delay(time, iref)
+    waves = {name: run_ramp(folder, name, timing) for name, timing in RAMPS.items()}
+    wave = waves[START_RAMP]
+    time, iref = wave["time"], wave["iref"]
+    start, reached = start_delay(time, iref, RAMPS[START_RAMP]["ramp"])
 
-    run_deck("bias_restart.sp", folder, "restart", CELLS)
-    again = read_wrdata(folder / "restart.txt", COLUMNS)
-    restart, restarted = start_delay(again["time"], again["iref"], begin=0.0)
+    run_deck("bias_restart.sp", folder / "restart", "restart", CELLS)
+    again = read_wrdata(folder / "restart" / "restart.txt", COLUMNS)
+    restart, restarted = start_delay(again["time"], again["iref"], 0.0)
 
     # start_ns is zero when the current is already within 10% at the end of the ramp
     print(f"start_ns = {start * 1e9:.1f}")
@@ -109,24 +150,20 @@ def main():
 
     final = settled(time, iref)
     vdd = wave["vdd"][-1]
-    margin = por_margin(time, iref, final, wave["por"], wave["vdd"])
-    print(f"start_vdd_v = {float(np.interp(reached, time, wave['vdd'])):.3f}")
     print(f"ibias_ua = {final * 1e6:.2f}")
     print(f"vb_tail_v = {settled(time, wave['vb_tail']):.4f}")
-    print(f"por_release_ns = {(por_release(time, wave['por'], wave['vdd']) - RAMP) * 1e9:.1f}")
     print(f"tail_ma = {settled(time, wave['icore']) * 1e3:.3f}")
-    print(f"power_mw = {settled(time, wave['ibias']) * vdd * 1e3:.4f}")
-    print(f"por_margin_ns = {margin * 1e9:.1f}", flush=True)
-    check_margin(margin, "ramp")
-    if restarted is None:
-        return
-
-    final_again = settled(again["time"], again["iref"])
-    if abs(final_again - final) > 0.05 * final:
-        raise MeasurementError(f"restart settles at {final_again:.3g} A against {final:.3g} A")
-    margin_again = por_margin(again["time"], again["iref"], final_again, again["por"], again["vdd"])
-    print(f"restart_por_margin_ns = {margin_again * 1e9:.1f}", flush=True)
-    check_margin(margin_again, "restart")
+    print(f"power_mw = {settled(time, wave['ibias']) * vdd * 1e3:.4f}", flush=True)
+    margins = {f"ramp_{name}": ramp_figures(name, waves[name], RAMPS[name]) for name in RAMPS}
+    if restarted is not None:
+        final_again = settled(again["time"], again["iref"])
+        margins["restart"] = por_margin(again["time"], again["iref"], final_again, again["por"], again["vdd"])
+        print(f"restart_por_ns = {por_release(again['time'], again['por'], again['vdd']) * 1e9:.1f}")
+        print(f"restart_por_margin_ns = {margins['restart'] * 1e9:.1f}", flush=True)
+        if abs(final_again - final) > 0.05 * final:
+            raise MeasurementError(f"restart settles at {final_again:.3g} A against {final:.3g} A")
+    for case, margin in margins.items():
+        check_margin(margin, case)
 
 
 if __name__ == "__main__":
