@@ -494,40 +494,58 @@ and fast in CI (29.9, 38.6 and 20.2 us).
 Power-on flag after the change
 ------------------------------
 
-ok is now pulled up by 2.5 times the sense current, and det is charged by a grounded-gate pmos whose
-current goes with (vdd - Vtp)^2 and the hole mobility, so the delay is longest where ok trips early in the
-ramp and at 125 C. The bias current, vb_tail and the start-up are unchanged. Figures from ``signoff sim`` of
-the bias bench with crossings/perlite_crossings.toml (2026-12-24, schematic). The margins run from iref's
-90% time to por's fall, and the bench fails under 200 ns.
+The flag now waits for a supply level, the core current and the multiplier's own settling, sensed on its
+cascode's headroom, and the bias bench ramps the supply in 10 us and in 1 ms (design failures, Power-on
+flag on a slow supply ramp). The multiplier's mirrors are cascoded, so its current no longer follows the
+supply and no longer stops short of its value at 125 C and 1.14 V. Figures from ``signoff sim`` of the
+bias bench with crossings/perlite_crossings.toml (2026-12-24, schematic). The margins run from iref's 90%
+time to por's fall, and the bench fails under 200 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
+     - iref (uA)
      - bias_start (ns)
      - bias_restart (ns)
-     - ramp margin (ns)
+     - 10 us ramp margin (ns)
+     - 1 ms ramp: por at (V)
+     - 1 ms ramp: iref at por (%)
      - restart margin (ns)
    * - slow_cold
+     - 14.96
      - 0
-     - 74.7
-     - 2,657
-     - 2,319
+     - 66.7
+     - 4,352
+     - 0.919
+     - 96.6
+     - 2,337
    * - fast_hot_low
+     - 52.43
      - 0
-     - 65.5
-     - 872
-     - 2,169
+     - 78.6
+     - 3,288
+     - 0.917
+     - 93.1
+     - 2,192
    * - slow_passives_bcs
+     - 50.55
      - 0
-     - 71.4
-     - 1,884
-     - 2,696
+     - 103.2
+     - 3,706
+     - 1.034
+     - 96.1
+     - 2,672
    * - fast_passives_wcs
+     - 16.46
      - 0
-     - 49.3
-     - 1,278
-     - 1,636
+     - 17.4
+     - 3,925
+     - 0.736
+     - 92.8
+     - 1,670
+
+dco_start at slow_cold reads 100 ns with this bias block (``signoff sim``, 2026-12-24, schematic).
 
 Not run
 -------

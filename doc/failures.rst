@@ -365,8 +365,47 @@ Power-on release before the bias
    slow, 474 ns at fast and 3,591 ns at slow and -40 C. The restart deck gave 1,522 to 1,638 ns, and
    3,077 ns at slow and -40 C. Power at tt rose from 0.4699 to 0.4723 mW. With the supply already up, por
    now falls 1.6 to 1.8 us after it, and 3.2 us at slow and -40 C. The margin at fast holds for the 10 us
-   ramp but would shrink on a slower one, so this stays open until the core's current stops depending on
-   the supply.
+   ramp but not on a slower one (next entry).
+
+Power-on flag on a slow supply ramp
+   With a 200 us supply ramp at ff, 1.14 V and 125 C with bcs passives, por fell at 0.62 V with iref at 27%
+   of its final value, because ok tripped at a fixed supply level and the fixed delay after it ran out
+   before the supply had risen. Two causes lay in the beta multiplier. Its 8 um PMOS mirror needed 0.86 V
+   of vsg at ss, 125 C and bcs, which left xm_wide 0.12 V of drain-source voltage at the full 1.14 V, so
+   at the hot 1.14 V corners the current followed the supply to the end of the ramp and never settled.
+   Above its headroom limit the current still rose about 4% for each 100 mV, since the drains of xm_wide,
+   xm_return and xm_iref followed the supply, so at 1.26 V its last 10% came 0.25 V after the devices had
+   left their limit. No sensor of the multiplier's settling could mark 90% of the final value while either
+   held. Attempts, each on 1 ms ramps at tt, slow, fast and the four crossings (hand runs of 2026-12-24,
+   schematic):
+
+   1. PMOS mirror four times wider: the multiplier left its limit below 1.02 V everywhere, but the current
+      still rose 4% a 100 mV and reached 90% only at 1.0 V at fast.
+   2. An NMOS cascode on xm_wide with its gate on a diode at vbn's density: xm_wide kept 0.04 V at
+      slow_cold and the current fell to 8 uA there.
+   3. Self-cascode composites in place of xm_diode and xm_wide: the lower device sat at 0.02 to 0.08 V and
+      the slope stayed at 3.5% a 100 mV.
+   4. The cascode gate shifted by a resistor alone: 0.1 V on xm_wide when cold but 0.26 V hot, where the
+      gate's feed ran out of room and the cascode never saturated at slow_passives_bcs.
+   5. A supply level from a PMOS diode and a grounded-gate pull-up, and one from a resistive divider: the
+      two currents tracked each other over the whole ramp and gave no sharp trip.
+   6. Wide sense devices in the supply level: ok rose near 0.1 V at 125 C, where leakage outran the sink.
+   7. The NMOS cascode with a 48 um PMOS mirror at 2 um: every corner passed on both ramps, but the tail
+      current settled to 1% 232 to 264 ns after a 20 ns supply ramp at tt, against 148 ns before, and
+      dco_start at tt read 176 ns against 107.
+   8. The PMOS mirror at 1 um without cascodes: the bias settled as fast as before, but the slope came
+      back and por fell with iref at 88% at fast.
+
+   Fix: xm_wide has an NMOS cascode whose gate sits a diode drop and a resistor shift above a copy of src,
+   and xm_return and xm_iref have PMOS cascodes biased from a diode at half the bias current, so above its
+   limit the bias current moves by 1 to 2% a 100 mV at tt and at -40 C. At 125 C and 1.14 V the limit lies
+   at 0.9 to 1.0 V, and the current rises 4% in the last 100 mV at slow_passives_bcs, where room trips with
+   iref at 96%. The PMOS mirror is 24 um at 1 um. det now charges only while ok is high, the core carries
+   current, and room, a comparator on the cascode's own drain-source voltage, says that the multiplier has
+   left its headroom limit. In ``signoff sim`` of the bias bench at tt, slow, fast and the four crossings
+   (2026-12-24, schematic) por falls on the 1 ms ramp at 0.74 to 1.03 V with iref at 92.7 to 96.6% of its
+   final value, and on the 10 us ramp 3.2 to 4.4 us after iref's 90% point. dco_start read 98, 125, 59 and
+   100 ns at tt, slow, fast and slow_cold, against 107, 120, 89 and 109 before.
 
 Divider
 -------
