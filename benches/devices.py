@@ -8,7 +8,7 @@ from meas.netlist import count_devices  # noqa: E402
 
 # every leaf under the perlite level, the fine bank whole; the loop bench prints its own deck's count
 LEAVES = ["coil", "dco_core", "band_bank", "varactor_unit", "dco_buffer", "divider", "ref_path", "tdc", "bias",
-          "out_gate", "fine_bank", "dco", "perlite"]
+          "out_gate", "decap", "fine_bank", "dco", "perlite"]
 
 
 def main():
