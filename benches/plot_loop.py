@@ -18,16 +18,24 @@ from meas.waveform import MeasurementError  # noqa: E402
 
 
 def transistor_response(folder, vdd):
-    # phase error of the ten-period run, from the step on, as the loop bench takes it
+    # phase error of a ten-period run, from the step on, as the loop bench takes it
     wave = loop.read_transistor_wave(folder)
     _, _, error = loop.transistor_phase(wave, vdd, loop.TRANSISTOR_STEP_AFTER + 2)
     return loop.response_from_step(error)
 
 
+def against_twin(run, vdd):
+    # the ten-period run less its twin, over the periods that both hold
+    stepped = transistor_response(run / "transistor", vdd)
+    twin = transistor_response(run / "twin", vdd)
+    span = min(stepped.size, twin.size)
+    return stepped[:span] - twin[:span]
+
+
 def main():
     parser = argparse.ArgumentParser(description="lock transient of the loop bench at one corner")
     parser.add_argument("run", help="the loop bench's folder at the corner: it holds step_response.txt, "
-                        "ten_period_response.txt and transistor/")
+                        "transistor/ and twin/")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--label", default="tt")
     parser.add_argument("--out", default=str(ROOT / "doc" / "lock_loop_tt.png"))
@@ -36,23 +44,20 @@ def main():
 
     try:
         settle = np.loadtxt(run / "step_response.txt", ndmin=2)
-        drifted = np.loadtxt(run / "ten_period_response.txt", ndmin=2)
-        transistors = transistor_response(run / "transistor", arguments.vdd)
+        transistors = against_twin(run, arguments.vdd)
     except (OSError, ValueError, spice.SimulationError, MeasurementError) as exc:
         print(f"plot_loop: {exc}", file=sys.stderr)
         return 1
-    if settle.shape[1] != 2 or drifted.shape[1] != 2:
-        print("plot_loop: the response files need two columns, model and run", file=sys.stderr)
+    if settle.shape[1] != 2:
+        print("plot_loop: the response file needs two columns, model and run", file=sys.stderr)
         return 1
 
     figure, axis = plt.subplots(figsize=(7, 3.6))
     periods = np.arange(settle.shape[0])
     axis.plot(periods, settle[:, 0], color="0.6", lw=2.5, label="model")
     axis.plot(periods, settle[:, 1], color="C0", lw=1, label="settling run (transistor TDC and reference path)")
-    axis.plot(np.arange(drifted.shape[0]), drifted[:, 0], color="C1", lw=4, alpha=0.6,
-              label="model with the ten-period run's frequency offset")
     axis.plot(np.arange(transistors.size), transistors, "o", color="C3", ms=4,
-              label="ten-period run, every block as transistors")
+              label="ten-period run less its twin, every block as transistors")
     axis.axhline(0, color="k", lw=0.5)
     axis.set_xlabel("reference periods after the 100 ps step")
     axis.set_ylabel("phase error (ps)")

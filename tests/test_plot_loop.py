@@ -39,6 +39,20 @@ def test_transistor_response_from_the_step(tmp_path):
     assert response.size == loop.TRANSISTOR_PERIODS + 1
 
 
+def test_run_less_its_twin(tmp_path):
+    # the twin drifts 5 ps a period; the run has the same drift and the step on top
+    drift = [150 - 5 * k for k in range(13)]
+    stepped = [lag + (100 - 8 * (k - 2) if k >= 2 else 0) for k, lag in enumerate(drift)]
+    for name, lag in (("transistor", stepped), ("twin", drift)):
+        (tmp_path / name).mkdir()
+        write_wave(tmp_path / name / "loop.txt", lag)
+    response = plot_loop.against_twin(tmp_path, 1.2)
+    assert response[0] == pytest.approx(100, abs=1)
+    assert response[-1] == pytest.approx(20, abs=1)
+    with pytest.raises(plot_loop.spice.SimulationError):
+        plot_loop.against_twin(tmp_path / "twin", 1.2)
+
+
 def test_missing_or_short_run_fails(tmp_path):
     with pytest.raises(plot_loop.spice.SimulationError):
         plot_loop.transistor_response(tmp_path, 1.2)
