@@ -251,7 +251,39 @@ Ten-period run off the fit's frequency
    period before the two periods that precede the step, as the run is. model_agreement is the worse of
    that comparison and the settling run's. In CI on a clean clone of 4503a95 (schematic) the run read
    +211 ppm at tt and +690 at fast, and its response lay 4.9 and 18.3% from the model moved off by it,
-   against 21.3 and 68.9% from the model without it.
+   against 21.3 and 68.9% from the model without it. The integration settings were later shown not to be
+   the cause, and the model's offset gave way to a twin run (see Ten-period run against its own drift).
+
+Ten-period run at fast: a time step too small
+   With 10 fF on every logic output, the ten-period run at fast still stopped on "timestep too small", at
+   60.2 ns on the supply source's branch (CI check of cab58f3, 2026-12-24, schematic). Ten times the Newton
+   iterations a time point (itl4=100) stopped at the same point, and the same deck with the earlier TSPC
+   output gate stopped at 100.1 ns on the same branch. The whole chip hung on an ideal source, with the
+   output drivers' edges into 200 fF and no decoupling. The chip now has its own decoupling (205 pF of MOS
+   capacitance) and the decks feed it through the pad's 0.5 ohm. The run then went to its end, but its
+   twin without the step stopped at 44.2 ns on the bias block's kick node (hand run of 2026-12-24,
+   schematic), a node of a few femtofarads where trapezoidal integration rang. Both runs now use Gear
+   integration, whose frequency shift the twin shares.
+
+   1. Decoupling and pad with trapezoidal integration: the stepped run passed, the twin stopped at 44.2 ns.
+   2. Trapezoidal integration damped with xmu=0.4: no stop, but the tank ran 11,307 ppm fast and the fine
+      level left its window of single units (hand run of 2026-12-24, schematic).
+   3. Gear at xtrtol=7: both runs to their end, 44 CPU minutes each; xtrtol=14: 35 CPU minutes each, the
+      response 12.2% from the model against 4.9% (hand runs of 2026-12-24 at fast, schematic).
+
+Ten-period run against its own drift
+   The ten-period run at fast read 1,310 ppm faster than the fitted model at its codes before the step, so
+   its phase drifted about 10 ps a reference period, as much as the loop's own correction over ten periods
+   (hand run of 2026-12-24, schematic). The cause is not the integration settings, since the run's time
+   steps were 3.94 ps rms against the fit's 4 ps. A tuning point at fast run for 108 ns rose 775 ppm over
+   its first 50 ns with a time constant of about 12 ns, while the tail gate and the band bank's switch
+   nodes settled from the oscillation's build-up, and the static supply pushing there is -123 MHz/V
+   (band 22, fine 107, settled runs at 5 mV either side), which puts the chip's 7 mV of extra pad drop at
+   about 215 ppm. The ten-period run is now judged against a twin from the same presets without the step,
+   so that the warm-up, the pad drop and the integration's frequency shift fall out of the difference, and
+   the fine level must move the model's way in the five periods after the step. At fast the difference
+   fell from 100.0 to 67.8 ps against the model's 99.9 to 63.0 ps (4.9%), and the fine level moved 9
+   units against the model's 9.5 (hand run of 2026-12-24, Gear at xtrtol=7, schematic).
 
 Reference placed on a start-up edge at fast
    In CI on a clean clone of b9d0583 the loop bench at fast exited on 'divr: edge times do not increase'.
@@ -573,14 +605,6 @@ Output gate at ss with bcs passives
    slow_cold and 48.63% at fast_passives_wcs (hand runs of 2026-12-24, schematic). The slow corners lost
    1.2 to 1.6 points, the gate opens about one period later (10 to 11 periods from rst_n's rise at slow),
    and sync3 still falls in steps.
-
-Ten-period run at fast: a time step too small (open)
-   With 10 fF on every logic output, the ten-period run at fast still stopped on "timestep too small", at
-   60.2 ns on the supply source's branch (CI check of cab58f3, 2026-12-24, schematic). Ten times the Newton
-   iterations a time point (itl4=100) stopped at the same point. The same deck with the earlier TSPC output
-   gate stopped at 100.1 ns on the same branch (hand run of 2026-12-24, schematic), so the output gate is
-   not the cause alone; the fast deck passed in every CI check before the bias block's flag, the output gate
-   and the wires changed. The lock row at fast stands in the pending list until the cause is found.
 
 Logic
 -----
