@@ -5,8 +5,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.spice import (SimulationError, control_values, corner, measured, print_core_minutes, read_wrdata,
-                        run_deck, workdir)
+from meas.netlist import count_devices
+from meas.spice import (SimulationError, control_values, corner, expanded, measured, print_core_minutes, print_cost,
+                        read_wrdata, run_cost, run_deck, workdir)
 from meas.waveform import MeasurementError, crossings
 
 CODES = 40
@@ -23,20 +24,33 @@ COLUMNS = ["refb", "divr", "divr2", "code", "midway"]
 # reads each delay back between the edges at the pins.
 SWEEP = np.arange(-35e-12, 900e-12, 35e-12)
 
-# The typical corner runs only the mismatch samples, which judge the step alone. Its sweep keeps
-# the same 35 ps points near the two ends of the range and leaves out the middle, where every code
-# is linear, and the saturated points past 650 ps: the first transition lies near zero at every
-# corner, and the last between the fast corner's, 315 ps, and the slow corner's, 630 ps. A sample
-# whose end falls outside these points has no saturated code at that end and fails.
-WINDOW_SWEEP = SWEEP[(SWEEP <= 40e-12) | ((SWEEP >= 270e-12) & (SWEEP <= 670e-12))]
+# Each corner of the limits runs the 35 ps points that reach its two saturated ends and no further.
+# The first transition lies just below zero delay at every corner, and the last near 300 ps at fast,
+# 440 ps at typical and 580 ps at slow. The typical corner runs only the mismatch samples, which
+# judge the step alone, so it also leaves out the middle of the range, where every code is linear. A
+# sample or corner whose end falls outside its points has no saturated code at that end and fails.
+# Any other corner, such as a crossing, runs the whole sweep.
+SWEEP_PS = np.round(SWEEP * 1e12)
+# read at the pins, neighbouring points lie 35 ps apart within a few picoseconds
+WIDEST_PS = 45.0
+CORNER_SWEEPS = {
+    "fast": SWEEP[SWEEP_PS <= 420],
+    "slow": SWEEP[SWEEP_PS <= 735],
+    "tt": SWEEP[(SWEEP_PS <= 35) | ((SWEEP_PS >= 315) & (SWEEP_PS <= 560))],
+}
 
 
-def transfer(delay_ps, code, codes=CODES):
+def corner_sweep(name):
+    return CORNER_SWEEPS.get(name, SWEEP)
+
+
+def transfer(delay_ps, code, codes=CODES, widest_ps=None):
     """Mean step and linear span from a swept thermometer code.
 
     The span runs from the first code transition (0 to 1) to the last
     (codes - 1 to codes), each placed midway between the two sweep points
-    either side of it, so it holds codes - 1 steps.
+    either side of it, so it holds codes - 1 steps. With widest_ps, the two
+    points either side of each end must lie at most that far apart.
     """
     delay = np.asarray(delay_ps, dtype=float)
     code = np.asarray(code, dtype=float)
@@ -58,6 +72,11 @@ def transfer(delay_ps, code, codes=CODES):
     last_low, first_high = low[-1], high[0]
     if first_high <= last_low + 1:
         raise MeasurementError("no linear range between the saturated ends")
+    if widest_ps is not None:
+        for name, below in (("first", last_low), ("last", first_high - 1)):
+            if delay[below + 1] - delay[below] > widest_ps:
+                raise MeasurementError(f"the {name} transition lies in a gap of the sweep, "
+                                       f"{delay[below]:.0f} to {delay[below + 1]:.0f} ps")
     begin = 0.5 * (delay[last_low] + delay[last_low + 1])
     end = 0.5 * (delay[first_high - 1] + delay[first_high])
     span = end - begin
@@ -169,8 +188,9 @@ def select_sources(plan):
 
 def main():
     folder = workdir("/tmp/tdc_bench")
-    plan = schedule(WINDOW_SWEEP if corner()["name"] == "tt" else SWEEP)
+    plan = schedule(corner_sweep(corner()["name"]))
     log = run_deck("tdc.sp", folder, "tdc", ["tdc"], {"edges.sp": edge_sources(plan), "selects.sp": select_sources(plan)})
+    print_cost("tdc", run_cost(log, len(plan)), count_devices(expanded(folder, "tdc"), None), "reference_period")
     wave = read_wrdata(folder / "tdc.txt", COLUMNS)
     vdd = corner()["vdd"]
     time = wave["time"]
@@ -186,7 +206,7 @@ def main():
     sweep = [n for n, (_, _, name) in enumerate(plan) if name == "sweep"]
     delay = np.array([edges["divr"][n] - edges["refb"][n] for n in sweep]) * 1e12
     code = np.array([results[n][0] for n in sweep])
-    step, span = transfer(delay, code)
+    step, span = transfer(delay, code, widest_ps=WIDEST_PS)
 
     wrong = sum(results[n][0] != {"early": 0, "late": CODES}[plan[n][2]]
                 for n in kept if plan[n][2] in ("early", "late"))

@@ -110,5 +110,6 @@ let half = v(vdd) / 2
 let code = (v(q0) gt half) + (v(q1) gt half) + (v(q2) gt half) + (v(q3) gt half) + (v(q4) gt half) + (v(q5) gt half) + (v(q6) gt half) + (v(q7) gt half) + (v(q8) gt half) + (v(q9) gt half) + (v(q10) gt half) + (v(q11) gt half) + (v(q12) gt half) + (v(q13) gt half) + (v(q14) gt half) + (v(q15) gt half) + (v(q16) gt half) + (v(q17) gt half) + (v(q18) gt half) + (v(q19) gt half) + (v(q20) gt half) + (v(q21) gt half) + (v(q22) gt half) + (v(q23) gt half) + (v(q24) gt half) + (v(q25) gt half) + (v(q26) gt half) + (v(q27) gt half) + (v(q28) gt half) + (v(q29) gt half) + (v(q30) gt half) + (v(q31) gt half) + (v(q32) gt half) + (v(q33) gt half) + (v(q34) gt half) + (v(q35) gt half) + (v(q36) gt half) + (v(q37) gt half) + (v(q38) gt half) + (v(q39) gt half)
 let midway = (abs(v(q0) - half) lt 0.6 * half) + (abs(v(q1) - half) lt 0.6 * half) + (abs(v(q2) - half) lt 0.6 * half) + (abs(v(q3) - half) lt 0.6 * half) + (abs(v(q4) - half) lt 0.6 * half) + (abs(v(q5) - half) lt 0.6 * half) + (abs(v(q6) - half) lt 0.6 * half) + (abs(v(q7) - half) lt 0.6 * half) + (abs(v(q8) - half) lt 0.6 * half) + (abs(v(q9) - half) lt 0.6 * half) + (abs(v(q10) - half) lt 0.6 * half) + (abs(v(q11) - half) lt 0.6 * half) + (abs(v(q12) - half) lt 0.6 * half) + (abs(v(q13) - half) lt 0.6 * half) + (abs(v(q14) - half) lt 0.6 * half) + (abs(v(q15) - half) lt 0.6 * half) + (abs(v(q16) - half) lt 0.6 * half) + (abs(v(q17) - half) lt 0.6 * half) + (abs(v(q18) - half) lt 0.6 * half) + (abs(v(q19) - half) lt 0.6 * half) + (abs(v(q20) - half) lt 0.6 * half) + (abs(v(q21) - half) lt 0.6 * half) + (abs(v(q22) - half) lt 0.6 * half) + (abs(v(q23) - half) lt 0.6 * half) + (abs(v(q24) - half) lt 0.6 * half) + (abs(v(q25) - half) lt 0.6 * half) + (abs(v(q26) - half) lt 0.6 * half) + (abs(v(q27) - half) lt 0.6 * half) + (abs(v(q28) - half) lt 0.6 * half) + (abs(v(q29) - half) lt 0.6 * half) + (abs(v(q30) - half) lt 0.6 * half) + (abs(v(q31) - half) lt 0.6 * half) + (abs(v(q32) - half) lt 0.6 * half) + (abs(v(q33) - half) lt 0.6 * half) + (abs(v(q34) - half) lt 0.6 * half) + (abs(v(q35) - half) lt 0.6 * half) + (abs(v(q36) - half) lt 0.6 * half) + (abs(v(q37) - half) lt 0.6 * half) + (abs(v(q38) - half) lt 0.6 * half) + (abs(v(q39) - half) lt 0.6 * half)
 wrdata tdc.txt v(refb) v(divr) v(divr2) code midway
+rusage everything
 .endc
 .end

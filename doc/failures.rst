@@ -408,20 +408,48 @@ TDC and reference path
 
 Stop pulse shorter than the capture
    A stop pulse that ended before the capture flipped the arbiters, and -3.5 ns read 40. A stop-hold gate
-   keeps stop high until start falls, with a matching tied input in the start mux.
+   keeps stop high while start and en are high.
 
 Arbiter load
    The capture flop loaded one latch output only, giving offsets of about 12 ps of opposite sign on NOR and
-   NAND stages and codes that went backwards. The other output carries a copy of the flop input.
+   NAND stages and codes that went backwards. The register now takes each arbiter through a pass gate, so
+   one latch output carries only a diffusion while it decides, and no code goes backwards at slow or fast.
 
 Time-step tolerance
    At ngspice's default trtol of 7 the vernier edges drifted by up to 20 ps a stage. The TDC's benches and
    the loop decks use trtol=1.
 
 Metastable capture
-   At slow a metastable arbiter was captured and one q bit sat mid-rail for 6 ns. The capture clock is taken
-   from s39, which gives about 130 ps more resolve time (capture 3.085 ns at slow). A keeper on the flop
-   output is the next step if it returns.
+   At slow a metastable arbiter was captured and one q bit sat mid-rail for 6 ns. The capture clock was
+   then taken from s39, which gave about 130 ps more resolve time. The capture pulse now opens about 370 ps
+   after s40 at slow, and a keeper on z is the next step if a mid-rail bit returns.
+
+Falling edges through both lines
+   In the settling run each reference period cost about as many time points for the falling edges of refb
+   and divr, which ran back through both 40-stage lines, as for the conversion (CI at 17b2904). The lines
+   now clear in parallel after each capture, from an enable that rises again once start and stop are both
+   low, so the falling edges meet idle lines. Attempts, each in a conversion deck or the tdc bench, hand
+   runs of 2026-12-24 on the schematic:
+
+   1. NAND and NOR stages with the enable in every stack, and a line head that latched its own edge: the
+      operating point settled at mid-rail in the head's latch and the run stopped at 0.73 ns with a time
+      step too small on refb. The heads became plain NAND gates and the hold stayed in the stop mux.
+   2. The same stages with the enable in every stack: en rose 0.57 ns after the later falling edge at tt,
+      more than the 0.5 ns between a late divr's fall and the next refb, and drove 170 fF. Only the heads
+      now take en, the even taps are pulled down by one nmos each from en_b, and each odd tap follows the
+      tap before it, so en rises 0.31 ns after refb falls at tt and 0.37 ns at slow.
+   3. A slow line of narrow devices (0.23 um nmos, 0.46 um pmos): with the time step set by trtol=1 its
+      stages slowed by up to 20% whenever the fast line was idle, the last five codes at slow spread over
+      175 ps, and the step read 20.64 ps at slow against 16.1 ps at a 3 ps maximum step. The slow line is a
+      chain of full inverters (0.42 um nmos, 0.8 um pmos), and the fast line keeps only its edge devices wide.
+   4. A hold gate lost in a rewrite of the stop mux left hold floating, and -3.5 ns read 17 at slow and 13
+      at fast. The bench's early and late conversions caught it.
+   5. The stop mux as an and-or-invert gate with a stop driver as wide as the start driver: the first
+      transition moved to about +20 ps and the range read 279 ps at fast. A start driver wider than the
+      stop driver puts it between -35 and 0 ps at slow and fast again.
+
+   The tdc bench then read 15.25 ps and 594.6 ps at slow and 8.08 ps and 315.3 ps at fast (signoff sim,
+   2026-12-24, schematic).
 
 Output gate
 -----------

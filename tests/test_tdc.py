@@ -164,26 +164,56 @@ def test_runt_pulse_fails():
         tdc.transition_times(time, pulses(top=0.7)[1], 1.2, "fall")
 
 
-# the typical corner's sweep near the two ends of the range
+# each corner's sweep, cut to the points that reach its two ends
 
-@pytest.mark.parametrize("step_ps", [8.0, 11.7, 15.5])
-def test_window_sweep_reads_as_the_full_sweep(step_ps):
+CORNER_STEPS = {"fast": [7.0, 8.1, 9.5], "tt": [8.5, 11.2, 13.8], "slow": [13.0, 15.3, 18.5]}
+
+
+@pytest.mark.parametrize("name,step_ps", [(name, step) for name, steps in CORNER_STEPS.items() for step in steps])
+def test_corner_sweep_reads_as_the_full_sweep(name, step_ps):
     full = tdc.SWEEP * 1e12
-    window = tdc.WINDOW_SWEEP * 1e12
-    assert tdc.transfer(window, ideal(window, step_ps)) == pytest.approx(tdc.transfer(full, ideal(full, step_ps)))
+    cut = tdc.corner_sweep(name) * 1e12
+    assert cut.size < full.size
+    assert tdc.transfer(cut, ideal(cut, step_ps, -8.0)) == pytest.approx(tdc.transfer(full, ideal(full, step_ps, -8.0)))
 
 
-def test_window_sweep_fails_past_its_ends():
-    # a step of 17.5 ps puts the last transition at 682 ps, past the window's last point
-    window = tdc.WINDOW_SWEEP * 1e12
+@pytest.mark.parametrize("name,step_ps", [("fast", 11.0), ("tt", 15.5), ("slow", 19.5)])
+def test_corner_sweep_fails_past_its_last_point(name, step_ps):
+    cut = tdc.corner_sweep(name) * 1e12
     with pytest.raises(MeasurementError, match="both ends"):
-        tdc.transfer(window, ideal(window, 17.5))
+        tdc.transfer(cut, ideal(cut, step_ps, -8.0), widest_ps=tdc.WIDEST_PS)
 
 
-def test_window_sweep_keeps_every_point_at_the_ends():
-    # the same 35 ps points, with the middle of the range left out
+def test_an_end_in_the_gap_of_the_typical_sweep_fails():
+    # a 6 ps step puts the last transition at 232 ps, between 35 and 315 ps
+    cut = tdc.corner_sweep("tt") * 1e12
+    with pytest.raises(MeasurementError, match="last transition lies in a gap"):
+        tdc.transfer(cut, ideal(cut, 6.0, -8.0), widest_ps=tdc.WIDEST_PS)
+    # a first transition at 120 ps, past 35 ps, fails the same way
+    with pytest.raises(MeasurementError, match="first transition lies in a gap"):
+        tdc.transfer(cut, ideal(cut, 11.0, 110.0), widest_ps=tdc.WIDEST_PS)
+
+
+def test_a_sweep_read_back_at_the_pins_keeps_its_ends():
+    # the drivers move each point by a few picoseconds
+    cut = tdc.corner_sweep("tt") * 1e12 + np.tile([3.0, -4.0], 6)[:tdc.corner_sweep("tt").size]
+    step, span = tdc.transfer(cut, ideal(cut, 11.2, -8.0), widest_ps=tdc.WIDEST_PS)
+    assert step == pytest.approx(11.2, abs=0.9)
+
+
+def test_corner_sweeps_keep_the_35_ps_points_at_both_ends():
     full = set(np.round(tdc.SWEEP * 1e12))
-    window = np.round(tdc.WINDOW_SWEEP * 1e12)
-    assert set(window) <= full
-    assert {-35.0, 0.0, 35.0, 280.0, 665.0} <= set(window)
-    assert not set(window) & {70.0, 245.0, 700.0}
+    for name in CORNER_STEPS:
+        cut = set(np.round(tdc.corner_sweep(name) * 1e12))
+        assert cut <= full
+        assert {-35.0, 0.0, 35.0} <= cut
+    assert {280.0, 315.0, 350.0, 385.0, 420.0} <= set(np.round(tdc.corner_sweep("fast") * 1e12))
+    assert {560.0, 595.0, 630.0, 735.0} <= set(np.round(tdc.corner_sweep("slow") * 1e12))
+    typical = set(np.round(tdc.corner_sweep("tt") * 1e12))
+    assert {315.0, 455.0, 560.0} <= typical
+    assert not typical & {70.0, 280.0, 595.0}
+
+
+def test_other_corners_run_the_whole_sweep():
+    assert np.array_equal(tdc.corner_sweep("slow_cold"), tdc.SWEEP)
+    assert np.array_equal(tdc.corner_sweep("fast_hot_low"), tdc.SWEEP)
