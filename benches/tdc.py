@@ -25,8 +25,8 @@ COLUMNS = ["refb", "divr", "divr2", "code", "midway"]
 SWEEP = np.arange(-35e-12, 900e-12, 35e-12)
 
 # Each corner of the limits runs the 35 ps points that reach its two saturated ends and no further.
-# The first transition lies just below zero delay at every corner, and the last near 300 ps at fast,
-# 440 ps at typical and 580 ps at slow. The typical corner runs only the mismatch samples, which
+# The first transition lies just below zero delay at every corner, and the last near 330 ps at fast,
+# 440 to 510 ps at typical under mismatch and 650 ps at slow. The typical corner runs only the mismatch samples, which
 # judge the step alone, so it also leaves out the middle of the range, where every code is linear. A
 # sample or corner whose end falls outside its points has no saturated code at that end and fails.
 # Any other corner, such as a crossing, runs the whole sweep.
@@ -35,8 +35,8 @@ SWEEP_PS = np.round(SWEEP * 1e12)
 WIDEST_PS = 45.0
 CORNER_SWEEPS = {
     "fast": SWEEP[SWEEP_PS <= 420],
-    "slow": SWEEP[SWEEP_PS <= 735],
-    "tt": SWEEP[(SWEEP_PS <= 35) | ((SWEEP_PS >= 315) & (SWEEP_PS <= 560))],
+    "slow": SWEEP[SWEEP_PS <= 770],
+    "tt": SWEEP[(SWEEP_PS <= 35) | ((SWEEP_PS >= 315) & (SWEEP_PS <= 595))],
 }
 
 

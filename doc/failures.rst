@@ -447,9 +447,15 @@ Falling edges through both lines
    5. The stop mux as an and-or-invert gate with a stop driver as wide as the start driver: the first
       transition moved to about +20 ps and the range read 279 ps at fast. A start driver wider than the
       stop driver puts it between -35 and 0 ps at slow and fast again.
+   6. With the pass gate on a1_2 of the NOR latches and a2_1 of the NAND latches, neighbouring codes
+      changed in pairs in a 6 ps sweep at tt, and the fit's step read 10.70 ps against 11.77 ps for the
+      earlier TDC. The model then needed 306 periods to settle within one step, so the settling run would
+      have run to its cap of 320. The latch half that drives the pass gate is 0.42 um wide against 0.3 um,
+      which leaves codes 6 to 18 ps wide on that sweep, and the slow line is a little weaker, so the fit
+      reads 11.80 ps at tt (model bench, signoff sim, 2026-12-24, schematic).
 
-   The tdc bench then read 15.25 ps and 594.6 ps at slow and 8.08 ps and 315.3 ps at fast (signoff sim,
-   2026-12-24, schematic).
+   The tdc bench then read 17.05 ps and 664.8 ps at slow, 8.96 ps and 349.5 ps at fast, and 11.66 to
+   13.47 ps over the ten samples at tt (signoff sim, 2026-12-24, schematic).
 
 Output gate
 -----------

@@ -166,7 +166,7 @@ def test_runt_pulse_fails():
 
 # each corner's sweep, cut to the points that reach its two ends
 
-CORNER_STEPS = {"fast": [7.0, 8.1, 9.5], "tt": [8.5, 11.2, 13.8], "slow": [13.0, 15.3, 18.5]}
+CORNER_STEPS = {"fast": [7.0, 8.9, 9.5], "tt": [8.5, 11.7, 14.5], "slow": [13.0, 17.0, 19.2]}
 
 
 @pytest.mark.parametrize("name,step_ps", [(name, step) for name, steps in CORNER_STEPS.items() for step in steps])
@@ -177,7 +177,7 @@ def test_corner_sweep_reads_as_the_full_sweep(name, step_ps):
     assert tdc.transfer(cut, ideal(cut, step_ps, -8.0)) == pytest.approx(tdc.transfer(full, ideal(full, step_ps, -8.0)))
 
 
-@pytest.mark.parametrize("name,step_ps", [("fast", 11.0), ("tt", 15.5), ("slow", 19.5)])
+@pytest.mark.parametrize("name,step_ps", [("fast", 11.0), ("tt", 15.5), ("slow", 20.5)])
 def test_corner_sweep_fails_past_its_last_point(name, step_ps):
     cut = tdc.corner_sweep(name) * 1e12
     with pytest.raises(MeasurementError, match="both ends"):
@@ -208,10 +208,10 @@ def test_corner_sweeps_keep_the_35_ps_points_at_both_ends():
         assert cut <= full
         assert {-35.0, 0.0, 35.0} <= cut
     assert {280.0, 315.0, 350.0, 385.0, 420.0} <= set(np.round(tdc.corner_sweep("fast") * 1e12))
-    assert {560.0, 595.0, 630.0, 735.0} <= set(np.round(tdc.corner_sweep("slow") * 1e12))
+    assert {595.0, 630.0, 665.0, 770.0} <= set(np.round(tdc.corner_sweep("slow") * 1e12))
     typical = set(np.round(tdc.corner_sweep("tt") * 1e12))
-    assert {315.0, 455.0, 560.0} <= typical
-    assert not typical & {70.0, 280.0, 595.0}
+    assert {315.0, 455.0, 595.0} <= typical
+    assert not typical & {70.0, 280.0, 630.0}
 
 
 def test_other_corners_run_the_whole_sweep():
