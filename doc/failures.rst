@@ -441,7 +441,7 @@ Falling edges through both lines
    3. A slow line of narrow devices (0.23 um nmos, 0.46 um pmos): with the time step set by trtol=1 its
       stages slowed by up to 20% whenever the fast line was idle, the last five codes at slow spread over
       175 ps, and the step read 20.64 ps at slow against 16.1 ps at a 3 ps maximum step. The slow line is a
-      chain of full inverters (0.42 um nmos, 0.8 um pmos), and the fast line keeps only its edge devices wide.
+      chain of full inverters (0.4 um nmos, 0.8 um pmos), and the fast line keeps only its edge devices wide.
    4. A hold gate lost in a rewrite of the stop mux left hold floating, and -3.5 ns read 17 at slow and 13
       at fast. The bench's early and late conversions caught it.
    5. The stop mux as an and-or-invert gate with a stop driver as wide as the start driver: the first
