@@ -191,14 +191,17 @@ ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
 .nodeset v(ref_in)=0 v(refb)=0 v(ref_sync)=0 v(ckr)=0
 .nodeset v(xtop.xbias.vbn)=0.5 v(xtop.xbias.vbp)=0.45 v(xtop.vb_tail)=0.4
 * rshunt, a teraohm from every node, lets source stepping through where the dynamic flops float
-.options method=trap klu gminsteps=0 noopiter rshunt=1e12
+* Trapezoidal integration rang at fast on nodes of a femtofarad or two (sd, the bias block's kick node)
+* and on the supply's branch until the step fell under 1e-23 s. Gear does not ring; it moves the
+* tank's frequency by about 0.1%, which the twin shares, so the difference of the two runs keeps it out.
+.options method=gear klu gminsteps=0 noopiter rshunt=1e12
 .control
 set num_threads=1
 * wrdata at 12 digits: at 7 a step under a femtosecond repeats a time
 set numdgt=12
 * XSPICE devices force trtol to 1 unless xtrtol is set. The counts and the sign of the correction do
 * not hang on the vernier's last code, and the fit's tuning points are taken at this trtol.
-set xtrtol=7
+set xtrtol=10
 {fit.OPERATING_POINT}
 save v(xtop.clk) v(refb) v(divr) v(lock) i(vsupply) v(rst_n) v(done) v(sd) {" ".join(f"v(fine{k})" for k in range(255))}
 stop when v(done) > {vdd / 2:.4g}
@@ -357,7 +360,8 @@ def transistor_run(folder, params, presets, vdd, start, values, step=STEP):
         OUTPUT_DELAY_PS=f"{LOGIC_DELAY * 1e12:.1f}", TARGET_CODE=f"{target_code(presets):.4f}",
         STEP_PS=f"{step * 1e12:.1f}", STEP_AFTER=TRANSISTOR_STEP_AFTER, LAST_EDGE=TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 1,
     ), timing=True, sources=logic_sources())
-    stop = TRANSISTOR_FIRST + (TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 4) * REFERENCE
+    # the run ends on its own once the last edge has passed; the stop leaves room for a start-up edge
+    stop = TRANSISTOR_FIRST + (TRANSISTOR_STEP_AFTER + TRANSISTOR_PERIODS + 6) * REFERENCE
     deck = transistor_deck(folder, vdd, stop, presets, start)
     devices = count_devices(deck, None)
     log = spice.run(deck, folder, "loop", timeout=5400, stop_when=True)
