@@ -32,7 +32,7 @@ signoff:
 
 # crossings of the specification's ranges, outside CI, two ngspice processes at a time
 CROSSINGS := slow_cold fast_hot_low slow_passives_bcs fast_passives_wcs
-CROSSING_BENCHES := model tdc divider dco_tune dco_start bias
+CROSSING_BENCHES := model tdc divider dco_tune dco_start bias outbuf
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench)/spec/table.md))
 
 crossings: deps

@@ -40,6 +40,13 @@ REFERENCE_OHMS = 50
 PAD_OHMS = 0.5
 
 
+def bias_nodesets(prefix, vdd):
+    # the beta multiplier's running state at tt, the pmos gate taken from the supply; at ss and -40 C the
+    # operating point found the zero-current state from the values of the multiplier before its cascodes
+    return (f".nodeset v({prefix}xbias.vbn)=0.35 v({prefix}xbias.vbp)={vdd - 0.51:.3f} v({prefix}xbias.vcas)=0.49 "
+            f"v({prefix}xbias.cas_gate)=0.45 v({prefix}vb_tail)=0.37")
+
+
 def bus(prefix, width, value):
     return [(f"{prefix}{k}", (value >> k) & 1) for k in range(width - 1, -1, -1)]
 
@@ -95,7 +102,7 @@ cload_n clk_n 0 200f
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
 * the operating point at fast finds the bias block's zero-current state without a nodeset, and gmin
 * stepping fails on this deck where source stepping with rshunt, a teraohm from every node, succeeds
-.nodeset v(xbias.vbn)=0.5 v(xbias.vbp)=0.45 v(vb_tail)=0.4
+{bias_nodesets("", vdd)}
 .options method=trap klu gminsteps=0 noopiter rshunt=1e12
 .control
 set num_threads=1

@@ -189,7 +189,7 @@ ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
 * gmin stepping fails on this deck, and source stepping from these nodesets finds the operating point in
 * seconds at tt and slow; where it fails, at fast, the supply ramp set in the control section takes over
 .nodeset v(ref_in)=0 v(refb)=0 v(ref_sync)=0 v(ckr)=0
-.nodeset v(xtop.xbias.vbn)=0.5 v(xtop.xbias.vbp)=0.45 v(xtop.vb_tail)=0.4
+{fit.bias_nodesets("xtop.", vdd)}
 * rshunt, a teraohm from every node, lets source stepping through where the dynamic flops float
 * Trapezoidal integration rang at fast on nodes of a femtofarad or two (sd, the bias block's kick node)
 * and on the supply's branch until the step fell under 1e-23 s. Gear does not ring; it moves the

@@ -9,7 +9,7 @@ module model_run #(
 
   localparam real REFERENCE_PS = 8000.0;
 
-  logic ref_in = 0, rst_n, por = 1;
+  logic ref_in = 0, rst_n, por;
   logic sck = 0, csn = 1, sdi = 0;
   logic clk_p, clk_n, lock, lor, mon_err, cal_fail, sdo;
 
@@ -89,7 +89,9 @@ module model_run #(
     void'($value$plusargs("step_after=%d", step_after));
     void'($value$plusargs("stop_locked=%d", stop_locked));
 
+    // Both resets are unknown until the supply is up, so their first level is an edge the flops see.
     #1 rst_n = 0;
+    por = 1;
     #1999 por = 0;
     #20000 rst_n = 1;
 
