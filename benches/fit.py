@@ -31,6 +31,10 @@ TUNING_MEASURE = 8
 # source stepping from the nodesets finds the operating point at tt and slow; at fast, with the output gate's
 # clock drivers at mid-rail, it fails, and a supply ramp over 1 ns in a transient with 5 ps steps takes over
 OPERATING_POINT = "optran 0 0 1 5p 1n 1n"
+# At ss and -40 C source stepping fails too, and the 1 ns ramp pulls the bias block's kick node to -0.3 V,
+# from which the beta multiplier needs about 100 ns to start. The fit deck's transient operating point runs
+# that long, at 50 ps steps, which it takes only where source stepping fails.
+FIT_OPERATING_POINT = "optran 0 0 1 50p 100n 1n"
 
 # the loop's bridges: edge, drive resistor, and the 50 ohm reference source behind it
 BRIDGE_EDGE = 40e-12
@@ -106,7 +110,7 @@ ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
 .options method=trap klu gminsteps=0 noopiter rshunt=1e12
 .control
 set num_threads=1
-{OPERATING_POINT}
+{FIT_OPERATING_POINT}
 save v(clk) v(div8) v(div32) v(divr) i(vsupply)
 tran 1p {TIMING_STOP:.6e} 0 {LOOP_STEP * 1e12:.3g}p
 wrdata {folder}/fit.txt v(clk) v(div8) v(div32) v(divr) i(vsupply)

@@ -553,7 +553,7 @@ def main():
         print(f"preset_{key} = {presets[key]}")
     model, model_fine = model_response(folder / "params.txt", presets, SETTLE_CAP, folder / "model")
     model_kick = kick(model_fine, 2)
-    model_settle = settling_periods(model, tdc["step"] * 1e12)
+    model_settle = settling_periods(model, tdc["step"] * 1e12, tail=HOLD_PERIODS)
     print(f"model_settle_periods = {model_settle}")
 
     # the settling run, the ten-period run and its twin without the step side by side, one ngspice each

@@ -312,6 +312,32 @@ Settling count on a DCO edge at slow
    counted half a cycle from the mean place of the reference edges over the last 32 periods; a slipped
    cycle still reads 31 or 33. The same run then reads locked at slow and fast.
 
+Unknown logic after a late first ckr edge
+   In CI on a clean clone the loop bench at slow exited after 3 minutes on an unreadable model line: every
+   flop of the logic read x from the release of rst_n on. The power-on flag por had become a second reset,
+   held high from time zero, so the reset into the flops was low from the start with no edge, and Icarus
+   ran no asynchronous reset. The step run holds the reference until the third divr edge, and with the
+   slow corner's parameters the first ckr edge came 0.26 ns after rst_n rose, so no clocked reset ran
+   either. In the model's testbench both resets are now unknown until 1 ps, as before the supply is up,
+   and a unit test runs that start with the slow corner's fitted parameters.
+
+Fit at ss and -40 C
+   The model bench at the slow_cold crossing gave no figures: the fit's 22 ns timing run had no clock.
+   Source stepping fails there on a singular noise node of the buffer, and the transient operating point's
+   1 ns supply ramp pulled the bias block's kick node to -0.31 V, from which the beta multiplier had not
+   started after 20 ns (vbn 0.26 V against 0.37 V running). Nodesets at the multiplier's running state and
+   a larger rshunt did not help. The fit's transient operating point now runs 100 ns at 50 ps steps, which
+   it takes only where source stepping fails: at slow_cold the multiplier then sits at its running point
+   (vbn 0.375 V, hand run of 2026-12-24, schematic), and the model bench there locks from reset (hand run
+   of 2026-12-24 on 541113b with the change, schematic).
+
+Settling about the phase before the step at fast
+   The model's settling after the 100 ps step read 319 periods at fast against 102 at slow, more than the
+   settling run's cap. The TDC-quantised loop settled 8.7 ps, one TDC step at fast, away from its phase
+   before the step, so the response hung at the edge of its one-step band. Settling is now counted about
+   the mean of the last 32 periods of the response: 113 periods at fast and 101 at slow (model runs of
+   the hand loop benches of 2026-12-24, schematic).
+
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
    floor, but the banks measure 0.25 pF. The trim is now 20 um a side (0.6 pF).

@@ -59,8 +59,10 @@ def model_error_pct(model, measured, periods=None):
     return 100.0 * np.max(np.abs(measured - model)) / peak
 
 
-def settling_periods(response, band):
-    # periods from the step until the response stays within band of zero, where a phase step ends
+def settling_periods(response, band, tail=None):
+    # periods from the step until the response stays within band of where it ends, the mean of its last tail
+    # periods; without tail, within band of zero. A TDC-quantised loop may settle a step away from its
+    # phase before the step, and that offset is not a slow settling.
     response = np.asarray(response, dtype=float)
     if response.ndim != 1 or response.size < 2:
         raise MeasurementError(f"response needs two periods or more, got shape {response.shape}")
@@ -68,6 +70,10 @@ def settling_periods(response, band):
         raise MeasurementError("response holds a non-finite value")
     if not band > 0:
         raise MeasurementError(f"settling band {band!r} must be positive")
+    if tail is not None:
+        if not 0 < tail < response.size:
+            raise MeasurementError(f"tail of {tail!r} periods does not fit a response of {response.size}")
+        response = response - response[-tail:].mean()
     outside = np.nonzero(np.abs(response) > band)[0]
     if outside.size == 0:
         return 0

@@ -101,6 +101,22 @@ def test_settling_counts_a_late_undershoot():
     assert settling_periods(response, 12.0) == 5
 
 
+def test_settling_about_the_final_level():
+    # 100 ps decaying by half each period onto a level 9 ps above zero
+    response = 9.0 + 91.0 * 0.5 ** np.arange(40)
+    assert settling_periods(response, 8.0, tail=8) == 4
+    assert settling_periods(-response, 8.0, tail=8) == 4
+    assert settling_periods(response + 50.0, 8.0, tail=8) == 4
+    with pytest.raises(MeasurementError):
+        settling_periods(response, 8.0)
+
+
+def test_settling_about_the_final_level_counts_an_undershoot():
+    response = np.concatenate([[100.0, 20.0, -14.0, -4.0, -12.0], np.full(10, 5.0)])
+    assert settling_periods(response, 12.0, tail=4) == 5
+    assert settling_periods(response, 12.0) == 3
+
+
 def test_settling_refuses_bad_input():
     with pytest.raises(MeasurementError):
         settling_periods(np.array([100.0, 50.0, 30.0]), 12.0)
@@ -110,3 +126,7 @@ def test_settling_refuses_bad_input():
         settling_periods(np.array([100.0, 1.0, 1.0]), 0.0)
     with pytest.raises(MeasurementError):
         settling_periods(np.array([5.0]), 12.0)
+    with pytest.raises(MeasurementError):
+        settling_periods(np.array([100.0, 1.0, 1.0]), 12.0, tail=3)
+    with pytest.raises(MeasurementError):
+        settling_periods(np.array([100.0, 1.0, 1.0]), 12.0, tail=0)
