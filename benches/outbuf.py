@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from dco_tune import window_mean  # noqa: E402
 from meas.pulses import pulse_widths, shortest_pulse
-from meas.spice import SimulationError, cells, corner, header, print_core_minutes, read_wrdata, run, workdir
+from meas.spice import (SimulationError, control_values, corner, parameters, print_core_minutes, read_wrdata, run_deck,
+                        workdir)
 from meas.waveform import MeasurementError, crossings
 
 PERIOD = 250e-12
@@ -44,13 +45,14 @@ RAMP_STEP = 10e-12
 
 # clk and clkb come from a dco_buffer like the one that drives the gate in the chip, fed by the tank
 # as two sine sources at 4.0 GHz. The buffer is ac-coupled, so only the swing matters: the tank's
-# differential peak from the dco_start bench at band 16 and 128 fine units (hand runs of 2026-12-23,
-# and make crossings on 2f58a04 for the crossings, schematic), by corner and temperature. The buffer's
+# differential peak from the dco_start bench at band 16 and 128 fine units (hand runs of 2026-12-24 with
+# the rebuilt bias block, at the three corners, slow at -40 C and the four crossings; schematic), by
+# corner and temperature. The buffer's
 # supply current passes a source of its own, so that igate stays the gate's own current; the wires to
 # the gate are estimated at 5 fF a side.
-TANK_SWING = {("tt", 27.0): 0.957, ("slow", 125.0): 0.873, ("slow", -40.0): 0.749, ("fast", -40.0): 0.982,
-              ("slow_cold", -40.0): 0.7485, ("fast_hot_low", 125.0): 1.096, ("slow_passives_bcs", 125.0): 0.982,
-              ("fast_passives_wcs", -40.0): 0.7494}
+TANK_SWING = {("tt", 27.0): 0.9952, ("slow", 125.0): 1.0299, ("slow", -40.0): 0.6999, ("fast", -40.0): 0.9620,
+              ("slow_cold", -40.0): 0.6999, ("fast_hot_low", 125.0): 1.3091, ("slow_passives_bcs", 125.0): 1.1652,
+              ("fast_passives_wcs", -40.0): 0.7528}
 TANK_COMMON = 0.6
 
 
@@ -59,27 +61,6 @@ def tank_swing(name, temp):
         return TANK_SWING[(name, float(temp))]
     except KeyError:
         raise MeasurementError(f"no tank swing recorded for corner {name} at {temp} C") from None
-
-
-def clocks(swing):
-    # swing is the differential peak; a zero swing holds the buffer at its self-bias
-    half = 0.5 * swing
-    return f"""
-vbuffer_supply vdd vdd_buffer 0
-vtank_p outp 0 sin({TANK_COMMON} {half:.4g} 4e9)
-vtank_n outn 0 sin({TANK_COMMON} {-half:.4g} 4e9)
-xbuffer outp outn clk clkb vdd_buffer 0 dco_buffer
-cwire_clk clk 0 5f
-cwire_clkb clkb 0 5f
-"""
-
-
-GATE = """
-vgate_supply vdd vdd_gate 0
-xgate clk clkb gate_en rst_n por clk_p clk_n vdd_gate 0 out_gate
-cload_p clk_p 0 200f
-cload_n clk_n 0 200f
-"""
 
 
 def pwl(name, node, events, start):
@@ -94,27 +75,21 @@ def pwl(name, node, events, start):
     return f"v{name} {name}_source 0 pwl({text})\nr{name} {name}_source {node} 500\n"
 
 
-def deck(title, sources, stop, supply="vsupply vdd 0 {vdd}", extra="", start="", step=SWEEP_STEP, clocks="",
-         probes=""):
-    return "\n".join([
-        title,
-        header(),
-        cells(["out_gate", "bias", "dco_buffer"]),
-        supply,
-        clocks,
-        GATE,
-        sources,
-        extra,
-        ".options method=trap",
-        ".control",
-        f"tran 1p {stop:.6e} 0 {step:.0e} {start}",
-        f"wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply) v(por) {probes}",
-        ".endc",
-        ".end",
-    ])
+CELLS = ["out_gate", "bias", "dco_buffer"]
 
 
-def enable_case(vdd, clock):
+def case_file(values, sources="", times=None):
+    # the case's parameters, sources and run times, written beside its deck as case.sp
+    return parameters(values) + sources + control_values(times or {})
+
+
+def run_case(deck, folder, name, values, sources, stop, step):
+    files = {"case.sp": case_file(values, sources, {"stop": f"{stop:.6e}", "maxstep": f"{step:.0e}"})}
+    run_deck(deck, Path(folder) / name, name, CELLS, files)
+    return Path(folder) / name / "waves.txt"
+
+
+def enable_case(vdd):
     # gate_en toggles every 10 periods plus 17/64 of a period, so rises and falls
     # each land on 32 phases of clk
     count = 64
@@ -125,10 +100,10 @@ def enable_case(vdd, clock):
     sources += pwl("por", "por", [(1e-9, 0.0)], vdd)
     sources += f"vrst_n rst_n 0 {vdd}\n"
     stop = start + count * interval + 4e-9
-    return deck("out_gate enable at every phase", sources, stop, clocks=clock), count // 2, (1.5e-9, stop)
+    return sources, stop, count // 2, (1.5e-9, stop)
 
 
-def reset_case(vdd, clock):
+def reset_case(vdd):
     # rst_n low for 8 periods, stepping its phase against clk each time
     count = int(round(PERIOD / RESET_STEP))
     start = 6e-9
@@ -140,10 +115,10 @@ def reset_case(vdd, clock):
     sources += pwl("por", "por", [(1e-9, 0.0)], vdd)
     sources += pwl("gate_en", "gate_en", [(1.5e-9, vdd)], 0.0)
     stop = start + count * interval + 3e-9
-    return deck("out_gate reset swept over a clk period", sources, stop, clocks=clock), count, (1.5e-9, stop)
+    return sources, stop, count, (1.5e-9, stop)
 
 
-def por_case(vdd, clock):
+def por_case(vdd):
     # por released with the enable already high, at 16 phases of clk; por is raised
     # again only while the gate is off, because its clear is asynchronous
     count = 16
@@ -158,40 +133,7 @@ def por_case(vdd, clock):
     sources += pwl("por", "por", por, vdd)
     sources += f"vrst_n rst_n 0 {vdd}\n"
     stop = start + count * interval + 2e-9
-    return deck("out_gate por release at every phase", sources, stop, clocks=clock), count, (1.5e-9, stop)
-
-
-BIAS = """
-xbias vb_tail iref por vdd 0 bias
-xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-"""
-
-
-def ramp_supply(vdd):
-    return f"vsupply vdd 0 pwl(0 0.3 {RAMP_TIME:.6e} {vdd})"
-
-
-def ramp_case(vdd, state, clock):
-    # supply from 0.3 V to vdd in 50 ns with the latches forced open or shut, the clock running,
-    # rst_n and gate_en low and por from the bias block; it ends 60 ns after the ramp
-    level = 0.3 if state else 0.0
-    extra = BIAS + "\n".join([
-        f".ic v(xgate.en_p)={level} v(xgate.en_n)={level} v(xgate.lp_fb)={0.3 - level} "
-        f"v(xgate.ln_fb)={0.3 - level} v(xgate.f1_qb)={0.3 - level} v(xgate.sync2)={0.3 - level} "
-        f"v(xgate.sync3)={0.3 - level}",
-    ])
-    sources = "vrst_n rst_n 0 0\nvgate_en gate_en 0 0\n"
-    stop = RAMP_TIME + RAMP_HOLD
-    return deck(f"out_gate supply ramp, latches at {int(state)}", sources, stop, ramp_supply(vdd), extra, "uic",
-                RAMP_STEP, clock)
-
-
-def wait_case(vdd):
-    # the same ramp with the clock stopped, the buffer at its self-bias with no tank swing, until por
-    # has fallen; the gate loads por as in the chip
-    sources = "vrst_n rst_n 0 0\nvgate_en gate_en 0 0\n"
-    return deck("out_gate por hold with the clock stopped", sources, WAIT_STOP, ramp_supply(vdd), BIAS, "uic",
-                WAIT_STEP, clocks(0.0), "v(xbias.det)")
+    return sources, stop, count, (1.5e-9, stop)
 
 
 def release_start(time, por, det, vdd, lead=RELEASE_LEAD):
@@ -212,17 +154,14 @@ def release_start(time, por, det, vdd, lead=RELEASE_LEAD):
     return middle, float(np.interp(middle - lead, time, det))
 
 
-def release_case(vdd, det, clock):
-    # The bias block restarted with its delay capacitor at the voltage it held 10 ns before por fell,
-    # its Schmitt trigger still high, and the clock running; rst_n rises once por has fallen and
-    # gate_en 10 ns later at 0.37 of a period.
+def release_case(vdd):
+    # rst_n rises once por has fallen and gate_en 10 ns later at 0.37 of a period
     reset = RELEASE_RESET
     enable = reset + ENABLE_AFTER + PERIOD * 0.37
     stop = enable + 15e-9
-    extra = BIAS + f".ic v(xbias.det)={det:.6f} v(xbias.flag)={vdd:.4g}\n"
     sources = pwl("rst_n", "rst_n", [(reset, vdd)], 0.0)
     sources += pwl("gate_en", "gate_en", [(enable, vdd)], 0.0)
-    return deck("out_gate release on por's own fall", sources, stop, extra=extra, clocks=clock), reset, enable, (0.0, stop)
+    return sources, stop, reset, enable, (0.0, stop)
 
 
 def bursts(time, value, level, window):
@@ -271,14 +210,13 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     where = corner()
     vdd = where["vdd"]
-    clock = clocks(tank_swing(where["name"], where["temp"]))
+    tank = {"swing": f"{tank_swing(where['name'], where['temp']):.4g}", "common": TANK_COMMON}
     found = []
     power = None
 
-    for name, (text, events, window) in [("enable", enable_case(vdd, clock)), ("reset", reset_case(vdd, clock)),
-                                        ("por", por_case(vdd, clock))]:
-        run(text, folder / name, name)
-        wave = read_wrdata(folder / name / "waves.txt", COLUMNS)
+    for name, (sources, stop, events, window) in [("enable", enable_case(vdd)), ("reset", reset_case(vdd)),
+                                                  ("por", por_case(vdd))]:
+        wave = read_wrdata(run_case("outbuf_phase.sp", folder, name, tank, sources, stop, SWEEP_STEP), COLUMNS)
         found.append(judged(name, wave, window))
         # every case must really gate the clock on and off as often as it was told
         for output_name in ("clk_p", "clk_n"):
@@ -289,19 +227,20 @@ def main():
             # time-weighted, since the steps are uneven
             power = window_mean(wave["time"], wave["igate"], 3e-9, 5.5e-9) * wave["vdd"][-1]
 
+    ramp = dict(tank, ramp=f"{RAMP_TIME:.6e}")
     for name, state in (("ramp_open", 1), ("ramp_shut", 0)):
-        run(ramp_case(vdd, state, clock), folder / name, name)
-        figures = ramp_figures(name, read_wrdata(folder / name / "waves.txt", COLUMNS), vdd)
+        values = dict(ramp, level=0.3 if state else 0.0)
+        waves = run_case("outbuf_ramp.sp", folder, name, values, "", RAMP_TIME + RAMP_HOLD, RAMP_STEP)
+        figures = ramp_figures(name, read_wrdata(waves, COLUMNS), vdd)
         if figures is not None:
             found.append(figures)
 
-    run(wait_case(vdd), folder / "wait", "wait")
-    wave = read_wrdata(folder / "wait" / "waves.txt", COLUMNS + ["det"])
+    wave = read_wrdata(run_case("outbuf_wait.sp", folder, "wait", ramp, "", WAIT_STOP, WAIT_STEP), COLUMNS + ["det"])
     middle, det = release_start(wave["time"], wave["por"], wave["det"], vdd)
     print(f"por_fall_us = {middle * 1e6:.3f}")
-    text, reset, enable, window = release_case(vdd, det, clock)
-    run(text, folder / "release", "release")
-    wave = read_wrdata(folder / "release" / "waves.txt", COLUMNS)
+    sources, stop, reset, enable, window = release_case(vdd)
+    values = dict(tank, det=f"{det:.6f}")
+    wave = read_wrdata(run_case("outbuf_release.sp", folder, "release", values, sources, stop, SWEEP_STEP), COLUMNS)
     falls = crossings(wave["time"], wave["por"], 0.5 * vdd, "fall")
     if falls.size:
         print(f"release_por_fall_ns = {falls[0] * 1e9:.1f}")

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing
 case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the
 plan added cases S1 to S3, a review of the first build added L1 to L8, a review of the loop bench as it ran at
-three corners added T1 to T6, each checked against the waveforms of a CI run or a hand run, and the runs at the
-crossings of the corners added C1 to C4. "Exists" says whether the covering test is in the project now.
+three corners added T1 to T6, each checked against the waveforms of a CI run or a hand run, the runs at the
+crossings of the corners added C1 to C4, a review of the corners and the power-on added P1 to P6, and a review
+of the revised plan V1 to V5. "Exists" says whether the covering test is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -259,16 +260,106 @@ crossings of the corners added C1 to C4. "Exists" says whether the covering test
    * - C3
      - At ss, 1.14 V and -40 C the fine range is 1.65 band steps.
      - medium
-     - A wider varactor unit, not made yet.
+     - A wider varactor unit (0.36 um), with the tuning points started at the running tank's tail bias.
      - make crossings, dco_tune
-     - yes, missed
+     - yes: 2.160 band steps at ss, 1.14 V and -40 C, and 2.848 at slow (hand runs of 2026-12-24,
+       schematic)
    * - C4
      - At ss, 1.14 V and -40 C the model bench's fit finds the bias block near zero current in its
        transient operating point, and the oscillator dies in its 22 ns timing run.
      - medium
-     - None yet; dco_start starts the DCO in 109 ns there from a supply ramp.
+     - The fit's transient operating point, which runs only where source stepping fails, lasts 100 ns, long
+       enough for the multiplier to start from the kick node's undershoot.
      - make crossings, model bench
-     - yes, missed
+     - yes: the model bench locks from reset there (hand run of 2026-12-24, schematic)
+   * - P1
+     - On a 200 us supply ramp at ff, 1.14 V and 125 C with bcs passives, por falls at 0.62 V with the bias
+       current at 27% of its final value, and por does not reach the logic, so with rst_n tied high the
+       logic can calibrate on a supply still rising.
+     - high
+     - por waits for a supply level, the multiplier's core current and its cascode headroom, then a delay of
+       2 to 4 us, and resets the logic beside rst_n.
+     - bias bench with 10 us and 1 ms ramps at every corner and crossing; the logic's reset test run by rst_n
+       and by por
+     - yes: on the 1 ms ramp por falls at 0.77 to 1.03 V with the bias current at 92.7 to 96.6% at the three
+       corners and four crossings, and at 0.93 V with 93.8% on the review's 200 us case (hand runs of
+       2026-12-24, schematic)
+   * - P2
+     - The ten-period run passes when the phase error falls over ten periods, which drift alone can give at
+       fast, and the fine code's move is not judged.
+     - high
+     - The response is taken against a twin run without the step, and the fine level must move the model's way
+       in the five periods after the step by at least half the model's move.
+     - loop bench at every corner; the judging code's tests with a drifting response and a frozen fine code
+     - yes: at fast the difference fell from 99.9 to 70.3 ps with a 76.8 ps drift in the twin, and the level
+       moved 9 units the model's way (hand run of 2026-12-24, schematic)
+   * - P3
+     - At slow a 4 GHz half period is about 1.4 FO4, and the gate's flops on clk settle part-way within a
+       phase: 42.43% at slow, 42.38% at slow and -40 C, and 24.35% on a por release at ss, 1.14 V and 125 C
+       with bcs passives.
+     - high
+     - None in the product. A gate rebuilt on a divide-by-4 of clk was tried and failed (the design failures,
+       Output gate); the gate as built stays, with pending rows.
+     - outbuf at every corner and crossing
+     - yes, missed at the crossing (crossing_gate_por)
+   * - P4
+     - The outbuf bench's power-on cases start from forced states with a full clock, never por released on a
+       slow ramp while the tank's swing grows from zero.
+     - medium
+     - None in the product. The case was written with the rebuilt gate and failed there (7.2% at slow); it is
+       not in the bench of the gate as built.
+     - outbuf at every corner
+     - no: pending row gate_power_on
+   * - P5
+     - The ten-period run feeds the chip from an ideal source on the supply net, and stops at fast at 60.2 ns
+       on a time step too small.
+     - medium
+     - Every deck with more than one block feeds the supply through 0.5 ohm of pad into 205 pF of on-chip
+       decoupling (circuits/decap.sp). The stop came from trapezoidal integration ringing on femtofarad nodes,
+       and the ten-period runs use Gear.
+     - loop bench at fast
+     - yes: both runs at fast complete (hand run of 2026-12-24, schematic)
+   * - P6
+     - Two of the divider bench's nine runs repeat a corner's own run.
+     - low
+     - None. signoff runs the locked divider_retime row at -40 and 125 C at every corner, and the slow and fast
+       corners sit at 125 and -40 C. The repeats stay in, about 10 core-minutes, with a pending row.
+     - CI's bench list
+     - no
+   * - V1
+     - A single timed path from a 1 GHz domain into the latch lands on a clk rise somewhere between the
+       corners.
+     - high
+     - Stages on alternating phases of clk, tried with the rebuilt gate: a stage slack of -330.8 ps at slow
+       and 125 C. Not in the product.
+     - outbuf printing each stage's slack
+     - no: pending row gate_synchroniser
+   * - V2
+     - A current threshold low enough for 18 uA at ss and -40 C is 42% of 39 uA at the hot fast crossing.
+     - high
+     - por senses the multiplier's own settling (its cascode headroom) rather than a current threshold.
+     - bias bench at every corner and crossing with both ramps
+     - yes (P1)
+   * - V3
+     - With the pad supply the fast run drifts about 10.5 ps a reference period, and net of an estimated
+       drift its response reads what a frozen loop would.
+     - high
+     - The twin run of P2; the warm-up drift cancels in the difference.
+     - as P2
+     - yes (P2)
+   * - V4
+     - The budget's parts add up to more than its total, and eleven processes on eight cores stretch every run.
+     - medium
+     - Caps a corner of 5 for the fit, 40 for the settling run and 25 for the ten-period run, 110 for the block
+       benches. The twin of P2 doubles the ten-period run, which is over its cap.
+     - CI's table of core-minutes
+     - yes, missed: see the pending row ci_time
+   * - V5
+     - The logic's power estimate counts the flops' clock-pin power twice.
+     - low
+     - The estimate and the datasheet say so; no saving has been aimed at the flops on ckr yet.
+     - the flow's power report, not built
+     - no
 
 Clock inputs of the block benches
 ---------------------------------

@@ -360,6 +360,23 @@ Static varactor units in every deck
    and the whole bank read 3.8 to 7.1 ppm from the groups; CI as a whole took 331 core-minutes and 62
    minutes.
 
+Ten-period runs over their cap
+   The twin run without the step, which the judging of the ten-period run needs against drift, doubles the
+   transistor part of the loop bench. In hand runs of 2026-12-24 (schematic) each ten-period run took 32.8
+   CPU minutes at slow (2,253 devices, 121.8 time points a DCO cycle, 40.6 ms a point) and 34.3 and 34.5 at
+   fast (106.1 points a cycle, 50.5 ms a point), so the two take about 68 CPU minutes a corner against the
+   plan's cap of 25, and the loop bench about 95 core-minutes a corner. Attempts (hand runs of 2026-12-24,
+   schematic, ten-period deck at fast):
+
+   1. xtrtol 14: 35 CPU minutes against 44 at xtrtol 7, but the model error rose to 12.2%. Not kept; the
+      runs use xtrtol 10.
+   2. The varactors at rfmode=0 in the ten-period deck: about 1.45 times faster, but rfmode=0 moves the fine
+      range about four times against the fitted rfmode=1 units, so the run would no longer match the
+      model's fit. Not kept.
+   3. A shorter stop time: the run already ends on a stop-when at the last divr edge, so it saves nothing.
+
+   The loop bench stays over the cap; the pending row ci_time carries the figures.
+
 DCO core and bias
 ----------------
 
@@ -665,6 +682,29 @@ Output gate at ss with bcs passives
    slow_cold and 48.63% at fast_passives_wcs (hand runs of 2026-12-24, schematic). The slow corners lost
    1.2 to 1.6 points, the gate opens about one period later (10 to 11 periods from rst_n's rise at slow),
    and sync3 still falls in steps.
+
+Output gate on its own divide-by-4 (not kept)
+   A gate that synchronises gate_en, rst_n and por's release on a divide-by-4 of clk, with stages on
+   alternating phases of clk into the clk_p and clk_n latches, was built on a branch and run with the tank
+   swings of the rebuilt bias block (0.995 V at tt, 1.030 V at slow, 0.962 V at fast, 0.700 V at slow and
+   -40 C; dco_start hand runs of 2026-12-24, schematic). It read 48.3% on enable at tt, but at slow 46.6%
+   on enable and 6.3% in the reset case, 36.1% in the reset case and 38.5% on por at slow and -40 C, and
+   its power-on case, por released on a compressed supply ramp while the tank's swing grows, read 7.2% at
+   slow and 23.9% at slow and -40 C (outbuf hand runs of 2026-12-24, schematic). At slow the divided clock's
+   second stage moves 2 ps after a clk rise and 111 ps before the first divide-by-4 latch shuts, so that
+   latch is a single timed path again: stage slacks at slow read -330.8 ps (d2 master) and -143.3 ps
+   (clk_p enable) at 125 C, and -147.7 ps (clk_n enable) at -40 C. At slow and -40 C the buffer's clk swings
+   only from 0.10 to 1.01 V with a 73 ps 20-80% rise. Attempts (hand runs of 2026-12-24, schematic):
+
+   1. A Johnson ring of two TSPC flops on clk in place of the divide-by-2 stages, with a flop that picks one
+      rise of clk in four: 48.3% on enable at tt, but at slow and -40 C the ring miscounted, its precharge
+      node reaching only 0.77 V in the short low half of clk.
+   2. As 1 with a 6 um precharge, a 6 um evaluate stack and a 2 um output stack: a falling bit took more than
+      a period, so the ring divided by 7.
+
+   The gate as built in the section above stays in the product. A divided clock for the gate needs static
+   latches on clk and clkb, or a buffer that swings to the rails at slow and -40 C. The pending rows
+   gate_synchroniser and gate_power_on hold the open work.
 
 Logic
 -----

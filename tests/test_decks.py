@@ -12,6 +12,7 @@ DECKS = {
     "tdc": ["tdc.sp"],
     "divider": ["divider_lock.sp", "divider_rung.sp", "divider_flop.sp"],
     "dco_tune": ["dco_tune.sp"],
+    "outbuf": ["outbuf_phase.sp", "outbuf_ramp.sp", "outbuf_wait.sp", "outbuf_release.sp"],
 }
 
 
@@ -22,7 +23,7 @@ def test_each_deck_starts_with_a_title_and_is_run_by_its_driver(bench):
         lines = (ROOT / "benches" / deck).read_text().splitlines()
         assert lines[0].strip() and lines[0][0] not in "*.+"
         assert lines[-1] == ".end"
-        assert re.search(rf'run_deck\(\s*"{re.escape(deck)}"', driver)
+        assert re.search(rf'run_(deck|case)\(\s*"{re.escape(deck)}"', driver)
 
 
 @pytest.mark.parametrize("bench", sorted(DECKS))

@@ -131,7 +131,7 @@ not run to its end. The fit keeps a tuning gain of either sign and leaves the ve
 | circuits/ | one hand-written SPICE subcircuit a block; dco, fine_bank and perlite are levels that include the leaves |
 | rtl/ | the synthesisable logic, top perlite_logic |
 | model/ | the real-number model around the same logic, and its runner |
-| benches/ | ngspice decks, the Python drivers that run them, and the cosimulation wrappers in benches/cosim/. The bias, tdc, divider and dco_tune drivers copy their plain decks into the run folder and write the corner (corner.sp), the cells (cells.sp) and the sweep's sources, codes and run times beside them. The outbuf, model and loop benches still write their decks from Python |
+| benches/ | ngspice decks, the Python drivers that run them, and the cosimulation wrappers in benches/cosim/. The bias, tdc, divider, dco_tune and outbuf drivers copy their plain decks into the run folder and write the corner (corner.sp), the cells (cells.sp) and the sweep's sources, codes and run times beside them. The model bench's fit and the loop bench, which hold the whole chip with its cosimulation bridges, still write their decks from Python |
 | meas/ | the project's measurement code, tested in tests/ |
 | tb/ | the logic bench, the reset test and the unit testbenches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
