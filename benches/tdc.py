@@ -40,8 +40,47 @@ CORNER_SWEEPS = {
 }
 
 
+# The 35 ps points place each end of the linear range only to within 35 ps, and the step to 0.9 ps. A
+# second run splits the bracket of source delays around each end into seven, which places the ends to
+# within 5 ps and the step to 0.13 ps. Its points, read back at the pins, lie 5 ps apart within a
+# picosecond or two.
+FINE_POINTS = 6
+FINE_WIDEST_PS = 8.0
+
+
 def corner_sweep(name):
     return CORNER_SWEEPS.get(name, SWEEP)
+
+
+def fine_sweep(delay, code, codes=CODES, points=FINE_POINTS):
+    """Delays that split the bracket around each end of the linear range.
+
+    delay and code are a first sweep's source delays and codes. The first
+    end lies between the last point with code 0 and the point after it, the
+    last end between the first point at codes and the point before it; each
+    bracket gets points evenly spaced strictly inside it.
+    """
+    delay = np.asarray(delay, dtype=float)
+    code = np.asarray(code, dtype=float)
+    if delay.ndim != 1 or delay.shape != code.shape or delay.size < 3:
+        raise MeasurementError("delay and code must be equal 1-d arrays of three points or more")
+    if not np.all(np.isfinite(delay)) or not np.all(np.isfinite(code)):
+        raise MeasurementError("non-finite delay or code")
+    order = np.argsort(delay)
+    delay, code = delay[order], code[order]
+    if np.any(np.diff(delay) <= 0):
+        raise MeasurementError("repeated delay in the sweep")
+    low = np.nonzero(code == 0)[0]
+    high = np.nonzero(code == codes)[0]
+    if low.size == 0 or high.size == 0:
+        raise MeasurementError("the sweep does not reach both ends of the code range")
+    last_low, first_high = low[-1], high[0]
+    if first_high <= last_low + 1:
+        raise MeasurementError("no linear range between the saturated ends")
+    split = np.arange(1, points + 1) / (points + 1)
+    return np.concatenate([below + (above - below) * split
+                           for below, above in ((delay[last_low], delay[last_low + 1]),
+                                                (delay[first_high - 1], delay[first_high]))])
 
 
 def transfer(delay_ps, code, codes=CODES, widest_ps=None):
@@ -141,12 +180,14 @@ def latest_capture(results):
     return max(settle for _, settle in results)
 
 
-def schedule(sweep=SWEEP):
-    # conversion plan: (mode, start-to-stop delay, name)
+def schedule(sweep=SWEEP, checks=True):
+    # conversion plan: (mode, start-to-stop delay, name); the fine run has no saturation or calibration checks
     plan = [("00", 100e-12, "warm")]
-    plan += [("00", -3.5e-9, "early"), ("00", 3.5e-9, "late")]
+    if checks:
+        plan += [("00", -3.5e-9, "early"), ("00", 3.5e-9, "late")]
     plan += [("00", float(d), "sweep") for d in sweep]
-    plan += [("01", 100e-12, "zero"), ("10", 100e-12, "period")]
+    if checks:
+        plan += [("01", 100e-12, "zero"), ("10", 100e-12, "period")]
     return plan
 
 
@@ -186,34 +227,51 @@ def select_sources(plan):
             f"vcal0 cal0_source 0 pwl({select_train(plan, 1)})\n")
 
 
+def convert(plan, folder, name):
+    # one run of the deck through a conversion plan: its log, waveform, edges and conversion results
+    log = run_deck("tdc.sp", folder, "tdc", ["tdc"], {"edges.sp": edge_sources(plan), "selects.sp": select_sources(plan)})
+    print_cost(name, run_cost(log, len(plan)), count_devices(expanded(folder, "tdc"), None), "reference_period")
+    wave = read_wrdata(folder / "tdc.txt", COLUMNS)
+    time = wave["time"]
+    edges = {edge: crossings(time, wave[edge], corner()["vdd"] / 2, "rise") for edge in ("refb", "divr", "divr2")}
+    for edge, found in edges.items():
+        if found.size != len(plan):
+            raise MeasurementError(f"{found.size} {edge} edges for {len(plan)} conversions in the {name} run")
+    starts = [edges["refb"][n] if mode == "00" else edges["divr"][n] for n, (mode, _, _) in enumerate(plan)]
+    return log, wave, edges, conversions(time, wave["code"], wave["midway"], starts, PERIOD)
+
+
+def swept(plan, edges, results):
+    # each sweep point's source delay, its delay read back at the pins (ps) and its code
+    sweep = [n for n, (_, _, name) in enumerate(plan) if name == "sweep"]
+    source = np.array([plan[n][1] for n in sweep])
+    delay = np.array([edges["divr"][n] - edges["refb"][n] for n in sweep]) * 1e12
+    return source, delay, np.array([results[n][0] for n in sweep])
+
+
 def main():
     folder = workdir("/tmp/tdc_bench")
     plan = schedule(corner_sweep(corner()["name"]))
-    log = run_deck("tdc.sp", folder, "tdc", ["tdc"], {"edges.sp": edge_sources(plan), "selects.sp": select_sources(plan)})
-    print_cost("tdc", run_cost(log, len(plan)), count_devices(expanded(folder, "tdc"), None), "reference_period")
-    wave = read_wrdata(folder / "tdc.txt", COLUMNS)
+    log, wave, edges, results = convert(plan, folder, "tdc")
     vdd = corner()["vdd"]
     time = wave["time"]
 
-    edges = {name: crossings(time, wave[name], vdd / 2, "rise") for name in ("refb", "divr", "divr2")}
-    for name, found in edges.items():
-        if found.size != len(plan):
-            raise MeasurementError(f"{found.size} {name} edges for {len(plan)} conversions")
-    starts = [edges["refb"][n] if mode == "00" else edges["divr"][n] for n, (mode, _, _) in enumerate(plan)]
-    results = conversions(time, wave["code"], wave["midway"], starts, PERIOD)
-
     kept = [n for n, (_, _, name) in enumerate(plan) if name != "warm"]
-    sweep = [n for n, (_, _, name) in enumerate(plan) if name == "sweep"]
-    delay = np.array([edges["divr"][n] - edges["refb"][n] for n in sweep]) * 1e12
-    code = np.array([results[n][0] for n in sweep])
-    step, span = transfer(delay, code, widest_ps=WIDEST_PS)
+    source, coarse_delay, coarse_code = swept(plan, edges, results)
+    coarse_step, coarse_span = transfer(coarse_delay, coarse_code, widest_ps=WIDEST_PS)
+    fine_plan = schedule(fine_sweep(source, coarse_code), checks=False)
+    _, _, fine_edges, fine_results = convert(fine_plan, folder / "fine", "tdc_fine")
+    _, fine_delay, fine_code = swept(fine_plan, fine_edges, fine_results)
+    delay = np.concatenate([coarse_delay, fine_delay])
+    code = np.concatenate([coarse_code, fine_code])
+    step, span = transfer(delay, code, widest_ps=FINE_WIDEST_PS)
 
     wrong = sum(results[n][0] != {"early": 0, "late": CODES}[plan[n][2]]
                 for n in kept if plan[n][2] in ("early", "late"))
     backwards = int(np.count_nonzero(np.diff(code[np.argsort(delay)]) < 0))
     zero = [results[n][0] for n in kept if plan[n][2] == "zero"]
     period = [results[n][0] for n in kept if plan[n][2] == "period"]
-    capture = latest_capture([results[n] for n in kept])
+    capture = latest_capture([results[n] for n in kept] + fine_results[1:])
     idd = -measured(log, "idd")
     if idd <= 0:
         raise MeasurementError(f"supply current {idd:.3g} A has the wrong sign")
@@ -222,6 +280,8 @@ def main():
 
     print(f"step_ps = {step:.3f}")
     print(f"range_ps = {span:.2f}")
+    print(f"coarse_step_ps = {coarse_step:.3f}")
+    print(f"coarse_range_ps = {coarse_span:.2f}")
     print(f"zero_code = {np.mean(zero):.2f}")
     print(f"period_code = {np.mean(period):.2f}")
     print(f"capture_ns = {capture * 1e9:.3f}")

@@ -102,7 +102,10 @@ cq39 q39 0 5f
 + v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) i(vsupply)
 
 * At the default trtol of 7 the time step lets each vernier edge wander by up to 20 ps, more than a step.
-.options method=trap trtol=1 klu
+* rshunt: at ss, 1.14 V and -40 C the operating point found no solution (nan at every node, through
+* gmin and source stepping); with 1 Tohm from each node to ground it solves. At 1.2 V that is 1.2 pA,
+* under 1e-20 C over a conversion on a node of femtofarads.
+.options method=trap trtol=1 klu rshunt=1e12
 .control
 tran 100p $stop
 meas tran idd avg i(vsupply) from=$idd_from to=$stop

@@ -8,6 +8,24 @@ c_enable_wire gate_en vss 5f
 c_reset_wire rst_n vss 5f
 c_por_wire por vss 5f
 
+* local clock drivers
+* The clocked devices below hold about 70 um of gate. Driven straight from the buffer's clk and clkb,
+* they turned its square wave into a sine with 100 ps edges at ss, 1.14 V and -40 C, and the static
+* slave and the third flop then moved only part-way in each half period. Two inverters a side give
+* sharp local edges. The nands keep the buffer's clk and clkb, since the local drivers stretched the
+* high phase by 12 ps there, and the latches change en_p and en_n at the far edge of the local clock,
+* about 40 ps after the buffer's edge and well inside the half period in which each nand is held.
+xm_ck1_p ck_1 clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; fan-out 3; 4 um left ck between 0.4 V and vdd at ss and -40 C
+xm_ck1_n ck_1 clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; fan-out 3
+xm_ck2_p ck ck_1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; about 35 um of pmos and nmos gate and wire at fan-out 2
+xm_ck2_n ck ck_1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; about 35 um of pmos and nmos gate and wire at fan-out 2
+xm_ckb1_p ckb_1 clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; matches the ck side
+xm_ckb1_n ckb_1 clkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; matches the ck side
+xm_ckb2_p ckb ckb_1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; matches the ck side
+xm_ckb2_n ckb ckb_1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; matches the ck side
+c_ck_wire ck vss 10f
+c_ckb_wire ckb vss 10f
+
 * enable, cleared by rst_n or por
 * both clear the enable at the first master's input, so a reset reaches the gate through
 * the same flops as gate_en and no later stage changes between clk edges
@@ -23,28 +41,28 @@ xm_take_nc take_b porb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.4
 * first synchroniser flop, static master transparent while clk is low
 * static latches regenerate a sample taken as gate_en changes, where a tspc stage passes
 * a mid-rail level on to the next flop
-xm_m1_in_p1 m1_a enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up, doubled so that m1 passes mid-rail within one clk low at slow
-xm_m1_in_p2 m1 clk m1_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up
-xm_m1_in_n2 m1 clkb m1_b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down, half the pull-up
-xm_m1_in_n1 m1_b enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down
+xm_m1_in_p1 m1_a enable_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up, 6 um since the slave's input doubled: 4 um left m1 short of mid-rail after one clk low at ss and -40 C
+xm_m1_in_p2 m1 ck m1_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
+xm_m1_in_n2 m1 ckb m1_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down, half the pull-up
+xm_m1_in_n1 m1_b enable_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
 xm_m1_fb_p m1_fb m1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, sized with the keepers
 xm_m1_fb_n m1_fb m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense, sized with the keepers
 xm_m1_keep_p1 m1_c m1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, half the input's strength, resolves a part-way m1 within clk high
-xm_m1_keep_p2 m1 clkb m1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
-xm_m1_keep_n2 m1 clk m1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
+xm_m1_keep_p2 m1 ckb m1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
+xm_m1_keep_n2 m1 ck m1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
 xm_m1_keep_n1 m1_d m1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, half the input's strength, resolves a part-way m1 within clk high
 xm_m1_clear m1 por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear, outruns the feedback
 
 * first synchroniser flop, static slave transparent while clk is high
-xm_s1_in_p1 s1_a m1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; the second flop's input at fan-out 1
-xm_s1_in_p2 f1_qb clkb s1_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; the second flop's input at fan-out 1
-xm_s1_in_n2 f1_qb clk s1_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; the second flop's input at fan-out 1
-xm_s1_in_n1 s1_b m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; the second flop's input at fan-out 1
+xm_s1_in_p1 s1_a m1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up, doubled so that f1_qb passes mid-rail within one clk high at ss and -40 C
+xm_s1_in_p2 f1_qb ckb s1_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up
+xm_s1_in_n2 f1_qb ck s1_b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down
+xm_s1_in_n1 s1_b m1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down, doubled with the pull-up
 xm_s1_fb_p s1_fb f1_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, sized with the keepers
 xm_s1_fb_n s1_fb f1_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense, sized with the keepers
 xm_s1_keep_p1 s1_c s1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, as strong as the input, resolves a part-way f1_qb within clk low
-xm_s1_keep_p2 f1_qb clk s1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
-xm_s1_keep_n2 f1_qb clkb s1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
+xm_s1_keep_p2 f1_qb ck s1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
+xm_s1_keep_n2 f1_qb ckb s1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
 xm_s1_keep_n1 s1_d s1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, as strong as the input, resolves a part-way f1_qb within clk low
 xm_s1_set f1_qb porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set, outruns the feedback
 
@@ -52,16 +70,16 @@ xm_s1_set f1_qb porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps
 * each flop samples the inverted node of the one before with no inverter between, so the
 * third flop's node (sync3) is high while the gate is off and goes straight to the latch
 xm_f2_p1 f2_a f1_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
-xm_f2_p2 f2_n1 clk f2_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
+xm_f2_p2 f2_n1 ck f2_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
 xm_f2_n1 f2_n1 f1_qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held off while clk is high
 xm_f2_set_n1 f2_n1 por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set, stops the evaluate
-xm_f2_p4 f2_n2 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; precharge
+xm_f2_p4 f2_n2 ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; precharge
 xm_f2_set_n2 f2_n2 porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set, holds the output pull-up off
 xm_f2_n2 f2_n2 f2_n1 f2_c vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; evaluate stack
-xm_f2_n3 f2_c clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; evaluate stack
+xm_f2_n3 f2_c ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; evaluate stack
 xm_f2_p5 f2_qb f2_n2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stage
 xm_f2_n5 f2_qb f2_n2 f2_d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack
-xm_f2_n6 f2_d clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack
+xm_f2_n6 f2_d ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack
 xm_f2_set_qb f2_qb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set
 xm_f2_keep f2_qb sync2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, holds the off state with clk stopped
 xm_f2_out_p sync2 f2_qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper control only
@@ -69,16 +87,16 @@ xm_f2_out_n sync2 f2_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.
 
 * third synchroniser flop, tspc, set by por only
 xm_f3_p1 f3_a f2_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; series pair, charges f3_n1 within clk low
-xm_f3_p2 f3_n1 clk f3_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; series pair, charges f3_n1 within clk low
+xm_f3_p2 f3_n1 ck f3_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; series pair, charges f3_n1 within clk low
 xm_f3_n1 f3_n1 f2_qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; empties f3_n1 and the 8 um evaluate gate within clk low at slow
-xm_f3_p4 f3_n2 clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; precharge
+xm_f3_p4 f3_n2 ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; precharge
 xm_f3_n2 f3_n2 f3_n1 f3_c vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; evaluate stack, empties f3_n2 before the output stack can pull sync3 down
-xm_f3_n3 f3_c clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; evaluate stack, empties f3_n2 before the output stack can pull sync3 down
+xm_f3_n3 f3_c ck vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; evaluate stack, empties f3_n2 before the output stack can pull sync3 down
 xm_f3_set sync3 porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set
 xm_f3_p5 sync3 f3_n2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; raises sync3 into the latch's wide input before clk falls at slow
-xm_f3_n5 sync3 f3_n2 f3_d vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stack, falls well inside clk high and keeps f3_n2 light
-xm_f3_n6 f3_d clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stack, falls well inside clk high and keeps f3_n2 light
-xm_f3_keep sync3 f3_hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; holds the off state with clk stopped and restores the dip at each clk rise
+xm_f3_n5 sync3 f3_n2 f3_d vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; output stack, pulls sync3 and the latch's 20 um input past mid-rail within one clk high at ss and -40 C, where 3 um took two
+xm_f3_n6 f3_d ck vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; output stack, sized with the one above
+xm_f3_keep sync3 f3_hold vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; holds the off state with clk stopped and restores the dip at each clk rise; at 1 um and 0.13 um the output stack took three clk highs to pull sync3 past it at ss and -40 C
 xm_f3_hold_p f3_hold sync3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper control only
 xm_f3_hold_n f3_hold sync3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper control only
 
@@ -86,14 +104,14 @@ xm_f3_hold_n f3_hold sync3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad
 * a clocked inverter drives the nand input directly, one stage from clk, because
 * a pass gate and a further inverter do not settle within half a period at slow
 xm_lp_in_p1 lp_a sync3 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up, raises en_p within clk low at slow
-xm_lp_in_p2 en_p clk lp_a vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up
-xm_lp_in_n2 en_p clkb lp_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
+xm_lp_in_p2 en_p ck lp_a vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up
+xm_lp_in_n2 en_p ckb lp_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
 xm_lp_in_n1 lp_b sync3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
 xm_lp_fb_p lp_fb en_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
 xm_lp_fb_n lp_fb en_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
 xm_lp_keep_p1 lp_c lp_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper, holds en_p against the nand's clk coupling
-xm_lp_keep_p2 en_p clkb lp_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
-xm_lp_keep_n2 en_p clk lp_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
+xm_lp_keep_p2 en_p ckb lp_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
+xm_lp_keep_n2 en_p ck lp_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
 xm_lp_keep_n1 lp_d lp_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper, holds en_p against the nand's clk coupling
 xm_lp_clear en_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear, outruns the keeper
 
@@ -101,14 +119,14 @@ xm_lp_clear en_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 xm_ln_inv_p en_pb en_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; settles while clk is low, fan-out 2
 xm_ln_inv_n en_pb en_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; settles while clk is low, fan-out 2
 xm_ln_in_p1 ln_a en_pb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up, nand input at fan-out 1
-xm_ln_in_p2 en_n clkb ln_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
-xm_ln_in_n2 en_n clk ln_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
+xm_ln_in_p2 en_n ckb ln_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
+xm_ln_in_n2 en_n ck ln_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
 xm_ln_in_n1 ln_b en_pb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
 xm_ln_fb_p ln_fb en_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
 xm_ln_fb_n ln_fb en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
 xm_ln_keep_p1 ln_c ln_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper, holds en_n against the nand's clkb coupling
-xm_ln_keep_p2 en_n clk ln_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
-xm_ln_keep_n2 en_n clkb ln_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
+xm_ln_keep_p2 en_n ck ln_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
+xm_ln_keep_n2 en_n ckb ln_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
 xm_ln_keep_n1 ln_d ln_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper, holds en_n against the nand's clkb coupling
 xm_ln_clear en_n por vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
 

@@ -593,6 +593,20 @@ Falling edges through both lines
    The tdc bench then read 17.05 ps and 664.8 ps at slow, 8.96 ps and 349.5 ps at fast, and 11.66 to
    13.47 ps over the ten samples at tt (signoff sim, 2026-12-24, schematic).
 
+Operating point at ss and -40 C
+   At ss, 1.14 V and -40 C the tdc bench stopped before its first time point: the operating point gave nan
+   at every node through gmin and source stepping, and the transient operating point failed on a time step
+   too small (make crossings on f1b49b8, 2026-12-24). The deck now sets rshunt=1e12, 1 Tohm from each node
+   to ground, with which the same operating point solves (hand run of that deck, 2026-12-24). The cause
+   inside the TDC was not traced.
+
+Ends of the range between sweep points
+   The sweep's points lie 35 ps apart, so each end of the linear range sat midway between two of them: the
+   range moved in 35 ps steps and the step in 0.9 ps, and slow at 125 C and at -40 C both read 16.153 ps
+   and 630 ps. A second run of the deck splits each end's bracket into seven, which places the ends to
+   within 5 ps; at fast the range reads 329.6 ps with the fine points against 349.5 ps from the 35 ps
+   points alone (signoff sim of the tdc bench at fast, 2026-12-24, schematic).
+
 Output gate
 -----------
 

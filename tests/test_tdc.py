@@ -217,3 +217,44 @@ def test_corner_sweeps_keep_the_35_ps_points_at_both_ends():
 def test_other_corners_run_the_whole_sweep():
     assert np.array_equal(tdc.corner_sweep("slow_cold"), tdc.SWEEP)
     assert np.array_equal(tdc.corner_sweep("fast_hot_low"), tdc.SWEEP)
+
+
+# the fine run's points inside the bracket around each end
+
+def test_fine_sweep_splits_each_end_bracket():
+    source = tdc.corner_sweep("fast") * 1e12
+    fine = tdc.fine_sweep(source, ideal(source, 8.0, -8.0))
+    # first transition at -8 ps, between -35 and 0; last at -8 + 39 * 8 = 304 ps, between 280 and 315
+    assert fine == pytest.approx(np.concatenate([-35.0 + 5.0 * np.arange(1, 7), 280.0 + 5.0 * np.arange(1, 7)]))
+
+
+def test_fine_sweep_sharpens_the_span_to_the_circuit():
+    # a 8.3 ps step: the 35 ps points alone read the span to within 35 ps, the merged points to within 5
+    source = tdc.corner_sweep("fast") * 1e12
+    true_span = 39 * 8.3
+    coarse = tdc.transfer(source, ideal(source, 8.3, -8.0), widest_ps=tdc.WIDEST_PS)[1]
+    fine = tdc.fine_sweep(source, ideal(source, 8.3, -8.0))
+    merged = np.concatenate([source, fine])
+    step, span = tdc.transfer(merged, ideal(merged, 8.3, -8.0), widest_ps=tdc.FINE_WIDEST_PS)
+    assert abs(span - true_span) <= 5.0
+    assert step == pytest.approx(8.3, abs=0.13)
+    assert abs(coarse - true_span) > 5.0
+
+
+def test_fine_sweep_in_either_order():
+    source = tdc.corner_sweep("slow") * 1e12
+    code = ideal(source, 16.0, -8.0)
+    assert tdc.fine_sweep(source, code) == pytest.approx(tdc.fine_sweep(source[::-1], code[::-1]))
+
+
+def test_fine_sweep_of_a_missing_or_garbled_sweep_fails():
+    source = tdc.corner_sweep("fast") * 1e12
+    code = ideal(source, 8.0, -8.0)
+    with pytest.raises(MeasurementError):
+        tdc.fine_sweep([], [])
+    with pytest.raises(MeasurementError):
+        tdc.fine_sweep(source, code[:-1])
+    with pytest.raises(MeasurementError, match="both ends"):
+        tdc.fine_sweep(source, np.minimum(code, 30))
+    with pytest.raises(MeasurementError):
+        tdc.fine_sweep(source, np.where(source > 100, np.nan, code))
