@@ -37,6 +37,14 @@ ENABLE_AFTER = 10e-9
 WAIT_STOP = 8e-6
 WAIT_STEP = 1e-9
 
+# The buffer is ac-coupled through 50 kohm and 120 fF, a 6 ns time constant, and the tank's sines start
+# at full swing at t=0, so the buffer's duty settles over the first 8 ns: clk's high phase read 130 ps
+# from 3 to 5 ns against 124.5 ps from 15 ns on at slow and -40 C (hand run of the enable case,
+# 2026-12-24, schematic), and a gate that opened in that time gave first pulses of 97 ps low. The chip's
+# gate opens only after lock, microseconds after the tank starts, so each phase case holds its controls
+# for this long before its first event. Each case is judged from 1.5 ns, the warm-up included.
+WARM = 12e-9
+
 # maximum steps: the phase sweeps keep 2 ps, since a runt pulse at slow and -40 C
 # moves by 5% of a period at 5 ps; in the ramps the shortest pulse is the steady
 # duty, which moves by under 0.3% of a period at 10 ps
@@ -93,7 +101,7 @@ def enable_case(vdd):
     # gate_en toggles every 10 periods plus 17/64 of a period, so rises and falls
     # each land on 32 phases of clk
     count = 64
-    start = 4e-9
+    start = WARM + 4e-9
     interval = 10 * PERIOD + PERIOD * 17 / 64
     events = [(start + k * interval, vdd if k % 2 == 0 else 0.0) for k in range(count)]
     sources = pwl("gate_en", "gate_en", events, 0.0)
@@ -106,14 +114,14 @@ def enable_case(vdd):
 def reset_case(vdd):
     # rst_n low for 8 periods, stepping its phase against clk each time
     count = int(round(PERIOD / RESET_STEP))
-    start = 6e-9
+    start = WARM + 6e-9
     interval = 16 * PERIOD + RESET_STEP
     events = []
     for k in range(count):
         events += [(start + k * interval, 0.0), (start + k * interval + 8 * PERIOD, vdd)]
     sources = pwl("rst_n", "rst_n", events, vdd)
     sources += pwl("por", "por", [(1e-9, 0.0)], vdd)
-    sources += pwl("gate_en", "gate_en", [(1.5e-9, vdd)], 0.0)
+    sources += pwl("gate_en", "gate_en", [(WARM + 1.5e-9, vdd)], 0.0)
     stop = start + count * interval + 3e-9
     return sources, stop, count, (1.5e-9, stop)
 
@@ -122,7 +130,7 @@ def por_case(vdd):
     # por released with the enable already high, at 16 phases of clk; por is raised
     # again only while the gate is off, because its clear is asynchronous
     count = 16
-    start = 2e-9
+    start = WARM + 2e-9
     interval = 20 * PERIOD + PERIOD / count
     gate, por = [], []
     for k in range(count):

@@ -12,9 +12,10 @@ c_por_wire por vss 5f
 * The clocked devices below hold about 70 um of gate. Driven straight from the buffer's clk and clkb,
 * they turned its square wave into a sine with 100 ps edges at ss, 1.14 V and -40 C, and the static
 * slave and the third flop then moved only part-way in each half period. Two inverters a side give
-* sharp local edges. The nands keep the buffer's clk and clkb, since the local drivers stretched the
-* high phase by 12 ps there, and the latches change en_p and en_n at the far edge of the local clock,
-* about 40 ps after the buffer's edge and well inside the half period in which each nand is held.
+* sharp local edges to the three flops. The latches and nands keep the buffer's clk and clkb: the local
+* clock lags by 85 to 100 ps there, so a latch on it stayed open into the nand's high phase and cut the
+* first pulse of each burst, and a nand on it had its high phase stretched by 12 ps. sync3 moves 55 to
+* 150 ps after a rise of clk, while the clk_p latch is shut.
 xm_ck1_p ck_1 clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; fan-out 3; 4 um left ck between 0.4 V and vdd at ss and -40 C
 xm_ck1_n ck_1 clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; fan-out 3
 xm_ck2_p ck ck_1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; about 35 um of pmos and nmos gate and wire at fan-out 2
@@ -104,14 +105,14 @@ xm_f3_hold_n f3_hold sync3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad
 * a clocked inverter drives the nand input directly, one stage from clk, because
 * a pass gate and a further inverter do not settle within half a period at slow
 xm_lp_in_p1 lp_a sync3 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up, raises en_p within clk low at slow
-xm_lp_in_p2 en_p ck lp_a vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up
-xm_lp_in_n2 en_p ckb lp_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
+xm_lp_in_p2 en_p clk lp_a vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up
+xm_lp_in_n2 en_p clkb lp_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
 xm_lp_in_n1 lp_b sync3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
 xm_lp_fb_p lp_fb en_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
 xm_lp_fb_n lp_fb en_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
 xm_lp_keep_p1 lp_c lp_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper, holds en_p against the nand's clk coupling
-xm_lp_keep_p2 en_p ckb lp_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
-xm_lp_keep_n2 en_p ck lp_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
+xm_lp_keep_p2 en_p clkb lp_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
+xm_lp_keep_n2 en_p clk lp_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
 xm_lp_keep_n1 lp_d lp_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper, holds en_p against the nand's clk coupling
 xm_lp_clear en_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear, outruns the keeper
 
@@ -119,14 +120,14 @@ xm_lp_clear en_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 xm_ln_inv_p en_pb en_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; settles while clk is low, fan-out 2
 xm_ln_inv_n en_pb en_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; settles while clk is low, fan-out 2
 xm_ln_in_p1 ln_a en_pb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up, nand input at fan-out 1
-xm_ln_in_p2 en_n ckb ln_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
-xm_ln_in_n2 en_n ck ln_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
+xm_ln_in_p2 en_n clkb ln_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
+xm_ln_in_n2 en_n clk ln_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
 xm_ln_in_n1 ln_b en_pb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
 xm_ln_fb_p ln_fb en_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
 xm_ln_fb_n ln_fb en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
 xm_ln_keep_p1 ln_c ln_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper, holds en_n against the nand's clkb coupling
-xm_ln_keep_p2 en_n ck ln_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
-xm_ln_keep_n2 en_n ckb ln_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
+xm_ln_keep_p2 en_n clk ln_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
+xm_ln_keep_n2 en_n clkb ln_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
 xm_ln_keep_n1 ln_d ln_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper, holds en_n against the nand's clkb coupling
 xm_ln_clear en_n por vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
 

@@ -110,3 +110,27 @@ def test_ramp_fails_when_por_let_go():
 def test_ramp_fails_when_an_output_switches_late():
     with pytest.raises(MeasurementError, match="still switches"):
         bench.ramp_figures("ramp_open", ramp_wave([("clk_p", 100e-9, 125e-12)]), VDD)
+
+
+# the phase cases hold gate_en and rst_n through the buffer's warm-up, and are judged from before it
+
+def source_points(sources, name):
+    import re
+    match = re.search(rf"^v{name} {name}_source 0 pwl\(([^)]*)\)", sources, re.MULTILINE)
+    assert match, name
+    values = match.group(1).split()
+    return [(float(values[n]), values[n + 1]) for n in range(0, len(values), 2)]
+
+
+@pytest.mark.parametrize("case", ["enable_case", "reset_case", "por_case"])
+def test_phase_cases_hold_their_controls_through_the_warm_up(case):
+    sources, stop, events, window = getattr(bench, case)(VDD)
+    assert window[0] == pytest.approx(1.5e-9)
+    assert window[1] == stop > bench.WARM
+    for name in ("gate_en", "rst_n"):
+        if f"v{name} {name}_source" not in sources:
+            continue
+        points = source_points(sources, name)
+        early = {level for time, level in points if time <= bench.WARM}
+        assert len(early) == 1, (name, early)
+        assert any(time > bench.WARM for time, _ in points)
