@@ -179,6 +179,20 @@ def bursts(time, value, level, window):
     return int(np.count_nonzero(lows > 3 * PERIOD))
 
 
+def open_power(wave, begin, end):
+    # the gate's supply power over a stretch of the reset case before the first reset, in which both
+    # outputs must run at every clk period
+    inside = (wave["time"] >= begin) & (wave["time"] <= end)
+    level = 0.5 * wave["vdd"][-1]
+    for output in ("clk_p", "clk_n"):
+        rises = crossings(wave["time"][inside], wave[output][inside], level, "rise").size
+        if rises < round((end - begin) / PERIOD) - 1:
+            raise MeasurementError(f"reset: {output} rose {rises} times between {begin:.3g} and {end:.3g} s, "
+                                   "so the gate was not open for the power figure")
+    # time-weighted, since the steps are uneven
+    return window_mean(wave["time"], wave["igate"], begin, end) * wave["vdd"][-1]
+
+
 def judged(name, wave, window):
     # shortest pulse at either output inside the window, as a share of the period
     time = wave["time"]
@@ -232,8 +246,7 @@ def main():
             if gaps < events - 1:
                 raise MeasurementError(f"{name}: {output_name} gated {gaps} times, expected {events}")
         if name == "reset":
-            # time-weighted, since the steps are uneven
-            power = window_mean(wave["time"], wave["igate"], 3e-9, 5.5e-9) * wave["vdd"][-1]
+            power = open_power(wave, WARM + 4e-9, WARM + 6e-9)
 
     ramp = dict(tank, ramp=f"{RAMP_TIME:.6e}")
     for name, state in (("ramp_open", 1), ("ramp_shut", 0)):

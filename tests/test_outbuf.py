@@ -134,3 +134,25 @@ def test_phase_cases_hold_their_controls_through_the_warm_up(case):
         early = {level for time, level in points if time <= bench.WARM}
         assert len(early) == 1, (name, early)
         assert any(time > bench.WARM for time, _ in points)
+
+
+# the gate's power over a stretch in which both outputs run
+
+def running(begin, end, current, stop=20e-9, step=1e-12, period=250e-12):
+    time = np.arange(0.0, stop, step)
+    square = np.where((time >= begin) & (time < end) & ((time % period) < period / 2), VDD, 0.0)
+    return {"time": time, "clk_p": square, "clk_n": square, "vdd": np.full(time.size, VDD),
+            "igate": np.full(time.size, current)}
+
+
+def test_open_power_of_a_known_current():
+    wave = running(1e-9, 19e-9, 0.01)
+    assert bench.open_power(wave, 4e-9, 6e-9) == pytest.approx(0.01 * VDD, rel=1e-6)
+    assert bench.open_power(running(1e-9, 19e-9, 0.02), 4e-9, 6e-9) == pytest.approx(0.02 * VDD, rel=1e-6)
+
+
+def test_open_power_fails_while_the_gate_is_shut():
+    with pytest.raises(MeasurementError, match="not open"):
+        bench.open_power(running(5e-9, 19e-9, 0.01), 4e-9, 6e-9)
+    with pytest.raises(MeasurementError, match="not open"):
+        bench.open_power(running(1e-9, 5e-9, 0.01), 4e-9, 6e-9)
