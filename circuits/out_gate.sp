@@ -9,21 +9,14 @@ c_reset_wire rst_n vss 5f
 c_por_wire por vss 5f
 
 * local clock drivers
-* The clocked devices below hold about 70 um of gate. Driven straight from the buffer's clk and clkb,
-* they turned its square wave into a sine with 100 ps edges at ss, 1.14 V and -40 C, and the static
-* slave and the third flop then moved only part-way in each half period. Two inverters a side give
-* sharp local edges to the three flops. The latches and nands keep the buffer's clk and clkb: the local
-* clock lags by 85 to 100 ps there, so a latch on it stayed open into the nand's high phase and cut the
-* first pulse of each burst, and a nand on it had its high phase stretched by 12 ps. sync3 moves 55 to
-* 150 ps after a rise of clk, while the clk_p latch is shut.
-xm_ck1_p ck_1 clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; fan-out 3; 4 um left ck between 0.4 V and vdd at ss and -40 C
-xm_ck1_n ck_1 clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; fan-out 3
-xm_ck2_p ck ck_1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; about 35 um of pmos and nmos gate and wire at fan-out 2
-xm_ck2_n ck ck_1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; about 35 um of pmos and nmos gate and wire at fan-out 2
-xm_ckb1_p ckb_1 clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; matches the ck side
-xm_ckb1_n ckb_1 clkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; matches the ck side
-xm_ckb2_p ckb ckb_1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; matches the ck side
-xm_ckb2_n ckb ckb_1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; matches the ck side
+* the stages driven straight from the buffer's clk and clkb turned its square wave into a sine with 100 ps
+* edges at ss, 1.14 V and -40 C. one inverter a side, from the opposite phase, drives every clocked
+* device here. with two inverters the local clock lagged by 85 to 100 ps, too much for the latches and
+* nands to stay on the buffer's clock, and stretched the high phase by 12 ps.
+xm_ck_p ck clkb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; about 80 um of gate and 10 fF of wire
+xm_ck_n ck clkb vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; about 80 um of gate and 10 fF of wire
+xm_ckb_p ckb clk vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; matches the ck side
+xm_ckb_n ckb clk vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; matches the ck side
 c_ck_wire ck vss 10f
 c_ckb_wire ckb vss 10f
 
@@ -105,14 +98,14 @@ xm_f3_hold_n f3_hold sync3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad
 * a clocked inverter drives the nand input directly, one stage from clk, because
 * a pass gate and a further inverter do not settle within half a period at slow
 xm_lp_in_p1 lp_a sync3 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up, raises en_p within clk low at slow
-xm_lp_in_p2 en_p clk lp_a vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up
-xm_lp_in_n2 en_p clkb lp_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
+xm_lp_in_p2 en_p ck lp_a vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; stacked pull-up
+xm_lp_in_n2 en_p ckb lp_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
 xm_lp_in_n1 lp_b sync3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-down, settles a late flop
 xm_lp_fb_p lp_fb en_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
 xm_lp_fb_n lp_fb en_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
 xm_lp_keep_p1 lp_c lp_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper, holds en_p against the nand's clk coupling
-xm_lp_keep_p2 en_p clkb lp_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
-xm_lp_keep_n2 en_p clk lp_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
+xm_lp_keep_p2 en_p ckb lp_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
+xm_lp_keep_n2 en_p ck lp_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
 xm_lp_keep_n1 lp_d lp_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper, holds en_p against the nand's clk coupling
 xm_lp_clear en_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear, outruns the keeper
 
@@ -120,21 +113,21 @@ xm_lp_clear en_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 xm_ln_inv_p en_pb en_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; settles while clk is low, fan-out 2
 xm_ln_inv_n en_pb en_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; settles while clk is low, fan-out 2
 xm_ln_in_p1 ln_a en_pb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up, nand input at fan-out 1
-xm_ln_in_p2 en_n clkb ln_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
-xm_ln_in_n2 en_n clk ln_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
+xm_ln_in_p2 en_n ckb ln_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
+xm_ln_in_n2 en_n ck ln_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
 xm_ln_in_n1 ln_b en_pb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
 xm_ln_fb_p ln_fb en_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper sense
 xm_ln_fb_n ln_fb en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper sense
 xm_ln_keep_p1 ln_c ln_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper, holds en_n against the nand's clkb coupling
-xm_ln_keep_p2 en_n clk ln_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
-xm_ln_keep_n2 en_n clkb ln_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
+xm_ln_keep_p2 en_n ck ln_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked keeper
+xm_ln_keep_n2 en_n ckb ln_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper
 xm_ln_keep_n1 ln_d ln_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; clocked keeper, holds en_n against the nand's clkb coupling
 xm_ln_clear en_n por vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por clear, outruns the keeper
 
 * gate and driver, clk_p
-xm_gp_pa gp_1 clk vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.03p ad=2.03p ps=14.58u pd=14.58u ; nand, sets the duty at slow
+xm_gp_pa gp_1 ck vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.03p ad=2.03p ps=14.58u pd=14.58u ; nand, sets the duty at slow
 xm_gp_pb gp_1 en_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; holds gp_1 while disabled
-xm_gp_na gp_1 clk gp_m vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack, clock nearest the output
+xm_gp_na gp_1 ck gp_m vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack, clock nearest the output
 xm_gp_nb gp_m en_p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack
 xm_gp_1p gp_2 gp_1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; fan-out 2, p/n set for even duty
 xm_gp_1n gp_2 gp_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; fan-out 2, p/n set for even duty
@@ -149,9 +142,9 @@ xm_gp_5n clk_p gp_5 vss vss sg13_lv_nmos w=60u l=0.13u ng=15 as=17.4p ad=17.4p p
 c_p_wire clk_p vss 15f
 
 * gate and driver, clk_n
-xm_gn_pa gn_1 clkb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.03p ad=2.03p ps=14.58u pd=14.58u ; nand, sets the duty at slow
+xm_gn_pa gn_1 ckb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.03p ad=2.03p ps=14.58u pd=14.58u ; nand, sets the duty at slow
 xm_gn_pb gn_1 en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; holds gn_1 while disabled
-xm_gn_na gn_1 clkb gn_m vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack, clock nearest the output
+xm_gn_na gn_1 ckb gn_m vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack, clock nearest the output
 xm_gn_nb gn_m en_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; nand stack
 xm_gn_1p gn_2 gn_1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; fan-out 2, p/n set for even duty
 xm_gn_1n gn_2 gn_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; fan-out 2, p/n set for even duty

@@ -720,6 +720,41 @@ Output gate on its own divide-by-4 (not kept)
    latches on clk and clkb, or a buffer that swings to the rails at slow and -40 C. The pending rows
    gate_synchroniser and gate_power_on hold the open work.
 
+Output gate at ss and -40 C on the re-read swing
+   With the tank swing at ss, 1.14 V and -40 C re-read from dco_start as 0.700 V (0.749 V before), the
+   outbuf bench missed gate_pulse_cold: 33.3% on enable, 19.2% on reset and 32.0% on por, with clk_p gated
+   13 times of 16 in the por case (outbuf run on f1b49b8, 2026-12-24, schematic). The enable case alone
+   read 45.8% at 0.749 V and 27.5% at 0.80 V (hand runs of that case), so the earlier pass was the sweep's
+   luck. The flops and latches held about 70 um of gate on the buffer's clk, which turned its square wave
+   into a sine with 100 ps edges. The static slave left f1_qb at 0.65 V after a clk high, sync3 fell in
+   steps of about 0.2 V a period against its keeper, and the gate opened 6.6 periods after gate_en with
+   en_p still rising at the nand's first clk rise. Attempts, each with the enable case at ss, 1.14 V and
+   -40 C at 0.70 and 0.80 V of swing (hand runs of 2026-12-24, schematic):
+
+   1. Local clock drivers, two inverters of 6 and 36 um of gate a side, for every clocked device: ck swung
+      only from 0.4 V to vdd and the gate never opened.
+   2. A first inverter of 12 um: the flops' edges became sharp, but sync3 still fell in steps and the
+      shortest pulse read 18.4% and 38.5%.
+   3. The slave's input stack doubled and the third flop's keeper at 0.5 um by 0.5 um: 36.4% and 38.5%,
+      clk_p now high for 60% of a period, since the local drivers stretch the nand's high phase.
+   4. The nands back on the buffer's clk and clkb: duty 51%, but 26.7% and 40.5%, since sync3 still took
+      two clk highs to fall.
+   5. The first master's input stack at 6 and 3 um and the third flop's output stack at 6 um: 46.3% and
+      47.7% on enable, but the whole bench read 39.5% at slow (reset) and 39.45% at slow and -40 C (por),
+      since the latches on the local clock, which lags by 85 to 100 ps, stayed open into the nand's high
+      phase (outbuf runs on ec5ac03).
+   6. The latches back on clk and clkb: the reset and por cases met at slow and 125 C, but at slow and -40 C the first
+      pulses in the bench's first 6 ns read 38.6%, with clk's high phase at 130 ps against 124.5 ps later,
+      while the buffer's ac coupling (6 ns) settles from the sines' start at full swing.
+
+   Fix: local drivers of 12 and 36 um of gate give the three flops ck and ckb, the latches and nands stay on the
+   buffer's clk and clkb, the slave's and the first master's input stacks are wider, the third flop's
+   output stack is 6 um and its keeper 0.5 um long. Each phase case of the outbuf bench holds its controls
+   for 12 ns before its first event, since the chip's gate opens only after lock, and is still judged
+   from 1.5 ns. The whole bench reads 48.74% at tt, 42.13% at slow, 44.45% at slow and -40 C and 49.44% at
+   fast, with the gate's power at 14.86 mW at tt (outbuf runs on 37dd397, 2026-12-24, schematic; the power
+   from those runs' waveforms over the window that the bench now uses).
+
 Logic
 -----
 
