@@ -253,10 +253,10 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
      - At ss, 1.14 V and 125 C with bcs resistors and capacitors the output gate's first pulse after a
        reset is 82 ps, since every synchroniser stage leaves its node part-way for more than a phase.
      - high
-     - A stronger first flop and a wider input to the third flop, then local clock drivers for the three
-       flops, a wider slave and third-flop output stack and a weaker third-flop keeper.
+     - A stronger first flop and a wider input to the third flop, then a local clock driver for every clocked
+       device, a wider slave and third-flop output stack and a weaker third-flop keeper.
      - outbuf bench at the crossings
-     - yes: OUTBUF_SPB at the crossing
+     - yes: 42.5% at the crossing, every case met (make crossings target on 6c1c18e, 2026-12-24, schematic)
    * - C3
      - At ss, 1.14 V and -40 C the fine range is 1.65 band steps.
      - medium
@@ -298,11 +298,11 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
        phase: 42.43% at slow, 42.38% at slow and -40 C, and 24.35% on a por release at ss, 1.14 V and 125 C
        with bcs passives.
      - high
-     - The three flops on local clock drivers with sharp edges, wider input stacks and a weaker keeper on
-       sync3 (design failures, Output gate at ss and -40 C on the re-read swing). A gate on a divide-by-4 of
+     - Every clocked device of the gate on one local inverter a side with sharp edges, wider input stacks and
+       a weaker keeper on sync3 (design failures, Output gate at ss and -40 C on the re-read swing). A gate on a divide-by-4 of
        clk was tried and not kept.
      - outbuf at every corner and crossing
-     - yes: 42.13% at slow and 44.45% at slow and -40 C (outbuf runs on 37dd397, 2026-12-24, schematic);
+     - yes: 42.56% at slow and 46.81% at slow and -40 C (outbuf runs on 6c1c18e, 2026-12-24, schematic);
        no stage slack is printed (pending row gate_synchroniser)
    * - P4
      - The outbuf bench's power-on cases start from forced states with a full clock, never por released on a

@@ -743,17 +743,23 @@ Output gate at ss and -40 C on the re-read swing
       47.7% on enable, but the whole bench read 39.5% at slow (reset) and 39.45% at slow and -40 C (por),
       since the latches on the local clock, which lags by 85 to 100 ps, stayed open into the nand's high
       phase (outbuf runs on ec5ac03).
-   6. The latches back on clk and clkb: the reset and por cases met at slow and 125 C, but at slow and -40 C the first
-      pulses in the bench's first 6 ns read 38.6%, with clk's high phase at 130 ps against 124.5 ps later,
-      while the buffer's ac coupling (6 ns) settles from the sines' start at full swing.
+   6. The latches back on clk and clkb: at slow and -40 C the first pulses in the bench's first 6 ns read
+      38.6%, with clk's high phase at 130 ps against 124.5 ps later, while the buffer's ac coupling (6 ns)
+      settles from the sines' start at full swing. With the bench's 12 ns warm-up the whole bench read
+      48.74% at tt, 42.13% at slow, 44.45% at slow and -40 C and 49.44% at fast (outbuf runs on 37dd397).
+   7. The same gate at ss, 1.14 V and 125 C with bcs passives: 28.09% on enable, a cut last pulse on clk_p
+      (make crossings target on aedabd1). sync3 rose 173 ps after clk rose, 47 ps into the latch's open
+      phase, and en_p had reached only 0.79 V when clk rose again. A latch on the buffer's clock fed from
+      flops on a lagging local clock has no phase that suits every corner.
 
-   Fix: local drivers of 12 and 36 um of gate give the three flops ck and ckb, the latches and nands stay on the
-   buffer's clk and clkb, the slave's and the first master's input stacks are wider, the third flop's
-   output stack is 6 um and its keeper 0.5 um long. Each phase case of the outbuf bench holds its controls
-   for 12 ns before its first event, since the chip's gate opens only after lock, and is still judged
-   from 1.5 ns. The whole bench reads 48.74% at tt, 42.13% at slow, 44.45% at slow and -40 C and 49.44% at
-   fast, with the gate's power at 14.86 mW at tt (outbuf runs on 37dd397, 2026-12-24, schematic; the power
-   from those runs' waveforms over the window that the bench now uses).
+   Fix: one inverter a side, from the opposite phase of the buffer (ck from clkb, ckb from clk, 36 um of
+   gate), drives every clocked device of the gate, the nands included, so the latches and nands share the
+   flops' clock. The slave's and the first master's input stacks are wider, the third flop's output stack
+   is 6 um and its keeper 0.5 um long. Each phase case of the outbuf bench holds its controls for 12 ns
+   before its first event, since the chip's gate opens only after lock, and is still judged from 1.5 ns.
+   The whole bench reads 49.04% at tt, 42.56% at slow, 46.81% at slow and -40 C and 49.35% at fast, with
+   the gate's power at 14.55 mW at tt, and 42.5 to 49.35% at the four crossings (outbuf runs and make
+   crossings target on 6c1c18e, 2026-12-24, schematic).
 
 Logic
 -----
