@@ -59,12 +59,9 @@ model with the plan's typical parameters, in about half a minute.
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
-ngspice processes at a time. It took 60 minutes on commit 2f58a04. The results are in the manual Corner
-crossings. The fine range is missed at ss and -40 C, and the model bench's fit starts with the bias block
-off at ss and -40 C. The bias block's power-on flag failed at ff and 125 C and at ss with bcs resistors on
-that commit, and its bench passes at all four crossings since the flag was changed. The output gate's bench,
-run later at the crossings, meets its row at three of them and reads 32.8% at ss with bcs resistors and
-capacitors on a reset. Each miss stands as a row of the pending list.
+ngspice processes at a time. The results are in the manual Corner crossings. Every row is met there except
+fine_step at ff, 1.14 V and 125 C (527.3 kHz against 500) and the stretch row lock_time, and the loop bench
+is not run there (pending rows crossing_fine_step and crossing_loop; the stretch row gates nothing).
 
 ## CI time
 
@@ -131,7 +128,7 @@ not run to its end. The fit keeps a tuning gain of either sign and leaves the ve
 | circuits/ | one hand-written SPICE subcircuit a block; dco, fine_bank and perlite are levels that include the leaves |
 | rtl/ | the synthesisable logic, top perlite_logic |
 | model/ | the real-number model around the same logic, and its runner |
-| benches/ | ngspice decks, the Python drivers that run them, and the cosimulation wrappers in benches/cosim/. The bias, tdc, divider, dco_tune and outbuf drivers copy their plain decks into the run folder and write the corner (corner.sp), the cells (cells.sp) and the sweep's sources, codes and run times beside them. The model bench's fit and the loop bench, which hold the whole chip with its cosimulation bridges, still write their decks from Python |
+| benches/ | ngspice decks, the Python drivers that run them, and the cosimulation wrappers in benches/cosim/. The bias, tdc, divider, dco_tune and outbuf drivers copy their plain decks into the run folder and write the corner (corner.sp), the cells (cells.sp) and the sweep's sources, codes and run times beside them; the tdc driver runs its deck a second time with points placed around each end of the range. The model bench's fit and the loop bench, which hold the whole chip with its cosimulation bridges, still write their decks from Python |
 | meas/ | the project's measurement code, tested in tests/ |
 | tb/ | the logic bench, the reset test and the unit testbenches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
