@@ -1,9 +1,11 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= tt
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop power run signoff pending plots clean crossings crossing-runs
+.PHONY: deps test unit pytest model loop power run layout signoff pending plots clean crossings crossing-runs
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -27,7 +29,11 @@ power: deps
 
 run: model loop
 
-signoff:
+# the band bank's GDS, which sign-off reads from build/layout
+layout:
+	$(KLAYOUT) -r layout/band_bank.py
+
+signoff: layout
 	bash .ci/signoff.sh
 
 # crossings of the specification's ranges, outside CI, two ngspice processes at a time
@@ -55,7 +61,8 @@ $(BUILD)/crossings/%/spec/table.md:
 pending:
 	@cat signoff/pending
 
-plots: deps
+plots: deps layout
+	$(KLAYOUT) -r layout/plot_band_bank.py
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) model/plot_lock.py
 	$(PYTHON) benches/plot_loop.py $(BUILD)/signoff/perlite/spec/loop/tt

@@ -3,6 +3,10 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 status=0
+
+# the drawn band bank, whose configuration reads it from build/layout
+make --no-print-directory layout || exit 1
+
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   name=$(basename "$config" .toml)

@@ -8,6 +8,7 @@ from meas import spice
 ROOT = Path(__file__).resolve().parent.parent
 
 DECKS = {
+    "bank": ["bank.sp"],
     "bias": ["bias_ramp.sp", "bias_restart.sp"],
     "tdc": ["tdc.sp"],
     "divider": ["divider_lock.sp", "divider_rung.sp", "divider_flop.sp"],
