@@ -11,7 +11,7 @@ vband2 band2 0 {bit2*vdd}
 vband1 band1 0 {bit1*vdd}
 vband0 band0 0 {bit0*vdd}
 
-* differential drive of 1 V about the common mode; the MIM plates are linear, so the level does not matter
+* 1 V differential about half the supply, a level that does not matter since the MIM plates are linear
 vcm cm 0 {vdd/2}
 vp outp cm dc 0 ac 0.5
 vn outn cm dc 0 ac 0.5 180

@@ -5,7 +5,7 @@ import pya
 LIBRARY = "SG13_dev"
 OUT = "build/layout/band_bank.gds"
 
-# slice columns left to right, by bit; each bit is centred on the middle column
+# the bit of each slice column, left to right, each bit centred on the middle column
 ORDER = [4] * 8 + [3] * 4 + [2] * 2 + [1] + [0] + [1] + [2] * 2 + [3] * 4 + [4] * 8
 PITCH = 7.0
 BITS = 5
@@ -17,7 +17,7 @@ LAYERS = {
 }
 LABEL = 25
 
-# switch: 15 fingers of 2 um, turned so that its fingers run along x; strip j of 16 lies at strip(j)
+# switch: 15 fingers of 2 um, turned so that its fingers and its 16 strips run along x
 SWITCH = {"w": "30u", "l": "0.13u", "ng": "15"}
 FINGERS = 15
 FINGER_PITCH = 0.51
@@ -97,7 +97,7 @@ def switch(x):
         for finger in range(FINGERS):
             cut("Cont", bar, strip(finger) + FINGER_PITCH / 2, 0.16)
 
-    # sp on the odd strips, collected on the left half; sn on the even strips, on the right half
+    # sp on the odd strips, collected on the left half, and sn on the even strips, on the right half
     for j in range(FINGERS + 1):
         side = -1 if j % 2 else 1
         rect("Metal1", x + side * 0.895, strip(j) - 0.105, x + side * 0.155, strip(j) + 0.105)
@@ -120,14 +120,14 @@ def gate_tap(x, bit):
 
 
 def half(x, bit, sign):
-    # one side of a slice: its MIM, its plate's stack, its tap and its bias resistor; the other side is its mirror
+    # one side of a slice, whose other side is its mirror about the axis
     def box(layer, left, bottom, right, upper):
         low, high = sorted((sign * bottom, sign * upper))
         rect(layer, left, low, right, high)
 
     device("cmim", CAP, x - CAP_SIZE / 2, sign * CAP_BOTTOM if sign > 0 else -CAP_BOTTOM - CAP_SIZE)
 
-    # bottom plate: riser from the switch up to the resistor, stacked to metal 5 below the plate's edge
+    # bottom plate, a riser from the switch to the resistor with a stack to metal 5 under the plate's edge
     box("Metal2", x - 0.4, SWITCH_HEIGHT / 2 + 0.1, x + 0.4, RESISTOR_BOTTOM - 0.15)
     for layer, via in (("Metal3", "Via2"), ("Metal4", "Via3"), (None, "Via4")):
         for dx in (-0.21, 0.21):

@@ -30,7 +30,7 @@ def admittance(log):
 
 
 def parallel_resistance(conductance):
-    # a passive bank has a positive conductance; zero or less is a broken run
+    # a passive bank has a positive conductance, so zero or less is a broken run
     if not conductance > 0:
         raise MeasurementError(f"differential conductance {conductance} S is not positive")
     return 1.0 / conductance

@@ -14,7 +14,7 @@ LOG = "Circuit: band bank admittance at 4 GHz\ng_diff = 3.333333e-04\nb_diff = 2
 
 
 def test_the_deck_reads_the_stand_in_at_its_known_resistance_and_capacitance(tmp_path, monkeypatch):
-    # through ngspice and the bench's own deck; a drive or current taken on one side only reads a factor of 2 off
+    # through ngspice and the bench's own deck, so that a drive or a current off by a factor of 2 shows
     (tmp_path / "corner.sp").write_text(".param vdd=1.2\n.temp 27\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "corner.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "bank_rc.sp"))
