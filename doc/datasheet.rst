@@ -7,7 +7,8 @@ frequency monitor, loss-of-reference detector and DCO watchdog gate the output s
 clocked by a bad edge.
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or an
-extracted layout, and whether it is an estimate. No figure here is extracted: the band bank is not drawn yet.
+extracted layout, and whether it is an estimate. Only the band bank's own figures (Band bank) are extracted.
+The chip's benches still simulate the bank's schematic.
 
 Ports
 -----
@@ -266,14 +267,95 @@ figures). The estimate is therefore high. The clock tree that the flow will add 
 `make power` repeats the step at tt from the model with the plan's parameters (18.44 mW in a hand run on
 2026-12-24, presets band 14, fine word 35444, norm 336).
 
+Band bank
+---------
+
+The band bank is the one drawn block. Its 31 slices stand in one row of columns at a 7 um pitch, and the
+slices of each bit lie symmetrically about the middle column, bit 0 in the middle and bit 4 at both ends. In
+each column the switch (30 um in 15 fingers) lies on the row's axis, with the outp MIM above it and the outn
+MIM below it. The two halves of a column are mirror images about the axis outside the switch, whose
+interleaved fingers give sp and sn equal diffusion. Each bottom plate reaches the switch through a metal 2
+riser and a via stack to metal 5, each top plate joins its tank rail on TopMetal2 (6.55 um wide and 217 um
+long over the plates), and each bias resistor runs 34 um outward from its riser to the bandb rows at the
+block's top and bottom edges. The gate rows run along the axis on metal 3, and the control's five inverter
+pairs sit at the left end. The block is 24,160 um2. layout_band_bank.png beside this datasheet is drawn from
+the GDS by layout/plot_band_bank.py, and `make layout` writes the GDS from layout/band_bank.py.
+
+============== ========== =================================================================
+Port           Layer      Description
+============== ========== =================================================================
+outp, outn     TopMetal2  tank rails, labelled at their middles
+band4 to band0 Metal1     band code, whose high bits switch their MIMs onto the tank
+vdd, vss       Metal1     supply of the control; vss also ties the substrate taps
+============== ========== =================================================================
+
+The bank bench drives outp and outn with 1 V differential at 4 GHz about half the supply, sets the code by
+sources and reads the differential admittance. The parallel resistance is 1/Re(Y) and the capacitance
+Im(Y)/(2 pi f). The figures below are from the band_bank sign-off run on 6617280 (2026-12-25), on Magic's
+extraction of the layout, which holds wiring capacitance and no wire resistance. DRC found no violation
+and LVS matched 175 devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - bank_loss, lowest parallel resistance over the 32 codes (kohm), at code 31
+     - at least 2.5
+     - 4.691
+     - 2.833
+     - 6.847
+   * - parallel resistance at code 0 (kohm)
+     - printed
+     - 21.16
+     - 19.80
+     - 20.00
+   * - capacitance at code 0 (fF)
+     - printed
+     - 307.9
+     - 322.3
+     - 292.8
+   * - capacitance from code 0 to code 31 (fF)
+     - printed
+     - 391.8
+     - 443.9
+     - 340.3
+   * - bits 0 to 4 (fF)
+     - printed
+     - 12.92, 25.83, 51.12, 101.68, 202.43
+     - 14.62, 29.23, 57.88, 115.18, 229.35
+     - 11.23, 22.46, 44.43, 88.35, 175.82
+   * - step, mean and extremes over the 31 code steps (fF)
+     - printed
+     - 12.64 (12.37 to 12.92)
+     - 14.32 (14.03 to 14.62)
+     - 10.98 (10.73 to 11.23)
+
+The extraction adds capacitance that the schematic lacks, so the bank reads 115 fF more at code 0 than its
+schematic and a step of 12.64 fF against 15.75 fF at tt (hand runs of the bank bench on the schematic,
+2026-12-25). Each switch node carries 10.9 fF of wiring: 5.2 fF to the other switch node, from the
+interleaved strips and collectors, 1.9 fF to vss, 1.2 fF to its gate row, 1.8 fF to the neighbouring
+columns' plates and 0.6 fF to its rail. Each rail carries 21 fF to vss.
+
+That capacitance lowers the top of the tuning range. With the extracted bank in place of its schematic,
+dco_tune at slow reads band_high 4.068 GHz against at least 4.10, band_low 3.557 GHz, a fine range of 3.66
+band steps and a fine step of 276 kHz (hand run of 2026-12-25 on f0ee46f, extracted bank, the other blocks
+schematic). At slow the bank holds 150 fF more at code 0 than the schematic with the earlier 20 um switch,
+29 fF of it from the wider switch and 121 fF from the extraction. The chip's benches keep the schematic
+until the tank's fixed capacitance is rebalanced, and the pending row band_bank_extracted holds the item.
+
 Runs not made
 -------------
 
 - The loop bench with its power step in CI: no CI check has printed power_mw yet.
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.
-- The reference spur: needs the extracted band bank.
-- The band bank's layout, DRC, LVS and extraction.
+- The reference spur: the DCO-and-bank bench driven by the locked code sequence is not built.
+- The chip's benches on the extracted band bank: dco_tune, dco_start, the divider, the model's fit and the
+  loop bench still simulate the bank's schematic.
 - The logic's OpenROAD flow and its slack.
 - The output gate's bench and the loop bench at the crossings of the specification's ranges. The other
   blocks' shortest benches were run there (Corner crossings, Results).

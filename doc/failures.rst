@@ -761,6 +761,40 @@ Output gate at ss and -40 C on the re-read swing
    the gate's power at 14.55 mW at tt, and 42.5 to 49.35% at the four crossings (outbuf runs and make
    crossings target on 6c1c18e, 2026-12-24, schematic).
 
+Band bank
+---------
+
+Bank loss at slow with a 20 um switch
+   The bank bench on the schematic read 1.937 kohm at slow against the bank_loss row's 2.5 kohm, at code 31,
+   with 3.216 kohm at tt and 4.709 at fast (hand runs of the bank bench, 2026-12-25, schematic). With every
+   bit on, the bank's loss is each switch's on-resistance in series with its two MIMs, and at ss, 1.14 V and
+   125 C the 20 um switch conducts least while the wcs MIMs are 10% larger. Fix: the switch is 30 um in 15
+   fingers of 2 um, and each buffer is 1.5 times wider, in proportion to its 480 um of switch gate. The odd
+   finger count gives sp and sn eight diffusion strips each (6 um2), so the two halves of a slice carry
+   equal junctions. The schematic then read 2.900 kohm at slow and the extracted layout 2.833 (band_bank
+   sign-off run on 6617280, 2026-12-25). The schematic's capacitance at code 0 rose from 163.8 to 192.8 fF
+   at tt and its step fell from 16.68 to 15.75 fF.
+
+First DRC of the drawn bank
+   The first DRC of the drawn bank found the script's own wiring at fault in four places. The end contacts
+   of each switch's gate bars stood 15 nm past the poly bar (Cnt.g, Cnt.h, M1.c and M1.c1, 124 each), the
+   two vias on each switch strip were 0.17 um apart (V1.b), they had no metal 1 endcap where the strip
+   narrows past its pad (V1.c1), and the band input pads held 0.068 um2 of metal 1 (M1.d). The gate bars
+   now run 0.1 um past the outer fingers, the strip vias stand 0.26 um apart on a pad that reaches 0.05 um
+   beyond them, and the input pads are 0.38 by 0.3 um. The kit deck then found no violation (band_bank
+   sign-off run on 6617280, 2026-12-25), and LVS matched at its first run.
+
+Top of the tuning range with the extracted bank
+   The extracted bank holds 322.3 fF at code 0 at slow, against 201.5 fF in its schematic and 172.1 fF in the
+   schematic with the 20 um switch, and dco_tune at slow on the extracted bank reads band_high 4.068 GHz
+   against at least 4.10 (hand run of 2026-12-25 on f0ee46f, extracted bank). Each switch node carries
+   10.9 fF of wiring, half of it to the other switch node through the interleaved strips and their
+   collectors, so each slice is about 3.9 fF larger when off. One attempt, in the bank bench at slow on the
+   extraction: each strip collected by one via column on a narrower collector, which cut the switch nodes'
+   coupling from 5.2 to 3.8 fF and the bank at code 0 by 16 fF, two thirds of the 24 fF that band_high
+   needs (estimate from an ideal tank of 1.0 nH). It was not kept, since it halves the strip vias. No fix
+   is made yet, and the chip's benches keep the bank's schematic (pending row band_bank_extracted).
+
 Logic
 -----
 

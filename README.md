@@ -23,8 +23,9 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 ## Results
 
 Figures from the CI check on a clean clone of cab58f3 (2026-12-24): `signoff run signoff/perlite.toml`,
-every bench at tt, slow and fast. All are schematic simulations or model runs; nothing is extracted yet. The
-datasheet (doc/datasheet.rst) has every row at every corner.
+every bench at tt, slow and fast. All are schematic simulations or model runs, except the band bank's loss,
+which comes from its own configuration on its extracted layout. The datasheet (doc/datasheet.rst) has every
+row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
 |---|---|---|---|
@@ -40,6 +41,7 @@ datasheet (doc/datasheet.rst) has every row at every corner.
 | model agreement (%) | at most 20 | 7.2 at tt (settling run 6.7, ten-period run 7.2) and 7.2 at slow (settling run 7.2, ten-period run 0.8); no value at fast, where the ten-period run stopped | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset |
 | power (mW) | at most 90 at tt | 44.40: 25.96 analog blocks and 18.44 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
+| band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
 
@@ -55,7 +57,8 @@ under $PDK_ROOT.
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
 plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the
-model with the plan's typical parameters, in about half a minute.
+model with the plan's typical parameters, in about half a minute. `make layout` writes the band bank's GDS to
+build/layout from its KLayout script, and `make signoff` and CI run it before sign-off.
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
@@ -99,6 +102,10 @@ read the same frequency to ten digits at band 16 and cut a grouped tuning point 
 runs at tt, 2026-12-23), an estimated 3% of CI's core-minutes. Every bench that holds the bank is to simulate its
 extracted layout, which cannot be grouped, so the schematic keeps its 31 slices.
 
+The band bank's own configuration, run alone with one core, took 2.5 minutes and 2.4 core-minutes: DRC in the
+kit's KLayout deck 1.6 minutes, LVS and extraction a few seconds, the bank bench 0.6 to 0.7 CPU minutes a
+corner for its 32 runs, and the planted fault 5 seconds (band_bank sign-off run on 6617280, 2026-12-25).
+
 The project needs the sign-off command `signoff`, which is installed on these machines. It judges every
 row of the specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending, which CI prints.
@@ -121,6 +128,13 @@ restart (5,000 ns). These are lower bounds, printed so that the row fails on a f
 the model bench exits 0 when it prints locked = 0, and the logic bench exits non-zero only when a case did
 not run to its end. The fit keeps a tuning gain of either sign and leaves the verdict to the model.
 
+The band bank's configuration plants one fault of its own, whose copy draws the layout again with `make
+layout`, and LVS must fail on it (band_bank sign-off run on 6617280, 2026-12-25, extracted layout):
+
+| fault | slip | check | result in the patched copy |
+|---|---|---|---|
+| switch_gate_open | the via from metal 2 up to the gate row left out at both gate taps of bit 2's switches | lvs | 85 nets in the layout against 81 in the schematic; gate2 unmatched, with the four switch gates on nets of their own |
+
 ## Layout of the repository
 
 | folder | contents |
@@ -132,4 +146,5 @@ not run to its end. The fit keeps a tuning gain of either sign and leaves the ve
 | meas/ | the project's measurement code, tested in tests/ |
 | tb/ | the logic bench, the reset test and the unit testbenches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the band bank's KLayout script, which places the kit's PCells and draws their wires, and the script that plots it |
 | doc/ | datasheet, design review, failure log, register map and plots |
