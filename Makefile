@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop power run layout signoff pending plots clean crossings crossing-runs
+.PHONY: deps test unit pytest model loop power run layout extracted signoff pending plots clean crossings crossing-runs
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -33,7 +33,12 @@ run: model loop
 layout:
 	$(KLAYOUT) -r layout/band_bank.py
 
-signoff: layout
+# the chip's benches simulate the extracted bank with each switch's fingers as one device with m
+extracted: layout
+	signoff extract signoff/band_bank.toml band_bank
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/band_bank.spice $(BUILD)/extracted/band_bank_merged.spice
+
+signoff: extracted
 	bash .ci/signoff.sh
 
 # crossings of the specification's ranges, outside CI, two ngspice processes at a time

@@ -4,8 +4,8 @@ cd "$(dirname "$0")/.."
 
 status=0
 
-# the drawn band bank, whose configuration reads it from build/layout
-make --no-print-directory layout || exit 1
+# the drawn band bank and its extraction, which the chip's benches simulate
+make --no-print-directory extracted || exit 1
 
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac

@@ -242,6 +242,8 @@ def figures(frequencies, one_unit, coarse, fine):
     if unit_step <= 0:
         raise waveform.MeasurementError(f"one unit moved band 0 by {unit_step:.0f} Hz")
     fine_range, worst_band = worst_fine_range(frequencies, CHECKED_BANDS)
+    # the band step at each checked band, the bank's own figure for the datasheet
+    steps = {f"band{band}_step_mhz": band_step(frequencies, band) / 1e6 for band in CHECKED_BANDS}
     return {
         "f_low_ghz": frequencies[(BANDS - 1, FINE_UNITS)] / 1e9,
         "f_high_ghz": frequencies[(0, 0)] / 1e9,
@@ -251,6 +253,7 @@ def figures(frequencies, one_unit, coarse, fine):
         "band16_f50_ghz": coarse / 1e9,
         "band16_f200_ghz": frequencies[(16, 128)] / 1e9,
         "band16_f400_ghz": fine / 1e9,
+        **steps,
     }
 
 

@@ -22,9 +22,11 @@
 + vss
 
 * fixed trim
-* the banks' floor is 0.25 pF, so the trim brings band 0 fine 0 to 1.32 pF differential
-.param trim_side=20u
-xc_trim outp outn cap_cmim w={trim_side} l={trim_side} ; 0.6 pF
+* the banks' floor is 0.25 pF on the schematic; the drawn bank's wiring and plates add about 0.07 pF
+* differential at band 0, so the trim is 18.8 um a side (20 um before), which puts the top of the range
+* at 4.17 GHz at slow and the bottom at 3.83 GHz at fast, each about 70 MHz inside its row
+.param trim_side=18.8u
+xc_trim outp outn cap_cmim w={trim_side} l={trim_side} ; 0.53 pF
 
 * tank
 * the supply port is called supply because ngspice replaces a node named like a parameter (vdd)

@@ -144,3 +144,68 @@ def varactor_rfmode(text):
     if len(modes) != 1:
         raise MeasurementError(f"varactor cells disagree on rfmode: {sorted(modes) or 'no devices'}")
     return int(modes.pop())
+
+
+MOSFET = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+
+# junction sizes, the drain's and the source's
+JUNCTION = ["ad", "pd", "as", "ps"]
+
+
+def spice_number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise MeasurementError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def merge_fingers(text):
+    # fingers of one transistor, which an extraction lists one by one, as one device with m. Drain and
+    # source swap from finger to finger, so a finger is known by its gate, bulk, size and the pair of its
+    # other nets. The end fingers have other junction areas than the inner ones: the merged device takes
+    # each net's total area and perimeter over m, so every junction keeps its whole capacitance.
+    lines = logical_lines(text)
+    if not any(line.split()[0].lower() == ".subckt" for line in lines):
+        raise MeasurementError("no subcircuit in the extracted netlist")
+    merged, groups = [], {}
+    for line in lines:
+        fields = line.split()
+        if fields[0][0].lower() != "x" or not MOSFET.match(instance_model(fields)):
+            merged.append(line)
+            continue
+        nets = [f for f in fields[1:] if "=" not in f][:-1]
+        if len(nets) != 4:
+            raise MeasurementError(f"a transistor with {len(nets)} nets: {line}")
+        values = dict(f.lower().split("=", 1) for f in fields if "=" in f)
+        if "m" in values:
+            raise MeasurementError(f"a transistor that already has m: {line}")
+        drain, gate, source, bulk = nets
+        size = tuple(sorted((k, v) for k, v in values.items() if k not in JUNCTION))
+        key = (instance_model(fields).lower(), gate, bulk, frozenset((drain, source)), size)
+        if key not in groups:
+            groups[key] = {"index": len(merged), "fields": fields, "drain": drain, "count": 0,
+                           "sums": dict.fromkeys(JUNCTION, 0.0),
+                           "junctions": set(values) & set(JUNCTION)}
+            merged.append(line)
+        group = groups[key]
+        group["count"] += 1
+        if set(values) & set(JUNCTION) != set(group["junctions"]):
+            raise MeasurementError(f"fingers with different junction sizes given: {line}")
+        for name in JUNCTION:
+            if name not in values:
+                continue
+            # a finger whose drain is the group's source gives its drain junction to the source's sum
+            target = name if drain == group["drain"] else {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name]
+            group["sums"][target] += spice_number(values[name])
+    for group in groups.values():
+        count = group["count"]
+        if count == 1:
+            continue
+        fields = [f for f in group["fields"] if f.split("=")[0].lower() not in JUNCTION]
+        junctions = [f"{name}={group['sums'][name] / count:.6g}" for name in JUNCTION
+                     if name in group["junctions"]]
+        merged[group["index"]] = " ".join(fields + junctions + [f"m={count}"])
+    return "\n".join(merged) + "\n"

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from meas.netlist import count_devices, group_fine_bank, subcircuits, varactor_rfmode
+from meas.netlist import count_devices, group_fine_bank, merge_fingers, subcircuits, varactor_rfmode
 from meas.waveform import MeasurementError
 
 INVERTER = """
@@ -167,3 +167,72 @@ def test_a_varactor_without_rfmode_or_a_missing_cell_fails():
         varactor_rfmode(VARACTORS.format(unit=1, group=1).replace(" rfmode=1 m=", " m="))
     with pytest.raises(MeasurementError):
         varactor_rfmode(VARACTORS.format(unit=1, group=1).split(".subckt varactor_group")[0])
+
+
+FINGERS = Path(__file__).parent / "cases" / "extracted_fingers.spice"
+
+
+def switches(text):
+    return {f[0]: f for f in subcircuits(merge_fingers(text))["slice"] if f[2] == "gate"}
+
+
+def value(fields, name):
+    return [float(f.split("=")[1]) for f in fields if f.startswith(name + "=")]
+
+
+def test_fingers_merge_across_swapped_drain_and_source():
+    merged = switches(FINGERS.read_text())
+    assert sorted(merged) == ["X0", "X7"]
+    assert merged["X0"][-1] == "m=4"
+    assert "m=" not in " ".join(merged["X7"])
+    assert count_devices(merge_fingers(FINGERS.read_text()), "slice") == 6
+
+
+def test_merged_fingers_keep_each_junction_total():
+    # drain sp: 0.38 from X0, X2 and X3 and X1's source; source sn: X1's 0.5 p drain and X3's 0.6 p end
+    merged = switches(FINGERS.read_text())["X0"]
+    assert value(merged, "ad") == [pytest.approx(0.38e-12)]
+    assert value(merged, "as") == [pytest.approx((0.38 + 0.5 + 0.38 + 0.6) * 1e-12 / 4)]
+    assert value(merged, "pd") == [pytest.approx(2.38e-6)]
+    assert value(merged, "ps") == [pytest.approx((2.38 + 3 + 2.38 + 3.2) * 1e-6 / 4)]
+
+
+def test_fingers_merge_whatever_the_order():
+    lines = FINGERS.read_text().splitlines()
+    body = lines[3:-1]
+    reordered = "\n".join(lines[:3] + body[::-1] + lines[-1:])
+    merged = switches(reordered)
+    assert len(merged) == 2
+    four = [f for f in merged.values() if f[-1] == "m=4"]
+    assert len(four) == 1
+    drain = four[0][1]
+    area = {"sp": 0.38e-12, "sn": (0.38 + 0.5 + 0.38 + 0.6) * 1e-12 / 4}
+    assert value(four[0], "ad") == [pytest.approx(area[drain])]
+
+
+def test_fingers_refuse_a_netlist_without_subcircuit():
+    with pytest.raises(MeasurementError):
+        merge_fingers("X0 a b c d sg13_lv_nmos w=2u l=0.13u\n")
+
+
+def test_fingers_refuse_a_garbled_transistor():
+    with pytest.raises(MeasurementError):
+        merge_fingers(".subckt s a b\nX0 a b sg13_lv_nmos w=2u\n.ends\n")
+
+
+def test_fingers_refuse_a_transistor_with_m():
+    with pytest.raises(MeasurementError):
+        merge_fingers(".subckt s a b c d\nX0 a b c d sg13_lv_nmos w=2u m=2\n.ends\n")
+
+
+def test_fingers_refuse_a_finger_without_its_junctions():
+    text = FINGERS.read_text().replace("X2 sp gate sn vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u",
+                                       "X2 sp gate sn vss sg13_lv_nmos")
+    with pytest.raises(MeasurementError):
+        merge_fingers(text)
+
+
+def test_fingers_refuse_a_garbled_junction():
+    text = FINGERS.read_text().replace("ad=0.5p", "ad=0.5q")
+    with pytest.raises(MeasurementError):
+        merge_fingers(text)

@@ -102,6 +102,10 @@ def test_figures_of_an_ideal_tank():
     assert result["band16_f50_ghz"] == pytest.approx(4.0)
     assert result["band16_f200_ghz"] == pytest.approx(ideal(16, 128) / 1e9)
     assert result["band16_f400_ghz"] == pytest.approx(4.01)
+    assert result["band0_step_mhz"] == pytest.approx((ideal(0, 0) - ideal(1, 0)) / 1e6)
+    assert result["band16_step_mhz"] == pytest.approx((ideal(16, 0) - ideal(17, 0)) / 1e6)
+    assert result["band31_step_mhz"] == pytest.approx((ideal(30, 0) - ideal(31, 0)) / 1e6)
+    assert result["band0_step_mhz"] > result["band31_step_mhz"] > 10
 
 
 def test_unit_that_raises_the_frequency_fails():
