@@ -45,11 +45,11 @@ step when the reference returns.
 Performance
 -----------
 
-Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clone of d29ef94 (2026-12-23),
+Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clone of 3326213 (2026-12-25),
 schematic simulations unless marked. Every DCO deck in that run simulates the fine bank's static units as
-one group of each state; the whole bank, run at band 16 and fine code 128 at each corner, read 3.8 to 6.0
-ppm from the groups. Limits are the specification's, except those of bias_restart and model_lock, which are
-the project's own rows; "not run" rows stand in signoff/pending with their reasons.
+one group of each state, and the whole bank is run once at each corner against them. Limits are the
+specification's, except those of bias_restart and model_lock, which are the project's own rows. Rows that
+are not run stand in signoff/pending with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -62,51 +62,57 @@ the project's own rows; "not run" rows stand in signoff/pending with their reaso
      - kind
    * - band_low, lowest frequency (GHz)
      - at most 3.90
-     - 3.730
-     - 3.641
-     - 3.822
+     - 3.683
+     - 3.576
+     - 3.788
      - schematic, band bank not extracted
    * - band_high, highest frequency (GHz)
      - at least 4.10
-     - 4.421
-     - 4.361
-     - 4.488
+     - 4.365
+     - 4.279
+     - 4.452
      - schematic
    * - fine_range (band steps)
      - at least 2
-     - 2.56
-     - 1.91, not met
-     - 3.44
-     - schematic
+     - 3.36
+     - 2.85
+     - 4.17
+     - schematic, at band 31
    * - fine_step (kHz)
      - at most 500
-     - 289
-     - 226
-     - 357
+     - 371.1
+     - 326.2
+     - 425.8
      - schematic
    * - band 16 at 50, 200, 400 steps a cycle (GHz)
      - printed
-     - 4.0193, 4.0226, 4.0229
-     - 3.9417, 3.9449, 3.9452
-     - 4.1010, 4.1057, 4.1059
+     - 3.9687, 3.9716, 3.9718
+     - 3.8691, 3.8715, 3.8717
+     - 4.0660, 4.0703, 4.0705
      - schematic
+   * - whole fine bank against the groups (ppm)
+     - at most 50
+     - 9.1
+     - 9.1
+     - 7.2
+     - schematic, band 16 and fine code 128
    * - tdc_step (ps)
      - under 20 at slow
-     - 11.64 to 12.56 (mismatch samples)
-     - 16.15
-     - 8.07
-     - schematic; the typical corner runs only the mismatch samples, on a sweep near the two ends of the range
+     - 11.28 to 12.81 (mismatch samples)
+     - 16.64
+     - 8.45
+     - schematic; a coarse sweep and a second sweep in 5 ps points around each end of the range
    * - tdc_step_mismatch, 10 samples (ps)
      - under 20
-     - 11.64 to 12.56
+     - 11.28 to 12.81
      - 
      - 
      - schematic, mismatch
    * - tdc_range (ps)
      - over 250 at fast
-     - 454 to 490 (mismatch samples)
-     - 630
-     - 315
+     - 439.9 to 499.7 (mismatch samples)
+     - 649.1
+     - 329.6
      - schematic
    * - divider_speed (GHz)
      - at least 4.8
@@ -116,36 +122,34 @@ the project's own rows; "not run" rows stand in signoff/pending with their reaso
      - schematic
    * - divider_retime slack (ps)
      - at least 30
-     - 70.4 (-40 C), 61.7 (125 C)
-     - 66.4 (-40 C), 69.5 (125 C)
-     - 47.4 (-40 C), 40.6 (125 C)
+     - 70.3 (-40 C), 61.6 (125 C)
+     - 67.9 (-40 C), 69.2 (125 C)
+     - 47.4 (-40 C), 40.3 (125 C)
      - schematic, clk from dco_buffer on a running tank
    * - dco_start (ns)
      - at most 200
-     - 107
-     - 120
-     - 89
+     - 97
+     - 125
+     - 58
      - schematic, run until the swing is flat
    * - bias_start (ns)
      - at most 1000
      - 0
      - 0
      - 0
-     - schematic; the bias current passes 90% before the 10 us ramp ends, and por falls 2,084, 2,402 and
-       913 ns after it at tt, slow and fast (``signoff sim`` of the bias bench, 2026-12-24)
+     - schematic; the bias current passes 90% before the 10 us ramp ends, and por falls 322 and 2,192 ns after the ramp at tt and slow and 1,104 ns before its end at fast, with the bias current at 98.9% or more
    * - bias_restart (ns)
      - at most 1000
-     - 67.0
-     - 80.9
-     - 49.8
-     - schematic; from the zero-current state with the supply up, hand runs of the bias bench
-       (``signoff sim``, 2026-12-24) before the row was added
+     - 62.9
+     - 98.9
+     - 18.3
+     - schematic, from the zero-current state with the supply up
    * - gate_pulse (% of period)
      - at least 40
-     - 47.64
-     - 42.43; 42.38 at -40 C (gate_pulse_cold)
-     - 48.71
-     - schematic, CI check of cab58f3 (2026-12-24), clk from dco_buffer on sine sources of the tank's swing
+     - 49.04
+     - 42.56; 46.81 at -40 C (gate_pulse_cold)
+     - 49.35
+     - schematic, clk from dco_buffer on sine sources of the tank's swing; enable, reset, por, supply-ramp and release cases
    * - logic_bench failures
      - 0
      - 0
@@ -172,48 +176,40 @@ the project's own rows; "not run" rows stand in signoff/pending with their reaso
      - model
    * - lock_time from reset (us)
      - stretch, 10
-     - 21.3 (logic bench), 20.2 (model bench)
-     - 23.5 (model bench)
-     - 20.0 (model bench)
-     - model, CI check of cab58f3 (2026-12-24); the logic bench uses plan parameters and 16 start phases, the
-       model bench fitted ones
+     - 21.3 (logic bench), 20.6 (model bench)
+     - 21.3 (model bench)
+     - 20.5 (model bench)
+     - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
    * - model_lock, lock from reset in the model (1 = yes)
      - 1
      - 1
      - 1
      - 1
-     - model bench with parameters fitted at each corner, CI check of cab58f3 (2026-12-24)
+     - model bench with parameters fitted at each corner
    * - lock_tt and lock (locked, 1 = yes)
      - 1
-     - 1: settling run locked and stopped after 166 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 97.1 ps, ending 51.5 ps late
-     - 1: settling run locked and stopped after 205 periods; ten-period run held 32 and took the step as 96.7 ps, ending 59.6 ps late
-     - 1: settling run locked and stopped after 179 periods; ten-period run held 32 between every pair of divr edges (the reference windows read 32 and 33) and took the step as 91.3 ps, ending 10.4 ps late
-     - schematic, loop bench; two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors)
+     - 1: settling run locked and stopped after 168 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 99.6 ps, ending 72.5 ps late
+     - 1: settling run locked after 173 periods; ten-period run held 32 and took the step as 98.6 ps, ending 72.0 ps late
+     - 1: settling run locked after 134 periods; ten-period run held 32 and took the step as 99.9 ps, ending 70.4 ps late
+     - schematic, loop bench, two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors, each against a twin without the step)
    * - ten-period run's frequency offset from the model (ppm)
      - printed
-     - +272
-     - +287
-     - +699
+     - -757
+     - -1038
+     - -840
      - schematic, clk edges over the two periods before the step against the fitted model at the run's mean code
-   * - lock and model_agreement in the CI check of cab58f3 (2026-12-24)
-     - 1, at most 20%
-     - locked; 7.2 (settling run 6.7 after 180 periods, ten-period run 7.2)
-     - locked; 7.2 (settling run 7.2 after 230 periods, ten-period run 0.8)
-     - no value: the ten-period run stopped at 60.2 ns on a time step too small
-     - schematic, loop bench; the rows below are from the CI check of d29ef94
    * - model_agreement (%)
      - at most 20
-     - 11.7 (settling run 11.7, ten-period run 1.0)
-     - 22.3, not met (settling run 22.3, ten-period run 4.9)
-     - 11.0 (settling run 11.0, ten-period run 7.0)
-     - schematic; the worse of the two runs, the ten-period run against the model moved off by the run's offset (21.6, 17.5 and 59.9% without it)
+     - 16.6 (settling run 16.6, ten-period run 4.1)
+     - 10.4 (settling run 10.4, ten-period run 3.4)
+     - 7.1 (settling run 5.0, ten-period run 7.1)
+     - schematic, loop bench; the worse of the two runs, the ten-period run less its twin against the model
    * - power in lock (mW)
-     - at most 90
-     - 44.40 (25.96 analog, 18.44 logic)
-     - 37.83 (22.71 analog, 15.12 logic)
-     - no value: the ten-period run stopped
-     - CI check of cab58f3 (2026-12-24); analog blocks: schematic, ten-period run; logic: estimate (see Logic
-       power)
+     - at most 90 at tt
+     - 46.31 (27.83 analog, 18.48 logic)
+     - 41.01 (25.88 analog, 15.13 logic)
+     - 52.40 (29.95 analog, 22.45 logic)
+     - analog blocks: schematic, ten-period run; logic: estimate (see Logic power)
    * - jitter, fom_1mhz, isf_tail, ref_spur
      - 
      - not run
@@ -221,13 +217,13 @@ the project's own rows; "not run" rows stand in signoff/pending with their reaso
      - 
      - benches not built
 
-The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from a hand run of the loop bench
-at tt on 2026-12-23 (schematic), which gave the CI check's figures at tt: the model and the settling run from
-the 100 ps step on, and the ten-period run with the model moved off by the run's 211 ppm. The settling run
-ends about 7 ps late where the model ends near zero, inside the lock window of a tenth of a DCO period.
+The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from the loop bench's run at tt in
+the CI check of 3326213 (schematic): the model and the settling run from the 100 ps step on, and the
+ten-period run less its twin against the model.
 
-The output gate's supply power is 13.2 mW at tt (outbuf bench in the same CI check, schematic; its clock buffer apart). The logic
-synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no placement).
+The output gate's supply power is 14.55 mW at tt (outbuf bench in the same CI check, schematic; its clock
+buffer apart). The logic synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no
+placement).
 
 Logic power
 -----------
@@ -244,7 +240,8 @@ activity from the dump, or where a dumped clock differs from its rate in lock.
 
 The figures below come from a hand run of that step on 2026-12-24, called as the loop bench calls it, with
 the fitted parameters and locked presets that the loop bench left in the CI check of 1c8a252 at each corner.
-They are estimates from the synthesised netlist, without a clock tree or wires. In mW:
+They are estimates from the synthesised netlist, without a clock tree or wires. The loop bench printed
+18.48, 15.13 and 22.45 mW at tt, slow and fast in the CI check of 3326213, from that run's presets. In mW:
 
 ====================================== ========= ========= =========
 Part                                   tt        slow      fast
@@ -269,11 +266,10 @@ figures). The estimate is therefore high. The clock tree that the flow will add 
 Runs not made
 -------------
 
-- The loop bench with its power step in CI: no CI check has printed power_mw yet.
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.
 - The reference spur: needs the extracted band bank.
 - The band bank's layout, DRC, LVS and extraction.
 - The logic's OpenROAD flow and its slack.
-- The output gate's bench and the loop bench at the crossings of the specification's ranges. The other
-  blocks' shortest benches were run there (Corner crossings, Results).
+- The loop bench at the crossings of the specification's ranges. Every other block's shortest bench was run
+  there (Corner crossings, Results).

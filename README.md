@@ -22,23 +22,23 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 ## Results
 
-Figures from the CI check on a clean clone of cab58f3 (2026-12-24): `signoff run signoff/perlite.toml`,
-every bench at tt, slow and fast. All are schematic simulations or model runs; nothing is extracted yet. The
-datasheet (doc/datasheet.rst) has every row at every corner.
+Figures from the CI check on a clean clone of 3326213 (2026-12-25): `signoff run signoff/perlite.toml`,
+every bench at tt, slow and fast, ending in SIGNOFF OPEN. All are schematic simulations or model runs;
+nothing is extracted yet. The datasheet (doc/datasheet.rst) has every row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
 |---|---|---|---|
-| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.822 to 4.361 | schematic |
-| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 357, 1.91 (not met at slow) | schematic |
-| TDC step at slow, range at fast (ps) | under 20, over 250 | 16.15, 315 | schematic, inputs through copies of their drivers |
-| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8, 40.6 | schematic, clk from dco_buffer on a running tank, -40 and 125 C |
-| DCO start-up (ns), bias start-up (ns) | at most 200, at most 1000 | 119, 0 (por falls 913 to 2,402 ns after the bias current settles) | schematic, bias as transistors |
-| shortest output pulse (% of period) | at least 40 | 42.43 at slow, 42.38 at slow and -40 C, 47.64 at tt, 48.71 at fast | schematic, clock from dco_buffer on sine sources of the tank's swing; enable, reset, por, supply-ramp and release cases |
+| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.788 to 4.279 | schematic |
+| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 425.8 at fast, 2.85 at slow | schematic |
+| TDC step at slow, range at fast (ps) | under 20, over 250 | 16.64, 329.6 | schematic, inputs through copies of their drivers, two sweeps |
+| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8 at slow, 40.3 at fast and 125 C | schematic, clk from dco_buffer on a running tank, -40 and 125 C |
+| DCO start-up (ns), bias start-up (ns) | at most 200, at most 1000 | 125 at slow, 0 | schematic, bias as transistors |
+| shortest output pulse (% of period) | at least 40 | 42.56 at slow, 46.81 at slow and -40 C | schematic, clock from dco_buffer on sine sources of the tank's swing |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
-| lock from reset (us) | stretch, 10 | 23.5 (20.2 at tt, 20.0 at fast); 21.3 in the logic bench | model with fitted parameters; logic bench with plan parameters |
-| lock on transistors | locked at every corner | met at tt and slow in the CI check of cab58f3: settling runs locked in 180 and 230 periods, ten-period runs held 32 DCO periods between every pair of divr edges and took the 100 ps step as 96.5 ps at tt and slow; at fast the ten-period run stopped at 60.2 ns on a time step too small, so that check failed (see the design failures) | loop bench (schematic), two-run form |
-| model agreement (%) | at most 20 | 7.2 at tt (settling run 6.7, ten-period run 7.2) and 7.2 at slow (settling run 7.2, ten-period run 0.8); no value at fast, where the ten-period run stopped | loop bench: the worse of the settling run against the model and the ten-period run against the model moved off by the run's own frequency offset |
-| power (mW) | at most 90 at tt | 44.40: 25.96 analog blocks and 18.44 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
+| lock from reset (us) | stretch, 10 | 21.3 at slow (model bench), 21.3 in the logic bench | model with fitted parameters; logic bench with plan parameters |
+| lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 168, 173 and 134 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.6 to 99.9 ps | loop bench, two-run form, schematic |
+| model agreement (%) | at most 20 | 16.6 at tt (settling run 16.6, ten-period run 4.1), 10.4 at slow, 7.1 at fast | loop bench |
+| power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 
 ## Commands
@@ -49,7 +49,7 @@ under $PDK_ROOT.
 
 | command | what it does |
 |---|---|
-| `make run` | runs the model from reset to lock with the plan's typical parameters, then the loop bench at typical (block fit, settling run and the ten-period transistor run, side by side), and prints the figures; the loop bench at tt took 38 to 43 minutes and 57 to 66 core-minutes in the CI checks of 4503a95 and 67f9154 |
+| `make run` | runs the model from reset to lock with the plan's typical parameters, then the loop bench at typical (block fit, settling run and the ten-period transistor run, side by side), and prints the figures; the loop bench at tt took 57 minutes and 91 core-minutes in the CI check of 3326213, beside the other benches |
 | `make test` | runs the project's own tests: the measurement code (pytest), the logic's unit testbenches (Icarus) and the loop bench's reference source (Verilator) |
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
@@ -70,29 +70,29 @@ blocks and then runs its settling run and its ten-period transistor run side by 
 the fine bank whose control does not move during a run are simulated as one varactor_group of each state, with
 m on each kit device: in every tuning point, the start-up deck, the fit's decks and the ten-period run outside
 a window of 32 single units either side of its preset. The whole bank still runs at one tuning point a corner,
-and the tuning bench fails where the two read more than 50 ppm apart (3.8 to 7.1 ppm in CI).
+and the tuning bench fails where the two read more than 50 ppm apart (7.2 to 9.1 ppm in the CI check of
+3326213).
 
-The CI check of cab58f3 (2026-12-24) failed: the ten-period run at fast stopped at 60.2 ns on a time step
-too small, so the lock row at fast gave no value. It took about 100 minutes and 475 core-minutes on a machine that was also running other
-benches: the specification 86.5 minutes, with the loop bench starting 14.5 to 16.5 minutes in and settling
-runs of 54.7 CPU minutes at tt (180 periods) and 66.3 at slow (230 periods) against the plan's 45, then the
-planted faults 12 minutes (23 core-minutes). The block benches took 155 core-minutes (tdc 58, outbuf 40,
-divider 39, dco_tune 12, dco_start 6). The CI check of 1c8a252 (2026-12-23) passed in
-69 minutes and 366 core-minutes: the block benches took 130 core-minutes (tdc 52, divider 35, outbuf 29,
-dco_tune 10, dco_start 5), and its settling runs 38.8, 45.8 and 49.0 CPU minutes at tt, slow and fast. Since
-then the settling run's servo takes five more periods, the logic's power estimate adds about half a minute a
-corner, and the three planted faults add a model bench at each corner, a logic bench and a bias bench after
-the specification.
+The CI check of 3326213 (2026-12-25, clean clone, empty HOME) passed in 68 minutes and 457 core-minutes,
+with a one-core job of DRC, LVS and ngspice runs beside it for its first half hour. The specification took
+59 minutes and the planted faults 7. The loop bench starts at once at every corner, since the locked limits
+list its rows first, and its nine ngspice processes share the cores with the block benches, which take
+about half a core each while both run. Its settling runs took 50.2, 47.5 and 43.7 CPU minutes at tt, slow and
+fast, its ten-period runs 51.8 to 55.9 each, and its fits 2.6 to 4.2 minutes. The block benches took 167
+core-minutes (tdc 41, divider 43, outbuf 41, dco_tune 13, dco_start 12, model 12, logic 5). The CI check of
+4982a60, with the same benches and nothing else on the machine, passed in 55 minutes and 387 core-minutes,
+with 135 core-minutes of block benches. Run alone, a ten-period run takes 33 to 35 CPU minutes (hand runs of
+2026-12-24), so CPU time read in CI is inflated by the shared cores.
 
-The plan (architecture, Simulation time) budgets 75 minutes and 450 core-minutes on these eight cores, 45
-CPU minutes for each loop run and 120 core-minutes for the block benches, against the 30 minutes that the
-specification aims at. On a machine with two cores CI would take about half its core-minutes in minutes, over
-the 120-minute limit; that risk is accepted. signoff starts each run in the order of the first row that names
-its bench, the locked limits' rows first, so the loop bench starts only once every block run has started
-(pending row loop_first), and the planted faults run after the specification. Further cuts: a TDC line that
-does not carry the reference's falling edge (the TDC is nearly all of the settling deck, and the falling
-edge's trip through both lines costs as many points as the conversion), a leaner vernier stage, and the
-divider's runs at the corner's own temperature, which repeat the corner's run.
+The plan (architecture, Simulation time) budgets 75 minutes and 450 core-minutes on these eight cores, with
+the settling run under 40 CPU minutes and the ten-period run under 25, against the 30 minutes that the
+specification aims at. CI meets the 75 minutes, and the core-minutes only on a quiet machine. The loop's runs
+are over their caps (pending row ci_time). On a machine with two cores CI would take about half its
+core-minutes in minutes, over the 120-minute limit; that risk is accepted. The planted faults run after the
+specification. Further cuts: a TDC line that does not carry the reference's falling edge (the TDC is nearly
+all of the settling deck, and the falling edge's trip through both lines costs as many points as the
+conversion), a leaner vernier stage, and the divider's runs at the corner's own temperature, which repeat the
+corner's run.
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
