@@ -84,11 +84,13 @@ non-zero when any run fails or misses a row.
 Results
 -------
 
-Schematic simulations and model runs of the ``make crossings`` targets, 2026-12-24. The bias, dco_start,
-dco_tune and divider runs were made on f1b49b8 at slow_cold and fast_hot_low and on ec5ac03 at the two
-passive crossings, the tdc runs on aedabd1 and ec5ac03, and the outbuf and model runs on 6c1c18e. None of
-those blocks has changed since its run. Limits are the specification's. lock_time is a stretch row,
-printed and gating nothing, and it is missed at every corner as well.
+Schematic simulations and model runs of the ``make crossings`` targets, 2026-12-24, with the dco_tune and
+dco_start runs made again on 2c701c6 (2026-12-25) with the extracted band bank and the tank's trim at 18.8
+um a side. The bias and divider runs were made on f1b49b8 at slow_cold and fast_hot_low and on ec5ac03 at
+the two passive crossings, the tdc runs on aedabd1 and ec5ac03, and the outbuf and model runs on 6c1c18e.
+The divider and model runs hold the DCO with the band bank's schematic and the earlier 20 um trim, and have
+not been made again since. Limits are the specification's. lock_time is a stretch row, printed and gating
+nothing, and it is missed at every corner as well.
 
 slow_cold
 ~~~~~~~~~
@@ -118,31 +120,31 @@ slow_cold
      - dco_start
      - dco_start (ns)
      - at most 200
-     - 101
+     - 99
      - met
    * - DCO
      - dco_tune
      - band_low (GHz)
      - at most 3.9
-     - 3.6326
+     - 3.6907
      - met
    * - DCO
      - dco_tune
      - band_high (GHz)
      - at least 4.1
-     - 4.3801
+     - 4.2665
      - met
    * - DCO
      - dco_tune
      - fine_range (band steps)
      - at least 2
-     - 2.1599
+     - 2.7194
      - met
    * - DCO
      - dco_tune
      - fine_step (kHz)
      - at most 500
-     - 248.5
+     - 228.6
      - met
    * - divider
      - divider
@@ -215,32 +217,32 @@ fast_hot_low
      - dco_start
      - dco_start (ns)
      - at most 200
-     - 104
+     - 103
      - met
    * - DCO
      - dco_tune
      - band_low (GHz)
      - at most 3.9
-     - 3.6854
+     - 3.7234
      - met
    * - DCO
      - dco_tune
      - band_high (GHz)
      - at least 4.1
-     - 4.3487
+     - 4.2260
      - met
    * - DCO
      - dco_tune
      - fine_range (band steps)
      - at least 2
-     - 5.2943
+     - 6.9392
      - met
    * - DCO
      - dco_tune
      - fine_step (kHz)
      - at most 500
-     - 527.3
-     - missed
+     - 469.4
+     - met
    * - divider
      - divider
      - divider_speed (GHz)
@@ -318,31 +320,31 @@ slow_passives_bcs
      - dco_start
      - dco_start (ns)
      - at most 200
-     - 110
+     - 109
      - met
    * - DCO
      - dco_tune
      - band_low (GHz)
      - at most 3.9
-     - 3.8053
+     - 3.8479
      - met
    * - DCO
      - dco_tune
      - band_high (GHz)
      - at least 4.1
-     - 4.4774
+     - 4.3540
      - met
    * - DCO
      - dco_tune
      - fine_range (band steps)
      - at least 2
-     - 3.8829
+     - 5.1314
      - met
    * - DCO
      - dco_tune
      - fine_step (kHz)
      - at most 500
-     - 401.23
+     - 362.9
      - met
    * - divider
      - divider
@@ -427,25 +429,25 @@ fast_passives_wcs
      - dco_tune
      - band_low (GHz)
      - at most 3.9
-     - 3.583
+     - 3.6326
      - met
    * - DCO
      - dco_tune
      - band_high (GHz)
      - at least 4.1
-     - 4.3003
+     - 4.1875
      - met
    * - DCO
      - dco_tune
      - fine_range (band steps)
      - at least 2
-     - 2.8847
+     - 3.6953
      - met
    * - DCO
      - dco_tune
      - fine_step (kHz)
      - at most 500
-     - 326.57
+     - 297.4
      - met
    * - divider
      - divider
@@ -493,23 +495,19 @@ fast_passives_wcs
 Misses
 ------
 
-fine_step at fast_hot_low
-   One varactor unit moves the frequency by up to 527.3 kHz at ff, 1.14 V and 125 C with bcs passives,
-   against at most 500 kHz. The unit was widened to 0.36 um for two band steps of fine range at ss and
-   -40 C, which now reads 2.160 there. A narrower unit trades the two rows, and no attempt has been run
-   yet. The miss stands in the pending list (crossing_fine_step).
-
 lock_time at every crossing
    The model's lock from reset takes 20.0 to 28.5 us against the stretch row's 10 us, as it does at the
    three corners.
 
 Earlier misses, since mended
-   The tdc bench stopped at slow_cold before its first time point, since the operating point found no
-   solution, and runs there with rshunt now. The output gate read 28.09% at slow_passives_bcs on aedabd1,
-   and 24.35% on a por release there on cab58f3, and meets its row at every crossing on 6c1c18e. The
-   fine range at slow_cold, the model bench's fit at slow_cold and the bias block's power-on flag at
-   fast_hot_low and slow_passives_bcs were mended before these runs. Each has its note in the design
-   failures.
+   fine_step at fast_hot_low read 527.3 kHz on the band bank's schematic (dco_tune on f1b49b8), and 469.4
+   kHz with the extracted bank and the smaller trim on 2c701c6, which holds more capacitance at band 0 and
+   so lowers the frequency there and each unit's share of it. The tdc bench stopped at slow_cold before its
+   first time point, since the operating point found no solution, and runs there with rshunt now. The output
+   gate read 28.09% at slow_passives_bcs on aedabd1, and 24.35% on a por release there on cab58f3, and meets
+   its row at every crossing on 6c1c18e. The fine range at slow_cold, the model bench's fit at slow_cold and
+   the bias block's power-on flag at fast_hot_low and slow_passives_bcs were mended before these runs. Each
+   has its note in the design failures.
 
 Power-on flag after the change
 ------------------------------

@@ -792,8 +792,21 @@ Top of the tuning range with the extracted bank
    collectors, so each slice is about 3.9 fF larger when off. One attempt, in the bank bench at slow on the
    extraction: each strip collected by one via column on a narrower collector, which cut the switch nodes'
    coupling from 5.2 to 3.8 fF and the bank at code 0 by 16 fF, two thirds of the 24 fF that band_high
-   needs (estimate from an ideal tank of 1.0 nH). It was not kept, since it halves the strip vias. No fix
-   is made yet, and the chip's benches keep the bank's schematic (pending row band_bank_extracted).
+   needs (estimate from an ideal tank of 1.0 nH). It was not kept, since it halves the strip vias.
+   Fix: the tank's fixed trim is 18.8 um a side in place of 20 um, about 70 fF less across the tank, which
+   the range had room for at its bottom. On the extracted bank dco_tune reads band_high 4.249, 4.169 and
+   4.329 GHz at tt, slow and fast and band_low 3.728, 3.624 and 3.830 GHz, each about 70 MHz inside its row
+   at its worst corner (hand runs of 2026-12-25 on 2c701c6, extracted bank, the other blocks schematic).
+
+Switch fingers in every time point
+   Magic's extraction lists each of a switch's 15 fingers as a device of its own, 475 NMOS for the 31
+   switches, and the first warm tuning run on it took about four times as long as on the schematic.
+   Merging the fingers that share gate, bulk, size and their pair of other nets left 103 NMOS, since the
+   end fingers carry other junction areas than the inner ones. The merge now gives every switch one
+   device with m=15 and each junction's total area and perimeter over m, so the junction capacitance is
+   the extraction's; the bank holds 41 NMOS as the schematic does. A grouped tuning point at slow then
+   took 2.1 ms a point with 1,960 devices, against 3.0 ms with the end fingers apart (2,022 devices), and
+   dco_tune 3.1 core-minutes at slow against 3.9 (hand runs of 2026-12-25 on 2c701c6).
 
 Logic
 -----

@@ -63,8 +63,8 @@ build/layout from its KLayout script, and `make signoff` and CI run it before si
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
 ngspice processes at a time. The results are in the manual Corner crossings. Every row is met there except
-fine_step at ff, 1.14 V and 125 C (527.3 kHz against 500) and the stretch row lock_time, and the loop bench
-is not run there (pending rows crossing_fine_step and crossing_loop; the stretch row gates nothing).
+the stretch row lock_time, which gates nothing, and the loop bench is not run there (pending row
+crossing_loop). The fine step at ff, 1.14 V and 125 C reads 469.4 kHz on the extracted band bank.
 
 ## CI time
 
