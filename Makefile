@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop power run layout extracted signoff pending plots clean crossings crossing-runs
+.PHONY: deps test unit pytest model loop power jitter run layout extracted signoff pending plots clean crossings crossing-runs
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -26,6 +26,10 @@ loop: deps
 
 power: deps
 	$(PYTHON) benches/logic_power.py --corner $(CORNER) --out $(BUILD)/logic_power
+
+# the jitter budget on the plan's loop and DCO, in seconds
+jitter: deps
+	$(PYTHON) benches/jitter.py --params model/params_tt_plan.txt --dco plan
 
 run: model loop
 
