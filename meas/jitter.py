@@ -35,7 +35,7 @@ def _positive(name, value):
 
 def _register(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 < value <= REGISTER_MAX:
-        raise JitterError(f"{name} {value!r} is not a 12-bit gain above 0")
+        raise JitterError(f"{name} {value!r} is not a 12-bit value above 0")
     return int(value)
 
 
