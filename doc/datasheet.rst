@@ -211,7 +211,13 @@ are not run stand in signoff/pending with their reasons.
      - 41.01 (25.88 analog, 15.13 logic)
      - 52.40 (29.95 analog, 22.45 logic)
      - analog blocks: schematic, ten-period run; logic: estimate (see Logic power)
-   * - jitter, fom_1mhz, isf_tail, ref_spur
+   * - jitter (ps rms)
+     - at most 1.5 at tt
+     - not judged; 0.756 from the budget on the plan's parameters and DCO, 0.735 on the loop fitted at tt
+     - 
+     - 
+     - model, estimate, hand runs (see Jitter budget); the DCO's phase noise bench is not built
+   * - fom_1mhz, isf_tail, ref_spur
      - 
      - not run
      - 
@@ -263,6 +269,126 @@ applies. Its power debug output for one idle ckr flop at tt reads 2.71 uW from t
 figures). The estimate is therefore high. The clock tree that the flow will add is missing from it.
 `make power` repeats the step at tt from the model with the plan's parameters (18.44 mW in a hand run on
 2026-12-24, presets band 14, fine word 35444, norm 336).
+
+Jitter budget
+-------------
+
+Random jitter is estimated from a linear model of the phase loop and the noise of its sources, because the
+devices are silent in a transient run. The loop is taken at the reference rate as the logic implements it.
+A time error at the TDC gives a code a step, the proportional and integral gains KP and KI are scaled by
+NORM as in phase_loop, and the fine bank's gain turns the word into frequency, which integrates into the
+phase of the divided clock. The proportional path reaches the fine bank at the second ckr edge after the
+code is sampled and the integral path at the sixth. The bank changes 4.9 ns into the reference period,
+where ckr follows refb in lock. H is the closed-loop transfer from reference time to output time. On the
+plan's parameters the linear loop's response to a 100 ps phase step stays within 1.52 ps of the model's
+(which runs the RTL) over 60 periods, while a proportional path one period earlier or later, or either
+gain doubled, misses it by 4.7 ps or more (tests/test_jitter.py on 3e29343, 2026-12-25).
+
+Each source is a single-sideband phase noise density at the output, shaped by the transfer that it meets
+and integrated from 10 kHz to 62.5 MHz on a log grid of 400 points a decade. An integrated density S in
+rad^2 gives sigma_t = sqrt(2 S) / (2 pi f0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - density
+     - transfer
+   * - TDC quantisation
+     - step^2 / 12, white, sampled at 125 MHz
+     - H
+   * - reference path
+     - edge jitter, white, sampled at 125 MHz
+     - H
+   * - DCO phase noise
+     - a / f^2 + b / f^3 through L at 100 kHz and at 1 MHz
+     - 1 - H
+   * - DCO quantisation
+     - one fine unit through the first-order sigma-delta at 125 MHz, held for a reference period and
+       integrated into phase
+     - 1 - H
+
+The reference path's edge jitter is taken as 0.2 ps rms, a floor of -157 dBc/Hz at 125 MHz (estimate), since
+no bench measures it. The sigma-delta's error is treated as white before its shaping, which holds while the
+proportional path keeps the fraction moving. A fixed fraction gives tones instead.
+
+The figures below come from ``make jitter`` on 3e29343 (hand run, 2026-12-25) with the plan's parameters
+and from the same budget on the parameters that the model bench's fit gives at tt (hand run of
+``benches/jitter.py`` at tt on 2026-12-25 with the blocks' schematics, whose parameter file was then given
+to the budget on 3e29343). That run simulates the band bank's schematic, not the extraction for which the
+tank's trim is set, and band 18 comes nearest 4.000 GHz there. Both take
+the plan's DCO, a figure of merit of -172 dB at 8 mW with no 1/f^3 part (-109.0 dBc/Hz at 1 MHz). Every
+figure is a model estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - plan's parameters
+     - fitted at tt
+   * - TDC step (ps)
+     - 12.00
+     - 11.80
+   * - lock band, fine unit there (kHz)
+     - 14, 283.6
+     - 18, 270.6
+   * - NORM
+     - 333
+     - 339
+   * - open-loop crossover (MHz), phase margin (degrees)
+     - 1.000, 59.1
+     - 0.959, 58.6
+   * - closed-loop 3 dB point (MHz), peaking (dB)
+     - 1.511, 2.25
+     - 1.446, 2.32
+   * - noise bandwidth from 10 kHz to 62.5 MHz (MHz)
+     - 2.442
+     - 2.349
+
+.. list-table::
+   :header-rows: 1
+
+   * - source (ps rms)
+     - plan's table (estimate)
+     - model, plan's parameters
+     - model, fitted at tt
+   * - TDC quantisation
+     - 0.58
+     - 0.685
+     - 0.660
+   * - DCO phase noise
+     - 0.32
+     - 0.287
+     - 0.293
+   * - DCO quantisation
+     - 0.13
+     - 0.134
+     - 0.128
+   * - reference path
+     - 0.2
+     - 0.040
+     - 0.039
+   * - total, root sum of squares
+     - 0.70
+     - 0.756
+     - 0.735
+
+The limit is 1.5 ps rms at tt. The TDC's share is 18% above the plan's row, which corresponds to a noise
+bandwidth of about 1.75 MHz. Because the proportional path acts two reference periods and 4.9 ns after the
+sample, the loop has 59 degrees of phase margin, peaks by 2.25 dB and passes 2.44 MHz. The DCO's 1/f^2
+noise through 1 - H reads 10% under the plan's row. The plan's table carries the reference path's 0.2 ps
+unchanged, but that noise meets H as the TDC's does, so only 0.04 ps reaches the output. A 1/f^3 part that
+lifts L at 100 kHz to -82 dBc/Hz, the stretch figure of merit of -165 dB there, adds under 0.01 ps, since the
+loop suppresses the DCO's noise below its bandwidth. The tests hold the model to the plan's table with
+these differences: the TDC row from 0.58 to 0.70 ps, the DCO rows within 15% and 10%, the reference row
+under 0.05 ps and the total within 10%.
+
+The specification's jitter row needs the DCO's phase noise at tt from the dco_noise bench. benches/jitter.py
+takes it from ``dco_phase_noise(corner)`` in that bench's module, as L at 100 kHz and 1 MHz in dBc/Hz under
+the keys l_100khz_dbc and l_1mhz_dbc. It fits the loop with the model bench's fit (2.8 core-minutes in the
+hand run, of which the TDC run took 1.3 and the timing run 0.75) and takes the band nearest 4.000 GHz at
+fine level 128, as band search does. Until that module exists the bench stops with an error that names it,
+it stays out of the sign-off configuration, and the row jitter stays on the pending list.
 
 Band bank
 ---------
@@ -347,8 +473,8 @@ until the tank's fixed capacitance is rebalanced, and the pending row band_bank_
 Runs not made
 -------------
 
-- Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
-  not built.
+- Phase noise and the figure of merit: the ISF extractor and the .noise runs are not built, so the jitter
+  budget has no DCO phase noise of the circuit's own and its row is not judged (Jitter budget).
 - The reference spur: the DCO-and-bank bench driven by the locked code sequence is not built.
 - The chip's benches on the extracted band bank: dco_tune, dco_start, the divider, the model's fit and the
   loop bench still simulate the bank's schematic.

@@ -40,7 +40,8 @@ the band bank's loss, which comes from its own configuration on its extracted la
 | lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 168, 173 and 134 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.6 to 99.9 ps | loop bench, two-run form, schematic |
 | model agreement (%) | at most 20 | 16.6 at tt (settling run 16.6, ten-period run 4.1), 10.4 at slow, 7.1 at fast | loop bench |
 | power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
-| jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
+| jitter (ps rms) | at most 1.5 at tt | not judged: 0.756 from the budget on the plan's parameters and DCO, 0.735 on the loop fitted at tt with the plan's DCO (hand runs of 2026-12-25, budget on 3e29343) | model, estimate; the DCO's phase noise bench is not built |
+| figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
 | band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
@@ -57,7 +58,9 @@ under $PDK_ROOT.
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
 plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the
-model with the plan's typical parameters, in about half a minute. `make layout` writes the band bank's GDS to
+model with the plan's typical parameters, in about half a minute. `make jitter` prints the jitter budget
+on the plan's loop parameters and DCO in a few seconds; the jitter bench itself waits for the dco_noise
+bench (datasheet, Jitter budget). `make layout` writes the band bank's GDS to
 build/layout from its KLayout script, and `make signoff` and CI run it before sign-off.
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
