@@ -7,8 +7,9 @@ frequency monitor, loss-of-reference detector and DCO watchdog gate the output s
 clocked by a bad edge.
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or an
-extracted layout, and whether it is an estimate. Only the band bank's own figures (Band bank) are extracted.
-The chip's benches still simulate the bank's schematic.
+extracted layout, and whether it is an estimate. The band bank is drawn, and every bench that holds it
+simulates its extraction (capacitance only): the tuning, start-up, divider, model and loop benches. Their
+figures are marked "extracted bank", and every other block in them is simulated from its schematic.
 
 Ports
 -----
@@ -476,8 +477,6 @@ Runs not made
 - Phase noise and the figure of merit: the ISF extractor and the .noise runs are not built, so the jitter
   budget has no DCO phase noise of the circuit's own and its row is not judged (Jitter budget).
 - The reference spur: the DCO-and-bank bench driven by the locked code sequence is not built.
-- The chip's benches on the extracted band bank: dco_tune, dco_start, the divider, the model's fit and the
-  loop bench still simulate the bank's schematic.
 - The logic's OpenROAD flow and its slack.
 - The loop bench at the crossings of the specification's ranges. Every other block's shortest bench was run
   there (Corner crossings, Results).
