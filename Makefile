@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop power run layout extracted signoff pending plots clean crossings crossing-runs
+.PHONY: deps test unit pytest model loop spur power run layout extracted signoff pending plots plot-spur clean crossings crossing-runs
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -23,6 +23,10 @@ model: deps
 
 loop: deps
 	signoff sim signoff/perlite.toml loop --corner $(CORNER)
+
+# the reference spur, at the slow corner that its row sets
+spur: deps extracted
+	signoff sim signoff/perlite.toml spur --corner slow -j 1 --samples 0
 
 power: deps
 	$(PYTHON) benches/logic_power.py --corner $(CORNER) --out $(BUILD)/logic_power
@@ -71,6 +75,10 @@ plots: deps layout
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) model/plot_lock.py
 	$(PYTHON) benches/plot_loop.py $(BUILD)/signoff/perlite/spec/loop/tt
+	$(PYTHON) benches/plot_spur.py $(BUILD)/signoff/perlite/spec/spur/slow
+
+plot-spur: deps
+	$(PYTHON) benches/plot_spur.py $(BUILD)/signoff/perlite/spec/spur/slow
 
 clean:
 	rm -rf $(BUILD)

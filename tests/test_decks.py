@@ -14,6 +14,7 @@ DECKS = {
     "divider": ["divider_lock.sp", "divider_rung.sp", "divider_flop.sp"],
     "dco_tune": ["dco_tune.sp"],
     "outbuf": ["outbuf_phase.sp", "outbuf_ramp.sp", "outbuf_wait.sp", "outbuf_release.sp"],
+    "spur": ["spur.sp"],
 }
 
 
