@@ -31,7 +31,7 @@ def main():
 
     figure, axis = plt.subplots(figsize=(7, 3.4))
     axis.plot(table[:, 0], table[:, 1], color="C0", lw=1)
-    axis.axhline(LIMIT, color="C3", lw=0.8, ls="--", label="limit, -40 dBc")
+    axis.axhline(LIMIT, color="C3", lw=0.8, ls="--", label="limit at the reference offsets, -40 dBc")
     for side in (-1, 1):
         axis.axvline(side * REFERENCE_MHZ, color="0.5", lw=0.6, ls=":")
     axis.set_xlim(table[0, 0], table[-1, 0])

@@ -184,10 +184,18 @@ def main():
 
     print(f"record_periods = {RECORD_PERIODS}")
     print(f"carrier_ghz = {found['carrier_hz'] / 1e9:.6f}")
-    print(f"swing_v = {found['carrier']:.4f}")
+    print(f"carrier_amplitude_v = {found['carrier']:.4f}")
     print(f"lower_dbc = {found['lower_dbc']:.2f}")
     print(f"upper_dbc = {found['upper_dbc']:.2f}")
-    print(f"ref_spur_dbc = {found['spur_dbc']:.2f}")
+    print(f"ref_spur_dbc = {found['spur_dbc']:.2f}", flush=True)
+
+    # the same record with every code held at the first period's, whose sidebands are the bench's own floor
+    held_level, held_dither = np.full_like(level, level[0]), np.full_like(dither, dither[0])
+    held_log, held_devices, _, _ = spur_run(folder / "held", band, held_level, held_dither, start, reference, vdd)
+    floor = spectrum.sidebands(*record_of(folder / "held", record, stop, reference), 1.0 / reference)
+    spice.print_cost("held", spice.run_cost(held_log, stop * floor["carrier_hz"]), held_devices, "dco_cycle")
+    print(f"held_carrier_ghz = {floor['carrier_hz'] / 1e9:.6f}")
+    print(f"floor_dbc = {floor['spur_dbc']:.2f}")
     return 0
 
 
