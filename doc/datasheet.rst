@@ -7,8 +7,9 @@ frequency monitor, loss-of-reference detector and DCO watchdog gate the output s
 clocked by a bad edge.
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or an
-extracted layout, and whether it is an estimate. Only the band bank's own figures (Band bank) are extracted.
-The chip's benches still simulate the bank's schematic.
+extracted layout, and whether it is an estimate. Only the band bank's own figures (Band bank) and the
+reference spur (Reference spur), whose deck holds the bank's extracted layout, are extracted. The other
+figures come from runs in which the chip's benches simulated the bank's schematic.
 
 Ports
 -----
@@ -211,7 +212,13 @@ are not run stand in signoff/pending with their reasons.
      - 41.01 (25.88 analog, 15.13 logic)
      - 52.40 (29.95 analog, 22.45 logic)
      - analog blocks: schematic, ten-period run; logic: estimate (see Logic power)
-   * - jitter, fom_1mhz, isf_tail, ref_spur
+   * - ref_spur, larger sideband at the reference offset (dBc)
+     - at most -40 at slow
+     - 
+     - -80.14 (lower -81.44)
+     - 
+     - extracted band bank and schematic elsewhere, spur bench in a hand run on 8063c46 (see Reference spur)
+   * - jitter, fom_1mhz, isf_tail
      - 
      - not run
      - 
@@ -263,6 +270,60 @@ applies. Its power debug output for one idle ckr flop at tt reads 2.71 uW from t
 figures). The estimate is therefore high. The clock tree that the flow will add is missing from it.
 `make power` repeats the step at tt from the model with the plan's parameters (18.44 mW in a hand run on
 2026-12-24, presets band 14, fine word 35444, norm 336).
+
+Reference spur
+--------------
+
+The spur bench measures the reference spur at slow, the one corner that the specification sets for it. It
+fits the model's parameters from the corner's block runs and runs the model from reset to lock, as the model
+bench does, then takes the band, thermometer level and dither bit of the model's last 17 reference periods.
+These codes drive a deck of the tank, the band bank's extracted layout, the fine bank, both clock buffers and
+the bias block, supplied through the pad's 0.5 ohm into the chip's decoupling. Each code bit is driven as
+the loop deck's logic bridges drive it, with a 40 ps edge 400 ps into the period, through 100 ohm into
+10 fF of wire. The fine units whose control moves in those periods are single units, and the rest are one
+group of each state.
+
+The deck starts from the tail bias, common mode and coil current of a 64 ns warm run at the same band and
+level, runs one period and records the next 16. Its reference period is 32 cycles of the oscillator at the
+record's mean code, so that the code edges meet the tank at the same phase in every period, as they do in
+lock, although the transistor tank runs a few hundred ppm from the fitted model. The differential output is
+weighted by a four-term Blackman-Harris window and transformed over the simulator's own time steps. The
+sidebands then lie 16 bins from the carrier, clear of the window's main lobe of 4 bins, and each reading
+takes in every line within 31 MHz of its offset. ref_spur is the larger of the two sidebands. The same
+record with every code held at the first period's values gives the bench's own floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+   * - ref_spur, upper sideband (dBc)
+     - -80.14
+   * - lower sideband (dBc)
+     - -81.44
+   * - floor, the same record with the codes held (dBc)
+     - -95.68
+   * - carrier (GHz), differential amplitude (V)
+     - 3.996950, 1.12
+   * - reference period of the bench (ns)
+     - 8.006553
+   * - codes of the record
+     - band 7, level 143 to 145, mean 144.375 units with the dither bit, 3 level and 8 dither changes
+   * - record run: devices, points a DCO cycle, ms a point, CPU minutes
+     - 1,717, 72.7, 2.8, 1.87
+   * - bench in all (core-minutes)
+     - 8.30, of which the fit 3.1, the warm run 0.73 and the held record 1.67
+
+The figures come from a hand run of the spur bench on 8063c46 (2026-12-25), ``signoff sim
+signoff/perlite.toml spur --corner slow -j 1 --samples 0``. The band bank is its extracted layout and every
+other block its schematic. A hand run of the same deck with a 2 ps maximum step in place of 4 ps read
+-80.28 dBc (2026-12-25, deck of fab3788). spur_slow.png beside this datasheet is drawn from that run's
+spectrum by benches/plot_spur.py (``make plot-spur``).
+
+In the model's lock at slow the thermometer level moves between 143 and 145 in a cycle of 10 to 15
+reference periods, most often 12 to 14, and the dither bit toggles about it. The lines of that cycle lie
+within the carrier's main lobe in this record, which does not resolve them. They belong to the jitter
+budget, which is not built.
 
 Band bank
 ---------
@@ -349,7 +410,6 @@ Runs not made
 
 - Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
   not built.
-- The reference spur: the DCO-and-bank bench driven by the locked code sequence is not built.
 - The chip's benches on the extracted band bank: dco_tune, dco_start, the divider, the model's fit and the
   loop bench still simulate the bank's schematic.
 - The logic's OpenROAD flow and its slack.

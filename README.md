@@ -24,7 +24,8 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 Figures from the CI check on a clean clone of 3326213 (2026-12-25): `signoff run signoff/perlite.toml`,
 every bench at tt, slow and fast, ending in SIGNOFF OPEN. All are schematic simulations or model runs, except
-the band bank's loss, which comes from its own configuration on its extracted layout. The datasheet
+the band bank's loss, which comes from its own configuration on its extracted layout, and the reference spur,
+which comes from a hand run of the spur bench with the extracted band bank. The datasheet
 (doc/datasheet.rst) has every row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
@@ -40,7 +41,8 @@ the band bank's loss, which comes from its own configuration on its extracted la
 | lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 168, 173 and 134 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.6 to 99.9 ps | loop bench, two-run form, schematic |
 | model agreement (%) | at most 20 | 16.6 at tt (settling run 16.6, ten-period run 4.1), 10.4 at slow, 7.1 at fast | loop bench |
 | power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
-| jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
+| reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
+| jitter, figure of merit, ISF ratio | see the specification | not run | benches not built |
 | band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
@@ -57,7 +59,9 @@ under $PDK_ROOT.
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
 plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the
-model with the plan's typical parameters, in about half a minute. `make layout` writes the band bank's GDS to
+model with the plan's typical parameters, in about half a minute. `make spur` runs the spur bench with one core at
+slow, the only corner of its row. It fits and runs the model as the model bench does and drives the DCO deck
+with the model's locked codes, and `make plot-spur` draws doc/spur_slow.png from its folder. `make layout` writes the band bank's GDS to
 build/layout from its KLayout script, and `make signoff` and CI run it before sign-off.
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
@@ -101,6 +105,10 @@ The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit 
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
 runs at tt, 2026-12-23), an estimated 3% of CI's core-minutes. Every bench that holds the bank is to simulate its
 extracted layout, which cannot be grouped, so the schematic keeps its 31 slices.
+
+The spur bench runs at slow only. In a hand run on 8063c46 (2026-12-25, beside a CI run on the same
+machine) it took 8.3 core-minutes: the model's fit 3.1, the warm run 0.7, the record of 16 reference periods
+1.9 and the same record with the codes held 1.7.
 
 The band bank's own configuration, run alone with one core, took 2.5 minutes and 2.4 core-minutes: DRC in the
 kit's KLayout deck 1.6 minutes, LVS and extraction a few seconds, the bank bench 0.6 to 0.7 CPU minutes a
