@@ -218,7 +218,13 @@ are not run stand in signoff/pending with their reasons.
      - 
      - 
      - model, estimate, hand runs (see Jitter budget); the DCO's phase noise bench is not built
-   * - fom_1mhz, isf_tail, ref_spur
+   * - ref_spur, larger sideband at the reference offset (dBc)
+     - at most -40 at slow
+     - 
+     - -80.14 (lower -81.44)
+     - 
+     - extracted band bank and schematic elsewhere, spur bench in a hand run on 8063c46 (see Reference spur)
+   * - fom_1mhz, isf_tail
      - 
      - not run
      - 
@@ -391,6 +397,60 @@ hand run, of which the TDC run took 1.3 and the timing run 0.75) and takes the b
 fine level 128, as band search does. Until that module exists the bench stops with an error that names it,
 it stays out of the sign-off configuration, and the row jitter stays on the pending list.
 
+Reference spur
+--------------
+
+The spur bench measures the reference spur at slow, the one corner that the specification sets for it. It
+fits the model's parameters from the corner's block runs and runs the model from reset to lock, as the model
+bench does, then takes the band, thermometer level and dither bit of the model's last 17 reference periods.
+These codes drive a deck of the tank, the band bank's extracted layout, the fine bank, both clock buffers and
+the bias block, supplied through the pad's 0.5 ohm into the chip's decoupling. Each code bit is driven as
+the loop deck's logic bridges drive it, with a 40 ps edge 400 ps into the period, through 100 ohm into
+10 fF of wire. The fine units whose control moves in those periods are single units, and the rest are one
+group of each state.
+
+The deck starts from the tail bias, common mode and coil current of a 64 ns warm run at the same band and
+level, runs one period and records the next 16. Its reference period is 32 cycles of the oscillator at the
+record's mean code, so that the code edges meet the tank at the same phase in every period, as they do in
+lock, although the transistor tank runs a few hundred ppm from the fitted model. The differential output is
+weighted by a four-term Blackman-Harris window and transformed over the simulator's own time steps. The
+sidebands then lie 16 bins from the carrier, clear of the window's main lobe of 4 bins, and each reading
+takes in every line within 31 MHz of its offset. ref_spur is the larger of the two sidebands. The same
+record with every code held at the first period's values gives the bench's own floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+   * - ref_spur, upper sideband (dBc)
+     - -80.14
+   * - lower sideband (dBc)
+     - -81.44
+   * - floor, the same record with the codes held (dBc)
+     - -95.68
+   * - carrier (GHz), differential amplitude (V)
+     - 3.996950, 1.12
+   * - reference period of the bench (ns)
+     - 8.006553
+   * - codes of the record
+     - band 7, level 143 to 145, mean 144.375 units with the dither bit, 3 level and 8 dither changes
+   * - record run: devices, points a DCO cycle, ms a point, CPU minutes
+     - 1,717, 72.7, 2.8, 1.87
+   * - bench in all (core-minutes)
+     - 8.30, of which the fit 3.1, the warm run 0.73 and the held record 1.67
+
+The figures come from a hand run of the spur bench on 8063c46 (2026-12-25), ``signoff sim
+signoff/perlite.toml spur --corner slow -j 1 --samples 0``. The band bank is its extracted layout and every
+other block its schematic. A hand run of the same deck with a 2 ps maximum step in place of 4 ps read
+-80.28 dBc (2026-12-25, deck of fab3788). spur_slow.png beside this datasheet is drawn from that run's
+spectrum by benches/plot_spur.py (``make plot-spur``).
+
+In the model's lock at slow the thermometer level moves between 143 and 145 in a cycle of 10 to 15
+reference periods, most often 12 to 14, and the dither bit toggles about it. The lines of that cycle lie
+within the carrier's main lobe in this record, which does not resolve them. The jitter budget (Jitter
+budget) treats the sigma-delta's error as white and does not hold that cycle yet.
+
 Band bank
 ---------
 
@@ -476,7 +536,6 @@ Runs not made
 
 - Phase noise and the figure of merit: the ISF extractor and the .noise runs are not built, so the jitter
   budget has no DCO phase noise of the circuit's own and its row is not judged (Jitter budget).
-- The reference spur: the DCO-and-bank bench driven by the locked code sequence is not built.
 - The logic's OpenROAD flow and its slack.
 - The loop bench at the crossings of the specification's ranges. Every other block's shortest bench was run
   there (Corner crossings, Results).
