@@ -59,13 +59,13 @@ under $PDK_ROOT.
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
-plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the
-model with the plan's typical parameters, in about half a minute. `make jitter` prints the jitter budget
-on the plan's loop parameters and DCO in a few seconds; the jitter bench itself waits for the dco_noise
-bench (datasheet, Jitter budget). `make spur` runs the spur bench with one core at slow, the only corner of its row. It fits and runs the
-model as the model bench does and drives the DCO deck with the model's locked codes, and `make plot-spur`
-draws doc/spur_slow.png from its folder. `make layout` writes the band bank's GDS to
-build/layout from its KLayout script, and `make signoff` and CI run it before sign-off.
+plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the model with the
+plan's typical parameters, in about half a minute. `make jitter` prints the jitter budget on the plan's loop
+parameters and DCO in a few seconds; the jitter bench itself waits for the dco_noise bench (datasheet, Jitter
+budget). `make spur` runs the spur bench with one core at slow, the only corner of its row. It fits and runs
+the model as the model bench does and drives the DCO deck with the model's locked codes, and `make plot-spur`
+draws doc/spur_slow.png from its folder. `make layout` writes the band bank's GDS to build/layout from its
+KLayout script, and `make signoff` and CI run it before sign-off.
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
