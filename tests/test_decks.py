@@ -13,6 +13,7 @@ DECKS = {
     "tdc": ["tdc.sp"],
     "divider": ["divider_lock.sp", "divider_rung.sp", "divider_flop.sp"],
     "dco_tune": ["dco_tune.sp"],
+    "isf": ["isf.sp", "isf_devices.sp"],
     "outbuf": ["outbuf_phase.sp", "outbuf_ramp.sp", "outbuf_wait.sp", "outbuf_release.sp"],
 }
 
