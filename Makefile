@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop power run layout extracted signoff pending plots clean crossings crossing-runs
+.PHONY: deps test unit pytest model loop power run layout extracted signoff pending plots clean crossings crossing-runs isf isf-plot
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -23,6 +23,15 @@ model: deps
 
 loop: deps
 	signoff sim signoff/perlite.toml loop --corner $(CORNER)
+
+# the isf bench at CORNER, by hand; it needs the extracted band bank
+isf: deps extracted
+	signoff sim signoff/perlite.toml isf --corner $(CORNER) -j 1 --samples 0 --out $(BUILD)/isf/$(CORNER)
+
+# the isf plot from a run of the isf bench at tt, by default the one that make isf leaves
+ISF_RUN ?= $(BUILD)/isf/tt/spec/isf/tt
+isf-plot: deps
+	$(PYTHON) benches/plot_isf.py $(ISF_RUN)
 
 power: deps
 	$(PYTHON) benches/logic_power.py --corner $(CORNER) --out $(BUILD)/logic_power
@@ -71,6 +80,7 @@ plots: deps layout
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) model/plot_lock.py
 	$(PYTHON) benches/plot_loop.py $(BUILD)/signoff/perlite/spec/loop/tt
+	$(PYTHON) benches/plot_isf.py $(BUILD)/signoff/perlite/spec/isf/tt
 
 clean:
 	rm -rf $(BUILD)
