@@ -45,9 +45,10 @@ PLAIN_MATCH = 3e-3
 # bias points a cycle for the noise modulation; alpha is taken against the plain tail's mean gm
 BIAS_POINTS = 48
 
-# the half-charge kick's isf may differ from the full kicks' isf at its phase by this share of the larger
-# of that isf and the node's rms
-LINEARITY = 0.1
+# The half-charge kick's isf may differ from the full kicks' isf at its phase by this share of the larger
+# of that isf and the node's rms. A kick's isf scatters by about 3% of the rms (tt), from what the
+# neighbouring kicks leave in its windows, and the half kick's by twice that.
+LINEARITY = 0.2
 
 # the sine part of the tank's isf, -1 for an ideal tank, checks the tank charge
 TANK_SINE = 0.2
