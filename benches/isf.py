@@ -29,9 +29,9 @@ KICK_WIDTH = 4e-12
 # The tank's amplitude recovers with a time constant of 0.5 ns (split tail) to 0.7 ns (plain tail) at
 # tt, so each kick's phase is read from 1.5 ns after it to the next kick. The phase still moves with
 # the amplitude then, so it is read with the amplitude's pull added back, fitted from 0.3 ns after the
-# kicks on. The tail's gate networks and bias move the phase on by a few percent of the step over the
-# next 10 ns; the kicks alternate in sign, so that these slow tails of neighbouring kicks largely cancel
-# instead of adding up in the read windows.
+# kicks on. The split tail's bias moves the phase on by a fifth of the step over the next 10 ns, so the
+# kicks alternate in sign, and these slow tails of neighbouring kicks largely cancel instead of adding up
+# in the read windows.
 SETTLE = 1.5e-9
 RECOVERY_FIT = 0.3e-9
 AMPLITUDE_LEFT = 0.15

@@ -29,9 +29,9 @@ def read_table(path):
     return {key: np.array(sorted(points)) for key, points in curves.items()}
 
 
-def closed(points):
-    # one more point at the first phase a cycle later, so that the line closes over the cycle
-    return np.vstack([points, points[:1] + [2 * np.pi, 0.0]])
+def wrapped(points):
+    # the last point a cycle early and the first a cycle late, so that the line spans the whole cycle
+    return np.vstack([points[-1:] - [2 * np.pi, 0.0], points, points[:1] + [2 * np.pi, 0.0]])
 
 
 def main():
@@ -46,7 +46,7 @@ def main():
               ("plain", "tail"): ("s-", "plain tail at equal current, effective"),
               ("split", "tank"): ("--", "tank, differential kick")}
     for key, (style, label) in styles.items():
-        points = closed(curves[key])
+        points = wrapped(curves[key])
         axes.plot(points[:, 0], points[:, 1], style, markersize=4, label=label)
     axes.axhline(0.0, color="grey", linewidth=0.6)
     axes.set_xlim(0, 2 * np.pi)

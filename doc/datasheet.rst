@@ -211,7 +211,13 @@ are not run stand in signoff/pending with their reasons.
      - 41.01 (25.88 analog, 15.13 logic)
      - 52.40 (29.95 analog, 22.45 logic)
      - analog blocks: schematic, ten-period run; logic: estimate (see Logic power)
-   * - jitter, fom_1mhz, isf_tail, ref_spur
+   * - isf_tail, rms effective ISF of the split tail over the plain tail's
+     - at most 0.5
+     - 0.736
+     - 0.658
+     - 0.800
+     - schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25), see Impulse sensitivity
+   * - jitter, fom_1mhz, ref_spur
      - 
      - not run
      - 
@@ -263,6 +269,95 @@ applies. Its power debug output for one idle ckr flop at tt reads 2.71 uW from t
 figures). The estimate is therefore high. The clock tree that the flow will add is missing from it.
 `make power` repeats the step at tt from the model with the plan's parameters (18.44 mW in a hand run on
 2026-12-24, presets band 14, fine word 35444, norm 336).
+
+Impulse sensitivity
+-------------------
+
+The isf bench measures the impulse sensitivity function (ISF) of the DCO at band 16 and fine code 128, with
+the fine bank's static units grouped, by the time-variant model of the reference paper on ISF manipulation
+(A 2.4GHz VCO with FOM of 190dBc/Hz at 10kHz-to-2MHz Offset Frequencies in 0.13 um CMOS Using an ISF
+Manipulation Technique). The DCO is run with its gated split tail (dco_core, biased by the bias block) and
+with the plain NMOS tail (dco_core_plain, whose gate is set so that its mean current matches the split
+tail's within 0.3%). Each is run once without kicks and once for each kicked node, from the same start and
+with the same time points at 200 a cycle.
+
+A node takes 20 charge kicks of 0.5% of the tank charge q_max = C V_peak, 8.05 cycles apart so that their
+phases step once round the cycle, in alternating signs. C is the capacitance that the coil's 1.0 nH
+resonates at the run's frequency, and V_peak half the differential swing. A kick before them gives the first
+the same baseline as the rest, and a last kick repeats the first phase at half the charge. Each kick's step
+in phase is read against the run without kicks from 1.5 ns after it to the next kick, once the amplitude has
+recovered, with the amplitude's remaining pull on the phase added back (a gain fitted over each run). The ISF
+is Gamma(x) = q_max dphi / dq at the phase x of the tank voltage V0 cos(x), V = outp - outn. The tank is
+kicked across outp and outn. Each tail is kicked where its current enters the pair, at the coil's centre
+tap for the split tail and at the pair's common source for the plain tail.
+
+A tail device's white channel noise is taken to follow its gm, so the tail's noise modulation is alpha(x) =
+sqrt(gm(x) / gm_ref). gm(x) is the summed gm of the tail's devices (both halves and the start-up device of
+the split tail) at 48 bias points of the cycle, averaged over the run without kicks and read from lone
+copies of the devices at those points. gm_ref is the plain tail's mean gm. The effective ISF Gamma alpha is
+expanded as c0/2 + sum of c_n cos(n x + theta_n), so c0 carries its sign. The figures below come from hand
+runs of ``signoff sim signoff/perlite.toml isf`` on 0f1c623 (2026-12-25) and are schematic estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - tail current, split and plain (mA)
+     - 6.716, 6.724
+     - 8.060, 8.069
+     - 5.792, 5.794
+   * - frequency, split and plain (GHz)
+     - 3.9551, 4.0581
+     - 3.8601, 3.9522
+     - 4.0487, 4.1610
+   * - split tail, effective c0 to c6
+     - -0.3799, 0.0005, 0.1996, 0.0015, 0.0396, 0.0021, 0.0051
+     - -0.2818, 0.0005, 0.1958, 0.0015, 0.0382, 0.0038, 0.0035
+     - -0.4588, 0.0005, 0.2019, 0.0009, 0.0408, 0.0009, 0.0078
+   * - plain tail, effective c0 to c6
+     - 0.3816, 0.0001, 0.3558, 0.0001, 0.0965, 0.0002, 0.0371
+     - 0.3010, 0.0001, 0.3597, 0.0002, 0.0896, 0.0004, 0.0315
+     - 0.4477, 0.0002, 0.3456, 0.0001, 0.0994, 0.0002, 0.0387
+   * - rms of the effective ISF, split and plain
+     - 0.2386, 0.3243
+     - 0.1996, 0.3031
+     - 0.2721, 0.3400
+   * - isf_tail, rms ratio (at most 0.5)
+     - 0.736
+     - 0.658
+     - 0.800
+   * - tail ISF rms before alpha, split and plain
+     - 0.315, 0.324
+     - 0.252, 0.303
+     - 0.364, 0.340
+   * - alpha rms of the split tail; mean gm, split and plain (mS)
+     - 0.786; 21.94, 35.49
+     - 0.825; 19.72, 28.98
+     - 0.771; 23.16, 38.99
+   * - tank ISF, sine and cosine parts
+     - -0.908, -0.916
+     - -0.934, -0.697
+     - -0.899, -1.070
+   * - CPU of the bench (core-minutes)
+     - 7.39
+     - 7.42
+     - 7.01
+
+isf_tail is missed at every corner run, and the failure log (Design failures, Tail ISF ratio) gives the
+cause. The tail ISF has no odd harmonics and the tank ISF no even ones, as the circuit's symmetry requires,
+to within 2% of their rms. The tank ISF's sine part near -1 checks q_max, and its cosine part is the
+amplitude's pull on the frequency. isf_tail.png beside this datasheet shows both effective tail ISFs and the
+tank ISF at tt, drawn by benches/plot_isf.py from that run.
+
+Two parts are left out. The split core's tail bias keeps moving the phase after the read window. A lone
+kick of the same charge on its tank or on its centre tap at tt moved on by a further 19% of its step by
+10 ns and 33% by 23.5 ns, and was still moving, while the plain core's settled to within 1.5% by 3 ns (hand
+runs of single kicks on 0f1c623, 2026-12-25, schematic). That slow part acts on noise below about 10 MHz
+from the carrier, where the split tail's effective ISF is therefore larger than the table gives. A tail
+half pushed towards triode has channel noise that follows its channel conductance rather than its gm.
 
 Band bank
 ---------
@@ -347,8 +442,8 @@ until the tank's fixed capacitance is rebalanced, and the pending row band_bank_
 Runs not made
 -------------
 
-- Jitter, phase noise and the figure of merit: the ISF extractor, the .noise runs and the Python budget are
-  not built.
+- Jitter, phase noise and the figure of merit: the .noise runs and the Python budget are not built.
+- The isf bench in a CI check; its figures come from hand runs.
 - The reference spur: the DCO-and-bank bench driven by the locked code sequence is not built.
 - The chip's benches on the extracted band bank: dco_tune, dco_start, the divider, the model's fit and the
   loop bench still simulate the bank's schematic.

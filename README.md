@@ -23,7 +23,8 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 ## Results
 
 Figures from the CI check on a clean clone of 3326213 (2026-12-25): `signoff run signoff/perlite.toml`,
-every bench at tt, slow and fast, ending in SIGNOFF OPEN. All are schematic simulations or model runs, except
+every bench at tt, slow and fast, ending in SIGNOFF OPEN. The ISF row comes from hand runs of the isf bench,
+which that check did not hold. All are schematic simulations or model runs, except
 the band bank's loss, which comes from its own configuration on its extracted layout. The datasheet
 (doc/datasheet.rst) has every row at every corner.
 
@@ -40,7 +41,8 @@ the band bank's loss, which comes from its own configuration on its extracted la
 | lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 168, 173 and 134 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.6 to 99.9 ps | loop bench, two-run form, schematic |
 | model agreement (%) | at most 20 | 16.6 at tt (settling run 16.6, ten-period run 4.1), 10.4 at slow, 7.1 at fast | loop bench |
 | power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
-| jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
+| ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
+| jitter, figure of merit, reference spur | see the specification | not run | benches not built |
 | band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
@@ -56,9 +58,11 @@ under $PDK_ROOT.
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
-plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the
-model with the plan's typical parameters, in about half a minute. `make layout` writes the band bank's GDS to
-build/layout from its KLayout script, and `make signoff` and CI run it before sign-off.
+plots in doc/. `make isf` runs the isf bench at CORNER into build/isf, and `make isf-plot` draws
+doc/isf_tail.png from its run at tt (ISF_RUN names another). `make power` makes the logic's power estimate at
+CORNER (tt by default) from the model with the plan's typical parameters, in about half a minute. `make
+layout` writes the band bank's GDS to build/layout from its KLayout script, and `make signoff` and CI run it
+before sign-off.
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
@@ -96,6 +100,12 @@ specification. Further cuts: a TDC line that does not carry the reference's fall
 all of the settling deck, and the falling edge's trip through both lines costs as many points as the
 conversion), a leaner vernier stage, and the divider's runs at the corner's own temperature, which repeat the
 corner's run.
+
+The isf bench, which no CI check has run yet, took 7.0 to 7.4 core-minutes a corner in hand runs
+(2026-12-25), one ngspice process at a time: about 2.2 ms a time point for the split-tail DCO with its bias
+block (1,960 devices) and 1.5 ms for the plain-tail DCO (1,897), 201 points a cycle. Each core runs 46 ns
+once without kicks and once for each kicked node, since the 22 kicks a node stand 2 ns apart for the tank's
+amplitude to recover, and every run needs its unkicked twin with the same time points.
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
