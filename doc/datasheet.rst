@@ -333,10 +333,14 @@ runs of ``signoff sim signoff/perlite.toml isf`` on 0f1c623 (2026-12-25) and are
      - 0.315, 0.324
      - 0.252, 0.303
      - 0.364, 0.340
-   * - alpha rms of the split tail; mean gm, split and plain (mS)
-     - 0.786; 21.94, 35.49
-     - 0.825; 19.72, 28.98
-     - 0.771; 23.16, 38.99
+   * - alpha rms of the split tail
+     - 0.786
+     - 0.825
+     - 0.771
+   * - mean tail gm, split and plain (mS)
+     - 21.94, 35.49
+     - 19.72, 28.98
+     - 23.16, 38.99
    * - tank ISF, sine and cosine parts
      - -0.908, -0.916
      - -0.934, -0.697
@@ -353,9 +357,9 @@ amplitude's pull on the frequency. isf_tail.png beside this datasheet shows both
 tank ISF at tt, drawn by benches/plot_isf.py from that run.
 
 Two parts are left out. The split core's tail bias keeps moving the phase after the read window. A lone
-kick of the same charge on its tank or on its centre tap at tt moved on by a further 19% of its step by
-10 ns and 33% by 23.5 ns, and was still moving, while the plain core's settled to within 1.5% by 3 ns (hand
-runs of single kicks on 0f1c623, 2026-12-25, schematic). That slow part acts on noise below about 10 MHz
+kick of the same charge on its tank or on its centre tap at tt moved on from its step at 2 ns by a further
+19 to 20% by 10 ns and 33 to 35% by 23.5 ns, and was still moving, while the plain core's settled to within
+1.5% by 3 ns (hand runs of single kicks with the bench's deck on 0f1c623, 2026-12-25, schematic). That slow part acts on noise below about 10 MHz
 from the carrier, where the split tail's effective ISF is therefore larger than the table gives. A tail
 half pushed towards triode has channel noise that follows its channel conductance rather than its gm.
 
