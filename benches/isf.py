@@ -42,7 +42,7 @@ PLAIN_GATE = 0.62
 PLAIN_SEARCHES = 5
 PLAIN_MATCH = 3e-3
 
-# bias points a cycle for the noise modulation; alpha is taken against the plain tail's mean gm
+# bias points a cycle for the noise modulation, whose reference is the plain tail's mean gm
 BIAS_POINTS = 48
 
 # The half-charge kick's isf may differ from the full kicks' isf at its phase by this share of the larger
@@ -109,7 +109,8 @@ def schedule(period, charge):
 
 
 def kick_source(name, node, back, times, charges):
-    # a triangle of KICK_WIDTH a kick, into node; the reference run keeps the breakpoints with no charge
+    # a triangle of KICK_WIDTH a kick into node, with no charge in the reference run, which keeps the
+    # same breakpoints and so the same time points
     points = ["0 0"]
     for time, charge in zip(times, charges):
         peak = 2 * charge / KICK_WIDTH
@@ -129,12 +130,12 @@ def run_dco(folder, name, files, period, stop, core):
     if not np.array_equal(other["time"], wave["time"]):
         raise waveform.MeasurementError(f"{name}: the probes and the tank were written at different times")
     wave.update({probe: other[probe] for probe in probes})
-    cost = dict(spice.run_cost(log, stop / period), devices=count_devices(spice.expanded(Path(folder) / name, name), None))
-    return wave, cost
+    devices = count_devices(spice.expanded(Path(folder) / name, name), None)
+    return wave, dict(spice.run_cost(log, stop / period), devices=devices)
 
 
 def kick_runs(folder, core, files, period, charge, lead):
-    # the reference run, then one run with the kicks on each node; every run holds every kick source
+    # the reference run, then one run with the kicks on each node, every run with every kick source
     times, charges, spacing = schedule(period, charge)
     times = times + lead
     stop = times[-1] + spacing

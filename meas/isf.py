@@ -45,8 +45,8 @@ def period(reference_rising):
 
 
 def phase_shift(reference, kicked, frequency):
-    # excess phase of each crossing of the kicked run against the same crossing of the reference, in rad;
-    # a crossing that comes earlier is a phase advance
+    # excess phase in rad of each crossing of the kicked run against the same crossing of the reference,
+    # positive where the kicked crossing comes earlier
     reference = _finite("reference crossings", reference)
     kicked = _finite("kicked crossings", kicked)
     if not frequency > 0:
@@ -76,9 +76,9 @@ def cycle_phase(reference_rising, times):
 
 
 def kick_shifts(times, shift, kicks, settle, width, guard=0.0):
-    # the step in excess phase at each kick: the mean over its read window, which starts settle after the
-    # kick, once the amplitude has recovered, and lasts width, less the mean over the width before the
-    # kick; guard leaves out the crossings just before the next kick, whose amplitude reads it already
+    # the step in excess phase at each kick: the mean over its read window, from settle after the kick,
+    # once the amplitude has recovered, to width later, less the mean over the width before the kick.
+    # guard leaves out the crossings just before a kick, whose amplitude already reads that kick.
     times = _finite("crossing times", times)
     shift = _finite("phase shifts", shift)
     kicks = _finite("kick times", kicks)

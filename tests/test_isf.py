@@ -44,7 +44,7 @@ def test_known_phase_jumps_are_read_with_their_sign():
 
 def test_the_amplitude_pull_is_added_back_before_it_has_died_away():
     # after each kick the amplitude relaxes with tau and drags the phase by gain times its change, so
-    # the phase reaches its jump only late; read after one tau, it is still far from it
+    # the phase reaches its jump only late, and read after one tau it is still far from it
     tau, gain = 0.6e-9, 0.7
     time = np.arange(0, 12e-9, PERIOD / 200)
     kicks = np.array([1.01e-9, 3.03e-9, 5.06e-9, 7.08e-9, 9.1e-9])
@@ -260,7 +260,8 @@ def test_the_plain_level_and_codes_and_their_garbled_forms():
 
 
 def test_coil_inductance_and_spice_numbers():
-    coil = ".subckt coil outp outn ct\nl_plus outp a 0.5n\nr_plus a ct 2\nl_minus outn b 500p\nr_minus b ct 2\n.ends coil\n"
+    coil = (".subckt coil outp outn ct\nl_plus outp a 0.5n\nr_plus a ct 2\nl_minus outn b 500p\nr_minus b ct 2\n"
+            ".ends coil\n")
     assert bench.coil_inductance(coil) == pytest.approx(1e-9)
     with pytest.raises(MeasurementError):
         bench.coil_inductance(coil.replace("l_minus outn b 500p\n", ""))
