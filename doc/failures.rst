@@ -505,20 +505,20 @@ Fine range at slow and at ss and -40 C
    3. 0.36 by 0.13 um: 2.198 at ss, 1.14 V, -40 C, and 425 kHz at fast, 449 kHz at ff, 1.14 V, 125 C.
 
 Tail ISF ratio
-   The gated split tail's rms effective ISF reads 0.736 of the plain tail's at equal current at tt, 0.658
-   at slow and 0.800 at fast, against at most 0.5 (isf bench, hand runs on 0f1c623, 2026-12-25, schematic,
-   estimate).
-   The two halves are gated in antiphase from the two sides of the tank, so at each peak of the tank
-   voltage one half is nearly off and the other carries the whole tail current. At tt the summed gm of the
-   tail falls only from 23.9 mS at the zero crossings to 18.9 mS at the peaks, and the half that is off
-   still holds about 3 mS in weak inversion, while the centre tap's ISF peaks 0.4 rad after the voltage
-   peaks and is near zero at the crossings. A drive at the fundamental can hold a half off at one of the
-   two peaks of a cycle only, so lowering both needs a drive in quadrature or at twice the frequency. The
-   tail also feeds the coil's centre tap, whose ISF is as large as the plain tail's at the pair's common
-   source (rms 0.315 against 0.324 at tt) and one-signed (c0 of -0.38), so the tail's noise finds no
-   low-impedance path of its own as it does with the PMOS tail at the pair's sources in the reference paper
-   (A 2.4GHz VCO with FOM of 190dBc/Hz at 10kHz-to-2MHz Offset Frequencies in 0.13 um CMOS Using an ISF
-   Manipulation Technique). That placement is the fix for the tail's headroom (PMOS tail below the pair).
+   The gated split tail's rms effective ISF reads 0.736 of the plain tail's at equal current at tt, 0.658 at
+   slow and 0.800 at fast, against at most 0.5 (isf bench, hand runs on 0f1c623, 2026-12-25, schematic,
+   estimate). The two halves are gated in antiphase from the two sides of the tank, so at each peak of the
+   tank voltage one half is nearly off and the other carries the whole tail current. At tt the summed gm of
+   the tail falls only from 23.9 mS at the zero crossings to 18.9 mS at the peaks, and the half that is off
+   still holds about 3 mS in weak inversion, while the centre tap's ISF peaks 0.4 rad after the voltage peaks
+   and is near zero at the crossings. A drive at the fundamental can hold a half off at one of the two peaks
+   of a cycle only, so lowering both needs a drive in quadrature or at twice the frequency. The tail also
+   feeds the coil's centre tap, whose ISF is as large as the plain tail's at the pair's common source (rms
+   0.315 against 0.324 at tt) and keeps one sign, so that the effective ISF has a c0 of -0.38 and the tail's
+   noise finds no low-impedance path of its own as it does with the PMOS tail at the pair's sources in the
+   reference paper (A 2.4GHz VCO with FOM of 190dBc/Hz at 10kHz-to-2MHz Offset Frequencies in 0.13 um CMOS
+   Using an ISF Manipulation Technique). That placement is the fix for the tail's headroom (PMOS tail below
+   the pair).
 
    With the ISF held, gate swings of 0.5 to 1.65 times today's about vb_tail, the last near the whole tank
    swing, move the ratio from 0.778 to 0.682 at tt, while the tail current rises from 5.9 to 8.4 mA
