@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop spur power jitter run layout extracted signoff pending plots plot-spur clean crossings crossing-runs
+.PHONY: deps test unit pytest model loop spur isf isf-plot power jitter run layout extracted signoff pending plots plot-spur clean crossings crossing-runs
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -27,6 +27,15 @@ loop: deps
 # the reference spur, at the slow corner that its row sets
 spur: deps extracted
 	signoff sim signoff/perlite.toml spur --corner slow -j 1 --samples 0
+
+# the isf bench at CORNER, by hand; it needs the extracted band bank
+isf: deps extracted
+	signoff sim signoff/perlite.toml isf --corner $(CORNER) -j 1 --samples 0 --out $(BUILD)/isf/$(CORNER)
+
+# the isf plot from a run of the isf bench at tt, by default the one that make isf leaves
+ISF_RUN ?= $(BUILD)/isf/tt/spec/isf/tt
+isf-plot: deps
+	$(PYTHON) benches/plot_isf.py $(ISF_RUN)
 
 power: deps
 	$(PYTHON) benches/logic_power.py --corner $(CORNER) --out $(BUILD)/logic_power
@@ -80,6 +89,7 @@ plots: deps layout
 	$(PYTHON) model/plot_lock.py
 	$(PYTHON) benches/plot_loop.py $(BUILD)/signoff/perlite/spec/loop/tt
 	$(PYTHON) benches/plot_spur.py $(BUILD)/signoff/perlite/spec/spur/slow
+	$(PYTHON) benches/plot_isf.py $(BUILD)/signoff/perlite/spec/isf/tt
 
 plot-spur: deps
 	$(PYTHON) benches/plot_spur.py $(BUILD)/signoff/perlite/spec/spur/slow

@@ -23,7 +23,8 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 ## Results
 
 Figures from the CI check on a clean clone of 3326213 (2026-12-25): `signoff run signoff/perlite.toml`,
-every bench at tt, slow and fast, ending in SIGNOFF OPEN. All are schematic simulations or model runs, except
+every bench at tt, slow and fast, ending in SIGNOFF OPEN. The ISF row comes from hand runs of the isf
+bench, which that check did not hold. All are schematic simulations or model runs, except
 the band bank's loss, which comes from its own configuration on its extracted layout, and the reference spur,
 which comes from a hand run of the spur bench with the extracted band bank. The datasheet
 (doc/datasheet.rst) has every row at every corner.
@@ -43,7 +44,8 @@ which comes from a hand run of the spur bench with the extracted band bank. The 
 | power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
 | jitter (ps rms) | at most 1.5 at tt | not judged: 0.756 from the budget on the plan's parameters and DCO, 0.735 on the loop fitted at tt with the plan's DCO (hand runs of 2026-12-25, budget on 3e29343) | model, estimate; the DCO's phase noise bench is not built |
 | reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
-| figure of merit, ISF ratio | see the specification | not run | benches not built |
+| ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
+| figure of merit | see the specification | not run | bench not built |
 | band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
@@ -59,7 +61,8 @@ under $PDK_ROOT.
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
-plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the model with the
+plots in doc/. `make isf` runs the isf bench at CORNER into build/isf, and `make isf-plot` draws doc/isf_tail.png from its
+run at tt (ISF_RUN names another). `make power` makes the logic's power estimate at CORNER (tt by default) from the model with the
 plan's typical parameters, in about half a minute. `make jitter` prints the jitter budget on the plan's loop
 parameters and DCO in a few seconds; the jitter bench itself waits for the dco_noise bench (datasheet, Jitter
 budget). `make spur` runs the spur bench with one core at slow, the only corner of its row. It fits and runs
@@ -103,6 +106,12 @@ specification. Further cuts: a TDC line that does not carry the reference's fall
 all of the settling deck, and the falling edge's trip through both lines costs as many points as the
 conversion), a leaner vernier stage, and the divider's runs at the corner's own temperature, which repeat the
 corner's run.
+
+The isf bench, which no CI check has run yet, took 7.0 to 7.4 core-minutes a corner in hand runs
+(2026-12-25), one ngspice process at a time: about 2.2 ms a time point for the split-tail DCO with its bias
+block (1,960 devices) and 1.5 ms for the plain-tail DCO (1,897), 201 points a cycle. Each core runs 46 ns
+once without kicks and once for each kicked node, since the 22 kicks a node stand 2 ns apart for the tank's
+amplitude to recover, and every run needs its unkicked twin with the same time points.
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
