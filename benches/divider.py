@@ -216,27 +216,51 @@ def tank_band(start):
                key=lambda band: abs(scale * dco_tune.plan_frequency(band, TANK_UNITS) - target))
 
 
-def lock_run(vdd, folder):
-    folder = Path(folder)
-    start = dco_tune.measure_warm(folder / "warm", *dco_tune.WARM_CODES, dco_tune.WARM_STEP)
-    band = tank_band(start)
-    # the run's length in divider_lock.sp
-    stop = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1) / (LOCK_GHZ * 1e9)
+def next_band(band, frequency):
+    # one band towards 4.0 GHz: a higher band holds more capacitance and runs slower
+    step = -1 if frequency < LOCK_GHZ * 1e9 else 1
+    if not 0 <= band + step < dco_tune.BANDS:
+        raise MeasurementError(f"band {band} runs clk at {frequency / 1e9:.4f} GHz with no band beyond it")
+    return band + step
+
+
+def lock_deck(vdd, folder, band, start):
+    # the tank at one band, run until div32 has settled; clk's rate over the checked periods
     files = {"levels.sp": dco_tune.levels(TANK_UNITS), "start.sp": dco_tune.start_file(band, TANK_UNITS, start)}
-    log = run_deck("divider_lock.sp", folder / "lock", "lock", LOCK_CELLS, files)
-    wave = read_wrdata(folder / "lock" / "out.txt", ["clk", "clkb", "div32", "divr", "divr2", "idd", "data", "clock"])
-    time = wave["time"]
-    settled = crossings(time, wave["div32"], vdd / 2)
+    log = run_deck("divider_lock.sp", folder, "lock", LOCK_CELLS, files)
+    wave = read_wrdata(folder / "out.txt", ["clk", "clkb", "div32", "divr", "divr2", "idd", "data", "clock"])
+    settled = crossings(wave["time"], wave["div32"], vdd / 2)
     if settled.size < CHECKED_PERIODS + 1:
         raise MeasurementError("div32 does not run at lock")
     start_time, end = settled[-CHECKED_PERIODS - 1], settled[-1]
-    settled_window = (time > start_time) & (time < end)
-
-    clk_all = crossings(time, wave["clk"], vdd / 2, "rise")
+    clk_all = crossings(wave["time"], wave["clk"], vdd / 2, "rise")
     clk = clk_all[(clk_all > start_time) & (clk_all < end)]
     frequency = (clk.size - 1) / (clk[-1] - clk[0])
-    if abs(frequency / (LOCK_GHZ * 1e9) - 1) > TANK_TOLERANCE:
+    return log, wave, settled, frequency
+
+
+def lock_run(vdd, folder, tries=3):
+    folder = Path(folder)
+    start = dco_tune.measure_warm(folder / "warm", *dco_tune.WARM_CODES, dco_tune.WARM_STEP)
+    # the run's length in divider_lock.sp
+    stop = RATIO * (SETTLE_PERIODS + CHECKED_PERIODS + 1) / (LOCK_GHZ * 1e9)
+
+    # the plan's band step only guesses the drawn bank's, so the band is searched as band search does
+    band = tank_band(start)
+    for attempt in range(tries):
+        run_folder = folder / ("lock" if attempt == 0 else f"lock{attempt}")
+        log, wave, settled, frequency = lock_deck(vdd, run_folder, band, start)
+        if abs(frequency / (LOCK_GHZ * 1e9) - 1) <= TANK_TOLERANCE:
+            break
+        if attempt + 1 < tries:
+            band = next_band(band, frequency)
+    else:
         raise MeasurementError(f"band {band} runs clk at {frequency / 1e9:.4f} GHz, not near {LOCK_GHZ} GHz")
+
+    time = wave["time"]
+    start_time, end = settled[-CHECKED_PERIODS - 1], settled[-1]
+    settled_window = (time > start_time) & (time < end)
+    clk_all = crossings(time, wave["clk"], vdd / 2, "rise")
 
     clock = crossings(time, wave["clock"], vdd / 2)
     edges = {}
@@ -268,7 +292,7 @@ def lock_run(vdd, folder):
         "divr2_lag": float(np.mean(lags)),
         "clock_delay": clock_delay,
         "cost": run_cost(log, stop * LOCK_GHZ * 1e9),
-        "devices": count_devices(expanded(folder / "lock", "lock"), None),
+        "devices": count_devices(expanded(run_folder, "lock"), None),
     }
 
 

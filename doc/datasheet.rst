@@ -47,9 +47,13 @@ step when the reference returns.
 Performance
 -----------
 
-Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clone of 3326213 (2026-12-25),
-schematic simulations unless marked. Every DCO deck in that run simulates the fine bank's static units as
-one group of each state, and the whole bank is run once at each corner against them. Limits are the
+Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clone of dc4eb8a (2026-12-25),
+schematic simulations unless marked, with the band bank's extraction in every bench that holds it
+("extracted bank"). That check ran beside other jobs that took three to four of the eight cores, so its
+times are long. Its divider bench stopped at tt and 125 C, and that row's figures come from a hand run of
+the bench on a later commit whose only change is the bench's band search (Divider's band at lock, in the
+design failures). Every DCO deck in that run simulates the fine bank's static units as one group of each
+state, and the whole bank is run once at each corner against them. Limits are the
 specification's, except those of bias_restart and model_lock, which are the project's own rows. Rows that
 are not run stand in signoff/pending with their reasons.
 
@@ -64,40 +68,46 @@ are not run stand in signoff/pending with their reasons.
      - kind
    * - band_low, lowest frequency (GHz)
      - at most 3.90
-     - 3.683
-     - 3.576
-     - 3.788
-     - schematic, band bank not extracted
+     - 3.728
+     - 3.624
+     - 3.830
+     - schematic, extracted bank
    * - band_high, highest frequency (GHz)
      - at least 4.10
-     - 4.365
-     - 4.279
-     - 4.452
-     - schematic
+     - 4.249
+     - 4.169
+     - 4.329
+     - schematic, extracted bank
    * - fine_range (band steps)
      - at least 2
-     - 3.36
-     - 2.85
-     - 4.17
-     - schematic, at band 31
+     - 4.39
+     - 3.68
+     - 5.51
+     - schematic, extracted bank, at band 16
    * - fine_step (kHz)
      - at most 500
-     - 371.1
-     - 326.2
-     - 425.8
-     - schematic
+     - 330.4
+     - 299.0
+     - 378.9
+     - schematic, extracted bank
+   * - band step at bands 0, 16 and 31 (MHz)
+     - printed
+     - 17.95, 14.97, 12.46
+     - 19.45, 15.95, 13.14
+     - 16.45, 13.95, 11.71
+     - schematic, extracted bank
    * - band 16 at 50, 200, 400 steps a cycle (GHz)
      - printed
-     - 3.9687, 3.9716, 3.9718
-     - 3.8691, 3.8715, 3.8717
-     - 4.0660, 4.0703, 4.0705
-     - schematic
+     - 3.9527, 3.9554, 3.9556
+     - 3.8581, 3.8604, 3.8606
+     - 4.0451, 4.0493, 4.0496
+     - schematic, extracted bank
    * - whole fine bank against the groups (ppm)
      - at most 50
-     - 9.1
-     - 9.1
-     - 7.2
-     - schematic, band 16 and fine code 128
+     - 8.8
+     - 8.5
+     - 6.7
+     - schematic, extracted bank, band 16 and fine code 128
    * - tdc_step (ps)
      - under 20 at slow
      - 11.28 to 12.81 (mismatch samples)
@@ -124,16 +134,16 @@ are not run stand in signoff/pending with their reasons.
      - schematic
    * - divider_retime slack (ps)
      - at least 30
-     - 70.3 (-40 C), 61.6 (125 C)
-     - 67.9 (-40 C), 69.2 (125 C)
+     - 70.5 (-40 C), TT125 (125 C)
+     - 67.1 (-40 C), 70.9 (125 C)
      - 47.4 (-40 C), 40.3 (125 C)
-     - schematic, clk from dco_buffer on a running tank
+     - schematic, extracted bank, clk from dco_buffer on a running tank
    * - dco_start (ns)
      - at most 200
      - 97
-     - 125
-     - 58
-     - schematic, run until the swing is flat
+     - 124
+     - 57
+     - schematic, extracted bank, run until the swing is flat
    * - bias_start (ns)
      - at most 1000
      - 0
@@ -178,10 +188,10 @@ are not run stand in signoff/pending with their reasons.
      - model
    * - lock_time from reset (us)
      - stretch, 10
-     - 21.3 (logic bench), 20.6 (model bench)
-     - 21.3 (model bench)
-     - 20.5 (model bench)
-     - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones
+     - 21.3 (logic bench), 21.1 (model bench)
+     - 19.6 (model bench)
+     - 20.4 (model bench)
+     - model; the logic bench uses plan parameters and 16 start phases, the model bench fitted ones (extracted bank)
    * - model_lock, lock from reset in the model (1 = yes)
      - 1
      - 1
@@ -190,28 +200,28 @@ are not run stand in signoff/pending with their reasons.
      - model bench with parameters fitted at each corner
    * - lock_tt and lock (locked, 1 = yes)
      - 1
-     - 1: settling run locked and stopped after 168 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 99.6 ps, ending 72.5 ps late
-     - 1: settling run locked after 173 periods; ten-period run held 32 and took the step as 98.6 ps, ending 72.0 ps late
-     - 1: settling run locked after 134 periods; ten-period run held 32 and took the step as 99.9 ps, ending 70.4 ps late
-     - schematic, loop bench, two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors, each against a twin without the step)
+     - 1: settling run locked and stopped after 154 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 99.6 ps, ending 78.3 ps late
+     - 1: settling run locked after 168 periods; ten-period run held 32 and took the step as 98.9 ps, ending 77.6 ps late
+     - 1: settling run locked after 145 periods; ten-period run held 32 and took the step as 99.9 ps, ending 77.1 ps late
+     - schematic, extracted bank, loop bench, two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors, each against a twin without the step)
    * - ten-period run's frequency offset from the model (ppm)
      - printed
-     - -757
-     - -1038
-     - -840
-     - schematic, clk edges over the two periods before the step against the fitted model at the run's mean code
+     - -1246
+     - -1363
+     - -1169
+     - schematic, extracted bank, clk edges over the two periods before the step against the fitted model at the run's mean code
    * - model_agreement (%)
      - at most 20
-     - 16.6 (settling run 16.6, ten-period run 4.1)
-     - 10.4 (settling run 10.4, ten-period run 3.4)
-     - 7.1 (settling run 5.0, ten-period run 7.1)
-     - schematic, loop bench; the worse of the two runs, the ten-period run less its twin against the model
+     - 9.3 (settling run 5.1, ten-period run 9.3)
+     - 6.0 (settling run 6.0, ten-period run 5.5)
+     - 14.0 (settling run 4.1, ten-period run 14.0)
+     - schematic, extracted bank, loop bench; the worse of the two runs, the ten-period run less its twin against the model
    * - power in lock (mW)
      - at most 90 at tt
-     - 46.31 (27.83 analog, 18.48 logic)
-     - 41.01 (25.88 analog, 15.13 logic)
-     - 52.40 (29.95 analog, 22.45 logic)
-     - analog blocks: schematic, ten-period run; logic: estimate (see Logic power)
+     - 46.29 (27.87 analog, 18.42 logic)
+     - 41.03 (25.88 analog, 15.15 logic)
+     - 52.48 (29.97 analog, 22.51 logic)
+     - analog blocks: schematic, extracted bank, ten-period run; logic: estimate (see Logic power)
    * - jitter (ps rms)
      - at most 1.5 at tt
      - not judged; 0.756 from the budget on the plan's parameters and DCO, 0.735 on the loop fitted at tt
@@ -238,11 +248,11 @@ are not run stand in signoff/pending with their reasons.
      - benches not built
 
 The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from the loop bench's run at tt in
-the CI check of 3326213 (schematic): the model and the settling run from the 100 ps step on, and the
-ten-period run less its twin against the model.
+the CI check of dc4eb8a (schematic, extracted bank): the model and the settling run from the 100 ps step on,
+and the ten-period run less its twin against the model.
 
-The output gate's supply power is 14.55 mW at tt (outbuf bench in the same CI check, schematic; its clock
-buffer apart). The logic synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no
+The output gate's supply power is 14.55 mW at tt (outbuf bench in the CI check of 3326213, schematic; its
+clock buffer apart). The logic synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no
 placement).
 
 Logic power
@@ -261,7 +271,7 @@ activity from the dump, or where a dumped clock differs from its rate in lock.
 The figures below come from a hand run of that step on 2026-12-24, called as the loop bench calls it, with
 the fitted parameters and locked presets that the loop bench left in the CI check of 1c8a252 at each corner.
 They are estimates from the synthesised netlist, without a clock tree or wires. The loop bench printed
-18.48, 15.13 and 22.45 mW at tt, slow and fast in the CI check of 3326213, from that run's presets. In mW:
+18.42, 15.15 and 22.51 mW at tt, slow and fast in the CI check of dc4eb8a, from that run's presets. In mW:
 
 ====================================== ========= ========= =========
 Part                                   tt        slow      fast
@@ -623,12 +633,15 @@ schematic and a step of 12.64 fF against 15.75 fF at tt (hand runs of the bank b
 interleaved strips and collectors, 1.9 fF to vss, 1.2 fF to its gate row, 1.8 fF to the neighbouring
 columns' plates and 0.6 fF to its rail. Each rail carries 21 fF to vss.
 
-That capacitance lowers the top of the tuning range. With the extracted bank in place of its schematic,
-dco_tune at slow reads band_high 4.068 GHz against at least 4.10, band_low 3.557 GHz, a fine range of 3.66
-band steps and a fine step of 276 kHz (hand run of 2026-12-25 on f0ee46f, extracted bank, the other blocks
-schematic). At slow the bank holds 150 fF more at code 0 than the schematic with the earlier 20 um switch,
-29 fF of it from the wider switch and 121 fF from the extraction. The chip's benches keep the schematic
-until the tank's fixed capacitance is rebalanced, and the pending row band_bank_extracted holds the item.
+That capacitance lowers the top of the tuning range. With the extracted bank and the earlier 20 um trim,
+dco_tune at slow read band_high 4.068 GHz against at least 4.10 (hand run of 2026-12-25 on f0ee46f). At slow
+the bank holds 150 fF more at code 0 than the schematic with the earlier 20 um switch, 29 fF of it from the
+wider switch and 121 fF from the extraction. The tank's trim is now 18.8 um a side, and the CI check of
+dc4eb8a reads the top of the range at 4.249, 4.169 and 4.329 GHz at tt, slow and fast and the bottom at
+3.728, 3.624 and 3.830 GHz, with band steps of 12.5 to 19.5 MHz and a fine range of 3.68 to 5.51 band steps
+(Performance). Each switch's 15 fingers are one device with m in the netlist that the chip's benches
+simulate (layout/merge_fingers.py), with each junction's total area and perimeter kept, so the bank adds
+no transistors to a deck beyond the schematic's.
 
 Runs not made
 -------------

@@ -25,8 +25,7 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
      - high
      - Ideal-LC span of 3.66 to 4.38 GHz, 255 varactor units sized at the fast top with 15% varactor spread.
      - dco_tune at every corner, with the extracted band bank
-     - partly: schematic at every corner; the band bank is drawn and signed off on its own extraction, which
-       dco_tune does not simulate yet
+     - yes, in CI at every corner on the extracted bank, and at the four crossings by hand
    * - R2
      - A successive-approximation band search ends up to one band step plus one count from the target, so the
        integrator can end at a rail with no lock and no cal_fail.

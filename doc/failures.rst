@@ -565,6 +565,13 @@ Ladder count across an input edge
    rung though the divider divided. Each divided edge is now moved to the middle of the clk period in
    which it falls on average before the clk edges are counted.
 
+Divider's band at lock
+   The divider bench runs its tank at the band nearest 4.0 GHz, chosen from the warm run at band 16 and the
+   plan's band step of 16.6 fF. The extracted bank steps by 11 to 14.6 fF, so at tt and 125 C the bench chose
+   band 11, whose clk ran at 3.9594 GHz, outside the bench's 1% window, and the bench stopped (CI check of
+   dc4eb8a, extracted bank). The bench now moves one band towards 4.0 GHz and runs again, up to three runs,
+   as band search would. At tt and 125 C it then read BANDFIX (hand run of 2026-12-25, extracted bank).
+
 TDC and reference path
 ----------------------
 

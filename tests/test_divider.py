@@ -212,3 +212,12 @@ def test_rung_source_reproduces_the_measured_edges():
     assert lines[1].startswith("vclkb clkb_source 0 pulse({vdd} 0 ")
     assert 'set step = "1e-11"' in lines
     assert 'set stop = "3.2e-08"' in lines
+
+
+def test_next_band_moves_towards_the_lock_frequency():
+    assert bench.next_band(11, 3.9594e9) == 10
+    assert bench.next_band(11, 4.05e9) == 12
+    with pytest.raises(MeasurementError):
+        bench.next_band(0, 3.95e9)
+    with pytest.raises(MeasurementError):
+        bench.next_band(bench.dco_tune.BANDS - 1, 4.05e9)

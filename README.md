@@ -22,26 +22,27 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 ## Results
 
-Figures from the CI check on a clean clone of 3326213 (2026-12-25): `signoff run signoff/perlite.toml`,
-every bench at tt, slow and fast, ending in SIGNOFF OPEN. The ISF row comes from hand runs of the isf
-bench, which that check did not hold. All are schematic simulations or model runs, except
-the band bank's loss, which comes from its own configuration on its extracted layout, and the reference spur,
-which comes from a hand run of the spur bench with the extracted band bank. The datasheet
+Figures from the CI check on a clean clone of dc4eb8a (2026-12-25): `signoff run signoff/perlite.toml`,
+every bench at tt, slow and fast. That check failed on one run of the divider bench, whose band at lock the
+bench now searches (hand run below). The ISF row comes from hand runs of the isf
+bench, which that check did not hold. All are schematic simulations or model runs, with the band bank's extraction
+in every bench that holds it, and the band bank's loss comes from its own configuration on its extracted
+layout. The reference spur comes from a hand run of the spur bench. The datasheet
 (doc/datasheet.rst) has every row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
 |---|---|---|---|
-| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.788 to 4.279 | schematic |
-| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 425.8 at fast, 2.85 at slow | schematic |
+| tuning span (GHz) | 3.90 or lower to 4.10 or higher | 3.830 to 4.169 | schematic, extracted bank |
+| fine step (kHz), fine range (band steps) | at most 500, at least 2 | 378.9 at fast, 3.68 at slow | schematic, extracted bank |
 | TDC step at slow, range at fast (ps) | under 20, over 250 | 16.64, 329.6 | schematic, inputs through copies of their drivers, two sweeps |
-| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8 at slow, 40.3 at fast and 125 C | schematic, clk from dco_buffer on a running tank, -40 and 125 C |
-| DCO start-up (ns), bias start-up (ns) | at most 200, at most 1000 | 125 at slow, 0 | schematic, bias as transistors |
+| divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8 at slow, 40.3 at fast and 125 C | schematic, extracted bank, clk from dco_buffer on a running tank, -40 and 125 C |
+| DCO start-up (ns), bias start-up (ns) | at most 200, at most 1000 | 124 at slow, 0 | schematic, extracted bank, bias as transistors |
 | shortest output pulse (% of period) | at least 40 | 42.56 at slow, 46.81 at slow and -40 C | schematic, clock from dco_buffer on sine sources of the tank's swing |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
-| lock from reset (us) | stretch, 10 | 21.3 at slow (model bench), 21.3 in the logic bench | model with fitted parameters; logic bench with plan parameters |
-| lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 168, 173 and 134 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.6 to 99.9 ps | loop bench, two-run form, schematic |
-| model agreement (%) | at most 20 | 16.6 at tt (settling run 16.6, ten-period run 4.1), 10.4 at slow, 7.1 at fast | loop bench |
-| power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
+| lock from reset (us) | stretch, 10 | 21.1 at tt (model bench), 21.3 in the logic bench | model with fitted parameters; logic bench with plan parameters |
+| lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 154, 168 and 145 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.9 to 99.9 ps | loop bench, two-run form, schematic, extracted bank |
+| model agreement (%) | at most 20 | 14.0 at fast (settling run 4.1, ten-period run 14.0), 9.3 at tt, 6.0 at slow | loop bench, extracted bank |
+| power (mW) | at most 90 at tt | 46.29: 27.87 analog blocks and 18.42 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic, extracted bank; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
 | jitter (ps rms) | at most 1.5 at tt | not judged: 0.756 from the budget on the plan's parameters and DCO, 0.735 on the loop fitted at tt with the plan's DCO (hand runs of 2026-12-25, budget on 3e29343) | model, estimate; the DCO's phase noise bench is not built |
 | reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
 | ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
@@ -97,6 +98,12 @@ core-minutes (tdc 41, divider 43, outbuf 41, dco_tune 13, dco_start 12, model 12
 with 135 core-minutes of block benches. Run alone, a ten-period run takes 33 to 35 CPU minutes (hand runs of
 2026-12-24), so CPU time read in CI is inflated by the shared cores.
 
+The CI check of dc4eb8a, the first with the band bank's extraction in the chip's benches, ran beside other
+jobs that took three to four of the eight cores throughout. Its specification took 84 minutes and its faults
+5, and its ten-period runs read 78 to 81 CPU minutes each on a deck of 3,379 devices, 1,060 of them the
+extraction's wiring capacitors, so its times say little about a quiet machine. The benches added since,
+isf at every corner and spur at slow, took 7.0 to 7.4 and 8.3 core-minutes a run in hand runs of 2026-12-25.
+
 The plan (architecture, Simulation time) budgets 75 minutes and 450 core-minutes on these eight cores, with
 the settling run under 40 CPU minutes and the ten-period run under 25, against the 30 minutes that the
 specification aims at. CI meets the 75 minutes, and the core-minutes only on a quiet machine. The loop's runs
@@ -115,8 +122,10 @@ amplitude to recover, and every run needs its unkicked twin with the same time p
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
-runs at tt, 2026-12-23), an estimated 3% of CI's core-minutes. Every bench that holds the bank is to simulate its
-extracted layout, which cannot be grouped, so the schematic keeps its 31 slices.
+runs at tt, 2026-12-23), an estimated 3% of CI's core-minutes. Every bench that holds the bank simulates its
+extracted layout, whose slices cannot be grouped, so the schematic keeps its 31 slices. Magic lists each
+switch's 15 fingers as devices of their own, and layout/merge_fingers.py writes the netlist that the benches
+simulate with each switch as one device with m, so a tuning point carries 1,960 devices and not 2,394.
 
 The spur bench runs at slow only. In a hand run on 8063c46 (2026-12-25, beside a CI run on the same
 machine) it took 8.3 core-minutes: the model's fit 3.1, the warm run 0.7, the record of 16 reference periods
