@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop power run layout extracted signoff pending plots clean crossings crossing-runs
+.PHONY: deps test unit pytest model loop power run layout extracted flow signoff pending plots clean crossings crossing-runs
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -37,6 +37,11 @@ layout:
 extracted: layout
 	signoff extract signoff/band_bank.toml band_bank
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/band_bank.spice $(BUILD)/extracted/band_bank_merged.spice
+
+# the logic through the stock OpenROAD flow, then its slack at slow and fast and its route violations
+flow: deps
+	bash flow/run.sh $(BUILD)/flow
+	$(PYTHON) benches/flow.py --read $(BUILD)/flow --out $(BUILD)/flow/timing
 
 signoff: extracted
 	bash .ci/signoff.sh
