@@ -4,9 +4,10 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow}")
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
-if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
-  echo "FLOW_HOME does not hold the flow's Makefile" >&2
+if [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "no OpenROAD-flow-scripts Makefile under $FLOW_HOME" >&2
   exit 1
 fi
 for tool in yosys openroad make; do
