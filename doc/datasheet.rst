@@ -7,7 +7,8 @@ frequency monitor, loss-of-reference detector and DCO watchdog gate the output s
 clocked by a bad edge.
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or an
-extracted layout, and whether it is an estimate. Only the band bank's own figures (Band bank) are extracted.
+extracted layout, and whether it is an estimate. Only the logic's timing (Logic flow) and the band bank's own
+figures (Band bank) are extracted.
 The chip's benches still simulate the bank's schematic.
 
 Ports
@@ -224,7 +225,8 @@ ten-period run less its twin against the model.
 
 The output gate's supply power is 14.55 mW at tt (outbuf bench in the same CI check, schematic; its clock
 buffer apart). The logic synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no
-placement).
+placement). The flow's own synthesis gives 12,670, 1,285 of them sg13g2_buf_1, and
+13,354 once placed and repaired (Logic flow).
 
 Logic power
 -----------
@@ -263,6 +265,85 @@ applies. Its power debug output for one idle ckr flop at tt reads 2.71 uW from t
 figures). The estimate is therefore high. The clock tree that the flow will add is missing from it.
 `make power` repeats the step at tt from the model with the plan's parameters (18.44 mW in a hand run on
 2026-12-24, presets band 14, fine word 35444, norm 336).
+
+Logic flow
+----------
+
+The logic is placed and routed from rtl/ by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2), which flow/run.sh runs with the project's configuration and constraints in flow/. Yosys reads
+the SystemVerilog with read_slang and maps it onto sg13g2_stdcell at the typical Liberty. The flow repairs
+timing at the kit's slow (slow_1p08V_125C) and fast (fast_1p32V_m40C) Liberty together, with 50 ps of setup
+and hold margin. The core is square at 50% utilisation before repair. The clock tree's leaves drive at most
+8 flops, since the cells' fanout limit of 8 binds there too, and its long wires carry a buffer every 100 um.
+The routing tracks lie on the cells' grid (0.48 um across the site, 0.42 um along the row, Metal1 to
+Metal5), global routing derates every layer by 0.3, and the fill leaves out the decap cells.
+
+Every delay is derated by 5%, 0.95 early and 1.05 late, on clock and data paths. The clocks are defined at
+the logic's ports:
+
+======== ========== ===================================================================
+Clock    Period     Notes
+======== ========== ===================================================================
+ckr      6 ns       the reference retimed on div8, 6 to 10 ns before lock and 8 ns in lock
+div8     2 ns       the DCO over 8
+div32    8 ns       the DCO over 32
+refb     8 ns       the reference
+======== ========== ===================================================================
+
+Every path between two clocks ends in the first flop of a two-flop synchroniser (sync2) or in an
+asynchronous clear. Each path into a synchroniser is bounded by a maximum delay that leaves out clock
+latency and has no hold check, and the paths into the clear are false paths:
+
+============= ================================================== ================================
+From, to      Crossing                                           Constraint
+============= ================================================== ================================
+div8, ckr     13-bit gray count of div8 edges (u_div8_count)     2 ns, one div8 period
+div32, ckr    12-bit gray count of div32 edges (u_monitor)       8 ns, one div32 period
+div32, refb   2-bit gray count of div32 edges (u_watchdog)       8 ns, one div32 period
+div8, ckr     lor into u_to_ckr                                  6 ns, one ckr period
+refb, ckr     the watchdog's dead into u_to_ckr                  6 ns, one ckr period
+ckr, div8     lock, gate and auto-gate into u_to_div8            2 ns, one div8 period
+div8, ckr     lor into u_hold's asynchronous clear               false path
+refb, ckr     dead into u_hold's asynchronous clear              false path
+============= ================================================== ================================
+
+A gray count's bound of one period of its own clock keeps its bits within one count of each other at the
+synchroniser. The TDC code q is held from 3.4 ns after refb until the next conversion and ckr rises 4 to
+6 ns after refb, so q must settle 0.6 ns before ckr and may change 2 ns after it. The codes to the DCO and
+TDC (band, fine, sd, tdc_cal), cal_fail and sdo settle within 2 ns of ckr. The paths from rst_n and por are
+false paths, since they clear every domain at once and each domain's reset_sync releases them, and so are
+those from ref_sync, sck, csn and sdi, which meet synchronisers. gate_en, lock, lor and mon_err are gates of
+flops from more than one domain and are synchronised where they are read, so the paths to them are false
+paths too.
+
+The flow bench (benches/flow.py) runs flow/run.sh in its own folder. It then opens the final database in
+OpenROAD once for each corner, with that corner's Liberty alone, the project's constraints, propagated clocks
+and the flow's OpenRCX extraction, and takes the worst endpoint of every path group, setup and recovery
+against hold and removal. The route violations are the detailed router's count, checked against the entries
+of its report. The bench fails on a missing report, a line it cannot read or a missing corner or clock.
+
+The figures below come from ``signoff sim signoff/perlite.toml flow`` on 416f647 (2026-12-25), on the routed
+layout with OpenRCX parasitics. Each worst path lies in the ckr group.
+
+========================== =============== ============ =================================================
+Figure                     Limit           Value        Worst endpoint
+========================== =============== ============ =================================================
+route violations           0               0
+setup slack at slow (ns)   at least 0      0.1925       output fine[127]
+hold slack at slow (ns)    at least 0      0.1966       u_loop.integ_product[1]
+setup slack at fast (ns)   at least 0      0.8959       q_sample[10], from the input q[10]
+hold slack at fast (ns)    at least 0      0.0815       u_loop.integ_product[1]
+cells                                      13,354       2,142 of them flops, without fill
+die (um)                                   672.8 square 452,687 um2, 56.1% of the core in cells
+========================== =============== ============ =================================================
+
+The flow took 18.8 minutes with two threads in that run, 15.1 of them in detailed routing, and the bench
+34.9 core-minutes. Two earlier hand runs of flow/run.sh on the same day, with the machine more heavily
+loaded, took 40.8 core-minutes (the stage reports on) and 41.5 (at 60% utilisation, not kept, since it
+saved nothing). Detailed routing starts from 4,214 violations, nearly all Metal2 spacing and shorts at cell
+pins, and clears them in four iterations. Three antenna diodes then go in, and a second pass clears the 95
+violations around them. The flow's own lvs target is not run, since it fails as installed, and the GDS is
+written but not checked by DRC.
 
 Band bank
 ---------
@@ -352,6 +433,5 @@ Runs not made
 - The reference spur: the DCO-and-bank bench driven by the locked code sequence is not built.
 - The chip's benches on the extracted band bank: dco_tune, dco_start, the divider, the model's fit and the
   loop bench still simulate the bank's schematic.
-- The logic's OpenROAD flow and its slack.
 - The loop bench at the crossings of the specification's ranges. Every other block's shortest bench was run
   there (Corner crossings, Results).

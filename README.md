@@ -41,13 +41,14 @@ the band bank's loss, which comes from its own configuration on its extracted la
 | model agreement (%) | at most 20 | 16.6 at tt (settling run 16.6, ten-period run 4.1), 10.4 at slow, 7.1 at fast | loop bench |
 | power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
 | jitter, figure of merit, ISF ratio, reference spur | see the specification | not run | benches not built |
+| logic flow: route violations, worst setup and hold slack at slow and fast (ns) | 0, at least 0 | 0; setup 0.1925 at slow and 0.8959 at fast, hold 0.1966 at slow and 0.0815 at fast, with a 5% derate; 13,354 cells on 672.8 um square | routed layout with OpenRCX parasitics, `signoff sim` of the flow bench on 416f647 (2026-12-25) |
 | band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
 
 Both commands install what they need (the Python packages in requirements.txt) on a fresh machine of this
-kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys, OpenSTA (sta) and the IHP SG13G2 kit
-under $PDK_ROOT.
+kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys, OpenSTA (sta), OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT.
 
 | command | what it does |
 |---|---|
@@ -58,7 +59,9 @@ Other targets: `make signoff` runs every configuration in signoff/ and prints th
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
 plots in doc/. `make power` makes the logic's power estimate at CORNER (tt by default) from the
 model with the plan's typical parameters, in about half a minute. `make layout` writes the band bank's GDS to
-build/layout from its KLayout script, and `make signoff` and CI run it before sign-off.
+build/layout from its KLayout script, and `make signoff` and CI run it before sign-off. `make flow` runs the
+logic through the kit's stock OpenROAD flow into build/flow with two threads and prints the flow bench's
+figures from it (19 to 30 minutes and 35 to 42 core-minutes in hand runs of 2026-12-25).
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
@@ -101,6 +104,12 @@ The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit 
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
 runs at tt, 2026-12-23), an estimated 3% of CI's core-minutes. Every bench that holds the bank is to simulate its
 extracted layout, which cannot be grouped, so the schematic keeps its 31 slices.
+
+The flow bench runs the whole OpenROAD flow once with two threads, which signoff counts as one core. It
+took 18.8 minutes and 34.9 core-minutes in a `signoff sim` on 416f647 (2026-12-25), and 40.8 and 41.5
+core-minutes in two hand runs of the same day on a more heavily loaded machine, against the 90 that the plan
+gives every bench still to come (architecture, Simulation time). Detailed routing takes about four fifths
+of it.
 
 The band bank's own configuration, run alone with one core, took 2.5 minutes and 2.4 core-minutes: DRC in the
 kit's KLayout deck 1.6 minutes, LVS and extraction a few seconds, the bank bench 0.6 to 0.7 CPU minutes a
@@ -147,4 +156,5 @@ layout`, and LVS must fail on it (band_bank sign-off run on 6617280, 2026-12-25,
 | tb/ | the logic bench, the reset test and the unit testbenches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the band bank's KLayout script, which places the kit's PCells and draws their wires, and the script that plots it |
+| flow/ | the logic's run through the stock OpenROAD flow: its script, configuration, constraints, routing tracks and global-routing settings |
 | doc/ | datasheet, design review, failure log, register map and plots |
