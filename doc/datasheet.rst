@@ -318,8 +318,8 @@ paths too.
 
 The flow bench (benches/flow.py) runs flow/run.sh in its own folder. It then opens the final database in
 OpenROAD once for each corner, with that corner's Liberty alone, the project's constraints, propagated clocks
-and the flow's OpenRCX extraction, and takes the worst endpoint of every path group, setup and recovery
-against hold and removal. The route violations are the detailed router's count, checked against the entries
+and the flow's OpenRCX extraction, and takes the worst endpoint of every path group, for setup and recovery
+and for hold and removal. The route violations are the detailed router's count, checked against the entries
 of its report. The bench fails on a missing report, a line it cannot read or a missing corner or clock.
 
 The figures below come from ``signoff sim signoff/perlite.toml flow`` on 416f647 (2026-12-25), on the routed
