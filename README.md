@@ -47,13 +47,14 @@ layout. The reference spur comes from a hand run of the spur bench. The datashee
 | reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
 | ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
 | figure of merit | see the specification | not run | bench not built |
+| logic flow: route violations, worst setup and hold slack at slow and fast (ns) | 0, at least 0 | 0; setup 0.1925 at slow and 0.8959 at fast, hold 0.1966 at slow and 0.0815 at fast, with a 5% derate; 13,354 cells on 672.8 um square | routed layout with OpenRCX parasitics, `signoff sim` of the flow bench on 416f647 (2026-12-25) |
 | band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
 
 Both commands install what they need (the Python packages in requirements.txt) on a fresh machine of this
-kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys, OpenSTA (sta) and the IHP SG13G2 kit
-under $PDK_ROOT.
+kind, which carries ngspice 45, Verilator, Icarus Verilog, Yosys, OpenSTA (sta), OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT.
 
 | command | what it does |
 |---|---|
@@ -69,7 +70,9 @@ parameters and DCO in a few seconds; the jitter bench itself waits for the dco_n
 budget). `make spur` runs the spur bench with one core at slow, the only corner of its row. It fits and runs
 the model as the model bench does and drives the DCO deck with the model's locked codes, and `make plot-spur`
 draws doc/spur_slow.png from its folder. `make layout` writes the band bank's GDS to build/layout from its
-KLayout script, and `make signoff` and CI run it before sign-off.
+KLayout script, and `make signoff` and CI run it before sign-off. `make flow` runs the logic through the kit's
+stock OpenROAD flow into build/flow with two threads and prints the flow bench's figures from it (19 to 30
+minutes and 35 to 42 core-minutes in hand runs of 2026-12-25).
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
@@ -131,6 +134,12 @@ The spur bench runs at slow only. In a hand run on 8063c46 (2026-12-25, beside a
 machine) it took 8.3 core-minutes: the model's fit 3.1, the warm run 0.7, the record of 16 reference periods
 1.9 and the same record with the codes held 1.7.
 
+The flow bench runs the whole OpenROAD flow once with two threads, which signoff counts as one core. It
+took 18.8 minutes and 34.9 core-minutes in a `signoff sim` on 416f647 (2026-12-25), and 40.8 and 41.5
+core-minutes in two hand runs of the same day on a more heavily loaded machine, against the 90 that the plan
+gives every bench still to come (architecture, Simulation time). Detailed routing takes about four fifths
+of it.
+
 The band bank's own configuration, run alone with one core, took 2.5 minutes and 2.4 core-minutes: DRC in the
 kit's KLayout deck 1.6 minutes, LVS and extraction a few seconds, the bank bench 0.6 to 0.7 CPU minutes a
 corner for its 32 runs, and the planted fault 5 seconds (band_bank sign-off run on 6617280, 2026-12-25).
@@ -176,4 +185,5 @@ layout`, and LVS must fail on it (band_bank sign-off run on 6617280, 2026-12-25,
 | tb/ | the logic bench, the reset test and the unit testbenches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the band bank's KLayout script, which places the kit's PCells and draws their wires, and the script that plots it |
+| flow/ | the logic's run through the stock OpenROAD flow: its script, configuration, constraints, routing tracks and global-routing settings |
 | doc/ | datasheet, design review, failure log, register map and plots |
