@@ -52,7 +52,7 @@ Figures from ``signoff run signoff/perlite.toml`` in the CI check on a clean clo
 schematic simulations unless marked, with the band bank's extraction in every bench that holds it
 ("extracted bank"). That check ran beside other jobs that took three to four of the eight cores, so its
 times are long. Its divider bench stopped at tt and 125 C, and that row's figures come from a hand run of
-the bench on a later commit whose only change is the bench's band search (Divider's band at lock, in the
+the bench on b3cb339, whose change for the divider is its band search (Divider's band at lock, in the
 design failures). Every DCO deck in that run simulates the fine bank's static units as one group of each
 state, and the whole bank is run once at each corner against them. Limits are the
 specification's, except those of bias_restart and model_lock, which are the project's own rows. Rows that
@@ -135,7 +135,7 @@ are not run stand in signoff/pending with their reasons.
      - schematic
    * - divider_retime slack (ps)
      - at least 30
-     - 70.5 (-40 C), TT125 (125 C)
+     - 70.5 (-40 C), 61.5 (125 C)
      - 67.1 (-40 C), 70.9 (125 C)
      - 47.4 (-40 C), 40.3 (125 C)
      - schematic, extracted bank, clk from dco_buffer on a running tank

@@ -570,7 +570,8 @@ Divider's band at lock
    plan's band step of 16.6 fF. The extracted bank steps by 11 to 14.6 fF, so at tt and 125 C the bench chose
    band 11, whose clk ran at 3.9594 GHz, outside the bench's 1% window, and the bench stopped (CI check of
    dc4eb8a, extracted bank). The bench now moves one band towards 4.0 GHz and runs again, up to three runs,
-   as band search would. At tt and 125 C it then read BANDFIX (hand run of 2026-12-25, extracted bank).
+   as band search would. At tt and 125 C it then ran band 10 on its second run and read 61.5 ps of
+   retiming slack (hand run of the divider bench at tt on b3cb339, 2026-12-25, extracted bank).
 
 TDC and reference path
 ----------------------
