@@ -1,7 +1,7 @@
 import csv
 import re
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -152,9 +152,13 @@ def source_levels(grid, isfs, densities, resistor_noise, gm, tank, q_max):
     return levels
 
 
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
 def measure(folder):
     folder = Path(folder)
-    started = time.process_time()
     cells_text = spice.cells(CELLS)
     inductance = isf_bench.coil_inductance(cells_text)
 
@@ -174,7 +178,7 @@ def measure(folder):
     isfs = {node: isf.periodic_interpolate(values["phases"], values["isf"], grid)
             for node, values in split["nodes"].items()}
 
-    noise_started = time.process_time()
+    noise_started = cpu_seconds()
     resistors = resistor_lines(cells_text)
     densities = device_noise(folder, devices, resistors, points)
     tank, tank_total, impedance = tank_noise(folder, float(np.mean(points["ct"])), reference["frequency"])
@@ -184,8 +188,8 @@ def measure(folder):
     totals = {key: sum(level[key]["white"] + level[key]["low"] for level in levels.values()) for key in OFFSETS}
     return {"split": split, "grid": grid, "isfs": isfs, "levels": levels, "totals": totals, "power": power,
             "frequency": reference["frequency"], "q_max": reference["q_max"], "tank_total": tank_total,
-            "impedance": impedance, "densities": densities, "noise_minutes": (time.process_time() - noise_started) / 60,
-            "devices": len(devices) * isf_bench.BIAS_POINTS + len(resistors), "started": started}
+            "impedance": impedance, "densities": densities, "noise_minutes": (cpu_seconds() - noise_started) / 60,
+            "devices": len(devices) * isf_bench.BIAS_POINTS + len(resistors)}
 
 
 def write_levels(path, result):
