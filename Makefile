@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: deps test unit pytest model loop spur isf isf-plot power jitter run layout extracted signoff pending plots plot-spur clean crossings crossing-runs
+.PHONY: deps test unit pytest model loop spur isf isf-plot noise noise-plot jitter-bench power jitter run layout extracted signoff pending plots plot-spur clean crossings crossing-runs
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -36,6 +36,19 @@ isf: deps extracted
 ISF_RUN ?= $(BUILD)/isf/tt/spec/isf/tt
 isf-plot: deps
 	$(PYTHON) benches/plot_isf.py $(ISF_RUN)
+
+# the dco_noise bench at CORNER, by hand; it needs the extracted band bank
+noise: deps extracted
+	signoff sim signoff/perlite.toml dco_noise --corner $(CORNER) -j 1 --samples 0 --out $(BUILD)/dco_noise/$(CORNER)
+
+# the phase noise plot from a run of the dco_noise bench at slow, by default the one that make noise leaves
+NOISE_RUN ?= $(BUILD)/dco_noise/slow/spec/dco_noise/slow
+noise-plot: deps
+	$(PYTHON) benches/plot_noise.py $(NOISE_RUN) --label slow
+
+# the jitter bench at tt: the loop fitted there and the DCO's phase noise from its own dco_noise runs
+jitter-bench: deps extracted
+	signoff sim signoff/perlite.toml jitter --corner tt -j 1 --samples 0 --out $(BUILD)/jitter_bench
 
 power: deps
 	$(PYTHON) benches/logic_power.py --corner $(CORNER) --out $(BUILD)/logic_power
@@ -90,6 +103,7 @@ plots: deps layout
 	$(PYTHON) benches/plot_loop.py $(BUILD)/signoff/perlite/spec/loop/tt
 	$(PYTHON) benches/plot_spur.py $(BUILD)/signoff/perlite/spec/spur/slow
 	$(PYTHON) benches/plot_isf.py $(BUILD)/signoff/perlite/spec/isf/tt
+	$(PYTHON) benches/plot_noise.py $(BUILD)/signoff/perlite/spec/dco_noise/slow --label slow
 
 plot-spur: deps
 	$(PYTHON) benches/plot_spur.py $(BUILD)/signoff/perlite/spec/spur/slow
