@@ -10,7 +10,13 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OFFSETS = (1e5, 1e6)
-SHOWN = 5
+SHOWN = 4
+
+# devices that come in matched pairs are drawn as one source
+GROUPS = {"xm_left": "pair", "xm_right": "pair", "xm_tail_a": "tail halves", "xm_tail_b": "tail halves",
+          "xm_start": "start-up tail", "xr_bias_a": "tail gate resistors", "xr_bias_b": "tail gate resistors",
+          "coil": "coil", "band_bank": "band and fine banks", "fine_bank": "band and fine banks",
+          "tank_other": "rest of the tank deck"}
 
 
 def read_levels(path):
@@ -22,7 +28,11 @@ def read_levels(path):
             raise ValueError(f"{path} is not a dco_noise table")
         for row in reader:
             parts = [10 ** (float(row[key]) / 10) if row[key] else 0.0 for key in ("white_dbc", "low_dbc")]
-            sources.setdefault(row["source"], {})[float(row["offset_hz"])] = parts
+            if row["source"] not in GROUPS:
+                raise ValueError(f"{path}: unknown source {row['source']}")
+            levels = sources.setdefault(GROUPS[row["source"]], {})
+            offset = float(row["offset_hz"])
+            levels[offset] = [a + b for a, b in zip(levels.get(offset, [0.0, 0.0]), parts)]
     if not sources or any(sorted(levels) != list(OFFSETS) for levels in sources.values()):
         raise ValueError(f"{path} does not hold every source at {OFFSETS} Hz")
     return sources
