@@ -230,12 +230,19 @@ are not run stand in signoff/pending with their reasons.
      - 0.658
      - 0.800
      - schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25), see Impulse sensitivity
-   * - fom_1mhz
-     - 
+   * - fom_1mhz, DCO figure of merit at 1 MHz (dB)
+     - at most -172 at slow
+     - -170.10
+     - -171.50, missed
      - not run
-     - 
-     - 
-     - benches not built
+     - extracted band bank and schematic elsewhere, estimate; dco_noise bench, hand runs on fb39867
+       (2026-12-25), see DCO phase noise
+   * - fom_100khz, at 100 kHz (dB)
+     - stretch, at most -165
+     - -164.03
+     - -164.86
+     - not run
+     - as fom_1mhz
 
 The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from the loop bench's run at tt in
 the CI check of 3326213 (schematic): the model and the settling run from the 100 ps step on, and the
@@ -375,6 +382,162 @@ kick of the same charge on its tank or on its centre tap at tt moved on from its
 1.5% by 3 ns (hand runs of single kicks with the bench's deck on 0f1c623, 2026-12-25, schematic). That slow part acts on noise below about 10 MHz
 from the carrier, where the split tail's effective ISF is therefore larger than the table gives. A tail
 half pushed towards triode has channel noise that follows its channel conductance rather than its gm.
+
+DCO phase noise
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient run, so the DCO's phase
+noise is an estimate from the simulated ISFs and the devices' own noise at the points of the cycle. The
+dco_noise bench runs the split core at band 16 and fine code 128 with the isf bench's own functions: the
+run without kicks and the runs kicked on the tank and on the coil's centre tap (Impulse sensitivity). Every
+terminal voltage of the core's devices is averaged over that run's whole cycles at 48 bias points. At each
+point a lone copy of each device, its terminals on sources at those voltages, gets a .noise run whose output
+is its short-circuit drain current, at one frequency a decade from 100 kHz to 1 GHz. The density at 1 GHz is
+taken as the white level, and what lies above it at 100 kHz and 1 MHz as the low-frequency excess, mostly
+flicker. A source of density S(x) at the bias point x has the effective ISF Gamma sqrt(S(x) / i_n0^2), with
+i_n0^2 the mean of S over the cycle. Its white part then gives L(df) = Gamma_eff,rms^2 i_n0^2 / (2 q_max^2
+(2 pi df)^2) and its low-frequency excess c0^2 i_n0^2 / (8 q_max^2 (2 pi df)^2), where c0 is twice the
+cycle's mean of Gamma_eff. The sources are uncorrelated, so their L add, and FOM = L(df) - 20 log10(f0 / df) +
+10 log10(P_dco / 1 mW). The noise decks run on ngspice's default solver, because KLU breaks .noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - noise
+     - ISF
+   * - pair, xm_left and xm_right
+     - drain current of a lone copy at each bias point
+     - half the tank's, since each drives one side of the tank against ground
+   * - tail halves xm_tail_a and xm_tail_b, start-up tail xm_start
+     - drain current of a lone copy at each bias point
+     - the centre tap's
+   * - tail gate resistors xr_bias_a and xr_bias_b
+     - open-circuit voltage of a lone copy at the gate's mean voltage, times the tail half's gm at each
+       bias point, at the offsets only, since the gate network's 30 MHz corner keeps it from f0
+     - the centre tap's
+   * - coil, band bank, fine bank and the rest of the tank deck
+     - 4kT Re(Y) of the tank with its core taken out and the centre tap held at its mean voltage, from one
+       .noise point at f0 split by device, stationary
+     - the tank's
+
+P_dco is the core's supply power in the run without kicks: the mean supply voltage at the core times its
+mean current, the sum of the tail devices' drain currents at the bias points. The figures below come from
+hand runs of ``signoff sim signoff/perlite.toml dco_noise`` on fb39867 (2026-12-25), with the extracted band
+bank and schematic elsewhere, and every L and FOM is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (dBc/Hz)
+     - tt, 100 kHz
+     - tt, 1 MHz
+     - slow, 100 kHz
+     - slow, 1 MHz
+   * - pair, xm_left
+     - -92.3
+     - -118.2
+     - -93.3
+     - -119.5
+   * - pair, xm_right
+     - -92.3
+     - -118.3
+     - -93.3
+     - -119.5
+   * - tail half xm_tail_a
+     - -85.6
+     - -115.4
+     - -87.1
+     - -116.9
+   * - tail half xm_tail_b
+     - -85.7
+     - -115.5
+     - -87.2
+     - -117.0
+   * - start-up tail xm_start
+     - -103.1
+     - -132.8
+     - -109.0
+     - -138.6
+   * - gate resistor xr_bias_a
+     - -93.0
+     - -113.0
+     - -96.0
+     - -116.0
+   * - gate resistor xr_bias_b
+     - -93.0
+     - -113.0
+     - -96.1
+     - -116.1
+   * - coil
+     - -106.1
+     - -126.1
+     - -105.9
+     - -125.9
+   * - band bank
+     - -120.7
+     - -140.7
+     - -119.3
+     - -139.3
+   * - fine bank
+     - -123.8
+     - -143.8
+     - -124.9
+     - -144.9
+   * - rest of the tank deck
+     - -132.1
+     - -152.1
+     - -131.9
+     - -151.9
+   * - total
+     - -81.13
+     - -107.20
+     - -82.74
+     - -109.38
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+   * - f0 (GHz)
+     - 3.9551
+     - 3.8601
+   * - q_max (pC)
+     - 1.6367
+     - 1.7852
+   * - P_dco (mW)
+     - 8.025
+     - 9.143
+   * - tank's parallel resistance from its noise (ohm)
+     - 248.6
+     - 215.8
+   * - rms of the tank ISF and of the centre tap's ISF
+     - 0.905, 0.311
+     - 0.819, 0.248
+   * - fom_1mhz (dB, at most -172 at slow)
+     - -170.10
+     - -171.50
+   * - fom_100khz (dB, stretch, at most -165)
+     - -164.03
+     - -164.86
+   * - CPU of the bench (core-minutes)
+     - 4.63
+     - 4.67
+
+fom_1mhz is missed at slow by 0.5 dB, and the failure log gives the cause (Design failures, DCO figure of
+merit). At 1 MHz the tail's gate resistors and the tail halves' flicker lead, both through the centre tap's
+one-signed ISF and its c0, and the pair's white noise comes next. At 100 kHz the tail halves' flicker alone is
+about 6 dB above the pair, the next source. phase_noise_slow.png beside this datasheet shows the largest
+sources and the total at slow, drawn by benches/plot_noise.py from that run: each source's white part falls as
+1/f^2 and its low-frequency part follows the power law through its two offsets.
+
+Several parts are left out. The bias block's own noise on vb_tail, which reaches both tail gates together,
+is not in the sum. The split core's slow phase tail after a kick (Impulse sensitivity) makes the centre tap's
+ISF larger below about 10 MHz than the bench reads. The white level at 1 GHz stands for the noise near f0
+and its harmonics, and the buffers that the tank drives are not in the tank's noise deck. The dco_noise bench
+has not run at fast, nor in a CI check.
 
 Jitter budget
 -------------

@@ -530,6 +530,17 @@ Tail ISF ratio
 
    The row isf_tail stays pending.
 
+DCO figure of merit
+   The DCO's figure of merit at 1 MHz reads -171.50 dB at slow against at most -172, and -170.10 dB at tt
+   (dco_noise bench, hand runs on fb39867, 2026-12-25, extracted band bank and schematic elsewhere,
+   estimate). At slow and 1 MHz the total of -109.38 dBc/Hz is led by the tail's two gate resistors (-113.1
+   together), whose 10 kohm of thermal noise reaches the tail halves' gates whole below the gate network's
+   30 MHz corner, then by the tail halves' flicker (-113.9 together) and the pair's white noise (-116.5
+   together). The coil, the largest stationary source, gives -125.9. The first two act through the centre
+   tap's ISF, which keeps one sign over the cycle, so its c0 (Tail ISF ratio) turns the tail's low-frequency
+   noise into close-in phase noise. A smaller gate resistor lowers the first source without moving the
+   coupling at f0, where the gate node is set by the capacitive divider.
+
 Divider
 -------
 
