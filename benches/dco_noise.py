@@ -17,6 +17,7 @@ from meas.netlist import instance_model, subcircuits  # noqa: E402
 CELLS = ["coil", "dco_core", "band_bank", "varactor_unit", "varactor_group", "dco_buffer", "bias"]
 
 OFFSETS = {"100khz": 1e5, "1mhz": 1e6}
+BOLTZMANN = 1.380649e-23
 
 # .noise at one point a decade; the top point stands for the white level, which near f0 and its
 # harmonics is what the rms of the isf weights
@@ -212,7 +213,7 @@ def report(result):
         print(f"l_{key}_dbc = {noise.dbc(result['totals'][key]):.2f}")
     for node, values in result["isfs"].items():
         print(f"{node}_isf_rms = {isf.rms(result['grid'], values):.5f}")
-    print(f"tank_parallel_ohm = {1.3806e-23 * 4 * (spice.corner()['temp'] + 273.15) / result['tank_total']:.1f}")
+    print(f"tank_parallel_ohm = {4 * BOLTZMANN * (spice.corner()['temp'] + 273.15) / result['tank_total']:.1f}")
     print(f"f0_ghz = {result['frequency'] / 1e9:.5f}")
     print(f"q_max_pc = {result['q_max'] * 1e12:.4f}")
     print(f"p_dco_mw = {result['power'] * 1e3:.4f}")

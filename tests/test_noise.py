@@ -167,3 +167,9 @@ def test_device_deck_holds_one_noise_run_a_copy_and_refuses_a_missing_probe():
     del points["gate_a"]
     with pytest.raises(MeasurementError):
         bench.device_deck(devices, resistors, points)
+
+
+def test_phase_noise_for_another_corner_than_the_run_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(MeasurementError):
+        bench.dco_phase_noise("slow")

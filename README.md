@@ -23,10 +23,10 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 ## Results
 
 Figures from the CI check on a clean clone of 3326213 (2026-12-25): `signoff run signoff/perlite.toml`,
-every bench at tt, slow and fast, ending in SIGNOFF OPEN. The ISF row comes from hand runs of the isf
-bench, which that check did not hold. All are schematic simulations or model runs, except
-the band bank's loss, which comes from its own configuration on its extracted layout, and the reference spur,
-which comes from a hand run of the spur bench with the extracted band bank. The datasheet
+every bench at tt, slow and fast, ending in SIGNOFF OPEN. The ISF, figure of merit and jitter rows come from hand runs of
+the isf, dco_noise and jitter benches, which that check did not hold. All are schematic simulations or model runs, except
+the band bank's loss, which comes from its own configuration on its extracted layout, and the reference spur
+and the DCO's figure of merit, which come from hand runs with the extracted band bank. The datasheet
 (doc/datasheet.rst) has every row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
@@ -45,7 +45,7 @@ which comes from a hand run of the spur bench with the extracted band bank. The 
 | jitter (ps rms) | at most 1.5 at tt | not judged: 0.756 from the budget on the plan's parameters and DCO, 0.735 on the loop fitted at tt with the plan's DCO (hand runs of 2026-12-25, budget on 3e29343) | model, estimate; the DCO's phase noise bench is not built |
 | reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
 | ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
-| figure of merit | see the specification | not run | bench not built |
+| DCO figure of merit at 1 MHz (dB) | at most -172 at slow | -171.50 at slow (-170.10 at tt), missed; at 100 kHz -164.86 and -164.03 against the stretch -165 | extracted band bank and schematic elsewhere, estimate; dco_noise bench, hand runs on fb39867 (2026-12-25) |
 | band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
@@ -64,8 +64,9 @@ start, wall time and core-minutes, and the device count of the perlite level; `m
 plots in doc/. `make isf` runs the isf bench at CORNER into build/isf, and `make isf-plot` draws doc/isf_tail.png from its
 run at tt (ISF_RUN names another). `make power` makes the logic's power estimate at CORNER (tt by default) from the model with the
 plan's typical parameters, in about half a minute. `make jitter` prints the jitter budget on the plan's loop
-parameters and DCO in a few seconds; the jitter bench itself waits for the dco_noise bench (datasheet, Jitter
-budget). `make spur` runs the spur bench with one core at slow, the only corner of its row. It fits and runs
+parameters and DCO in a few seconds, and `make jitter-bench` runs the jitter bench at tt, which fits the loop there
+and takes the DCO's phase noise from its own dco_noise runs. `make noise` runs the dco_noise bench at CORNER into
+build/dco_noise, and `make noise-plot` draws doc/phase_noise_slow.png from its run at slow (NOISE_RUN names another). `make spur` runs the spur bench with one core at slow, the only corner of its row. It fits and runs
 the model as the model bench does and drives the DCO deck with the model's locked codes, and `make plot-spur`
 draws doc/spur_slow.png from its folder. `make layout` writes the band bank's GDS to build/layout from its
 KLayout script, and `make signoff` and CI run it before sign-off.
@@ -112,6 +113,12 @@ The isf bench, which no CI check has run yet, took 7.0 to 7.4 core-minutes a cor
 block (1,960 devices) and 1.5 ms for the plain-tail DCO (1,897), 201 points a cycle. Each core runs 46 ns
 once without kicks and once for each kicked node, since the 22 kicks a node stand 2 ns apart for the tank's
 amplitude to recover, and every run needs its unkicked twin with the same time points.
+
+The dco_noise bench took 4.6 and 4.7 core-minutes at tt and slow in hand runs on fb39867 (2026-12-25, two
+ngspice processes side by side): the isf bench's warm run and its three runs of the split core at 2.1 ms a
+point (1,960 devices, 201 points a cycle), and 0.14 core-minutes for .noise on 242 lone copies and the tank.
+CI runs it at tt, slow and fast, because the stretch row fom_100khz names no corner. The jitter bench runs at
+tt alone and repeats those runs after the model bench's fit, since benches share no results.
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
