@@ -539,7 +539,14 @@ DCO figure of merit
    together). The coil, the largest stationary source, gives -125.9. The first two act through the centre
    tap's ISF, which keeps one sign over the cycle, so its c0 (Tail ISF ratio) turns the tail's low-frequency
    noise into close-in phase noise. A smaller gate resistor lowers the first source without moving the
-   coupling at f0, where the gate node is set by the capacitive divider.
+   coupling at f0, where the gate node is set by the capacitive divider. Attempt (hand run of the dco_noise
+   bench at slow on a copy of 8269007 with the change, 2026-12-25, extracted band bank, estimate):
+
+   1. Gate resistors of 2.5 kohm (l=4.75u) in place of 10 kohm: -172.79 dB at slow, the resistors at -118.4
+      together and the total at -110.66 dBc/Hz, with f0 at 3.8622 GHz against 3.8601. Not kept, since
+      every bench that holds the core would need its runs again.
+
+   The row fom_1mhz stays pending.
 
 Divider
 -------
