@@ -214,10 +214,11 @@ are not run stand in signoff/pending with their reasons.
      - analog blocks: schematic, ten-period run; logic: estimate (see Logic power)
    * - jitter (ps rms)
      - at most 1.5 at tt
-     - not judged; 0.756 from the budget on the plan's parameters and DCO, 0.735 on the loop fitted at tt
+     - 0.763 (DCO phase noise 0.372)
      - 
      - 
-     - model, estimate, hand runs (see Jitter budget); the DCO's phase noise bench is not built
+     - model on the loop fitted at tt and the DCO's noise from dco_noise (schematic, estimate); jitter bench,
+       hand run on f0fc8d3 (2026-12-25), see Jitter budget
    * - ref_spur, larger sideband at the reference offset (dBc)
      - at most -40 at slow
      - 
@@ -652,12 +653,45 @@ loop suppresses the DCO's noise below its bandwidth. The tests hold the model to
 these differences: the TDC row from 0.58 to 0.70 ps, the DCO rows within 15% and 10%, the reference row
 under 0.05 ps and the total within 10%.
 
-The specification's jitter row needs the DCO's phase noise at tt from the dco_noise bench. benches/jitter.py
-takes it from ``dco_phase_noise(corner)`` in that bench's module, as L at 100 kHz and 1 MHz in dBc/Hz under
-the keys l_100khz_dbc and l_1mhz_dbc. It fits the loop with the model bench's fit (2.8 core-minutes in the
-hand run, of which the TDC run took 1.3 and the timing run 0.75) and takes the band nearest 4.000 GHz at
-fine level 128, as band search does. Until that module exists the bench stops with an error that names it,
-it stays out of the sign-off configuration, and the row jitter stays on the pending list.
+The jitter bench (benches/jitter.py in the sign-off configuration, tt alone) judges the specification's row
+on the circuit's own DCO. It fits the loop with the model bench's fit, takes the band nearest 4.000 GHz at
+fine level 128, as band search does, and takes the DCO's phase noise from ``dco_phase_noise(corner)`` in the
+dco_noise bench's module, which repeats that bench's runs in the jitter bench's own folder (DCO phase noise)
+and returns L at 100 kHz and 1 MHz. Its hand run of ``signoff sim signoff/perlite.toml jitter`` at tt on
+f0fc8d3 (2026-12-25, extracted band bank and schematic elsewhere) took 7.4 core-minutes and gave the
+figures below, a model estimate on the schematic DCO's noise estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - jitter bench at tt
+   * - lock band, fine level, fine unit there (kHz)
+     - 13, 116.5, 263.5
+   * - TDC step (ps), NORM
+     - 11.80, 339
+   * - open-loop crossover (MHz), phase margin (degrees)
+     - 0.937, 58.3
+   * - closed-loop 3 dB point (MHz), peaking (dB), noise bandwidth (MHz)
+     - 1.412, 2.36, 2.300
+   * - DCO's L at 100 kHz and 1 MHz (dBc/Hz)
+     - -81.13, -107.20
+   * - TDC quantisation (ps rms, share)
+     - 0.653, 73.3%
+   * - DCO phase noise (ps rms, share)
+     - 0.372, 23.8%
+   * - DCO quantisation (ps rms, share)
+     - 0.125, 2.7%
+   * - reference path (ps rms)
+     - 0.038
+   * - jitter, rj_ps (at most 1.5)
+     - 0.763
+
+The circuit's DCO gives 0.372 ps against 0.293 with the plan's DCO on the loop fitted at tt, mostly because
+its L at 1 MHz is 1.8 dB above the plan's -109.0 dBc/Hz. Its 1/f^3 part, which lifts L at 100 kHz 6 dB above
+a 1/f^2 line through the 1 MHz point, is largely suppressed by the loop below its bandwidth. The fit in this
+run simulates the extracted band bank, so band 13 comes nearest 4.000 GHz, not band 18 as in the earlier run
+on the bank's schematic.
 
 Reference spur
 --------------
@@ -796,8 +830,8 @@ until the tank's fixed capacitance is rebalanced, and the pending row band_bank_
 Runs not made
 -------------
 
-- Phase noise and the figure of merit: the .noise runs are not built, so the jitter
-  budget has no DCO phase noise of the circuit's own and its row is not judged (Jitter budget).
+- The dco_noise bench at fast, and dco_noise and jitter in a CI check. Both were run by hand only, dco_noise
+  at tt and slow and jitter at tt (DCO phase noise, Jitter budget).
 - The logic's OpenROAD flow and its slack.
 - The loop bench at the crossings of the specification's ranges. Every other block's shortest bench was run
   there (Corner crossings, Results).

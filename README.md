@@ -42,7 +42,7 @@ and the DCO's figure of merit, which come from hand runs with the extracted band
 | lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 168, 173 and 134 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.6 to 99.9 ps | loop bench, two-run form, schematic |
 | model agreement (%) | at most 20 | 16.6 at tt (settling run 16.6, ten-period run 4.1), 10.4 at slow, 7.1 at fast | loop bench |
 | power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
-| jitter (ps rms) | at most 1.5 at tt | not judged: 0.756 from the budget on the plan's parameters and DCO, 0.735 on the loop fitted at tt with the plan's DCO (hand runs of 2026-12-25, budget on 3e29343) | model, estimate; the DCO's phase noise bench is not built |
+| jitter (ps rms) | at most 1.5 at tt | 0.763, of which the DCO's phase noise 0.372 | model on the loop fitted at tt, with the DCO's noise from the dco_noise bench (schematic, extracted band bank, estimate); jitter bench, hand run on f0fc8d3 (2026-12-25) |
 | reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
 | ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
 | DCO figure of merit at 1 MHz (dB) | at most -172 at slow | -171.50 at slow (-170.10 at tt), missed; at 100 kHz -164.86 and -164.03 against the stretch -165 | extracted band bank and schematic elsewhere, estimate; dco_noise bench, hand runs on fb39867 (2026-12-25) |
@@ -118,7 +118,8 @@ The dco_noise bench took 4.6 and 4.7 core-minutes at tt and slow in hand runs on
 ngspice processes side by side): the isf bench's warm run and its three runs of the split core at 2.1 ms a
 point (1,960 devices, 201 points a cycle), and 0.14 core-minutes for .noise on 242 lone copies and the tank.
 CI runs it at tt, slow and fast, because the stretch row fom_100khz names no corner. The jitter bench runs at
-tt alone and repeats those runs after the model bench's fit, since benches share no results.
+tt alone and repeats those runs after the model bench's fit, since benches share no results: 7.4
+core-minutes in a hand run on f0fc8d3 (2026-12-25), the fit 1.7 of them.
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
