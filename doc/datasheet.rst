@@ -217,8 +217,8 @@ are not run stand in signoff/pending with their reasons.
      - 0.763 (DCO phase noise 0.372)
      - 
      - 
-     - model on the loop fitted at tt and the DCO's noise from dco_noise (schematic, estimate); jitter bench,
-       hand run on f0fc8d3 (2026-12-25), see Jitter budget
+     - model on the loop fitted at tt, with the DCO's noise from dco_noise (extracted band bank and schematic
+       elsewhere, estimate); jitter bench, hand run on f0fc8d3 (2026-12-25), see Jitter budget
    * - ref_spur, larger sideband at the reference offset (dBc)
      - at most -40 at slow
      - 

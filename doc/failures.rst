@@ -542,11 +542,11 @@ DCO figure of merit
    coupling at f0, where the gate node is set by the capacitive divider. Attempt (hand run of the dco_noise
    bench at slow on a copy of 8269007 with the change, 2026-12-25, extracted band bank, estimate):
 
-   1. Gate resistors of 2.5 kohm (l=4.75u) in place of 10 kohm: -172.79 dB at slow, the resistors at -118.4
-      together and the total at -110.66 dBc/Hz, with f0 at 3.8622 GHz against 3.8601. Not kept, since
-      every bench that holds the core would need its runs again.
+   1. Gate resistors of 2.5 kohm (l=4.75u) in place of 10 kohm: -172.79 dB, the resistors at -118.4 together.
 
-   The row fom_1mhz stays pending.
+   The total fell to -110.66 dBc/Hz and f0 moved from 3.8601 to 3.8622 GHz. The change was not kept, because
+   every bench that holds the core would have to run again, and the row fom_1mhz stays pending with the
+   figure of the core as built.
 
 Divider
 -------
