@@ -235,15 +235,15 @@ are not run stand in signoff/pending with their reasons.
      - at most -172 at slow
      - -170.10
      - -171.50, missed
-     - not run
+     - -169.63 (the row binds at slow)
      - extracted band bank and schematic elsewhere, estimate; dco_noise bench, hand runs on fb39867
        (2026-12-25), see DCO phase noise
    * - fom_100khz, at 100 kHz (dB)
      - stretch, at most -165
      - -164.03
      - -164.86
-     - not run
-     - as fom_1mhz
+     - -163.98
+     - as fom_1mhz, fast on 222ed56
 
 The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from the loop bench's run at tt in
 the CI check of 3326213 (schematic): the model and the settling run from the 100 ps step on, and the
@@ -527,6 +527,10 @@ bank and schematic elsewhere, and every L and FOM is an estimate.
      - 4.63
      - 4.67
 
+A hand run at fast on 222ed56 (2026-12-25, of the same kind) read -80.45 and -106.10 dBc/Hz at 100 kHz and 1
+MHz at 4.0487 GHz and 7.270 mW, so fom_1mhz -169.63 dB and fom_100khz -163.98 dB, with the sources in the same
+order, in 5.0 core-minutes.
+
 fom_1mhz is missed at slow by 0.5 dB, and the failure log gives the cause (Design failures, DCO figure of
 merit). At 1 MHz the tail's gate resistors and the tail halves' flicker lead, both through the centre tap's
 one-signed ISF and its c0, and the pair's white noise comes next. At 100 kHz the tail halves' flicker alone is
@@ -538,7 +542,7 @@ Several parts are left out. The bias block's own noise on vb_tail, which reaches
 is not in the sum. The split core's slow phase tail after a kick (Impulse sensitivity) makes the centre tap's
 ISF larger below about 10 MHz than the bench reads. The white level at 1 GHz stands for the noise near f0
 and its harmonics, and the buffers that the tank drives are not in the tank's noise deck. The dco_noise bench
-has not run at fast, nor in a CI check.
+has not run in a CI check.
 
 Jitter budget
 -------------
@@ -830,8 +834,8 @@ until the tank's fixed capacitance is rebalanced, and the pending row band_bank_
 Runs not made
 -------------
 
-- The dco_noise bench at fast, and dco_noise and jitter in a CI check. Both were run by hand only, dco_noise
-  at tt and slow and jitter at tt (DCO phase noise, Jitter budget).
+- dco_noise and jitter in a CI check. Both were run by hand only, dco_noise at every corner and jitter at tt
+  (DCO phase noise, Jitter budget).
 - The logic's OpenROAD flow and its slack.
 - The loop bench at the crossings of the specification's ranges. Every other block's shortest bench was run
   there (Corner crossings, Results).

@@ -45,7 +45,7 @@ and the DCO's figure of merit, which come from hand runs with the extracted band
 | jitter (ps rms) | at most 1.5 at tt | 0.763, of which the DCO's phase noise 0.372 | model on the loop fitted at tt, with the DCO's noise from the dco_noise bench (schematic, extracted band bank, estimate); jitter bench, hand run on f0fc8d3 (2026-12-25) |
 | reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
 | ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
-| DCO figure of merit at 1 MHz (dB) | at most -172 at slow | -171.50 at slow (-170.10 at tt), missed; at 100 kHz -164.86 and -164.03 against the stretch -165 | extracted band bank and schematic elsewhere, estimate; dco_noise bench, hand runs on fb39867 (2026-12-25) |
+| DCO figure of merit at 1 MHz (dB) | at most -172 at slow | -171.50 at slow (-170.10 at tt), missed; at 100 kHz -163.98 at fast (-164.86 at slow, -164.03 at tt) against the stretch -165 | extracted band bank and schematic elsewhere, estimate; dco_noise bench, hand runs on fb39867 (2026-12-25), fast on 222ed56 |
 | band bank loss (kohm) | at least 2.5 | 2.833 at slow (4.691 at tt, 6.847 at fast), at code 31 | extracted layout, band_bank sign-off run on 6617280 (2026-12-25); DRC clean, LVS matched |
 
 ## Commands
