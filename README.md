@@ -22,12 +22,12 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 
 ## Results
 
-Figures from the CI check on a clean clone of 3326213 (2026-12-25): `signoff run signoff/perlite.toml`,
-every bench at tt, slow and fast, ending in SIGNOFF OPEN. The ISF, figure of merit and jitter rows come from hand runs of
-the isf, dco_noise and jitter benches, which that check did not hold. All are schematic simulations or model runs, except
-the band bank's loss, which comes from its own configuration on its extracted layout, and the reference spur
-and the DCO's figure of merit, which come from hand runs with the extracted band bank. The datasheet
-(doc/datasheet.rst) has every row at every corner.
+Figures from the CI check on a clean clone of 3326213 (2026-12-25): `signoff run signoff/perlite.toml`, every
+bench at tt, slow and fast, ending in SIGNOFF OPEN. The ISF, figure of merit and jitter rows come from hand
+runs of the isf, dco_noise and jitter benches, which that check did not hold. All are schematic simulations or
+model runs, except the band bank's loss, which comes from its own configuration on its extracted layout, and
+the reference spur and the DCO's figure of merit, which come from hand runs with the extracted band bank. The
+datasheet (doc/datasheet.rst) has every row at every corner.
 
 | figure | limit | worst over tt, slow, fast | kind |
 |---|---|---|---|
@@ -42,7 +42,7 @@ and the DCO's figure of merit, which come from hand runs with the extracted band
 | lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 168, 173 and 134 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.6 to 99.9 ps | loop bench, two-run form, schematic |
 | model agreement (%) | at most 20 | 16.6 at tt (settling run 16.6, ten-period run 4.1), 10.4 at slow, 7.1 at fast | loop bench |
 | power (mW) | at most 90 at tt | 46.31: 27.83 analog blocks and 18.48 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
-| jitter (ps rms) | at most 1.5 at tt | 0.763, of which the DCO's phase noise 0.372 | model on the loop fitted at tt, with the DCO's noise from the dco_noise bench (schematic, extracted band bank, estimate); jitter bench, hand run on f0fc8d3 (2026-12-25) |
+| jitter (ps rms) | at most 1.5 at tt | 0.763, of which the DCO's phase noise 0.372 | model on the loop fitted at tt, with the DCO's noise from the dco_noise bench (extracted band bank and schematic elsewhere, estimate); jitter bench, hand run on f0fc8d3 (2026-12-25) |
 | reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
 | ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
 | DCO figure of merit at 1 MHz (dB) | at most -172 at slow | -171.50 at slow (-170.10 at tt), missed; at 100 kHz -163.98 at fast (-164.86 at slow, -164.03 at tt) against the stretch -165 | extracted band bank and schematic elsewhere, estimate; dco_noise bench, hand runs on fb39867 (2026-12-25), fast on 222ed56 |
@@ -61,15 +61,17 @@ under $PDK_ROOT.
 
 Other targets: `make signoff` runs every configuration in signoff/ and prints the pending list, each run's
 start, wall time and core-minutes, and the device count of the perlite level; `make plots` redraws the PNG
-plots in doc/. `make isf` runs the isf bench at CORNER into build/isf, and `make isf-plot` draws doc/isf_tail.png from its
-run at tt (ISF_RUN names another). `make power` makes the logic's power estimate at CORNER (tt by default) from the model with the
-plan's typical parameters, in about half a minute. `make jitter` prints the jitter budget on the plan's loop
-parameters and DCO in a few seconds, and `make jitter-bench` runs the jitter bench at tt, which fits the loop there
-and takes the DCO's phase noise from its own dco_noise runs. `make noise` runs the dco_noise bench at CORNER into
-build/dco_noise, and `make noise-plot` draws doc/phase_noise_slow.png from its run at slow (NOISE_RUN names another). `make spur` runs the spur bench with one core at slow, the only corner of its row. It fits and runs
-the model as the model bench does and drives the DCO deck with the model's locked codes, and `make plot-spur`
-draws doc/spur_slow.png from its folder. `make layout` writes the band bank's GDS to build/layout from its
-KLayout script, and `make signoff` and CI run it before sign-off.
+plots in doc/. `make isf` runs the isf bench at CORNER into build/isf, and `make isf-plot` draws
+doc/isf_tail.png from its run at tt (ISF_RUN names another). `make power` makes the logic's power estimate at
+CORNER (tt by default) from the model with the plan's typical parameters, in about half a minute. `make
+jitter` prints the jitter budget on the plan's loop parameters and DCO in a few seconds, and `make jitter-
+bench` runs the jitter bench at tt, which fits the loop there and takes the DCO's phase noise from its own
+dco_noise runs. `make noise` runs the dco_noise bench at CORNER into build/dco_noise, and `make noise-plot`
+draws doc/phase_noise_slow.png from its run at slow (NOISE_RUN names another). `make spur` runs the spur bench
+with one core at slow, the only corner of its row. It fits and runs the model as the model bench does and
+drives the DCO deck with the model's locked codes, and `make plot-spur` draws doc/spur_slow.png from its
+folder. `make layout` writes the band bank's GDS to build/layout from its KLayout script, and `make signoff`
+and CI run it before sign-off.
 
 `make crossings` runs each block's shortest bench, outside CI, at four crossings of the specification's
 ranges (ss cold, ff hot at 1.14 V, and each device corner with the other's resistors and capacitors), two
@@ -115,11 +117,11 @@ once without kicks and once for each kicked node, since the 22 kicks a node stan
 amplitude to recover, and every run needs its unkicked twin with the same time points.
 
 The dco_noise bench took 4.6 and 4.7 core-minutes at tt and slow in hand runs on fb39867 (2026-12-25, two
-ngspice processes side by side): the isf bench's warm run and its three runs of the split core at 2.1 ms a
-point (1,960 devices, 201 points a cycle), and 0.14 core-minutes for .noise on 242 lone copies and the tank.
-CI runs it at tt, slow and fast, because the stretch row fom_100khz names no corner. The jitter bench runs at
-tt alone and repeats those runs after the model bench's fit, since benches share no results: 7.4
-core-minutes in a hand run on f0fc8d3 (2026-12-25), the fit 1.7 of them.
+ngspice processes side by side) and 5.0 at fast on 222ed56: the isf bench's warm run and its three runs of the
+split core at 2.1 ms a point (1,960 devices, 201 points a cycle), and 0.14 core-minutes for .noise on 242 lone
+copies and the tank. CI runs it at tt, slow and fast, because the stretch row fom_100khz names no corner. The
+jitter bench runs at tt alone and repeats those runs after the model bench's fit, since benches share no
+results: 7.4 core-minutes in a hand run on f0fc8d3 (2026-12-25), about 2.8 of them in the fit.
 
 The band bank's 31 switches and 62 bias resistors, grouped into one slice a bit with m on the kit devices,
 read the same frequency to ten digits at band 16 and cut a grouped tuning point by about a quarter (hand
