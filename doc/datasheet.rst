@@ -934,6 +934,7 @@ no transistors to a deck beyond the schematic's.
 Runs not made
 -------------
 
-- The figures of the isf, dco_noise, jitter, spur and flow benches in a CI check: they come from hand runs.
+- The Performance table's figures of the isf, dco_noise, jitter, spur and flow benches come from hand runs.
+  The CI check of f76ac1f (2026-12-25) printed the same figures for each of them.
 - The loop bench at the crossings of the specification's ranges. Every other block's shortest bench was run
   there (Corner crossings, Results).

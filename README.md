@@ -110,6 +110,13 @@ jobs that took three to four of the eight cores throughout. Its specification to
 extraction's wiring capacitors, so its times say little about a quiet machine. The benches added since,
 isf at every corner and spur at slow, took 7.0 to 7.4 and 8.3 core-minutes a run in hand runs of 2026-12-25.
 
+The CI check of f76ac1f (2026-12-25, clean clone, empty HOME, nothing else on the machine) passed in 74
+minutes and 455 core-minutes, ending in SIGNOFF OPEN, with every figure as in the check of dc4eb8a and the
+hand runs. Its loop bench took 226 core-minutes (settling runs 34.8 to 35.6 CPU minutes, ten-period runs
+41.2 to 43.7 each), tdc 32, divider 34, outbuf 27, the flow 33, isf 25, dco_noise 17, jitter 9, spur 9
+and the planted faults 13. The flow started 49 minutes in, since its rows come late in the locked limits,
+and its 17 minutes with two threads ended the specification's part.
+
 The plan (architecture, Simulation time) budgets 75 minutes and 450 core-minutes on these eight cores, with
 the settling run under 40 CPU minutes and the ten-period run under 25, against the 30 minutes that the
 specification aims at. CI meets the 75 minutes, and the core-minutes only on a quiet machine. The loop's runs
