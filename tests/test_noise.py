@@ -17,6 +17,39 @@ Q_MAX = 1.2e-12
 DENSITY = 4e-23
 FREQUENCIES = [1e5, 1e6, 1e7, 1e8, 1e9]
 
+# ngspice's ascii raw file of a .noise run at one point, with values set by hand
+TANK_NOISE = """Title: dco tank without its core, for the noise of its losses
+Date: Fri Dec 25 06:10:03  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 8
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tinoise_spectrum\tcurrent-density
+\t2\tonoise_n.xdco.xcore_copy.nsg13_lv_nmos\tvoltage-density
+\t3\tonoise_n.xdco.xcore_copy.nsg13_lv_nmos_flicker\tvoltage-density
+\t4\tonoise_r.xdco.xcoil.r_plus\tvoltage-density
+\t5\tonoise_n.xdco.xband.xr1.nr1\tvoltage-density
+\t6\tonoise_n.xdco.xband.xr1.nr1_body thermal noise\tvoltage-density
+\t7\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t4.000000000000000e+09
+\t2.000000000000000e-11
+\t3.000000000000000e-10
+\t1.000000000000000e-10
+\t4.000000000000000e-10
+\t0.000000000000000e+00
+\t0.000000000000000e+00
+\t5.000000000000000e-10
+"""
+
+
+def tank_file(folder, text=TANK_NOISE):
+    path = folder / "tank_noise.raw"
+    path.write_text(text)
+    return path
+
 
 def total_db(source):
     return 10 * math.log10(source["white"] + source["low"])
@@ -131,8 +164,8 @@ def test_garbled_missing_or_short_noise_spectra_fail(tmp_path):
         noise.read_spectrum(empty, FREQUENCIES)
 
 
-def test_tank_contributions_by_device():
-    found = noise.read_contributions(CASES / "tank_noise.raw")
+def test_tank_contributions_by_device(tmp_path):
+    found = noise.read_contributions(tank_file(tmp_path))
     totals, total = noise.device_totals(found)
     assert set(totals) == {"n.xdco.xcore_copy.nsg13_lv_nmos", "r.xdco.xcoil.r_plus", "n.xdco.xband.xr1.nr1"}
     assert totals["r.xdco.xcoil.r_plus"] == pytest.approx(16e-20)
@@ -142,10 +175,10 @@ def test_tank_contributions_by_device():
 
 def test_garbled_or_inconsistent_tank_output_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        noise.read_contributions(CASES / "tank_noise_garbled.raw")
+        noise.read_contributions(tank_file(tmp_path, TANK_NOISE.replace("\t4.000000000000000e-10\n", "\t4.0e-10,0.0\n")))
     with pytest.raises(MeasurementError):
         noise.read_contributions(tmp_path / "absent.raw")
-    found = noise.read_contributions(CASES / "tank_noise.raw")
+    found = noise.read_contributions(tank_file(tmp_path))
     found["onoise_r.xdco.xcoil.r_plus"] *= 2
     with pytest.raises(MeasurementError):
         noise.device_totals(found)
