@@ -4,6 +4,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import signal
 
+from meas.waveform import positive
+
 REFERENCE_HZ = 125e6
 RATIO = 32
 BAND = (10e3, 62.5e6)
@@ -24,13 +26,7 @@ class JitterError(ValueError):
 
 
 def _positive(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as exc:
-        raise JitterError(f"{name} {value!r} is not a number") from exc
-    if not math.isfinite(number) or number <= 0:
-        raise JitterError(f"{name} {value!r} must be positive and finite")
-    return number
+    return positive(name, value, JitterError)
 
 
 def _register(name, value):

@@ -5,19 +5,11 @@ from pathlib import Path
 import numpy as np
 
 from meas import isf
-from meas.waveform import MeasurementError
+from meas.waveform import MeasurementError, positive as _positive
 
 TWO_PI = 2 * np.pi
 
 
-def _positive(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as exc:
-        raise MeasurementError(f"{name} {value!r} is not a number") from exc
-    if not math.isfinite(number) or number <= 0:
-        raise MeasurementError(f"{name} {value!r} must be positive and finite")
-    return number
 
 
 def _density(name, values):

@@ -1,8 +1,20 @@
+import math
+
 import numpy as np
 
 
 class MeasurementError(ValueError):
     pass
+
+
+def positive(name, value, error=MeasurementError):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as exc:
+        raise error(f"{name} {value!r} is not a number") from exc
+    if not math.isfinite(number) or number <= 0:
+        raise error(f"{name} {value!r} must be positive and finite")
+    return number
 
 
 def crossings(time, value, level, edge="rise"):
