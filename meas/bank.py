@@ -1,7 +1,7 @@
 import math
 import re
 
-from meas.waveform import MeasurementError
+from meas.waveform import MeasurementError, finite
 
 BITS = 5
 CODES = 1 << BITS
@@ -16,13 +16,7 @@ def admittance(log):
     for name, text in PRINTED.findall(log):
         if name in found:
             raise MeasurementError(f"{name} printed twice")
-        try:
-            value = float(text)
-        except ValueError as exc:
-            raise MeasurementError(f"unreadable {name}: {text!r}") from exc
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is {value}")
-        found[name] = value
+        found[name] = finite(text, name)
     missing = {"g_diff", "b_diff"} - set(found)
     if missing:
         raise MeasurementError(f"no {', '.join(sorted(missing))} in the log")

@@ -1,8 +1,7 @@
 import json
-import math
 import re
 
-from meas.waveform import MeasurementError
+from meas.waveform import MeasurementError, finite as number
 
 CHECKS = {"max": "max_delay/setup", "min": "min_delay/hold"}
 CLOCKS = ("ckr", "div8", "div32", "refb")
@@ -15,16 +14,6 @@ VIOLATION = re.compile(r"^violation type: (.+)$")
 SOURCES = re.compile(r"^srcs:( \S+)*$")
 BOX = re.compile(r"^bbox = \((\S+), (\S+)\) - \((\S+), (\S+)\) on Layer (\S+)$")
 DESIGN_FIELDS = ("cells", "flops", "die_area_um2", "core_area_um2", "cell_area_um2")
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError as exc:
-        raise MeasurementError(f"unreadable {what}: {text!r}") from exc
-    if not math.isfinite(value):
-        raise MeasurementError(f"{what} is {value}")
-    return value
 
 
 def read_groups(text):

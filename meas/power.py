@@ -1,7 +1,7 @@
 import math
 import re
 
-from meas.waveform import MeasurementError
+from meas.waveform import MeasurementError, finite
 
 GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
 COLUMNS = ("internal", "switching", "leakage", "total")
@@ -16,11 +16,8 @@ CLOCK_WARNING = re.compile(r"vcd period .* differs from SDC clock period|has no 
 
 
 def number(text, what):
-    try:
-        value = float(text)
-    except ValueError as exc:
-        raise MeasurementError(f"unreadable {what}: {text!r}") from exc
-    if not math.isfinite(value) or value < 0:
+    value = finite(text, what)
+    if value < 0:
         raise MeasurementError(f"{what} is {value}")
     return value
 

@@ -7,6 +7,17 @@ class MeasurementError(ValueError):
     pass
 
 
+def finite(text, what):
+    # a number read from a tool's report
+    try:
+        value = float(text)
+    except ValueError as exc:
+        raise MeasurementError(f"unreadable {what}: {text!r}") from exc
+    if not math.isfinite(value):
+        raise MeasurementError(f"{what} is {value}")
+    return value
+
+
 def positive(name, value, error=MeasurementError):
     try:
         number = float(value)
