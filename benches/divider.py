@@ -236,7 +236,7 @@ def lock_deck(vdd, folder, band, start):
     clk_all = crossings(wave["time"], wave["clk"], vdd / 2, "rise")
     clk = clk_all[(clk_all > start_time) & (clk_all < end)]
     frequency = (clk.size - 1) / (clk[-1] - clk[0])
-    return log, wave, settled, frequency
+    return log, wave, settled, clk_all, frequency
 
 
 def lock_run(vdd, folder, tries=3):
@@ -249,7 +249,7 @@ def lock_run(vdd, folder, tries=3):
     band = tank_band(start)
     for attempt in range(tries):
         run_folder = folder / ("lock" if attempt == 0 else f"lock{attempt}")
-        log, wave, settled, frequency = lock_deck(vdd, run_folder, band, start)
+        log, wave, settled, clk_all, frequency = lock_deck(vdd, run_folder, band, start)
         if abs(frequency / (LOCK_GHZ * 1e9) - 1) <= TANK_TOLERANCE:
             break
         if attempt + 1 < tries:
@@ -260,7 +260,6 @@ def lock_run(vdd, folder, tries=3):
     time = wave["time"]
     start_time, end = settled[-CHECKED_PERIODS - 1], settled[-1]
     settled_window = (time > start_time) & (time < end)
-    clk_all = crossings(time, wave["clk"], vdd / 2, "rise")
 
     clock = crossings(time, wave["clock"], vdd / 2)
     edges = {}
