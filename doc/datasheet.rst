@@ -19,7 +19,7 @@ Ports
 Port           Direction Description
 ============== ========= ==============================================================
 ref_in         in        125 MHz reference from a 50 ohm source, 50 ps edges
-rst_n          in        reset, low active: clears the logic at once and closes the output gate through its synchroniser
+rst_n          in        reset, low active: clears the logic at once and closes the output gate through its synchroniser; held low at power-up until vdd is within 1.14 to 1.26 V
 sck, csn, sdi  in        register port, sampled by ckr, sck up to 10 MHz
 sdo            out       register read data
 clk_p, clk_n   out       4.000 GHz differential clock, 200 fF per side
@@ -34,15 +34,19 @@ The register map is in the register reference manual (Registers).
 Operation
 ---------
 
-After reset the DCO runs at band 16 and fine code 128 with the output gated off. The logic searches the
-bands by counting div8 edges in windows of 64 to 256 reference periods, checks the neighbouring band, moves
-the fine word until a 1024-period count is within one count of the target (a step sized from a count within
-four is taken without a count to confirm it), and normalises the TDC by averaging 16 conversions of one DCO
-period and 16 of zero. The phase loop then runs at four times its gains
-while the TDC code saturates and at its 1 MHz gains after that. Lock is asserted after 64 consecutive
-reference periods with a phase error under a tenth of a DCO period. The output gate opens on lock and the
-enable register, and closes on loss of reference, on a monitor error (unless auto-gating is off) and on
-loss of the DCO. A reference dropout during calibration discards the window in progress and repeats that
+After reset the DCO runs at band 16 and fine code 128 with the output gated off. Calibration starts once por
+has fallen and rst_n is high. A calibration made below 1.14 V can leave the DCO beyond the fine range once the
+supply reaches it, so rst_n is held low until vdd is within range, or a restart is written once it is. The
+logic searches the bands by counting div8 edges in windows of 64 to 256 reference periods, checks the
+neighbouring band, moves the fine word until a 1024-period count is within one count of the target (a step
+sized from a count within four is taken without a count to confirm it), and normalises the TDC by averaging 16
+conversions of one DCO period and 16 of zero. The phase loop then runs at four times its gains while the TDC
+code saturates and at its 1 MHz gains after that. Lock is asserted after 64 consecutive reference periods with
+a phase error under a tenth of a DCO period. The band found at calibration is held, so the fine word alone
+follows later changes of temperature and supply. A temperature change after calibration that needs more than
+the fine range drops lock and closes the gate, and a restart calibrates again. The output gate opens on lock
+and the enable register, and closes on loss of reference, on a monitor error (unless auto-gating is off) and
+on loss of the DCO. A reference dropout during calibration discards the window in progress and repeats that
 step when the reference returns.
 
 Performance
@@ -162,7 +166,9 @@ are not run stand in signoff/pending with their reasons.
      - 49.04
      - 42.56; 46.81 at -40 C (gate_pulse_cold)
      - 49.35
-     - schematic, clk from dco_buffer on sine sources of the tank's swing; enable, reset, por, supply-ramp and release cases
+     - schematic, clk from dco_buffer on sine sources of the tank's swing; enable, reset, por release,
+       supply-ramp and release cases. por's assertion, which comes only with the supply below its detection
+       level, clears the gate at once and can cut a pulse short
    * - logic_bench failures
      - 0
      - 0

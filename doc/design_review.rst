@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the
 plan added cases S1 to S3, a review of the first build added L1 to L8, a review of the loop bench as it ran at
 three corners added T1 to T6, each checked against the waveforms of a CI run or a hand run, the runs at the
-crossings of the corners added C1 to C4, a review of the corners and the power-on added P1 to P6, and a review
+crossings of the corners added C1 to C4, a review of the corners and the power-on added P1 to P7, and a review
 of the revised plan V1 to V5. "Exists" says whether the covering test is in the project now.
 
 .. list-table::
@@ -328,6 +328,12 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
        corners sit at 125 and -40 C. The repeats stay in, about 10 core-minutes, with a pending row.
      - CI's bench list
      - no
+   * - P7
+     - With rst_n high on a 1 ms ramp at slow, calibration ends near 0.95 V and lock drops as vdd rises.
+     - medium
+     - The datasheet holds rst_n low until vdd is in range, and states the held band and por's clear.
+     - the datasheet
+     - yes
    * - V1
      - A single timed path from a 1 GHz domain into the latch lands on a clk rise somewhere between the
        corners.

@@ -50,7 +50,7 @@ module perlite_logic #(
   logic        lock_div8, gate_div8, autogate_div8;
 
   // reset synchronisers, one a domain
-  // The bias block's power-on flag resets the logic too, since rst_n may be tied high at power-up.
+  // The bias block's power-on flag resets the logic too, beside rst_n.
   logic reset_n;
   assign reset_n = rst_n & ~por;
   reset_sync u_rst_ckr   (.clk(ckr),   .arst_n(reset_n), .rst_n(rst_ckr_n));
