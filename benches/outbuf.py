@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -8,18 +7,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from dco_tune import window_mean  # noqa: E402
-from meas.pulses import pulse_widths, shortest_pulse
+from meas.pulses import gaps, pulse_widths, runts, shortest_pulse
 from meas.spice import (SimulationError, control_values, corner, parameters, print_core_minutes, read_wrdata, run_deck,
                         workdir)
+from meas.synchroniser import sampling_bracket
 from meas.waveform import MeasurementError, crossings
 
 PERIOD = 250e-12
 EDGE = 50e-12
 COLUMNS = ["clk_p", "clk_n", "vdd", "igate", "por"]
+# the phase runs also keep the gate's clock and the nodes of each stage
+NODES = ["ck", "enable_b", "m1", "f1_qb", "f2_qb", "sync3", "en_p", "en_n"]
 
-# rst_n sweep step: 10 ps keeps the bench under 8 minutes a corner on one core;
-# OUTBUF_RESET_STEP_PS=2 gives the 2 ps sweep, about five times longer
-RESET_STEP = float(os.environ.get("OUTBUF_RESET_STEP_PS", "10")) * 1e-12
+# The first synchroniser flop samples at each rise of ck, so its sampling edge comes round once a period.
+# Each phase sweep steps gate_en or rst_n across that period in 10 ps, then across the bracket that holds
+# the edge in 4 ps, then across the smaller bracket in 0.5 ps.
+SAMPLE = PERIOD
+SAMPLING = "ck"
+COARSE = 25
+SWEEPS = [(4e-12, 12), (0.5e-12, 12)]
+# an event holds its input low for 8 periods, then high for 8; 16 periods is a whole number of sampling
+# periods, so every event sees the same sampling phase but for its own step
+EVENT = 16 * PERIOD
+LOW = 8 * PERIOD
+# the stretch without edges that marks the gate shut
+SHUT = 3 * PERIOD
 
 # The ramp cases run the clock through the supply ramp and the first part of por's hold, by then
 # por has cleared the gate whatever state its latches powered up in. Nothing moves in the gate
@@ -75,10 +87,12 @@ def pwl(name, node, events, start):
     # events are (time, level); each change gets a 50 ps edge through 500 ohm
     points = [(0.0, start)]
     level = start
-    for time, target in events:
+    for time, target in sorted(events):
         if target != level:
             points += [(time, level), (time + EDGE, target)]
             level = target
+    if len(points) == 1:
+        return f"v{name} {name}_source 0 {start}\nr{name} {name}_source {node} 500\n"
     text = " ".join(f"{t:.6e} {v}" for t, v in points)
     return f"v{name} {name}_source 0 pwl({text})\nr{name} {name}_source {node} 500\n"
 
@@ -97,46 +111,91 @@ def run_case(deck, folder, name, values, sources, stop, step):
     return Path(folder) / name / "waves.txt"
 
 
-def enable_case(vdd):
-    # gate_en toggles every 10 periods plus 17/64 of a period, so rises and falls
-    # each land on 32 phases of clk
-    count = 64
-    start = WARM + 4e-9
-    interval = 10 * PERIOD + PERIOD * 17 / 64
-    events = [(start + k * interval, vdd if k % 2 == 0 else 0.0) for k in range(count)]
-    sources = pwl("gate_en", "gate_en", events, 0.0)
+# the first event's input falls after the power window, in which the gate is open and steady
+FIRST = WARM + 9e-9
+POWER = (WARM + 6e-9, WARM + 8e-9)
+
+
+def event_case(vdd, plan):
+    # plan: (input, fall phase, rise phase) for each event. Event k's input falls at FIRST + k EVENT plus
+    # its fall phase and rises LOW later plus its rise phase; gate_en rises after the warm-up and rst_n
+    # stays high but for their own events.
+    toggles = {"rst_n": [], "gate_en": [(WARM + 1.5e-9, vdd)]}
+    for k, (name, fall, rise) in enumerate(plan):
+        begin = FIRST + k * EVENT
+        toggles[name] += [(begin + fall, 0.0), (begin + LOW + rise, vdd)]
+    sources = pwl("rst_n", "rst_n", toggles["rst_n"], vdd)
+    sources += pwl("gate_en", "gate_en", toggles["gate_en"], 0.0)
     sources += pwl("por", "por", [(1e-9, 0.0)], vdd)
-    sources += f"vrst_n rst_n 0 {vdd}\n"
-    stop = start + count * interval + 4e-9
-    return sources, stop, count // 2, (1.5e-9, stop)
+    stop = FIRST + len(plan) * EVENT + 4e-9
+    return sources, stop, len(plan), (1.5e-9, stop)
 
 
-def reset_case(vdd):
-    # rst_n low for 8 periods, stepping its phase against clk each time
-    count = int(round(PERIOD / RESET_STEP))
-    start = WARM + 6e-9
-    interval = 16 * PERIOD + RESET_STEP
-    events = []
+def coarse_plan(name):
+    # the input stepped across one sampling period, falls and rises alike
+    return [(name, k * SAMPLE / COARSE, k * SAMPLE / COARSE) for k in range(COARSE)]
+
+
+def centred(bracket, step, count):
+    # count phases step apart around the bracket's middle, taken back into the first sampling period
+    middle = 0.5 * (bracket[0] + bracket[1]) % SAMPLE
+    if middle > SAMPLE - 0.5 * step * count:
+        middle -= SAMPLE
+    return [middle + (k - (count - 1) / 2) * step for k in range(count)]
+
+
+def sweep_plan(brackets, step, count):
+    # rst_n and gate_en events in turn, each input's falls and rises around their own brackets
+    plan = []
+    falls = {name: centred(brackets[name, "fall"], step, count) for name in ("rst_n", "gate_en")}
+    rises = {name: centred(brackets[name, "rise"], step, count) for name in ("rst_n", "gate_en")}
     for k in range(count):
-        events += [(start + k * interval, 0.0), (start + k * interval + 8 * PERIOD, vdd)]
-    sources = pwl("rst_n", "rst_n", events, vdd)
-    sources += pwl("por", "por", [(1e-9, 0.0)], vdd)
-    sources += pwl("gate_en", "gate_en", [(WARM + 1.5e-9, vdd)], 0.0)
-    stop = start + count * interval + 3e-9
-    return sources, stop, count, (1.5e-9, stop)
+        for name in ("rst_n", "gate_en"):
+            plan.append((name, falls[name][k], rises[name][k]))
+    return plan
+
+
+def responses(wave, plan, vdd):
+    # for each event, when clk_p stops after its input falls and starts again after it rises
+    found = gaps(wave["time"], wave["clk_p"], 0.5 * vdd, SHUT)
+    starts = np.array([gap[0] for gap in found])
+    shut, opened = [], []
+    for k, (name, fall, rise) in enumerate(plan):
+        falls = FIRST + k * EVENT + fall
+        inside = np.nonzero((starts > falls) & (starts < falls + EVENT))[0]
+        if inside.size != 1:
+            raise MeasurementError(f"{name} event {k}: clk_p stops {inside.size} times after its fall")
+        start, end = found[inside[0]]
+        if end < falls - fall + LOW + rise:
+            raise MeasurementError(f"{name} event {k}: clk_p starts again before {name} rises")
+        shut.append(start - falls)
+        opened.append(end - (FIRST + k * EVENT + LOW + rise))
+    return np.array(shut), np.array(opened)
+
+
+def brackets_of(wave, plan, vdd, names, whole):
+    # each input's fall and rise bracket from the latencies of its own events
+    shut, opened = responses(wave, plan, vdd)
+    found = {}
+    for name in names:
+        mine = [k for k, event in enumerate(plan) if event[0] == name]
+        for edge, column, latency in (("fall", 1, shut), ("rise", 2, opened)):
+            phases = [plan[k][column] for k in mine]
+            found[name, edge] = sampling_bracket(phases, latency[mine], SAMPLE, whole)
+    return found
 
 
 def por_case(vdd):
-    # por released with the enable already high, at 16 phases of clk; por is raised
-    # again only while the gate is off, because its clear is asynchronous
+    # por released with the enable already high, at 16 phases across a sampling period; por is raised again
+    # only once the gate is off, because its clear is asynchronous
     count = 16
     start = WARM + 2e-9
-    interval = 20 * PERIOD + PERIOD / count
+    interval = 40 * PERIOD + SAMPLE / count
     gate, por = [], []
     for k in range(count):
         begin = start + k * interval
-        gate += [(begin, vdd), (begin + 12 * PERIOD, 0.0)]
-        por += [(begin + 4 * PERIOD, 0.0), (begin + 18 * PERIOD, vdd)]
+        gate += [(begin, vdd), (begin + 20 * PERIOD, 0.0)]
+        por += [(begin + 2 * PERIOD, 0.0), (begin + 38 * PERIOD, vdd)]
     sources = pwl("gate_en", "gate_en", gate, 0.0)
     sources += pwl("por", "por", por, vdd)
     sources += f"vrst_n rst_n 0 {vdd}\n"
@@ -204,6 +263,15 @@ def judged(name, wave, window):
     return share, f"{name} {output} {kind}"
 
 
+def runt_count(name, wave, window):
+    # peaks of either output that turn back between 10% and 90% of the supply
+    time = wave["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    count = sum(len(runts(time[inside], wave[output][inside], wave["vdd"][-1])) for output in ("clk_p", "clk_n"))
+    print(f"{name}_runts = {count}")
+    return count
+
+
 def ramp_figures(name, wave, vdd):
     # por must still hold at the end, the outputs must be quiet over the last 40 ns, and any pulse
     # during the ramp is judged like every other
@@ -227,26 +295,68 @@ def ramp_figures(name, wave, vdd):
     return judged(name, wave, (0.0, stop))
 
 
+def phase_run(folder, name, tank, case, vdd):
+    # one phase case, judged on its shortest pulse and its runts; it must gate the clock on and off as
+    # often as it was told
+    sources, stop, events, window = case
+    # an input edge on a breakpoint can give two rows at one time, and the later one is kept
+    waves = run_case("outbuf_phase.sp", folder, name, tank, sources, stop, SWEEP_STEP)
+    wave = read_wrdata(waves, COLUMNS + NODES, events=True)
+    for output_name in ("clk_p", "clk_n"):
+        gated = bursts(wave["time"], wave[output_name], 0.5 * vdd, window)
+        if gated < events - 1:
+            raise MeasurementError(f"{name}: {output_name} gated {gated} times, expected {events}")
+    return wave, judged(name, wave, window), runt_count(name, wave, window)
+
+
+def clock_phase(wave, vdd):
+    # where the sampling clock rises within its period; the sweeps rely on it staying put from run to run
+    rises = crossings(wave["time"], wave[SAMPLING], 0.5 * vdd, "rise")
+    rises = rises[rises > WARM]
+    if rises.size < 2:
+        raise MeasurementError(f"{SAMPLING} does not run")
+    return float(np.median(rises % SAMPLE))
+
+
 def main():
     folder = workdir("/tmp/outbuf_bench")
     folder.mkdir(parents=True, exist_ok=True)
     where = corner()
     vdd = where["vdd"]
     tank = {"swing": f"{tank_swing(where['name'], where['temp']):.4g}", "common": TANK_COMMON}
-    found = []
-    power = None
+    found, swept, runt_total = [], [], 0
 
-    for name, (sources, stop, events, window) in [("enable", enable_case(vdd)), ("reset", reset_case(vdd)),
-                                                  ("por", por_case(vdd))]:
-        wave = read_wrdata(run_case("outbuf_phase.sp", folder, name, tank, sources, stop, SWEEP_STEP), COLUMNS)
-        found.append(judged(name, wave, window))
-        # every case must really gate the clock on and off as often as it was told
-        for output_name in ("clk_p", "clk_n"):
-            gaps = bursts(wave["time"], wave[output_name], 0.5 * wave["vdd"][-1], window)
-            if gaps < events - 1:
-                raise MeasurementError(f"{name}: {output_name} gated {gaps} times, expected {events}")
+    # each input stepped across a sampling period, then twice more across the bracket that holds the edge
+    coarse, brackets = [], {}
+    for name, control in (("reset", "rst_n"), ("enable", "gate_en")):
+        plan = coarse_plan(control)
+        wave, worst, count = phase_run(folder, name, tank, event_case(vdd, plan), vdd)
+        found.append(worst)
+        runt_total += count
+        coarse.append(wave)
+        brackets.update(brackets_of(wave, plan, vdd, [control], whole=True))
         if name == "reset":
-            power = open_power(wave, WARM + 4e-9, WARM + 6e-9)
+            power = open_power(wave, *POWER)
+    phase = clock_phase(coarse[0], vdd)
+    for number, (step, count) in enumerate(SWEEPS):
+        plan = sweep_plan(brackets, step, count)
+        name = f"sweep{number + 1}"
+        wave, worst, runs = phase_run(folder, name, tank, event_case(vdd, plan), vdd)
+        moved = clock_phase(wave, vdd) - phase
+        if abs(moved) > 2e-12:
+            raise MeasurementError(f"{name}: {SAMPLING} rises {1e12 * moved:.1f} ps from where it rose in the "
+                                   "reset run, so the sweep missed its bracket")
+        found.append(worst)
+        swept.append(worst)
+        runt_total += runs
+        brackets = brackets_of(wave, plan, vdd, ["rst_n", "gate_en"], whole=False)
+    for key, (before, after) in sorted(brackets.items()):
+        print(f"edge_{key[0]}_{key[1]}_ps = {1e12 * 0.5 * (before + after):.1f}")
+    print(f"sweep_min_pulse_pct = {100 * min(swept)[0]:.2f}", flush=True)
+
+    wave, worst, count = phase_run(folder, "por", tank, por_case(vdd), vdd)
+    found.append(worst)
+    runt_total += count
 
     ramp = dict(tank, ramp=f"{RAMP_TIME:.6e}")
     for name, state in (("ramp_open", 1), ("ramp_shut", 0)):
@@ -272,10 +382,12 @@ def main():
         if pulse_widths(wave["time"][started], wave[output_name][started], 0.5 * vdd)[0].size < 20:
             raise MeasurementError(f"release: {output_name} never starts after the enable")
     found.append(judged("release", wave, window))
+    runt_total += runt_count("release", wave, window)
 
     worst = min(found)
     print(f"worst pulse: {worst[1]}", file=sys.stderr)
     print(f"min_pulse_pct = {100 * worst[0]:.2f}")
+    print(f"runts = {runt_total}")
     print(f"power_mw = {power * 1e3:.3f}")
 
 

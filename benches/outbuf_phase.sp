@@ -22,6 +22,8 @@ cload_n clk_n 0 200f
 .options method=trap
 .control
 tran 1p $stop 0 $maxstep
-wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply) v(por)
+* the sweeps place edges half a picosecond apart, so time is written with 12 digits
+set numdgt=12
+wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply) v(por) v(xgate.ck) v(xgate.enable_b) v(xgate.m1) v(xgate.f1_qb) v(xgate.f2_qb) v(xgate.sync3) v(xgate.en_p) v(xgate.en_n)
 .endc
 .end

@@ -122,18 +122,95 @@ def source_points(sources, name):
     return [(float(values[n]), values[n + 1]) for n in range(0, len(values), 2)]
 
 
-@pytest.mark.parametrize("case", ["enable_case", "reset_case", "por_case"])
+def phase_cases():
+    return {"reset": bench.event_case(VDD, bench.coarse_plan("rst_n")),
+            "enable": bench.event_case(VDD, bench.coarse_plan("gate_en")),
+            "por": bench.por_case(VDD)}
+
+
+@pytest.mark.parametrize("case", ["reset", "enable", "por"])
 def test_phase_cases_hold_their_controls_through_the_warm_up(case):
-    sources, stop, events, window = getattr(bench, case)(VDD)
+    sources, stop, events, window = phase_cases()[case]
     assert window[0] == pytest.approx(1.5e-9)
     assert window[1] == stop > bench.WARM
     for name in ("gate_en", "rst_n"):
-        if f"v{name} {name}_source" not in sources:
+        if f"v{name} {name}_source 0 pwl" not in sources:
             continue
         points = source_points(sources, name)
         early = {level for time, level in points if time <= bench.WARM}
         assert len(early) == 1, (name, early)
         assert any(time > bench.WARM for time, _ in points)
+
+
+def test_coarse_plan_steps_across_one_sampling_period():
+    plan = bench.coarse_plan("rst_n")
+    phases = [fall for _, fall, _ in plan]
+    assert len(plan) == bench.COARSE
+    assert np.diff(phases) == pytest.approx(bench.SAMPLE / bench.COARSE)
+    assert phases[-1] < bench.SAMPLE
+
+
+def test_event_case_places_each_input_edge():
+    plan = [("rst_n", 10e-12, 20e-12), ("gate_en", 30e-12, 40e-12)]
+    sources, stop, events, window = bench.event_case(VDD, plan)
+    assert events == 2
+    reset = source_points(sources, "rst_n")
+    enable = source_points(sources, "gate_en")
+    # each change is a 50 ps edge from the point given
+    assert (bench.FIRST + 10e-12, "1.14") in reset and (bench.FIRST + 10e-12 + bench.EDGE, "0.0") in reset
+    assert (bench.FIRST + bench.LOW + 20e-12 + bench.EDGE, "1.14") in reset
+    assert (bench.FIRST + bench.EVENT + 30e-12 + bench.EDGE, "0.0") in enable
+    assert (bench.FIRST + bench.EVENT + bench.LOW + 40e-12 + bench.EDGE, "1.14") in enable
+    assert stop > bench.FIRST + 2 * bench.EVENT
+
+
+def test_a_source_with_no_events_is_constant():
+    assert bench.pwl("rst_n", "rst_n", [], VDD).splitlines()[0] == f"vrst_n rst_n_source 0 {VDD}"
+
+
+def test_sweep_phases_are_centred_and_brought_into_the_first_period():
+    assert bench.centred((100e-12, 104e-12), 1e-12, 5) == pytest.approx([100e-12, 101e-12, 102e-12, 103e-12, 104e-12])
+    # a bracket across the wrap comes back around zero
+    across = bench.centred((bench.SAMPLE - 2e-12, bench.SAMPLE + 2e-12), 1e-12, 5)
+    assert across == pytest.approx([-2e-12, -1e-12, 0.0, 1e-12, 2e-12], abs=1e-18)
+    plan = bench.sweep_plan({("rst_n", "fall"): (10e-12, 14e-12), ("rst_n", "rise"): (50e-12, 54e-12),
+                             ("gate_en", "fall"): (80e-12, 84e-12), ("gate_en", "rise"): (120e-12, 124e-12)},
+                            2e-12, 3)
+    assert [name for name, _, _ in plan] == ["rst_n", "gate_en"] * 3
+    assert [fall for name, fall, _ in plan if name == "rst_n"] == pytest.approx([10e-12, 12e-12, 14e-12])
+    assert [rise for name, _, rise in plan if name == "gate_en"] == pytest.approx([120e-12, 122e-12, 124e-12])
+
+
+# when the gate stops and starts again after each event
+
+def gated(plan, shut, opened, step=1e-12):
+    # clk_p runs at every period but for a gap from shut[k] after event k's fall to opened[k] after its rise
+    stop = bench.FIRST + len(plan) * bench.EVENT + 2e-9
+    time = np.arange(0.0, stop, step)
+    running = (time % bench.PERIOD) < bench.PERIOD / 2
+    for k, (name, fall, rise) in enumerate(plan):
+        begin = bench.FIRST + k * bench.EVENT
+        off = (time > begin + fall + shut[k]) & (time < begin + bench.LOW + rise + opened[k])
+        running &= ~off
+    return {"time": time, "clk_p": np.where(running, VDD, 0.0)}
+
+
+def test_responses_of_known_gaps():
+    plan = [("rst_n", 0.0, 0.0), ("rst_n", 10e-12, 10e-12), ("gate_en", 20e-12, 30e-12)]
+    wave = gated(plan, [2.6e-9, 2.6e-9, 3.1e-9], [2.7e-9, 2.9e-9, 3.0e-9])
+    shut, opened = bench.responses(wave, plan, VDD)
+    # the gate stops at the last fall before the gap and starts at the first rise after it, so each
+    # latency lies within a period of the gap's edge
+    assert shut == pytest.approx([2.6e-9, 2.6e-9, 3.1e-9], abs=bench.PERIOD)
+    assert opened == pytest.approx([2.7e-9, 2.9e-9, 3.0e-9], abs=bench.PERIOD)
+    assert opened[1] - opened[0] == pytest.approx(0.2e-9 - 10e-12, abs=bench.PERIOD)
+
+
+def test_responses_fail_when_an_event_does_not_gate():
+    plan = [("rst_n", 0.0, 0.0), ("rst_n", 10e-12, 10e-12)]
+    wave = gated(plan[:1], [2.6e-9], [2.7e-9])
+    with pytest.raises(MeasurementError, match="event 1"):
+        bench.responses(wave, plan, VDD)
 
 
 # the gate's power over a stretch in which both outputs run

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.pulses import pulse_widths, shortest_pulse
+from meas.pulses import gaps, pulse_widths, shortest_pulse
 from meas.waveform import MeasurementError
 
 PERIOD = 250e-12
@@ -92,3 +92,26 @@ def test_garbled_or_missing_input_raises():
         shortest_pulse(time, {"clk_p": value}, 0.6, 0.0)
     with pytest.raises((MeasurementError, ValueError, TypeError)):
         pulse_widths(time, None, 0.6)
+
+
+def test_gaps_between_bursts():
+    # two bursts of three pulses, 1 ns apart
+    time, first = train([125e-12] * 3, [125e-12] * 3)
+    burst = time[-1]
+    whole = np.arange(0.0, 2 * burst + 1e-9, STEP)
+    value = np.interp(whole, time, first, right=0.0) + np.interp(whole - burst - 1e-9, time, first, left=0.0)
+    found = gaps(whole, value, 0.6, 3 * PERIOD)
+    assert len(found) == 1
+    start, end = found[0]
+    # the first burst's last fall and the second burst's first rise
+    assert start == pytest.approx(40e-12 + 2 * 250e-12 + 125e-12 + 5e-12, abs=1e-12)
+    assert end == pytest.approx(burst + 1e-9 + 40e-12 + 5e-12, abs=1e-12)
+
+
+def test_no_gap_in_a_steady_train_and_bad_length():
+    time, value = train([125e-12] * 6, [125e-12] * 6)
+    assert gaps(time, value, 0.6, 3 * PERIOD) == []
+    with pytest.raises(MeasurementError):
+        gaps(time, value, 0.6, 0.0)
+    with pytest.raises(MeasurementError):
+        gaps(time, value[:-1], 0.6, 3 * PERIOD)
