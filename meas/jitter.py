@@ -246,7 +246,11 @@ class DcoNoise:
         # a 1/f^2 oscillator of this figure of merit
         fom_db = float(fom_db)
         level = fom_db + 20 * math.log10(_positive("f0", f0) / offset) - 10 * math.log10(_positive("power", power_w) / 1e-3)
-        return cls.from_points(level + 20.0, level)
+        if not -250 < level < 0:
+            raise JitterError(f"L at {offset:g} Hz of {level:.2f} dBc/Hz is not a phase noise")
+        # built directly, since a solve through two points 20 dB a decade apart leaves a flicker term of
+        # rounding size that depends on the machine's linear algebra
+        return cls(10.0 ** (level / 10.0) * offset ** 2, 0.0)
 
     def density(self, frequencies):
         frequencies = np.asarray(frequencies, dtype=float)
