@@ -10,20 +10,22 @@ from dco_tune import window_mean  # noqa: E402
 from meas.pulses import gaps, pulse_widths, runts, shortest_pulse
 from meas.spice import (SimulationError, control_values, corner, parameters, print_core_minutes, read_wrdata, run_deck,
                         workdir)
-from meas.synchroniser import sampling_bracket
+from meas.synchroniser import resolution_tau, sampling_bracket, settle_slack
 from meas.waveform import MeasurementError, crossings
 
 PERIOD = 250e-12
 EDGE = 50e-12
 COLUMNS = ["clk_p", "clk_n", "vdd", "igate", "por"]
-# the phase runs also keep the gate's clock and the nodes of each stage
-NODES = ["ck", "enable_b", "m1", "f1_qb", "f2_qb", "sync3", "en_p", "en_n"]
+# the phase runs also keep the gate's clocks and the nodes of each stage
+NODES = ["ck", "dck", "c4", "qa", "nb", "qb", "enable_b", "m1", "f1_q", "m2", "f2_q", "f2_qb", "sync3", "en_p", "en_n"]
 
-# The first synchroniser flop samples at each rise of ck, so its sampling edge comes round once a period.
-# Each phase sweep steps gate_en or rst_n across that period in 10 ps, then across the bracket that holds
-# the edge in 4 ps, then across the smaller bracket in 0.5 ps.
-SAMPLE = PERIOD
-SAMPLING = "ck"
+# The first synchroniser flop samples at each rise of c4, the gate's divide-by-4 of clk, so its sampling
+# edge comes round once in four clk periods. Each phase sweep steps gate_en or rst_n across that 1 ns in
+# 40 ps, then across the bracket that holds the edge in 4 ps, then across the smaller bracket in 0.5 ps.
+# The first flop's master holds its sample while c4 is high.
+SAMPLE = 4 * PERIOD
+SAMPLING = "c4"
+HOLD = 2 * PERIOD
 COARSE = 25
 SWEEPS = [(4e-12, 12), (0.5e-12, 12)]
 # an event holds its input low for 8 periods, then high for 8; 16 periods is a whole number of sampling
@@ -45,7 +47,7 @@ RELEASE_LEAD = 10e-9
 # so rst_n rises at 60 ns, past that fall, and gate_en 10 ns after rst_n.
 RELEASE_RESET = 60e-9
 ENABLE_AFTER = 10e-9
-# the stopped run ends by this time, past por's latest fall, at 1 ns steps at most
+# the stopped run ends once por has fallen, and by this time at most, at 1 ns steps at most
 WAIT_STOP = 8e-6
 WAIT_STEP = 1e-9
 
@@ -105,9 +107,11 @@ def case_file(values, sources="", times=None):
     return parameters(values) + sources + control_values(times or {})
 
 
-def run_case(deck, folder, name, values, sources, stop, step):
-    files = {"case.sp": case_file(values, sources, {"stop": f"{stop:.6e}", "maxstep": f"{step:.0e}"})}
-    run_deck(deck, Path(folder) / name, name, CELLS, files)
+def run_case(deck, folder, name, values, sources, stop, step, halt=None):
+    # halt: extra control values for a deck that stops its own run
+    times = {"stop": f"{stop:.6e}", "maxstep": f"{step:.0e}"}
+    files = {"case.sp": case_file(values, sources, dict(times, **(halt or {})))}
+    run_deck(deck, Path(folder) / name, name, CELLS, files, stop_when=halt is not None)
     return Path(folder) / name / "waves.txt"
 
 
@@ -186,9 +190,9 @@ def brackets_of(wave, plan, vdd, names, whole):
 
 
 def por_case(vdd):
-    # por released with the enable already high, at 16 phases across a sampling period; por is raised again
+    # por released with the enable already high, at 8 phases across a sampling period; por is raised again
     # only once the gate is off, because its clear is asynchronous
-    count = 16
+    count = 8
     start = WARM + 2e-9
     interval = 40 * PERIOD + SAMPLE / count
     gate, por = [], []
@@ -270,6 +274,64 @@ def runt_count(name, wave, window):
     count = sum(len(runts(time[inside], wave[output][inside], wave["vdd"][-1])) for output in ("clk_p", "clk_n"))
     print(f"{name}_runts = {count}")
     return count
+
+
+# the divider and each stage after the first flop, the clock edge that opens it, and so the half period it
+# must settle in
+STAGES = [("qa", "dck", "rise"), ("nb", "dck", "rise"), ("m2", "c4", "fall"), ("f2_q", "c4", "rise"),
+          ("f2_qb", "ck", "rise"), ("sync3", "ck", "rise"), ("en_p", "ck", "fall"), ("en_n", "ck", "rise")]
+
+
+def stage_slacks(waves, vdd):
+    # each stage's worst slack over the runs, from the end of the warm-up to a c4 period before the end
+    worst = {}
+    for wave in waves:
+        late = wave["time"] >= WARM
+        until = wave["time"][-1] - SAMPLE
+        for node, clock, opens in STAGES:
+            slack = settle_slack(wave["time"][late], wave[node][late], wave[clock][late], vdd, opens, until)
+            if slack.size == 0:
+                raise MeasurementError(f"{node} never moves")
+            worst[node] = min(worst.get(node, np.inf), float(slack.min()))
+    return worst
+
+
+def straddling(plan, latencies, name):
+    # the two neighbouring events of an input whose latencies lie a sampling period apart
+    mine = [k for k, event in enumerate(plan) if event[0] == name]
+    pairs = [(a, b) for a, b in zip(mine, mine[1:]) if latencies[b] - latencies[a] > SAMPLE / 2]
+    if len(pairs) != 1:
+        raise MeasurementError(f"{name}: {len(pairs)} pairs of events straddle the sampling edge")
+    return pairs[0]
+
+
+def read_after(wave, sample, vdd):
+    # the second flop takes the sample at the next rise of c4, and the hand-over flop reads the second
+    # flop at the first rise of ck after that with qb high
+    rises = crossings(wave["time"], wave["ck"], 0.5 * vdd, "rise")
+    reads = [edge for edge in rises[rises > sample + SAMPLE]
+             if np.interp(edge - 10e-12, wave["time"], wave["qb"]) > 0.5 * vdd]
+    if not reads:
+        raise MeasurementError("the hand-over flop never reads")
+    return reads[0]
+
+
+def resolution(wave, plan, pair, edge, vdd):
+    # the first flop's master from the sampling edge of the two straddling events, and the time the
+    # sample spends in regenerating stages before a stage that does not regenerate reads it
+    first, second = pair
+    name, fall, rise = plan[first]
+    moved = FIRST + first * EVENT + (fall if edge == "fall" else LOW + rise)
+    time = wave["time"]
+    inner = crossings(time, wave["enable_b"], 0.5 * vdd, "rise" if edge == "fall" else "fall")
+    inner = inner[inner > moved]
+    clock = crossings(time, wave[SAMPLING], 0.5 * vdd, "rise")
+    if inner.size == 0 or not (clock > inner[0]).any():
+        raise MeasurementError(f"{name} {edge}: no sampling edge after event {first}")
+    sample = clock[clock > inner[0]][0]
+    tau = resolution_tau(time, wave["m1"], sample - 100e-12, sample + (second - first) * EVENT - 100e-12,
+                         HOLD + 50e-12, vdd)
+    return tau, read_after(wave, sample, vdd) - sample
 
 
 def ramp_figures(name, wave, vdd):
@@ -354,6 +416,22 @@ def main():
         print(f"edge_{key[0]}_{key[1]}_ps = {1e12 * 0.5 * (before + after):.1f}")
     print(f"sweep_min_pulse_pct = {100 * min(swept)[0]:.2f}", flush=True)
 
+    # the last sweep's straddling pairs give the first flop's regeneration
+    shut, opened = responses(wave, plan, vdd)
+    taus, spans = [], []
+    for control in ("rst_n", "gate_en"):
+        for edge, latency in (("fall", shut), ("rise", opened)):
+            tau, span = resolution(wave, plan, straddling(plan, latency, control), edge, vdd)
+            taus.append(tau)
+            spans.append(span)
+    print(f"sync_tau_ps = {1e12 * max(taus):.1f}")
+    print(f"sync_resolve_ns = {1e9 * min(spans):.3f}")
+
+    slacks = stage_slacks(coarse, vdd)
+    for node, slack in slacks.items():
+        print(f"slack_{node}_ps = {1e12 * slack:.1f}")
+    print(f"stage_slack_ps = {1e12 * min(slacks.values()):.1f}")
+
     wave, worst, count = phase_run(folder, "por", tank, por_case(vdd), vdd)
     found.append(worst)
     runt_total += count
@@ -366,7 +444,9 @@ def main():
         if figures is not None:
             found.append(figures)
 
-    wave = read_wrdata(run_case("outbuf_wait.sp", folder, "wait", ramp, "", WAIT_STOP, WAIT_STEP), COLUMNS + ["det"])
+    halt = {"porlow": f"{0.3 * vdd:.4g}"}
+    waves = run_case("outbuf_wait.sp", folder, "wait", ramp, "", WAIT_STOP, WAIT_STEP, halt)
+    wave = read_wrdata(waves, COLUMNS + ["det"])
     middle, det = release_start(wave["time"], wave["por"], wave["det"], vdd)
     print(f"por_fall_us = {middle * 1e6:.3f}")
     sources, stop, reset, enable, window = release_case(vdd)

@@ -24,6 +24,6 @@ cload_n clk_n 0 200f
 tran 1p $stop 0 $maxstep
 * the sweeps place edges half a picosecond apart, so time is written with 12 digits
 set numdgt=12
-wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply) v(por) v(xgate.ck) v(xgate.enable_b) v(xgate.m1) v(xgate.f1_qb) v(xgate.f2_qb) v(xgate.sync3) v(xgate.en_p) v(xgate.en_n)
+wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply) v(por) v(xgate.ck) v(xgate.dck) v(xgate.c4) v(xgate.qa) v(xgate.nb) v(xgate.qb) v(xgate.enable_b) v(xgate.m1) v(xgate.f1_q) v(xgate.m2) v(xgate.f2_q) v(xgate.f2_qb) v(xgate.sync3) v(xgate.en_p) v(xgate.en_n)
 .endc
 .end

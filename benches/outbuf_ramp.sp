@@ -25,7 +25,8 @@ xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u 
 
 * latch state at power-up
 .ic v(xgate.en_p)={level} v(xgate.en_n)={level} v(xgate.lp_fb)={0.3-level} v(xgate.ln_fb)={0.3-level}
-.ic v(xgate.f1_qb)={0.3-level} v(xgate.sync2)={0.3-level} v(xgate.sync3)={0.3-level}
+.ic v(xgate.m1)={level} v(xgate.f1_q)={0.3-level} v(xgate.m2)={level} v(xgate.f2_q)={0.3-level}
+.ic v(xgate.sync2)={0.3-level} v(xgate.sync3)={0.3-level}
 
 .options method=trap
 .control

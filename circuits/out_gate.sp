@@ -32,52 +32,115 @@ xm_take_na enable_b gate_en take_a vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435
 xm_take_nb take_a rst_n take_b vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; nand3 stack
 xm_take_nc take_b porb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; nand3 stack
 
-* first synchroniser flop, static master transparent while clk is low
-* static latches regenerate a sample taken as gate_en changes, where a tspc stage passes
-* a mid-rail level on to the next flop
-xm_m1_in_p1 m1_a enable_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up, 6 um since the slave's input doubled: 4 um left m1 short of mid-rail after one clk low at ss and -40 C
-xm_m1_in_p2 m1 ck m1_a vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; stacked pull-up
-xm_m1_in_n2 m1 ckb m1_b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down, half the pull-up
-xm_m1_in_n1 m1_b enable_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; stacked pull-down
-xm_m1_fb_p m1_fb m1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, sized with the keepers
-xm_m1_fb_n m1_fb m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense, sized with the keepers
-xm_m1_keep_p1 m1_c m1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, half the input's strength, resolves a part-way m1 within clk high
-xm_m1_keep_p2 m1 ckb m1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
-xm_m1_keep_n2 m1 ck m1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
-xm_m1_keep_n1 m1_d m1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, half the input's strength, resolves a part-way m1 within clk high
+* divider clock
+* the divide-by-4 takes an inverter of its own from ckb, so that ck and ckb keep the loads that
+* set the timing of the latches and nands
+xm_dck_p dck ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; 28 um of tspc clock gates; at 6 um the pair divided by 5 at ss and -40 c
+xm_dck_n dck ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 28 um of tspc clock gates
+
+* divide-by-4, a johnson pair of tspc flops
+xm_da_p1 da_a qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; series pair charges the first node within a dck low at slow, where 1.6 um divided by 5
+xm_da_p2 da_x dck da_a vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; series pair
+xm_da_n1 da_x qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; light, it loads the other flop
+xm_da_p4 da_y dck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; precharge
+xm_da_n2 da_y da_x da_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; evaluate stack, twice the output stack, so the output barely dips at each rise
+xm_da_n3 da_b dck vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; evaluate stack
+xm_da_p5 qa da_y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; output stage, lifts qa within dck high at slow
+xm_da_n5 qa da_y da_c vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stack, holds qa low against its load's coupling while dck is low
+xm_da_n6 da_c dck vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stack
+xm_da_clear_x da_x por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por stops the evaluate
+xm_da_set_y da_y porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por holds the output pull-up off
+xm_da_clear qa por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por holds qa low, so the pair cannot ring with the clock stopped
+xm_db_p1 db_a qa vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm_db_p2 db_x dck db_a vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm_db_n1 db_x qa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_db_p4 db_y dck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_db_n2 db_y db_x db_b vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xm_db_n3 db_b dck vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xm_db_p5 nb db_y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xm_db_n5 nb db_y db_c vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm_db_n6 db_c dck vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm_qb_p qb nb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; turns within a quarter period, where 1 um divided by 5 at slow
+xm_qb_n qb nb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; sized with the pull-up
+
+* divided clock
+xm_c4n_p c4n qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; keeps qa's load light
+xm_c4n_n c4n qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeps qa's load light
+xm_c4b_p c4b c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 9 um of latch clock gates
+xm_c4b_n c4b c4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 9 um of latch clock gates
+xm_c4_p c4 c4n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 9 um of latch clock gates and the c4b inverter
+xm_c4_n c4 c4n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 9 um of latch clock gates and the c4b inverter
+
+* first synchroniser flop on c4, master transparent while c4 is low
+xm_m1_in_p1 m1_a enable_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; stacked pull-up, light, since the input has half a c4 period
+xm_m1_in_p2 m1 c4 m1_a vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; stacked pull-up
+xm_m1_in_n2 m1 c4b m1_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; stacked pull-down
+xm_m1_in_n1 m1_b enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; stacked pull-down
+xm_m1_fb_p m1_fb m1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, as wide as the keeper
+xm_m1_fb_n m1_fb m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense
+xm_m1_keep_p1 m1_c m1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, twice the input's strength, so the sample regenerates fast
+xm_m1_keep_p2 m1 c4b m1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
+xm_m1_keep_n2 m1 c4 m1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
+xm_m1_keep_n1 m1_d m1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, twice the input's strength, so the sample regenerates fast
 xm_m1_clear m1 por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear, outruns the feedback
 
-* first synchroniser flop, static slave transparent while clk is high
-xm_s1_in_p1 s1_a m1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up, doubled so that f1_qb passes mid-rail within one clk high at ss and -40 C
-xm_s1_in_p2 f1_qb ckb s1_a vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; stacked pull-up
-xm_s1_in_n2 f1_qb ck s1_b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down
-xm_s1_in_n1 s1_b m1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; stacked pull-down, doubled with the pull-up
-xm_s1_fb_p s1_fb f1_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; feedback sense, sized with the keepers
-xm_s1_fb_n s1_fb f1_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; feedback sense, sized with the keepers
-xm_s1_keep_p1 s1_c s1_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback, as strong as the input, resolves a part-way f1_qb within clk low
-xm_s1_keep_p2 f1_qb ck s1_c vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; clocked feedback
-xm_s1_keep_n2 f1_qb ckb s1_d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback
-xm_s1_keep_n1 s1_d s1_fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clocked feedback, as strong as the input, resolves a part-way f1_qb within clk low
-xm_s1_set f1_qb porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set, outruns the feedback
+* first synchroniser flop, slave
+xm_s1_in_p1 s1_a m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; light, it loads the master
+xm_s1_in_p2 f1_q c4b s1_a vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s1_in_n2 f1_q c4 s1_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_s1_in_n1 s1_b m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_s1_fb_p s1_fb f1_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s1_fb_n s1_fb f1_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_s1_keep_p1 s1_c s1_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s1_keep_p2 f1_q c4 s1_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s1_keep_n2 f1_q c4b s1_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_s1_keep_n1 s1_d s1_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_s1_set f1_q porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set
 
-* second synchroniser flop, tspc, set by por only
-* each flop samples the inverted node of the one before with no inverter between, so the
-* third flop's node (sync3) is high while the gate is off and goes straight to the latch
-xm_f2_p1 f2_a f1_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
-xm_f2_p2 f2_n1 ck f2_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; series pair, 4 ghz
-xm_f2_n1 f2_n1 f1_qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held off while clk is high
-xm_f2_set_n1 f2_n1 por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set, stops the evaluate
-xm_f2_p4 f2_n2 ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; precharge
-xm_f2_set_n2 f2_n2 porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set, holds the output pull-up off
-xm_f2_n2 f2_n2 f2_n1 f2_c vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; evaluate stack
-xm_f2_n3 f2_c ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; evaluate stack
-xm_f2_p5 f2_qb f2_n2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stage
-xm_f2_n5 f2_qb f2_n2 f2_d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack
-xm_f2_n6 f2_d ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; output stack
-xm_f2_set_qb f2_qb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; set
+* second synchroniser flop on c4
+xm_m2_in_p1 m2_a f1_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_m2_in_p2 m2 c4 m2_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_m2_in_n2 m2 c4b m2_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_m2_in_n1 m2_b f1_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_m2_fb_p m2_fb m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_m2_fb_n m2_fb m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_m2_keep_p1 m2_c m2_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_m2_keep_p2 m2 c4b m2_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_m2_keep_n2 m2 c4 m2_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_m2_keep_n1 m2_d m2_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_m2_clear m2 por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear
+xm_s2_in_p1 s2_a m2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_s2_in_p2 f2_q c4b s2_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_s2_in_n2 f2_q c4 s2_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s2_in_n1 s2_b m2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s2_fb_p s2_fb f2_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s2_fb_n s2_fb f2_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_s2_keep_p1 s2_c s2_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s2_keep_p2 f2_q c4 s2_c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_s2_keep_n2 f2_q c4b s2_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_s2_keep_n1 s2_d s2_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm_s2_set f2_q porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set
+
+* hand-over flop on ck
+* the mux passes f2_q only while qb is high, so the flop takes it at the second and third ck rise
+* after c4 rises, long after f2_q last moved at every corner, and recirculates its own output otherwise
+xm_mux_an take qb f2_q vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate into a 2.5 um input
+xm_mux_ap take nb f2_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
+xm_mux_bn take nb sync2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
+xm_mux_bp take qb sync2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
+xm_f2_p1 f2_a take vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; series pair, charges f2_x within ck low at slow
+xm_f2_p2 f2_x ck f2_a vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; series pair
+xm_f2_n1 f2_x take vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held off while clk is high
+xm_f2_p4 f2_y ck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; precharge
+xm_f2_n2 f2_y f2_x f2_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; evaluate stack
+xm_f2_n3 f2_b ck vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; evaluate stack
+xm_f2_p5 f2_qb f2_y vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; output stage, lifts f2_qb and the third flop's 7 um input within ck high at slow
+xm_f2_n5 f2_qb f2_y f2_c vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stack
+xm_f2_n6 f2_c ck vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; output stack
+xm_f2_clear f2_qb por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; por clear
 xm_f2_keep f2_qb sync2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, holds the off state with clk stopped
-xm_f2_out_p sync2 f2_qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper control only
-xm_f2_out_n sync2 f2_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper control only
+xm_f2_out_p sync2 f2_qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; keeper control and the mux's recirculation
+xm_f2_out_n sync2 f2_qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper control and the mux's recirculation
 
 * third synchroniser flop, tspc, set by por only
 xm_f3_p1 f3_a f2_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; series pair, charges f3_n1 within clk low
@@ -88,8 +151,8 @@ xm_f3_n2 f3_n2 f3_n1 f3_c vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p p
 xm_f3_n3 f3_c ck vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; evaluate stack, empties f3_n2 before the output stack can pull sync3 down
 xm_f3_set sync3 porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set
 xm_f3_p5 sync3 f3_n2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; raises sync3 into the latch's wide input before clk falls at slow
-xm_f3_n5 sync3 f3_n2 f3_d vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; output stack, pulls sync3 and the latch's 20 um input past mid-rail within one clk high at ss and -40 C, where 3 um took two
-xm_f3_n6 f3_d ck vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; output stack, sized with the one above
+xm_f3_n5 sync3 f3_n2 f3_d vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; output stack, pulls sync3 and the latch's 20 um input past 10% within one ck high at slow
+xm_f3_n6 f3_d ck vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; output stack, sized with the one above
 xm_f3_keep sync3 f3_hold vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; holds the off state with clk stopped and restores the dip at each clk rise; at 1 um and 0.13 um the output stack took three clk highs to pull sync3 past it at ss and -40 C
 xm_f3_hold_p f3_hold sync3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; keeper control only
 xm_f3_hold_n f3_hold sync3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; keeper control only

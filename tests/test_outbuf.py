@@ -213,6 +213,14 @@ def test_responses_fail_when_an_event_does_not_gate():
         bench.responses(wave, plan, VDD)
 
 
+def test_straddling_pair_of_one_input():
+    plan = [("rst_n", 0, 0), ("gate_en", 0, 0)] * 4
+    latency = np.array([3.0, 2.0, 2.9, 2.0, 2.8 + bench.SAMPLE * 1e9, 2.0, 2.7 + bench.SAMPLE * 1e9, 2.0]) * 1e-9
+    assert bench.straddling(plan, latency, "rst_n") == (2, 4)
+    with pytest.raises(MeasurementError, match="0 pairs"):
+        bench.straddling(plan, latency, "gate_en")
+
+
 # the gate's power over a stretch in which both outputs run
 
 def running(begin, end, current, stop=20e-9, step=1e-12, period=250e-12):
