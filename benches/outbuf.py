@@ -444,7 +444,8 @@ def main():
         if figures is not None:
             found.append(figures)
 
-    halt = {"porlow": f"{0.3 * vdd:.4g}"}
+    # por rises with the supply, so the stop looks for its fall only once the ramp is over
+    halt = {"porafter": f"{RAMP_TIME:.6e}", "porlow": f"{0.3 * vdd:.4g}"}
     waves = run_case("outbuf_wait.sp", folder, "wait", ramp, "", WAIT_STOP, WAIT_STEP, halt)
     wave = read_wrdata(waves, COLUMNS + ["det"])
     middle, det = release_start(wave["time"], wave["por"], wave["det"], vdd)

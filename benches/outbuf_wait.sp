@@ -28,7 +28,7 @@ xiref_load iref iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u 
 .control
 * the run ends once por has fallen: with the clock stopped and por released the gate's divider
 * is free to ring, which the chip never sees, since the DCO runs long before por falls
-stop when v(por) < $porlow
+stop when time > $porafter when v(por) < $porlow
 tran 1p $stop 0 $maxstep uic
 wrdata waves.txt v(clk_p) v(clk_n) v(vdd) i(vgate_supply) v(por) v(xbias.det)
 .endc
