@@ -21,19 +21,21 @@ NODES = ["ck", "dck", "c4", "qa", "nb", "qb", "enable_b", "m1", "f1_q", "m2", "f
 
 # The first synchroniser flop samples at each rise of c4, the gate's divide-by-4 of clk, so its sampling
 # edge comes round once in four clk periods. Each phase sweep steps gate_en or rst_n across that 1 ns in
-# 40 ps, then across the bracket that holds the edge in 4 ps, then across the smaller bracket in 0.5 ps.
+# 50 ps, then across the bracket that holds the edge in 5 ps, then across the smaller bracket in 0.5 ps.
 # The first flop's master holds its sample while c4 is high.
 SAMPLE = 4 * PERIOD
 SAMPLING = "c4"
 HOLD = 2 * PERIOD
-COARSE = 25
-SWEEPS = [(4e-12, 12), (0.5e-12, 12)]
-# an event holds its input low for 8 periods, then high for 8; 16 periods is a whole number of sampling
-# periods, so every event sees the same sampling phase but for its own step
-EVENT = 16 * PERIOD
-LOW = 8 * PERIOD
+COARSE = 20
+SWEEPS = [(5e-12, 12), (0.5e-12, 12)]
+# an event holds its input low for 6 periods, then high for 6; 12 periods is a whole number of sampling
+# periods, so every event sees the same sampling phase but for its own step. The gate answers each edge
+# 8 to 14 periods later, and shuts for 4 or 8 periods.
+EVENT = 12 * PERIOD
+LOW = 6 * PERIOD
+ANSWER = 4 * PERIOD
 # the stretch without edges that marks the gate shut
-SHUT = 3 * PERIOD
+SHUT = 1.5 * PERIOD
 
 # The ramp cases run the clock through the supply ramp and the first part of por's hold, by then
 # por has cleared the gate whatever state its latches powered up in. Nothing moves in the gate
@@ -149,10 +151,15 @@ def centred(bracket, step, count):
 
 
 def sweep_plan(brackets, step, count):
-    # rst_n and gate_en events in turn, each input's falls and rises around their own brackets
+    # rst_n and gate_en events in turn, each input's falls and rises around their own brackets, each rise
+    # taken to the sampling period nearest its fall so that the input stays low for about LOW
     plan = []
     falls = {name: centred(brackets[name, "fall"], step, count) for name in ("rst_n", "gate_en")}
-    rises = {name: centred(brackets[name, "rise"], step, count) for name in ("rst_n", "gate_en")}
+    rises = {}
+    for name in ("rst_n", "gate_en"):
+        phases = centred(brackets[name, "rise"], step, count)
+        turn = SAMPLE * round((falls[name][0] - phases[0]) / SAMPLE)
+        rises[name] = [phase + turn for phase in phases]
     for k in range(count):
         for name in ("rst_n", "gate_en"):
             plan.append((name, falls[name][k], rises[name][k]))
@@ -166,7 +173,7 @@ def responses(wave, plan, vdd):
     shut, opened = [], []
     for k, (name, fall, rise) in enumerate(plan):
         falls = FIRST + k * EVENT + fall
-        inside = np.nonzero((starts > falls) & (starts < falls + EVENT))[0]
+        inside = np.nonzero((starts > falls + ANSWER) & (starts < falls + ANSWER + EVENT))[0]
         if inside.size != 1:
             raise MeasurementError(f"{name} event {k}: clk_p stops {inside.size} times after its fall")
         start, end = found[inside[0]]

@@ -181,6 +181,18 @@ def test_sweep_phases_are_centred_and_brought_into_the_first_period():
     assert [rise for name, _, rise in plan if name == "gate_en"] == pytest.approx([120e-12, 122e-12, 124e-12])
 
 
+def test_a_rise_across_the_wrap_stays_near_its_fall():
+    # the fall's bracket ends the period and the rise's opens the next, so the rises come back by a period
+    # and the input stays low for about LOW, never a period less
+    brackets = {("rst_n", "fall"): (bench.SAMPLE - 60e-12, bench.SAMPLE - 55e-12),
+                ("rst_n", "rise"): (5e-12, 10e-12),
+                ("gate_en", "fall"): (100e-12, 105e-12), ("gate_en", "rise"): (90e-12, 95e-12)}
+    for name, fall, rise in bench.sweep_plan(brackets, 1e-12, 6):
+        assert abs(rise - fall) < bench.SAMPLE / 2, (name, fall, rise)
+    plan = bench.sweep_plan(brackets, 1e-12, 6)
+    assert [rise - fall for name, fall, rise in plan if name == "rst_n"] == pytest.approx([65e-12] * 6, abs=1e-15)
+
+
 # when the gate stops and starts again after each event
 
 def gated(plan, shut, opened, step=1e-12):
