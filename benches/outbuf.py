@@ -28,11 +28,11 @@ SAMPLING = "c4"
 HOLD = 2 * PERIOD
 COARSE = 20
 SWEEPS = [(5e-12, 12), (0.5e-12, 12)]
-# an event holds its input low for 6 periods, then high for 6; 12 periods is a whole number of sampling
-# periods, so every event sees the same sampling phase but for its own step. The gate answers each edge
-# 8 to 14 periods later, and shuts for 4 or 8 periods.
-EVENT = 12 * PERIOD
-LOW = 6 * PERIOD
+# an event holds its input low for 8 periods, then high for 8, two sampling periods each, so that a
+# sample taken cleanly inside each level lies between two edges placed on the sampling edge; every event
+# sees the same sampling phase but for its own step. The gate answers each edge 8 to 14 periods later.
+EVENT = 16 * PERIOD
+LOW = 8 * PERIOD
 ANSWER = 4 * PERIOD
 # the stretch without edges that marks the gate shut
 SHUT = 1.5 * PERIOD
