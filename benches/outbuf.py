@@ -27,7 +27,9 @@ SAMPLE = 4 * PERIOD
 SAMPLING = "c4"
 HOLD = 2 * PERIOD
 COARSE = 20
-SWEEPS = [(5e-12, 12), (0.5e-12, 12)]
+# each sweep reaches past its bracket by at least a quarter of its bracket, since the balance point can
+# move by a fraction of a picosecond from one run to the next with the simulator's time steps
+SWEEPS = [(5e-12, 14), (0.5e-12, 16)]
 # an event holds its input low for 8 periods, then high for 8, two sampling periods each, so that a
 # sample taken cleanly inside each level lies between two edges placed on the sampling edge; every event
 # sees the same sampling phase but for its own step. The gate answers each edge 8 to 14 periods later.
@@ -304,11 +306,12 @@ def stage_slacks(waves, vdd):
 
 
 def straddling(plan, latencies, name):
-    # the two neighbouring events of an input whose latencies lie a sampling period apart
+    # the first two neighbouring events of an input whose latencies lie a sampling period apart. Within
+    # half a picosecond of the balance point an outcome can turn back, so later pairs may straddle it too.
     mine = [k for k, event in enumerate(plan) if event[0] == name]
-    pairs = [(a, b) for a, b in zip(mine, mine[1:]) if latencies[b] - latencies[a] > SAMPLE / 2]
-    if len(pairs) != 1:
-        raise MeasurementError(f"{name}: {len(pairs)} pairs of events straddle the sampling edge")
+    pairs = [(a, b) for a, b in zip(mine, mine[1:]) if abs(latencies[b] - latencies[a]) > SAMPLE / 2]
+    if not pairs:
+        raise MeasurementError(f"{name}: no pair of events straddles the sampling edge")
     return pairs[0]
 
 
@@ -418,17 +421,18 @@ def main():
         found.append(worst)
         swept.append(worst)
         runt_total += runs
-        brackets = brackets_of(wave, plan, vdd, ["rst_n", "gate_en"], whole=False)
-    for key, (before, after) in sorted(brackets.items()):
-        print(f"edge_{key[0]}_{key[1]}_ps = {1e12 * 0.5 * (before + after):.1f}")
+        if number < len(SWEEPS) - 1:
+            brackets = brackets_of(wave, plan, vdd, ["rst_n", "gate_en"], whole=False)
     print(f"sweep_min_pulse_pct = {100 * min(swept)[0]:.2f}", flush=True)
 
-    # the last sweep's straddling pairs give the first flop's regeneration
+    # the last sweep's straddling pairs give the edges and the first flop's regeneration
     shut, opened = responses(wave, plan, vdd)
     taus, spans = [], []
     for control in ("rst_n", "gate_en"):
-        for edge, latency in (("fall", shut), ("rise", opened)):
-            tau, span = resolution(wave, plan, straddling(plan, latency, control), edge, vdd)
+        for edge, column, latency in (("fall", 1, shut), ("rise", 2, opened)):
+            pair = straddling(plan, latency, control)
+            print(f"edge_{control}_{edge}_ps = {1e12 * 0.5 * (plan[pair[0]][column] + plan[pair[1]][column]):.2f}")
+            tau, span = resolution(wave, plan, pair, edge, vdd)
             taus.append(tau)
             spans.append(span)
     print(f"sync_tau_ps = {1e12 * max(taus):.1f}")

@@ -768,9 +768,8 @@ Output gate on its own divide-by-4 (not kept)
    2. As 1 with a 6 um precharge, a 6 um evaluate stack and a 2 um output stack: a falling bit took more than
       a period, so the ring divided by 7.
 
-   The gate as built in the section above stays in the product. A divided clock for the gate needs static
-   latches on clk and clkb, or a buffer that swings to the rails at slow and -40 C. The pending rows
-   gate_synchroniser and gate_power_on hold the open work.
+   That gate was not kept. The divide-by-4 in the product now is a Johnson pair on a local clock of its
+   own (Output gate: a sample read by a flop that does not regenerate).
 
 Output gate at ss and -40 C on the re-read swing
    With the tank swing at ss, 1.14 V and -40 C re-read from dco_start as 0.700 V (0.749 V before), the
@@ -812,6 +811,62 @@ Output gate at ss and -40 C on the re-read swing
    The whole bench reads 49.04% at tt, 42.56% at slow, 46.81% at slow and -40 C and 49.35% at fast, with
    the gate's power at 14.55 mW at tt, and 42.5 to 49.35% at the four crossings (outbuf runs and make
    crossings target on 6c1c18e, 2026-12-24, schematic).
+
+Output gate: a sample read by a flop that does not regenerate
+   With rst_n and gate_en stepped in 0.5 ps across the first flop's sampling edge, the outbuf bench read
+   37.33% at slow and 38.39% at slow_passives_bcs on the first clk_n pulse after the event (outbuf runs on
+   2dd1b47, 2026-12-25, schematic), where its 10 ps steps read 42.9%. When enable_b moved
+   just before the first master closed, the static slave was still near 0.65 V at the next clk rise, and
+   the second flop, a TSPC stage, sampled it there and passed a mid-rail level on to the third. A
+   synchroniser on the 4 GHz clock holds its sample in regenerating stages for one period at most, since a
+   static latch takes more than half a period to settle at slow.
+   Attempts, each in hand runs of a copy of the gate with the reset sweep at slow_passives_bcs or slow and
+   -40 C (2026-12-25, schematic):
+
+   1. The second and third flops as static master-slave flops on clk: the first slave reached only 0.83 V
+      of 1.14 V by the end of its half period, each stage took a whole period, and the gate shut 7 periods
+      after rst_n fell instead of 4, with 37.0% pulses at two phases.
+   2. Six ratioed latches, clocked NMOS stacks writing a cross-coupled pair: each stage's write waited on
+      the pull-up of the one before, and each took a whole period.
+   3. Six transmission-gate latches: a stage swung 0.77 V of 1.14 V in its half period, and one phase gave
+      26.5% on clk_p.
+   4. Two static flops on a divide-by-4 of clk from a Johnson pair of TSPC flops: with a 1.6 um first stage
+      and a 1 um inverter into it the pair divided by 5 at slow and at slow and -40 C.
+   5. As 4 with wider divider stages on ck itself: ck carried 10 um more gate than before and ckb 10 um less,
+      and the first pulse of a burst read 36.1% on clk_n at slow_passives_bcs and 37.6% on clk_p at slow and
+      -40 C.
+   6. The divider on an inverter of its own from clkb: at 6 um it divided by 5 at slow and -40 C. From ckb
+      at 6 um the operating point failed there, and at 8 um it divided by 4 at every corner.
+   7. A first master with keepers of half its input's strength: its sample regenerated with a time
+      constant of 78.2 ps at slow and 88.0 ps at slow_passives_bcs (outbuf runs on the gate of that step).
+   8. The divider without a reset: with the clock stopped and por released in the outbuf wait run, its pair
+      rang rail to rail with ck near mid-rail, and ngspice stopped on a time step too small at tt.
+
+   Fix: two static master-slave flops on c4, the gate's divide-by-4 of clk, synchronise enable_b, and each
+   of their latches has half a c4 period, 500 ps, to settle and regenerate. The first master's keeper is
+   twice its input's strength. A hand-over TSPC flop on clk takes the second flop's output through a mux
+   on qb only at the second and third clk rise after c4 rises, when it last moved 180 ps or more before
+   at every corner and crossing, and recirculates its own output otherwise. The divider runs on an inverter
+   of its own from ckb, so that ck and ckb keep the loads that set the latches' and nands' timing, and por
+   holds its first flop low. The wait run now stops once por has fallen.
+   {RESULTS}
+
+Output gate stages at slow (open)
+   The outbuf bench times each stage after the first flop from the clock edge that opens it to the point
+   where its output is within 10% of the rail, against the edge that shuts it. At slow the rising outputs
+   of the hand-over flop (f2_qb) and of the third flop (sync3) reach 90% of the supply {SLACKS} after ck
+   falls, where each output is held and the next stage, transparent then, already reads it past its
+   threshold. Every other stage settles within its half period at every corner and crossing. Attempts,
+   each with a copy of the gate and the reset case at slow and at slow and -40 C (hand runs of 2026-12-25,
+   schematic):
+
+   1. The third flop's output stage at 14 um and its evaluate stack at 10 um: sync3 settled 159 ps late
+      at slow and en_p 161 ps late at slow and -40 C.
+   2. The hand-over flop's evaluate stack at 6 um and the third flop's at 10 um: 15 and 9 ps late at slow.
+   3. The hand-over flop's evaluate stack at 6 um alone: 11 and 6 ps late at slow.
+
+   The gate keeps a 4 um hand-over evaluate stack, an 8 um output stage and an 8 um third-flop output
+   stack. The pending row gate_stage_settling holds the miss.
 
 Band bank
 ---------

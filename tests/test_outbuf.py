@@ -229,8 +229,16 @@ def test_straddling_pair_of_one_input():
     plan = [("rst_n", 0, 0), ("gate_en", 0, 0)] * 4
     latency = np.array([3.0, 2.0, 2.9, 2.0, 2.8 + bench.SAMPLE * 1e9, 2.0, 2.7 + bench.SAMPLE * 1e9, 2.0]) * 1e-9
     assert bench.straddling(plan, latency, "rst_n") == (2, 4)
-    with pytest.raises(MeasurementError, match="0 pairs"):
+    with pytest.raises(MeasurementError, match="no pair"):
         bench.straddling(plan, latency, "gate_en")
+
+
+def test_straddling_takes_the_first_pair_where_an_outcome_turns_back():
+    plan = [("rst_n", 0, 0)] * 5
+    late = 2.9e-9 + bench.SAMPLE
+    latency = np.array([3.0e-9, late, 2.9e-9, late, late])
+    assert bench.straddling(plan, latency, "rst_n") == (0, 1)
+    assert bench.straddling(plan, latency[::-1], "rst_n") == (1, 2)
 
 
 # the gate's power over a stretch in which both outputs run
