@@ -10,7 +10,7 @@ from dco_tune import window_mean  # noqa: E402
 from meas.pulses import gaps, pulse_widths, runts, shortest_pulse
 from meas.spice import (SimulationError, control_values, corner, parameters, print_core_minutes, read_wrdata, run_deck,
                         workdir)
-from meas.synchroniser import resolution_tau, sampling_bracket, settle_slack
+from meas.synchroniser import resolution_tau, sample_margins, sampling_bracket, settle_slack
 from meas.waveform import MeasurementError, crossings
 
 PERIOD = 250e-12
@@ -315,15 +315,31 @@ def straddling(plan, latencies, name):
     return pairs[0]
 
 
-def read_after(wave, sample, vdd):
-    # the second flop takes the sample at the next rise of c4, and the hand-over flop reads the second
-    # flop at the first rise of ck after that with qb high
+def handover_reads(wave, vdd):
+    # the rises of ck at which the hand-over flop takes the second flop's output: those with qa low
     rises = crossings(wave["time"], wave["ck"], 0.5 * vdd, "rise")
-    reads = [edge for edge in rises[rises > sample + SAMPLE]
-             if np.interp(edge - 10e-12, wave["time"], wave["qb"]) > 0.5 * vdd]
-    if not reads:
+    return rises[np.interp(rises - 10e-12, wave["time"], wave["qa"]) < 0.5 * vdd]
+
+
+def read_after(wave, sample, vdd):
+    # the second flop takes the sample at the next rise of c4, and the hand-over flop reads it after that
+    reads = handover_reads(wave, vdd)
+    reads = reads[reads > sample + SAMPLE]
+    if reads.size == 0:
         raise MeasurementError("the hand-over flop never reads")
     return reads[0]
+
+
+def handover_margin(waves, vdd):
+    # the second flop's output against the hand-over flop's reads, before each move and after it
+    worst = np.inf
+    for wave in waves:
+        late = wave["time"] >= WARM
+        before, after = sample_margins(wave["time"][late], wave["f2_q"][late], handover_reads(wave, vdd), vdd)
+        if before.size == 0:
+            raise MeasurementError("the second flop's output never moves between two reads")
+        worst = min(worst, float(before.min()), float(after.min()))
+    return worst
 
 
 def resolution(wave, plan, pair, edge, vdd):
@@ -442,6 +458,7 @@ def main():
     for node, slack in slacks.items():
         print(f"slack_{node}_ps = {1e12 * slack:.1f}")
     print(f"stage_slack_ps = {1e12 * min(slacks.values()):.1f}")
+    print(f"handover_margin_ps = {1e12 * handover_margin(coarse, vdd):.1f}")
 
     wave, worst, count = phase_run(folder, "por", tank, por_case(vdd), vdd)
     found.append(worst)

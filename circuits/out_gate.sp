@@ -122,12 +122,15 @@ xm_s2_keep_n1 s2_d s2_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0
 xm_s2_set f2_q porb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; por set
 
 * hand-over flop on ck
-* the mux passes f2_q only while qb is high, so the flop takes it at the second and third ck rise
-* after c4 rises, long after f2_q last moved at every corner, and recirculates its own output otherwise
-xm_mux_an take qb f2_q vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate into a 2.5 um input
-xm_mux_ap take nb f2_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
-xm_mux_bn take nb sync2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
-xm_mux_bp take qb sync2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
+* the mux passes f2_q only while qa is low, so the flop takes it at the third and fourth ck rise after
+* the rise that lifts qa, after f2_q has settled and before it can move again at every corner, and
+* recirculates its own output otherwise
+xm_take_sel_p take_sel qa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; the mux's select alone, light, so that qa still settles within dck high at slow
+xm_take_sel_n take_sel qa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; the mux's select alone
+xm_mux_an take take_sel f2_q vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate into a 3.5 um input
+xm_mux_ap take qa f2_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
+xm_mux_bn take qa sync2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
+xm_mux_bp take take_sel sync2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pass gate
 xm_f2_p1 f2_a take vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; series pair, charges f2_x within ck low at slow
 xm_f2_p2 f2_x ck f2_a vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; series pair
 xm_f2_n1 f2_x take vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held off while clk is high

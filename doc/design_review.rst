@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the
 plan added cases S1 to S3, a review of the first build added L1 to L8, a review of the loop bench as it ran at
 three corners added T1 to T6, each checked against the waveforms of a CI run or a hand run, the runs at the
-crossings of the corners added C1 to C4, a review of the corners and the power-on added P1 to P7, and a review
+crossings of the corners added C1 to C5, a review of the corners and the power-on added P1 to P7, and a review
 of the revised plan V1 to V5. "Exists" says whether the covering test is in the project now.
 
 .. list-table::
@@ -272,6 +272,13 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
        enough for the multiplier to start from the kick node's undershoot.
      - make crossings, model bench
      - yes: the model bench locks from reset there (hand run of 2026-12-24, schematic)
+   * - C5
+     - rst_n or gate_en within 0.5 ps of the sampling edge leaves the slave mid-rail for a TSPC flop: 37.33%
+       at slow.
+     - high
+     - Two static flops on a divide-by-4 of clk, handed to clk at a safe edge.
+     - outbuf 0.5 ps sweeps
+     - yes
    * - P1
      - On a 200 us supply ramp at ff, 1.14 V and 125 C with bcs passives, por falls at 0.62 V with the bias
        current at 27% of its final value, and por does not reach the logic, so with rst_n tied high the

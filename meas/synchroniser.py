@@ -106,3 +106,34 @@ def resolution_tau(time, value, start_a, start_b, length, vdd, low=0.02, high=0.
     if slope <= 0:
         raise MeasurementError("the difference does not grow")
     return float(1.0 / slope)
+
+
+def sample_margins(time, node, samples, vdd):
+    """Margins of a node's moves against the instants at which a later stage samples it.
+
+    For each move, from the last sample before the node is within 10% of the new rail to the point where
+    it leaves 10% of its way from the old rail, and from that settling point to the next sample. A sample
+    inside the move gives a negative margin. A move with no sample before or after it in the waveform is
+    left out. Returns the two arrays of margins.
+    """
+    time, node = _waveform(time, node)
+    samples = np.sort(np.asarray(samples, dtype=float))
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("sampling instants must be a 1-d array of finite times")
+    before, after = [], []
+    for edge, start_level, end_level in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
+        leaves = crossings(time, node, start_level * vdd, edge)
+        for middle in crossings(time, node, vdd / 2, edge):
+            left = leaves[leaves <= middle]
+            later = time > middle
+            beyond = (node[later] >= end_level * vdd) if edge == "rise" else (node[later] <= end_level * vdd)
+            if left.size == 0 or not beyond.any():
+                continue
+            settled = time[later][np.argmax(beyond)]
+            earlier = samples[samples <= settled]
+            following = samples[samples > settled]
+            if earlier.size == 0 or following.size == 0:
+                continue
+            before.append(left[-1] - earlier[-1])
+            after.append(following[0] - settled)
+    return np.array(before), np.array(after)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas.pulses import runts
-from meas.synchroniser import resolution_tau, sampling_bracket, settle_slack
+from meas.synchroniser import resolution_tau, sample_margins, sampling_bracket, settle_slack
 from meas.waveform import MeasurementError
 
 VDD = 1.2
@@ -221,3 +221,31 @@ def test_tau_refuses_garbled_input():
         resolution_tau(time, value[:-1], 100e-12, 4.1e-9, 600e-12, VDD)
     with pytest.raises(MeasurementError):
         resolution_tau(time[::-1], value, 100e-12, 4.1e-9, 600e-12, VDD)
+
+
+# a stage's output against the instants at which the next stage samples it
+
+def test_margins_of_a_move_between_two_samples():
+    # samples at 0 and 1000 ps; the node rises from 300 ps over 100 ps, so it leaves 10% at 310 ps and is
+    # within 10% of the rail at 390 ps
+    time, node, _ = clock_and_node([(300e-12, 100e-12, VDD)], stop=1.2e-9)
+    before, after = sample_margins(time, node, [0.0, 1000e-12], VDD)
+    assert before == pytest.approx([310e-12], abs=1e-12)
+    assert after == pytest.approx([610e-12], abs=1e-12)
+
+
+def test_margins_of_both_directions_and_a_move_past_a_sample():
+    time, node, _ = clock_and_node([(300e-12, 100e-12, VDD), (900e-12, 200e-12, 0.0)], stop=2.2e-9)
+    before, after = sample_margins(time, node, [0.0, 1000e-12, 2000e-12], VDD)
+    # the fall leaves 90% at 920 ps and settles at 1080 ps, 920 ps before the sample at 2 ns; the sample at
+    # 1 ns lands inside it and gives -80 ps
+    assert sorted(before) == pytest.approx([-80e-12, 310e-12], abs=1e-12)
+    assert sorted(after) == pytest.approx([610e-12, 920e-12], abs=1e-12)
+
+
+def test_margins_refuse_garbled_input():
+    time, node, _ = clock_and_node([(300e-12, 100e-12, VDD)], stop=1.2e-9)
+    with pytest.raises(MeasurementError):
+        sample_margins(time, node[:-1], [0.0], VDD)
+    with pytest.raises(MeasurementError):
+        sample_margins(time, node, [0.0, np.nan], VDD)
