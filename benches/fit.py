@@ -104,6 +104,8 @@ cload_p clk_p 0 200f
 cload_n clk_n 0 200f
 {code_sources(*RESET_CODES, vdd)}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
+* the gate's clocks held apart at the operating point: at mid-rail its divide-by-4 pair is a ring
+.ic v(clk_out)=0 v(clkb_out)={vdd:.4g}
 * the operating point at fast finds the bias block's zero-current state without a nodeset, and gmin
 * stepping fails on this deck where source stepping with rshunt, a teraohm from every node, succeeds
 {bias_nodesets("", vdd)}

@@ -183,9 +183,11 @@ rref ref_src ref_in {fit.REFERENCE_OHMS}
 ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
 * started in lock: the tail bias and the tank's common mode at the values of the fit's warm run, a
 * running oscillator at this corner, since the tail bias loop takes tens of nanoseconds to reach them
-.ic v(xtop.vb_tail)={start['vb_tail']:.4f} v(outp)={start['common']:.4f} v(outn)={start['common']:.4f} v(xtop.clk)=0 v(xtop.clkb)={vdd:.4g}
+.ic v(xtop.vb_tail)={start['vb_tail']:.4f} v(outp)={start['common']:.4f} v(outn)={start['common']:.4f} v(xtop.clk)=0 v(xtop.clkb)={vdd:.4g} v(xtop.clk_out)=0 v(xtop.clkb_out)={vdd:.4g}
 * clk and clkb are held apart at the operating point: from the buffer's mid-rail outputs the retiming
-* clock's three inversions left divr undecided, and the logic's event loop never settled at tt
+* clock's three inversions left divr undecided, and the logic's event loop never settled at tt. The
+* output gate's clocks are held apart too: at mid-rail its divide-by-4 pair is a ring with no stable
+* point, and the operating point fell back to a transient one again and again
 * gmin stepping fails on this deck, and source stepping from these nodesets finds the operating point in
 * seconds at tt and slow; where it fails, at fast, the supply ramp set in the control section takes over
 .nodeset v(ref_in)=0 v(refb)=0 v(ref_sync)=0 v(ckr)=0
