@@ -27,9 +27,10 @@ SAMPLE = 4 * PERIOD
 SAMPLING = "c4"
 HOLD = 2 * PERIOD
 COARSE = 20
-# each sweep reaches past its bracket by at least a quarter of its bracket, since the balance point can
-# move by a fraction of a picosecond from one run to the next with the simulator's time steps
-SWEEPS = [(5e-12, 14), (0.5e-12, 16)]
+# each sweep reaches a whole bracket past either end of the one before, since the balance point moves
+# from one run to the next with the simulator's time steps and c4's phase: at slow by 1.3 ps between the
+# first sweep and the second, past the reach of 16 points 0.5 ps apart
+SWEEPS = [(5e-12, 14), (1e-12, 16)]
 # an event holds its input low for 8 periods, then high for 8, two sampling periods each, so that a
 # sample taken cleanly inside each level lies between two edges placed on the sampling edge; every event
 # sees the same sampling phase but for its own step. The gate answers each edge 8 to 14 periods later.

@@ -72,7 +72,7 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
      - por holds the synchroniser and latch cleared, rst_n clears the first flop's input, so the gate closes
        through the synchroniser as it does on gate_en.
      - outbuf bench from a supply ramp with the latch in each state and rst_n swept across a clk period
-     - partly: rst_n in 10 ps steps in CI; the 2 ps sweep is a mode of the bench, not yet run
+     - yes: rst_n and gate_en in 50, 5 and 1 ps steps across the sampling edge, in CI at every corner
    * - R8
      - Trapezoidal integration slows an LC tank by (wh)^2/12, 1,300 ppm at 50 steps a cycle, so presets from one
        bench start the loop off frequency.
@@ -277,7 +277,7 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
        at slow.
      - high
      - Two static flops on a divide-by-4 of clk, handed to clk at a safe edge.
-     - outbuf 0.5 ps sweeps
+     - outbuf 1 ps sweeps
      - yes
    * - P1
      - On a 200 us supply ramp at ff, 1.14 V and 125 C with bcs passives, por falls at 0.62 V with the bias
