@@ -21,7 +21,7 @@ NODES = ["ck", "dck", "c4", "qa", "nb", "qb", "enable_b", "m1", "f1_q", "m2", "f
 
 # The first synchroniser flop samples at each rise of c4, the gate's divide-by-4 of clk, so its sampling
 # edge comes round once in four clk periods. Each phase sweep steps gate_en or rst_n across that 1 ns in
-# 50 ps, then across the bracket that holds the edge in 5 ps, then across the smaller bracket in 0.5 ps.
+# 50 ps, then across the bracket that holds the edge in 5 ps, then across the smaller bracket in 1 ps.
 # The first flop's master holds its sample while c4 is high.
 SAMPLE = 4 * PERIOD
 SAMPLING = "c4"

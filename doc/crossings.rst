@@ -67,7 +67,7 @@ Benches
      - tdc_step, tdc_range
    * - out_gate
      - outbuf, clock from dco_buffer on the tank's swing at the crossing
-     - gate_pulse
+     - gate_pulse, gate_sweep, gate_runts
    * - ref_path and the loop
      - model (the fit's runs, then the model from reset)
      - model_lock, lock_time (stretch)
@@ -87,7 +87,10 @@ Results
 Schematic simulations and model runs of the ``make crossings`` targets, 2026-12-24, with the dco_tune and
 dco_start runs made again on 2c701c6 (2026-12-25) with the extracted band bank and the tank's trim at 18.8
 um a side. The bias and divider runs were made on f1b49b8 at slow_cold and fast_hot_low and on ec5ac03 at
-the two passive crossings, the tdc runs on aedabd1 and ec5ac03, and the outbuf and model runs on 6c1c18e.
+the two passive crossings, the tdc runs on aedabd1 and ec5ac03, the model runs on 6c1c18e and the outbuf
+runs on 17bf141 (2026-12-26). The outbuf bench holds each crossing's tank swing at that crossing's own
+temperature only, so its cold rows, which signoff runs at -40 C, stop with no swing at fast_hot_low and
+slow_passives_bcs and are not measured there.
 The divider and model runs hold the DCO with the band bank's schematic and the earlier 20 um trim, and have
 not been made again since. Limits are the specification's. lock_time is a stretch row, printed and gating
 nothing, and it is missed at every corner as well.
@@ -174,7 +177,19 @@ slow_cold
      - outbuf
      - gate_pulse (% of period)
      - at least 40
-     - 46.81
+     - 47.43
+     - met
+   * - output gate
+     - outbuf
+     - gate_sweep (% of period)
+     - at least 40
+     - 47.43
+     - met
+   * - output gate
+     - outbuf
+     - gate_runts
+     - at most 0
+     - 0
      - met
    * - ref_path and loop
      - model
@@ -271,12 +286,24 @@ fast_hot_low
      - outbuf
      - gate_pulse (% of period)
      - at least 40
-     - 49.02
+     - 49.18
      - met
    * - output gate
      - outbuf
-     - gate_pulse (% of period)
+     - gate_sweep (% of period)
      - at least 40
+     - 49.18
+     - met
+   * - output gate
+     - outbuf
+     - gate_runts
+     - at most 0
+     - 0
+     - met
+   * - output gate
+     - outbuf
+     - gate_pulse_cold, gate_sweep_cold, gate_runts_cold
+     - as above
      - not measured
      - not measured
    * - ref_path and loop
@@ -374,12 +401,24 @@ slow_passives_bcs
      - outbuf
      - gate_pulse (% of period)
      - at least 40
-     - 42.5
+     - 43.42
      - met
    * - output gate
      - outbuf
-     - gate_pulse (% of period)
+     - gate_sweep (% of period)
      - at least 40
+     - 43.64
+     - met
+   * - output gate
+     - outbuf
+     - gate_runts
+     - at most 0
+     - 0
+     - met
+   * - output gate
+     - outbuf
+     - gate_pulse_cold, gate_sweep_cold, gate_runts_cold
+     - as above
      - not measured
      - not measured
    * - ref_path and loop
@@ -477,7 +516,19 @@ fast_passives_wcs
      - outbuf
      - gate_pulse (% of period)
      - at least 40
-     - 49.35
+     - 49.46
+     - met
+   * - output gate
+     - outbuf
+     - gate_sweep (% of period)
+     - at least 40
+     - 49.46
+     - met
+   * - output gate
+     - outbuf
+     - gate_runts
+     - at most 0
+     - 0
      - met
    * - ref_path and loop
      - model
@@ -504,8 +555,9 @@ Earlier misses, since mended
    kHz with the extracted bank and the smaller trim on 2c701c6, which holds more capacitance at band 0 and
    so lowers the frequency there and each unit's share of it. The tdc bench stopped at slow_cold before its
    first time point, since the operating point found no solution, and runs there with rshunt now. The output
-   gate read 28.09% at slow_passives_bcs on aedabd1, and 24.35% on a por release there on cab58f3, and meets
-   its row at every crossing on 6c1c18e. The fine range at slow_cold, the model bench's fit at slow_cold and
+   gate read 28.09% at slow_passives_bcs on aedabd1, 24.35% on a por release there on cab58f3, and 38.39%
+   there on 2dd1b47 with rst_n or gate_en within 0.5 ps of the synchroniser's sampling edge, and meets its
+   rows at every crossing on 17bf141. The fine range at slow_cold, the model bench's fit at slow_cold and
    the bias block's power-on flag at fast_hot_low and slow_passives_bcs were mended before these runs. Each
    has its note in the design failures.
 

@@ -163,12 +163,26 @@ are not run stand in signoff/pending with their reasons.
      - schematic, from the zero-current state with the supply up
    * - gate_pulse (% of period)
      - at least 40
-     - 49.04
-     - 42.56; 46.81 at -40 C (gate_pulse_cold)
-     - 49.35
-     - schematic, clk from dco_buffer on sine sources of the tank's swing; enable, reset, por release,
-       supply-ramp and release cases. por's assertion, which comes only with the supply below its detection
-       level, clears the gate at once and can cut a pulse short
+     - 49.17
+     - 43.45; 47.43 at -40 C (gate_pulse_cold)
+     - 49.47
+     - schematic, outbuf runs on 17bf141 (2026-12-26), clk from dco_buffer on sine sources of the tank's
+       swing; enable, reset, por release, supply-ramp and release cases. por's assertion, which comes only
+       with the supply below its detection level, clears the gate at once and can cut a pulse short
+   * - gate_sweep (% of period)
+     - at least 40
+     - 49.17
+     - 43.61; 47.43 at -40 C (gate_sweep_cold)
+     - 49.47
+     - schematic, outbuf runs on 17bf141; rst_n and gate_en stepped in 50, 5 and 1 ps across the first
+       synchroniser flop's sampling edge
+   * - gate_runts
+     - at most 0
+     - 0
+     - 0; 0 at -40 C (gate_runts_cold)
+     - 0
+     - schematic, outbuf runs on 17bf141; peaks at either output that turn back between 10% and 90% of the
+       supply
    * - logic_bench failures
      - 0
      - 0
@@ -272,8 +286,24 @@ The lock-transient plot (lock_loop_tt.png beside this datasheet) is drawn from t
 the CI check of dc4eb8a (schematic, extracted bank): the model and the settling run from the 100 ps step on,
 and the ten-period run less its twin against the model.
 
-The output gate's supply power is 14.55 mW at tt (outbuf bench in the CI check of 3326213, schematic; its
-clock buffer apart). The logic synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no
+The output gate's supply power is 15.36 mW at tt (outbuf run on 17bf141, schematic; its clock buffer
+apart).
+
+The gate synchronises rst_n and gate_en, joined in one nand, in two static master-slave flops on c4, its own
+divide-by-4 of clk from a Johnson pair of TSPC flops, so each latch has 500 ps to settle and regenerate. A
+TSPC flop on clk takes the second flop's output only while qa is low, at the third and fourth clk rise after
+qa rises, 164 ps or more from any move of that output. The gate shuts 9.1 to 14.4 clk periods after rst_n or
+gate_en starts to fall at its source and opens 9.8 to 15.1 periods after it starts to rise. The first master
+regenerates with a time constant of 37.9 ps at tt, 55.5 ps at slow, 76.5 ps at slow and -40 C and 25.2 ps at
+fast, and a sample spends at least 1.477 ns in regenerating stages before the hand-over flop reads it
+(outbuf runs on 17bf141, schematic). With an aperture of one time constant (an estimate), an input edge
+leaves that flop an unresolved sample with a probability of about 3e-10 at slow and -40 C and 2e-13 at slow.
+An edge at every reference period would give a failure about every 30 s at slow and -40 C; rst_n and gate_en
+move only on a reset, lock, loss of reference or a monitor error. At slow the hand-over and third flops
+settle 2 to 4 ps after the edge that shuts them, where the next stage already reads each past its threshold
+(pending row gate_stage_settling).
+
+The logic synthesises to about 10,100 sg13g2_stdcell cells (Yosys, typical Liberty, no
 placement). The flow's own synthesis gives 12,670, 1,285 of them sg13g2_buf_1, and 13,354 once placed and
 repaired (Logic flow).
 

@@ -276,9 +276,9 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
      - rst_n or gate_en within 0.5 ps of the sampling edge leaves the slave mid-rail for a TSPC flop: 37.33%
        at slow.
      - high
-     - Two static flops on a divide-by-4 of clk, handed to clk at a safe edge.
+     - Static flops on a divide-by-4 of clk.
      - outbuf 1 ps sweeps
-     - yes
+     - yes: 43.61% at slow (outbuf, 17bf141)
    * - P1
      - On a 200 us supply ramp at ff, 1.14 V and 125 C with bcs passives, por falls at 0.62 V with the bias
        current at 27% of its final value, and por does not reach the logic, so with rst_n tied high the
@@ -305,12 +305,13 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
        phase: 42.43% at slow, 42.38% at slow and -40 C, and 24.35% on a por release at ss, 1.14 V and 125 C
        with bcs passives.
      - high
-     - Every clocked device of the gate on one local inverter a side with sharp edges, wider input stacks and
-       a weaker keeper on sync3 (design failures, Output gate at ss and -40 C on the re-read swing). A gate on a divide-by-4 of
-       clk was tried and not kept.
-     - outbuf at every corner and crossing
-     - yes: 42.56% at slow and 46.81% at slow and -40 C (outbuf runs on 6c1c18e, 2026-12-24, schematic);
-       no stage slack is printed (pending row gate_synchroniser)
+     - Two static flops on the gate's divide-by-4 of clk synchronise the enable, each latch with 500 ps to
+       settle, and a TSPC flop hands it to clk (design failures, Output gate: a sample read by a flop that
+       does not regenerate).
+     - outbuf at every corner and crossing, printing each stage's slack
+     - partly: 43.45% at slow and 47.43% at slow and -40 C (outbuf runs on 17bf141, 2026-12-26,
+       schematic); two stages settle 2 to 4 ps after their half period at slow (pending row
+       gate_stage_settling)
    * - P4
      - The outbuf bench's power-on cases start from forced states with a full clock, never por released on a
        slow ramp while the tank's swing grows from zero.
@@ -345,10 +346,10 @@ of the revised plan V1 to V5. "Exists" says whether the covering test is in the 
      - A single timed path from a 1 GHz domain into the latch lands on a clk rise somewhere between the
        corners.
      - high
-     - Stages on alternating phases of clk, tried with the rebuilt gate: a stage slack of -330.8 ps at slow
-       and 125 C. Not in the product.
-     - outbuf printing each stage's slack
-     - no: pending row gate_synchroniser
+     - The hand-over flop reads the 1 GHz flop only while qa is low, at the third and fourth clk rise after
+       qa rises, and the bench prints the margin from each read to the flop's moves.
+     - outbuf printing each stage's slack and the hand-over margin
+     - yes: 164 ps or more at every corner and crossing (outbuf runs on 17bf141, 2026-12-26, schematic)
    * - V2
      - A current threshold low enough for 18 uA at ss and -40 C is 42% of 39 uA at the hot fast crossing.
      - high

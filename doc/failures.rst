@@ -338,6 +338,17 @@ Settling about the phase before the step at fast
    the mean of the last 32 periods of the response: 113 periods at fast and 101 at slow (model runs of
    the hand loop benches of 2026-12-24, schematic).
 
+Output gate's divider at the loop's operating point
+   In the CI check of e3987fd the loop bench gave no figures at any corner: each ran 5,610 to 5,628 s. The
+   output gate's divide-by-4, a Johnson pair of TSPC flops, is a ring with no stable point while its clock
+   sits at mid-rail, as the gate's own buffer leaves it at the operating point. Source stepping failed on
+   the ten-period deck, the transient operating point ended with the ring still moving, and ngspice began
+   the operating point again, over and over (a 3 ns copy of the deck at tt, hand run of 2026-12-26). A
+   nodeset on the pair or a weak keeper on qa did not help. The loop and fit decks now hold clk_out and
+   clkb_out apart at the operating point, as clk and clkb already were: the 3 ns copy took 39 s, and the
+   loop bench at tt locked with its fit in 2.28 minutes and a model agreement of 11.9% (hand run on
+   07cbb12, 2026-12-26, schematic, extracted bank).
+
 Tank trim
    band_low missed by 0.32 GHz and fine_step read 619 kHz. The trim in dco.sp was sized for a 0.72 pF bank
    floor, but the banks measure 0.25 pF. The trim is now 20 um a side (0.6 pF).
@@ -845,18 +856,33 @@ Output gate: a sample read by a flop that does not regenerate
    Fix: two static master-slave flops on c4, the gate's divide-by-4 of clk, synchronise enable_b, and each
    of their latches has half a c4 period, 500 ps, to settle and regenerate. The first master's keeper is
    twice its input's strength. A hand-over TSPC flop on clk takes the second flop's output through a mux
-   on qb only at the second and third clk rise after c4 rises, when it last moved 180 ps or more before
-   at every corner and crossing, and recirculates its own output otherwise. The divider runs on an inverter
-   of its own from ckb, so that ck and ckb keep the loads that set the latches' and nands' timing, and por
-   holds its first flop low. The wait run now stops once por has fallen.
-   {RESULTS}
+   that passes it only while qa is low, at the third and fourth clk rise after qa rises, and recirculates
+   its own output otherwise. A select on qb, reading at the second and third rise, took f2_q at
+   slow_passives_bcs 118 ps after it crossed mid-rail, before it had settled (outbuf bench on 16c4f4e). The divider
+   runs on an inverter of its own from ckb, so that ck and ckb keep the loads that set the latches' and
+   nands' timing, and por holds its first flop low. The wait run now stops once por has fallen. With rst_n
+   and gate_en stepped in 50, 5 and 1 ps across the sampling edge the outbuf bench reads 49.17% at tt,
+   43.45% at slow, 47.43% at slow and -40 C and 49.47% at fast, and 47.43% at slow_cold, 49.18% at
+   fast_hot_low, 43.42% at slow_passives_bcs and 49.46% at fast_passives_wcs, with no runt. The first master
+   regenerates with a time constant of 76.5 ps or less, and a sample spends at least 1.477 ns in regenerating
+   stages before the hand-over flop reads it. The gate's power at tt is 15.36 mW (outbuf runs on 17bf141,
+   2026-12-26, schematic).
+
+Outbuf sweep past its bracket
+   In the CI check of e3987fd the outbuf bench stopped at slow: its second sweep, 16 points 0.5 ps apart
+   around the first sweep's 5 ps bracket of gate_en's rise, gave one outcome at every point, so no pair
+   straddled the sampling edge. c4 rose 0.8 ps later in the second run than in the first, and the edge moved
+   a further 0.4 ps or more against enable_b's fall, with the simulator's time steps (outbuf run on e3987fd,
+   2026-12-26, schematic). The last sweep now takes 16 points 1 ps apart, a whole bracket past
+   either end, and found every edge at slow and at both passive crossings (outbuf runs on 17bf141).
 
 Output gate stages at slow (open)
    The outbuf bench times each stage after the first flop from the clock edge that opens it to the point
    where its output is within 10% of the rail, against the edge that shuts it. At slow the rising outputs
-   of the hand-over flop (f2_qb) and of the third flop (sync3) reach 90% of the supply {SLACKS} after ck
-   falls, where each output is held and the next stage, transparent then, already reads it past its
-   threshold. Every other stage settles within its half period at every corner and crossing. Attempts,
+   of the hand-over flop (f2_qb) and of the third flop (sync3) reach 90% of the supply 3.0 and 2.0 ps after
+   ck falls, 3.1 and 2.1 ps at slow_passives_bcs and 4.2 and 3.5 ps at slow and -40 C (outbuf runs on
+   17bf141, 2026-12-26, schematic), where each output is held and the next stage, transparent then, already
+   reads it past its threshold. Every other stage settles within its half period at every corner and crossing. Attempts,
    each with a copy of the gate and the reset case at slow and at slow and -40 C (hand runs of 2026-12-25,
    schematic):
 

@@ -37,7 +37,7 @@ layout. The datasheet
 | TDC step at slow, range at fast (ps) | under 20, over 250 | 16.64, 329.6 | schematic, inputs through copies of their drivers, two sweeps |
 | divider speed (GHz), retiming slack (ps) | at least 4.8, at least 30 | 4.8 at slow, 40.3 at fast and 125 C | schematic, extracted bank, clk from dco_buffer on a running tank, -40 and 125 C |
 | DCO start-up (ns), bias start-up (ns) | at most 200, at most 1000 | 124 at slow, 0 | schematic, extracted bank, bias as transistors |
-| shortest output pulse (% of period) | at least 40 | 42.56 at slow, 46.81 at slow and -40 C | schematic, clock from dco_buffer on sine sources of the tank's swing |
+| shortest output pulse (% of period), runts | at least 40, none | 43.45 at slow, 47.43 at slow and -40 C; 43.61 at slow with rst_n and gate_en stepped in 1 ps across the synchroniser's sampling edge; no runt | schematic, clock from dco_buffer on sine sources of the tank's swing; outbuf runs on 17bf141 (2026-12-26) |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
 | lock from reset (us) | stretch, 10 | 21.1 at tt (model bench), 21.3 in the logic bench | model with fitted parameters; logic bench with plan parameters |
 | lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 154, 168 and 145 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.9 to 99.9 ps | loop bench, two-run form, schematic, extracted bank |
