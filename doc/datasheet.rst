@@ -221,28 +221,28 @@ are not run stand in signoff/pending with their reasons.
      - model bench with parameters fitted at each corner
    * - lock_tt and lock (locked, 1 = yes)
      - 1
-     - 1: settling run locked and stopped after 154 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 99.6 ps, ending 78.3 ps late
-     - 1: settling run locked after 168 periods; ten-period run held 32 and took the step as 98.9 ps, ending 77.6 ps late
-     - 1: settling run locked after 145 periods; ten-period run held 32 and took the step as 99.9 ps, ending 77.1 ps late
-     - schematic, extracted bank, loop bench, two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors, each against a twin without the step)
+     - 1: settling run locked and stopped after 156 periods; ten-period run held 32 DCO periods between every pair of divr edges and took the 100 ps step as 99.6 ps, ending 78.3 ps late
+     - 1: settling run locked after 185 periods; ten-period run held 32 and took the step as 98.8 ps, ending 76.0 ps late
+     - 1: settling run locked after 152 periods; ten-period run held 32 and took the step as 99.8 ps, ending 76.0 ps late
+     - schematic, extracted bank, loop bench in the CI check of bb808d7 (2026-12-26), two-run form (settling run with behavioural oscillator and dividers, ten periods on transistors, each against a twin without the step)
    * - ten-period run's frequency offset from the model (ppm)
      - printed
-     - -1246
-     - -1363
-     - -1169
-     - schematic, extracted bank, clk edges over the two periods before the step against the fitted model at the run's mean code
+     - -1300
+     - -1384
+     - -1225
+     - schematic, extracted bank, CI check of bb808d7, clk edges over the two periods before the step against the fitted model at the run's mean code
    * - model_agreement (%)
      - at most 20
-     - 9.3 (settling run 5.1, ten-period run 9.3)
-     - 6.0 (settling run 6.0, ten-period run 5.5)
-     - 14.0 (settling run 4.1, ten-period run 14.0)
-     - schematic, extracted bank, loop bench; the worse of the two runs, the ten-period run less its twin against the model
+     - 11.9 (settling run 11.9, ten-period run 9.6)
+     - 6.5 (settling run 6.5, ten-period run 3.4)
+     - 11.1 (settling run 4.0, ten-period run 11.1)
+     - schematic, extracted bank, loop bench in the CI check of bb808d7; the worse of the two runs, the ten-period run less its twin against the model
    * - power in lock (mW)
      - at most 90 at tt
-     - 46.29 (27.87 analog, 18.42 logic)
-     - 41.03 (25.88 analog, 15.15 logic)
-     - 52.48 (29.97 analog, 22.51 logic)
-     - analog blocks: schematic, extracted bank, ten-period run; logic: estimate (see Logic power)
+     - 47.07 (28.65 analog, 18.42 logic)
+     - 41.66 (26.51 analog, 15.15 logic)
+     - 53.37 (30.89 analog, 22.48 logic)
+     - analog blocks: schematic, extracted bank, ten-period run in the CI check of bb808d7; logic: estimate (see Logic power)
    * - jitter (ps rms)
      - at most 1.5 at tt
      - 0.763 (DCO phase noise 0.372)
@@ -253,9 +253,9 @@ are not run stand in signoff/pending with their reasons.
    * - ref_spur, larger sideband at the reference offset (dBc)
      - at most -40 at slow
      - 
-     - -80.14 (lower -81.44)
+     - -91.73 (upper -93.81), under the record's floor of -90.73
      - 
-     - extracted band bank and schematic elsewhere, spur bench in a hand run on 8063c46 (see Reference spur)
+     - extracted band bank and schematic elsewhere, spur bench in a hand run on bb808d7 (see Reference spur)
    * - isf_tail, rms effective ISF of the split tail over the plain tail's
      - at most 0.5
      - 0.736
@@ -856,28 +856,31 @@ record with every code held at the first period's values gives the bench's own f
 
    * - figure
      - slow
-   * - ref_spur, upper sideband (dBc)
-     - -80.14
-   * - lower sideband (dBc)
-     - -81.44
+   * - ref_spur, lower sideband (dBc)
+     - -91.73
+   * - upper sideband (dBc)
+     - -93.81
    * - floor, the same record with the codes held (dBc)
-     - -95.68
+     - -90.73
    * - carrier (GHz), differential amplitude (V)
-     - 3.996950, 1.12
+     - 3.997097, 1.12
    * - reference period of the bench (ns)
-     - 8.006553
+     - 8.006617
    * - codes of the record
-     - band 7, level 143 to 145, mean 144.375 units with the dither bit, 3 level and 8 dither changes
+     - band 7, level 143 to 145, mean 144.5 units with the dither bit, 2 level and 8 dither changes
    * - record run: devices, points a DCO cycle, ms a point, CPU minutes
-     - 1,717, 72.7, 2.8, 1.87
+     - 1,717, 72.7, 3.1, 2.02
    * - bench in all (core-minutes)
-     - 8.30, of which the fit 3.1, the warm run 0.73 and the held record 1.67
+     - 8.28, of which the fit 2.1, the warm run 0.84 and the held record 2.03
 
-The figures come from a hand run of the spur bench on 8063c46 (2026-12-25), ``signoff sim
+The figures come from a hand run of the spur bench on bb808d7 (2026-12-26), ``signoff sim
 signoff/perlite.toml spur --corner slow -j 1 --samples 0``. The band bank is its extracted layout and every
-other block its schematic. A hand run of the same deck with a 2 ps maximum step in place of 4 ps read
--80.28 dBc (2026-12-25, deck of fab3788). spur_slow.png beside this datasheet is drawn from that run's
-spectrum by benches/plot_spur.py (``make plot-spur``).
+other block its schematic. The larger sideband lies 1 dB under the floor of the record with the codes held,
+so this record does not resolve the spur; it bounds it near -91 dBc. A run on 8063c46 (2026-12-25), whose
+model lock gave a record with 3 level changes, read -80.14 dBc on the upper sideband and -81.44 on the lower
+against a floor of -95.68, and -80.28 with a 2 ps maximum step in place of 4 ps (deck of fab3788).
+spur_slow.png beside this datasheet is drawn from the run on 8063c46 by benches/plot_spur.py
+(``make plot-spur``).
 
 In the model's lock at slow the thermometer level moves between 143 and 145 in a cycle of 10 to 15
 reference periods, most often 12 to 14, and the dither bit toggles about it. The lines of that cycle lie

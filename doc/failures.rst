@@ -388,6 +388,14 @@ Ten-period runs over their cap
 
    The loop bench stays over the cap; the pending row ci_time carries the figures.
 
+Spur bench past its time-out
+   In the CI check of bb808d7 the spur bench at slow gave no value: it had printed its spur and was running
+   its floor run when its 20-minute time-out ended it. Fourteen or more ngspice processes shared the eight
+   cores 9 minutes into that check, each at 51 to 61% of a core, and the isf and dco_noise benches took 27
+   and 17 of their 30 and 20 minutes. The time-outs are now 40, 45 and 30 minutes. Run alone on bb808d7 the
+   bench took 8.28 core-minutes and read -91.73 dBc (hand run of 2026-12-26, schematic, extracted band
+   bank).
+
 DCO core and bias
 ----------------
 
@@ -826,11 +834,11 @@ Output gate at ss and -40 C on the re-read swing
 Output gate: a sample read by a flop that does not regenerate
    With rst_n and gate_en stepped in 0.5 ps across the first flop's sampling edge, the outbuf bench read
    37.33% at slow and 38.39% at slow_passives_bcs on the first clk_n pulse after the event (outbuf runs on
-   2dd1b47, 2026-12-25, schematic), where its 10 ps steps read 42.9%. When enable_b moved
-   just before the first master closed, the static slave was still near 0.65 V at the next clk rise, and
-   the second flop, a TSPC stage, sampled it there and passed a mid-rail level on to the third. A
-   synchroniser on the 4 GHz clock holds its sample in regenerating stages for one period at most, since a
-   static latch takes more than half a period to settle at slow.
+   2dd1b47, 2026-12-25, schematic), where its 10 ps steps read 42.9%. When enable_b moved just before the
+   first master closed, the static slave was still near 0.65 V at the next clk rise, and the second flop, a
+   TSPC stage, sampled it there and passed a mid-rail level on to the third. A synchroniser on the 4 GHz
+   clock holds its sample in regenerating stages for one period at most, since a static latch takes more
+   than half a period to settle at slow.
    Attempts, each in hand runs of a copy of the gate with the reset sweep at slow_passives_bcs or slow and
    -40 C (2026-12-25, schematic):
 
@@ -853,27 +861,27 @@ Output gate: a sample read by a flop that does not regenerate
    8. The divider without a reset: with the clock stopped and por released in the outbuf wait run, its pair
       rang rail to rail with ck near mid-rail, and ngspice stopped on a time step too small at tt.
 
-   Fix: two static master-slave flops on c4, the gate's divide-by-4 of clk, synchronise enable_b, and each
-   of their latches has half a c4 period, 500 ps, to settle and regenerate. The first master's keeper is
-   twice its input's strength. A hand-over TSPC flop on clk takes the second flop's output through a mux
-   that passes it only while qa is low, at the third and fourth clk rise after qa rises, and recirculates
-   its own output otherwise. A select on qb, reading at the second and third rise, took f2_q at
-   slow_passives_bcs 118 ps after it crossed mid-rail, before it had settled (outbuf bench on 16c4f4e). The divider
-   runs on an inverter of its own from ckb, so that ck and ckb keep the loads that set the latches' and
-   nands' timing, and por holds its first flop low. The wait run now stops once por has fallen. With rst_n
-   and gate_en stepped in 50, 5 and 1 ps across the sampling edge the outbuf bench reads 49.17% at tt,
-   43.45% at slow, 47.43% at slow and -40 C and 49.47% at fast, and 47.43% at slow_cold, 49.18% at
-   fast_hot_low, 43.42% at slow_passives_bcs and 49.46% at fast_passives_wcs, with no runt. The first master
-   regenerates with a time constant of 76.5 ps or less, and a sample spends at least 1.477 ns in regenerating
-   stages before the hand-over flop reads it. The gate's power at tt is 15.36 mW (outbuf runs on 17bf141,
-   2026-12-26, schematic).
+   Fix: two static master-slave flops on c4, the gate's divide-by-4 of clk, synchronise enable_b, and each of
+   their latches has half a c4 period, 500 ps, to settle and regenerate. The first master's keeper is twice
+   its input's strength. A hand-over TSPC flop on clk takes the second flop's output through a mux that
+   passes it only while qa is low, at the third and fourth clk rise after qa rises, and recirculates its
+   own output otherwise. A select on qb, reading at the second and third rise, took f2_q at
+   slow_passives_bcs 118 ps after it crossed mid-rail, before it had settled (outbuf bench on 16c4f4e). The
+   divider runs on an inverter of its own from ckb, so that ck and ckb keep the loads that set the latches'
+   and nands' timing, and por holds its first flop low. The wait run now stops once por has fallen. With
+   rst_n and gate_en stepped in 50, 5 and 1 ps across the sampling edge the outbuf bench reads 49.17% at
+   tt, 43.45% at slow, 47.43% at slow and -40 C and 49.47% at fast, and 47.43% at slow_cold, 49.18% at
+   fast_hot_low, 43.42% at slow_passives_bcs and 49.46% at fast_passives_wcs, with no runt. The first
+   master regenerates with a time constant of 76.5 ps or less, and a sample spends at least 1.477 ns in
+   regenerating stages before the hand-over flop reads it. The gate's power at tt is 15.36 mW (outbuf runs
+   on 17bf141, 2026-12-26, schematic).
 
 Outbuf sweep past its bracket
    In the CI check of e3987fd the outbuf bench stopped at slow: its second sweep, 16 points 0.5 ps apart
    around the first sweep's 5 ps bracket of gate_en's rise, gave one outcome at every point, so no pair
-   straddled the sampling edge. c4 rose 0.8 ps later in the second run than in the first, and the edge moved
-   a further 0.4 ps or more against enable_b's fall, with the simulator's time steps (outbuf run on e3987fd,
-   2026-12-26, schematic). The last sweep now takes 16 points 1 ps apart, a whole bracket past
+   straddled the sampling edge. c4 rose 0.8 ps later in the second run than in the first, and the edge
+   moved a further 0.4 ps or more against enable_b's fall, with the simulator's time steps (outbuf run on
+   e3987fd, 2026-12-26, schematic). The last sweep now takes 16 points 1 ps apart, a whole bracket past
    either end, and found every edge at slow and at both passive crossings (outbuf runs on 17bf141).
 
 Output gate stages at slow (open)

@@ -40,11 +40,11 @@ layout. The datasheet
 | shortest output pulse (% of period), runts | at least 40, none | 43.45 at slow, 47.43 at slow and -40 C; 43.61 at slow with rst_n and gate_en stepped in 1 ps across the synchroniser's sampling edge; no runt | schematic, clock from dco_buffer on sine sources of the tank's swing; outbuf runs on 17bf141 (2026-12-26) |
 | logic bench failures, loss of reference (periods) | 0, at most 4 | 0, 2.47 | model |
 | lock from reset (us) | stretch, 10 | 21.1 at tt (model bench), 21.3 in the logic bench | model with fitted parameters; logic bench with plan parameters |
-| lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 154, 168 and 145 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.9 to 99.9 ps | loop bench, two-run form, schematic, extracted bank |
-| model agreement (%) | at most 20 | 14.0 at fast (settling run 4.1, ten-period run 14.0), 9.3 at tt, 6.0 at slow | loop bench, extracted bank |
-| power (mW) | at most 90 at tt | 46.29: 27.87 analog blocks and 18.42 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt, schematic, extracted bank; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
+| lock on transistors | locked at every corner | met at tt, slow and fast: settling runs locked in 156, 185 and 152 periods, and every ten-period run held 32 DCO periods between each pair of divr edges and took the 100 ps step as 98.8 to 99.8 ps | loop bench in the CI check of bb808d7 (2026-12-26), two-run form, schematic, extracted bank |
+| model agreement (%) | at most 20 | 11.9 at tt (settling run 11.9, ten-period run 9.6), 11.1 at fast, 6.5 at slow | loop bench in the CI check of bb808d7, extracted bank |
+| power (mW) | at most 90 at tt | 47.07: 28.65 analog blocks and 18.42 logic (estimate, high by roughly 9 mW, see the datasheet, Logic power) | analog blocks: ten-period run at tt in the CI check of bb808d7, schematic, extracted bank; logic: estimate from the synthesised netlist with the activity of its gates in the model in lock |
 | jitter (ps rms) | at most 1.5 at tt | 0.763, of which the DCO's phase noise 0.372 | model on the loop fitted at tt, with the DCO's noise from the dco_noise bench (extracted band bank and schematic elsewhere, estimate); jitter bench, hand run on f0fc8d3 (2026-12-25) |
-| reference spur (dBc) | at most -40 at slow | -80.14 at slow, against a floor of -95.68 with the codes held | spur bench in a hand run on 8063c46 (2026-12-25), extracted band bank and schematic elsewhere, driven by the model's locked codes |
+| reference spur (dBc) | at most -40 at slow | -91.73 at slow, 1 dB under the floor of -90.73 with the codes held, so not resolved | spur bench in a hand run on bb808d7 (2026-12-26), extracted band bank and schematic elsewhere, driven by the model's locked codes |
 | ISF ratio, split tail over plain tail at equal current | at most 0.5 | 0.800 at fast (0.736 at tt, 0.658 at slow), missed | schematic, estimate; isf bench, hand runs on 0f1c623 (2026-12-25) |
 | DCO figure of merit at 1 MHz (dB) | at most -172 at slow | -171.50 at slow (-170.10 at tt), missed; at 100 kHz -163.98 at fast (-164.86 at slow, -164.03 at tt) against the stretch -165 | extracted band bank and schematic elsewhere, estimate; dco_noise bench, hand runs on fb39867 (2026-12-25), fast on 222ed56 |
 | logic flow: route violations, worst setup and hold slack at slow and fast (ns) | 0, at least 0 | 0; setup 0.1925 at slow and 0.8959 at fast, hold 0.1966 at slow and 0.0815 at fast, with a 5% derate; 13,354 cells on 672.8 um square | routed layout with OpenRCX parasitics, `signoff sim` of the flow bench on 416f647 (2026-12-25) |
@@ -117,10 +117,24 @@ hand runs. Its loop bench took 226 core-minutes (settling runs 34.8 to 35.6 CPU 
 and the planted faults 13. The flow started 49 minutes in, since its rows come late in the locked limits,
 and its 17 minutes with two threads ended the specification's part.
 
+The CI check of bb808d7 (2026-12-26, clean clone, empty HOME, nothing else on the machine) ran 106 minutes:
+the specification 97 and the planted faults 7. It failed on one run. The spur bench at slow overran its
+20-minute time-out, since the loop's six ngspice processes and the block benches put fourteen or more
+processes on the eight cores; its time-out is now 40 minutes, and those of isf and dco_noise, which took 27
+and 17 minutes there, 45 and 30. Of the specification's other 36 items all passed but fom_1mhz and isf_tail,
+which stand in the pending list, and the stretch rows lock_time and fom_100khz were missed, as before. The
+output gate's figures equal those of its hand runs on 17bf141, and the loop's rows of the datasheet and of
+the table above come from this check; the other block benches' figures were not compared with the
+datasheet's. Its runs summed to 692 core-minutes without the spur run: the loop 358 (ten-period runs 68 to
+72 CPU minutes each, settling runs 59 to 63), divider 58, outbuf 56 (14 a run with the gate on its divide-
+by-4, where four runs took 27 in all before), tdc 54, isf 44, flow 35, dco_noise 25, dco_tune 13, jitter 13,
+model 9, dco_start 8 and the planted faults 16. The flow started 79 minutes in.
+
 The plan (architecture, Simulation time) budgets 75 minutes and 450 core-minutes on these eight cores, with
 the settling run under 40 CPU minutes and the ten-period run under 25, against the 30 minutes that the
-specification aims at. CI meets the 75 minutes, and the core-minutes only on a quiet machine. The loop's runs
-are over their caps (pending row ci_time). On a machine with two cores CI would take about half its
+specification aims at. CI met the 75 minutes in the check of f76ac1f and no longer does: the check of
+bb808d7 took 106 minutes, inside the 120-minute limit by 14. The loop's runs are over their caps (pending
+row ci_time). On a machine with two cores CI would take about half its
 core-minutes in minutes, over the 120-minute limit; that risk is accepted. The planted faults run after the
 specification. Further cuts: a TDC line that does not carry the reference's falling edge (the TDC is nearly
 all of the settling deck, and the falling edge's trip through both lines costs as many points as the
