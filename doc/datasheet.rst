@@ -60,7 +60,8 @@ the bench on b3cb339, whose change for the divider is its band search (Divider's
 design failures). Every DCO deck in that run simulates the fine bank's static units as one group of each
 state, and the whole bank is run once at each corner against them. Limits are the
 specification's, except those of bias_restart and model_lock, which are the project's own rows. Rows that
-are not run stand in signoff/pending with their reasons.
+are not run stand in signoff/pending with their reasons. The output gate's rows, the loop's rows and the
+rows of hand-run benches come from the later runs that each names.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,8 @@ ref_in --50 ohm--> ref_path --refb-----------------------------> tdc --q[39:0]--
 Figures from the CI check on a clean clone of dc4eb8a (2026-12-25): `signoff run signoff/perlite.toml`,
 every bench at tt, slow and fast. That check failed on one run of the divider bench, at tt and 125 C, whose
 band at lock the bench now searches; a hand run of the bench at tt on b3cb339 read 61.5 ps of slack there. The ISF, figure of merit, jitter, spur and flow
-rows come from hand runs of their benches, which that check did not hold. All are schematic simulations or model runs, with the band bank's extraction
+rows come from hand runs of their benches, and the output gate's and the loop's rows from the later runs
+that each row names. All are schematic simulations or model runs, with the band bank's extraction
 in every bench that holds it, and the band bank's loss comes from its own configuration on its extracted
 layout. The datasheet
 (doc/datasheet.rst) has every row at every corner.
