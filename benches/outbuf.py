@@ -33,7 +33,8 @@ COARSE = 20
 SWEEPS = [(5e-12, 14), (1e-12, 16)]
 # an event holds its input low for 8 periods, then high for 8, two sampling periods each, so that a
 # sample taken cleanly inside each level lies between two edges placed on the sampling edge; every event
-# sees the same sampling phase but for its own step. The gate answers each edge 8 to 14 periods later.
+# sees the same sampling phase but for its own step. The gate answers each edge 9.1 to 15.1 periods
+# after it starts at its source (outbuf runs on 17bf141).
 EVENT = 16 * PERIOD
 LOW = 8 * PERIOD
 ANSWER = 4 * PERIOD
